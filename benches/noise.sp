@@ -1,0 +1,8 @@
+daulux input noise, fast range
+.param vdd=1.2
+.include world.inc
+.include ../design/daulux.sp
+.param iac=1
+xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
+.include noise_integral.inc
+.end

@@ -1,0 +1,447 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_MOS = r"sg13_\w*[np]mos\w*"
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FAILURES = re.compile(r"\berror\b|timestep too small|transient op|no such vector"
+                      r"|singular matrix|aborted|interrupted", re.IGNORECASE)
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Break:
+    cell: str
+    net: str
+    sign: int
+
+
+def parse_break(text):
+    parts = text.split(":")
+    if len(parts) != 3 or not parts[0] or not parts[1]:
+        raise LoopError(f"break point '{text}' is not CELL:NET:SIGN")
+    try:
+        sign = int(float(parts[2]))
+    except ValueError:
+        sign = 0
+    if sign not in (1, -1):
+        raise LoopError(f"break point '{text}' needs a sign of +1 or -1")
+    return Break(parts[0].lower(), parts[1].lower(), sign)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise LoopError(f"'{text}' is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def code_tokens(line):
+    # inline comments and spaced '='
+    code = re.split(r"\s[$;]", " " + line)[0]
+    code = re.sub(r"\s*=\s*", "=", code)
+    return code.split()
+
+
+def instance_target(tokens):
+    # subcircuit or model name: last bare token before params:
+    bare = []
+    for token in tokens[1:]:
+        if token.lower() == "params:":
+            break
+        if "=" not in token:
+            bare.append(token)
+    if len(bare) < 2:
+        return None, []
+    return bare[-1].lower(), bare[:-1]
+
+
+def rewrite_cells(text, breaks, device=KIT_MOS):
+    """Cut each break net at the gates inside its cell and add the injection sources."""
+    pattern = re.compile(device, re.IGNORECASE)
+    pending = {}
+    for index, point in enumerate(breaks, 1):
+        if (point.cell, point.net) in pending:
+            raise LoopError(f"break point {point.cell}:{point.net} given twice")
+        pending[(point.cell, point.net)] = index
+    gates = {key: 0 for key in pending}
+    cells_seen = set()
+    nets = {}
+    output = []
+    stack = []
+    for line in logical_lines(text):
+        tokens = code_tokens(line)
+        word = tokens[0].lower() if tokens else ""
+        if word == ".subckt" and len(tokens) > 1:
+            stack.append(tokens[1].lower())
+            cells_seen.add(stack[-1])
+        elif word == ".ends" and stack:
+            cell = stack.pop()
+            for (break_cell, net), index in pending.items():
+                if break_cell == cell and not stack:
+                    output += injection_lines(net, index)
+        if stack:
+            nets.setdefault(stack[0], set()).update(t.lower() for t in tokens)
+        if len(stack) == 1 and word[:1] in ("x", "m"):
+            cell = stack[0]
+            target, nodes = instance_target(tokens)
+            if target and pattern.fullmatch(target) and len(nodes) >= 3:
+                key = (cell, nodes[1].lower())
+                if key in pending:
+                    tokens[2] = f"{nodes[1]}_break"
+                    gates[key] += 1
+                    line = " ".join(tokens)
+        output.append(line)
+    for (cell, net), count in gates.items():
+        if cell not in cells_seen:
+            raise LoopError(f"no subcircuit {cell} in the cells netlist")
+        if count == 0:
+            raise LoopError(f"no device in {cell} has its gate on net {net}")
+        for added in (f"{net}_break", f"{net}_probe"):
+            if added in nets[cell]:
+                raise LoopError(f"net {added} already exists in {cell}")
+    return "\n".join(output) + "\n"
+
+
+def injection_lines(net, index):
+    # forward side (gates) on NET_break; the current goes into the return side
+    return [f"vbreak_{net} {net}_break {net} dc 0 ac {{loop_voltage_{index}}}",
+            f"ibreak_{net} 0 {net} dc 0 ac {{loop_current_{index}}}",
+            f"eprobe_{net} {net}_probe 0 {net} 0 1"]
+
+
+def subckt_names(text):
+    return {tokens[1].lower() for tokens in map(code_tokens, logical_lines(text))
+            if len(tokens) > 1 and tokens[0].lower() == ".subckt"}
+
+
+def expand(path, root, drop, title=True, depth=0):
+    """Template text with its includes inlined, less models and the cells' own copies."""
+    if depth > 20:
+        raise LoopError(f"includes nest too deep at {path}")
+    text = path.read_text().replace("${ROOT}", str(root)).replace("$ROOT", str(root))
+    lines = logical_lines(text)
+    if title:
+        lines = lines[1:]
+    output = []
+    skipping = 0
+    for line in lines:
+        tokens = code_tokens(line)
+        word = tokens[0].lower() if tokens else ""
+        if skipping:
+            skipping += (word == ".subckt") - (word == ".ends")
+            continue
+        if word == ".subckt" and len(tokens) > 1 and tokens[1].lower() in drop:
+            skipping = 1
+        elif word in (".include", ".inc") and len(tokens) > 1:
+            name = Path(tokens[1].strip("'\""))
+            if not name.is_absolute():
+                name = path.parent / name
+            if not name.is_file():
+                raise LoopError(f"include {name} not found")
+            output.append(expand(name, root, drop, False, depth + 1))
+        elif word in (".lib", ".end"):
+            continue
+        elif word == ".control":
+            raise LoopError(f"{path} has a .control block; the tool writes its own")
+        else:
+            output.append(line)
+    return "\n".join(output)
+
+
+def instance_paths(text, cell):
+    children = {}
+    top = []
+    stack = []
+    for tokens in map(code_tokens, logical_lines(text)):
+        word = tokens[0].lower() if tokens else ""
+        if word == ".subckt" and len(tokens) > 1:
+            stack.append(tokens[1].lower())
+            children.setdefault(stack[-1], [])
+        elif word == ".ends" and stack:
+            stack.pop()
+        elif word.startswith("x"):
+            target, _ = instance_target(tokens)
+            if target:
+                (children[stack[-1]] if stack else top).append((word, target))
+    found = []
+
+    def walk(instances, prefix, seen):
+        for name, target in instances:
+            path = prefix + [name]
+            if target == cell:
+                found.append(".".join(path))
+            elif target in children and target not in seen:
+                walk(children[target], path, seen | {target})
+
+    walk(top, [], set())
+    return found
+
+
+def check_log(text):
+    for line in text.splitlines():
+        if FAILURES.search(line):
+            raise LoopError(f"ngspice: {line.strip()}")
+
+
+def read_wrdata(path, count):
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise LoopError(f"cannot read {path}: {problem}")
+    if data.shape[0] < 2 or data.shape[1] != 1 + 2 * count:
+        raise LoopError(f"{path} holds {data.shape} values, not {count} vectors")
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path} holds a value that is not finite")
+    return data[:, 0], [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(count)]
+
+
+def simulate(name, workdir, parts, settings, amplitudes, vectors):
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    table = workdir / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    params = [f".param {key}={value}" for key, value in settings + amplitudes]
+    deck.write_text("\n".join(
+        [f"loop gain {name}", *parts, *params, ".control", "set num_threads=1", "run",
+         "setplot ac1", "set wr_singlescale", "set wr_vecnames",
+         f"wrdata {table} " + " ".join(vectors), ".endc", ".end", ""]))
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, timeout=3600,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except (OSError, subprocess.TimeoutExpired) as problem:
+        raise LoopError(f"ngspice did not run: {problem}")
+    log.write_text(done.stdout + done.stderr)
+    check_log(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LoopError(f"ngspice exited with {done.returncode}, see {log}")
+    return read_wrdata(table, len(vectors))
+
+
+def measure(name, workdir, parts, settings, breaks, paths):
+    """Return ratio T from a voltage and a current injection, signed sums over the breaks."""
+    vectors = []
+    for point in breaks:
+        base = f"{paths[point.cell]}.{point.net}"
+        vectors += [f"v({base}_break)", f"v({base}_probe)",
+                    f"i(v.{paths[point.cell]}.vbreak_{point.net})"]
+    runs = {}
+    for kind in ("voltage", "current"):
+        amplitudes = []
+        for index, point in enumerate(breaks, 1):
+            amplitudes.append((f"loop_voltage_{index}", point.sign if kind == "voltage" else 0))
+            amplitudes.append((f"loop_current_{index}", point.sign if kind == "current" else 0))
+        runs[kind] = simulate(f"{name}_{kind}", workdir, parts, settings, amplitudes, vectors)
+    frequency = runs["voltage"][0]
+    if not np.allclose(frequency, runs["current"][0]):
+        raise LoopError("the two injections ran at different frequencies")
+
+    def sums(kind):
+        forward = returned = into_forward = into_return = 0
+        for index, point in enumerate(breaks):
+            v_break, v_probe, i_source = runs[kind][1][3 * index:3 * index + 3]
+            injected = point.sign if kind == "current" else 0
+            forward = forward + point.sign * v_break
+            returned = returned + point.sign * v_probe
+            into_forward = into_forward - point.sign * i_source
+            into_return = into_return + point.sign * (injected + i_source)
+        return forward, returned, into_forward, into_return
+
+    forward, returned, _, _ = sums("voltage")
+    _, _, into_forward, into_return = sums("current")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        t_voltage = -returned / forward
+        t_current = into_return / into_forward
+        ratio = (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+    if not np.all(np.isfinite(ratio)):
+        raise LoopError(f"{name}: the return ratio is not finite (no signal at a break?)")
+    return frequency, ratio
+
+
+def margins(frequency, ratio, at=()):
+    """Figures of one return ratio: l0, pm, ugf, corner, |T| and phase at given frequencies."""
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    # lowest-frequency phase in [-270, 90): a reversed loop lags, never leads
+    phase += (phase[0] + 270) % 360 - 270 - phase[0]
+    logf = np.log(frequency)
+    logm = np.log(magnitude)
+    figures = {"l0": magnitude[0]}
+    if magnitude[-1] >= 1:
+        raise LoopError(f"|T| = {magnitude[-1]:.3g} at the highest frequency "
+                        f"{frequency[-1]:.3g} Hz; extend the .ac sweep")
+    crossings = []
+    for i in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
+        part = logm[i] / (logm[i] - logm[i + 1])
+        crossings.append((180 + phase[i] + part * (phase[i + 1] - phase[i]),
+                          math.exp(logf[i] + part * (logf[i + 1] - logf[i]))))
+    if crossings:
+        figures["pm"], unity = min(crossings)
+        figures["ugf"] = unity / 1e6
+    else:
+        figures["pm"] = 180.0
+        figures["no_crossing"] = 1
+    low = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    if len(low) and low[0] > 0:
+        i = low[0] - 1
+        level = logm[0] - 0.5 * math.log(2)
+        part = (logm[i] - level) / (logm[i] - logm[i + 1])
+        figures["corner"] = magnitude[0] * math.exp(logf[i] + part * (logf[i + 1] - logf[i])) / 1e3
+    for name, where in at:
+        if not frequency[0] <= where <= frequency[-1]:
+            raise LoopError(f"{where:g} Hz is outside the .ac sweep")
+        figures[name] = math.exp(np.interp(math.log(where), logf, logm))
+        figures[name + "_deg"] = float(np.interp(math.log(where), logf, phase))
+    return figures
+
+
+UNITS = {"pm": "deg", "ugf": "mhz", "corner": "khz"}
+
+
+def figure_name(prefix, key, mode, label):
+    if key in UNITS:
+        base, unit = key, UNITS[key]
+    elif key.endswith("_deg"):
+        base, unit = key[:-4], "deg"
+    else:
+        base, unit = key, ""
+    return prefix + "_".join(part for part in (base, mode, label, unit) if part)
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m daulux.loopgain",
+        description="Loop gain and phase margin by double injection (Middlebrook). "
+                    "Prints 'name = number' lines; exits 1 with 'Error: ...' on any failure.")
+    parser.add_argument("template", type=Path,
+                        help="bench deck: title, xdut, .include of the top cell, .ac dec N f1 f2")
+    parser.add_argument("breaks", nargs="+", metavar="CELL:NET:SIGN",
+                        help="cut the MOS gates on NET inside subckt CELL; signs weight the sums")
+    parser.add_argument("--cm", action="store_true",
+                        help="also the common-mode loop: the same breaks, every sign +1")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=V1,V2",
+                        help="settings run one by one, written as .param after the template")
+    parser.add_argument("--label", metavar="L1,L2", help="figure suffix of each setting")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=FREQ",
+                        help="also |T| as NAME and its phase as NAME_deg at FREQ (e.g. t10m=10meg)")
+    parser.add_argument("--prefix", default="", help="prefix of every figure name")
+    parser.add_argument("--device", default=KIT_MOS, metavar="REGEX",
+                        help=f"model names of MOS instances (default {KIT_MOS})")
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and options (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="leaf cell subcircuits (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
+                        help="working folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--root", type=Path, default=ROOT, help="value of $ROOT in the template")
+    return parser.parse_args(argv)
+
+
+def settings_of(options):
+    columns = []
+    for item in options.param:
+        name, _, values = item.partition("=")
+        if not name or not values:
+            raise LoopError(f"--param {item} is not NAME=V1,V2")
+        columns.append([(name, value) for value in values.split(",")])
+    labels = options.label.split(",") if options.label else []
+    count = len(columns[0]) if columns else max(len(labels), 1)
+    if any(len(column) != count for column in columns):
+        raise LoopError("every --param needs the same number of values")
+    if labels and len(labels) != count:
+        raise LoopError(f"--label needs {count} names")
+    if count > 1 and not labels:
+        raise LoopError("several settings need --label")
+    if len(set(labels)) != len(labels) or not all(re.fullmatch(r"\w+", l) for l in labels):
+        raise LoopError("labels must be distinct words")
+    return [(labels[i] if labels else "", [column[i] for column in columns])
+            for i in range(count)]
+
+
+def run(options):
+    for name in ("header", "netlist", "dir"):
+        if getattr(options, name) is None:
+            raise LoopError(f"no --{name} and no SIGNOFF_{name.upper()}")
+    for path in (options.template, options.header, options.netlist):
+        if not path.is_file():
+            raise LoopError(f"{path} not found")
+    breaks = [parse_break(text) for text in options.breaks]
+    at = []
+    for item in options.at:
+        name, _, where = item.partition("=")
+        if not re.fullmatch(r"\w+", name) or not where:
+            raise LoopError(f"--at {item} is not NAME=FREQ")
+        at.append((name, spice_number(where)))
+    settings = settings_of(options)
+    workdir = options.dir.resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    cells_text = options.netlist.read_text()
+    cells = workdir / "loopgain_cells.sp"
+    cells.write_text(rewrite_cells(cells_text, breaks, options.device))
+    body = expand(options.template.resolve(), options.root.resolve(), subckt_names(cells_text))
+    if not re.search(r"^\s*\.ac\s", body, re.IGNORECASE | re.MULTILINE):
+        raise LoopError(f"{options.template} has no .ac analysis")
+    paths = {}
+    for cell in {point.cell for point in breaks}:
+        found = instance_paths(cells_text + "\n" + body, cell)
+        if len(found) != 1:
+            raise LoopError(f"subckt {cell} is instantiated {len(found)} times, not once")
+        paths[cell] = found[0]
+    parts = [f".include {options.header.resolve()}", f".include {cells}", body]
+
+    modes = [("", breaks)]
+    if options.cm:
+        modes.append(("cm", [Break(p.cell, p.net, 1) for p in breaks]))
+    lines = []
+    for mode, points in modes:
+        worst = []
+        for label, values in settings:
+            name = "_".join(part for part in ("loopgain", mode or "main", label) if part)
+            frequency, ratio = measure(name, workdir, parts, values, points, paths)
+            figures = margins(frequency, ratio, at)
+            worst.append(figures["pm"])
+            lines += [(figure_name(options.prefix, key, mode, label), value)
+                      for key, value in figures.items()]
+        if len(settings) > 1:
+            lines.append((figure_name(options.prefix, "pm", mode, ""), min(worst)))
+    return lines
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        lines = run(options)
+    except LoopError as problem:
+        print(f"Error: {problem}", flush=True)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

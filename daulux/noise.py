@@ -1,0 +1,72 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from daulux.opcheck import OperatingPointError, check_log
+
+TOTALS = "noise_totals.raw"
+PREFIX = "onoise_total_"
+
+
+class NoiseError(Exception):
+    pass
+
+
+# ngspice ascii raw file of one point: (vector name, value) pairs; names may repeat
+def read_raw(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
+    head, found, values = text.partition("\nValues:\n")
+    names = re.findall(r"(?m)^\t\d+\t(.+?)\t\S+$", head)
+    numbers = values.split()[1:]
+    if not found or not names or len(numbers) != len(names):
+        raise NoiseError(f"{path}: not a one-point ascii raw file")
+    try:
+        return [(re.sub(r"^[vi]\((.*)\)$", r"\1", name), float(number)) for name, number in zip(names, numbers)]
+    except ValueError:
+        raise NoiseError(f"{path}: a value is not a number") from None
+
+
+# sums of the sources' powers: a device's own total is wrong for osdi models
+def shares(vectors):
+    totals = [value for name, value in vectors if name == PREFIX.rstrip("_")]
+    parts = [(name[len(PREFIX):], value) for name, value in vectors if name.startswith(PREFIX)]
+    if not totals or not totals[0] or not parts:
+        raise NoiseError("no integrated output noise by device; run .noise with a summary count")
+    names = {name for name, _ in parts}
+    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    found = {}
+    for name, value in parts:
+        if name not in devices:
+            device = max((one for one in devices if name.startswith(one + "_")), key=len, default=name)
+            found[device] = found.get(device, 0) + 100 * (value / totals[0]) ** 2
+    return dict(sorted(found.items(), key=lambda item: -item[1]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m daulux.noise",
+                                     description="Operating point check, then each device's share of the output noise power.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    parser.add_argument("--count", type=int, default=15, help="devices listed")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    try:
+        check_log(folder / "run.log")
+        found = shares(read_raw(folder / TOTALS))
+    except (OperatingPointError, NoiseError) as error:
+        print(f"Error: {error}")
+        return 1
+    # text lines, not figures: device names hold dots
+    for name, percent in list(found.items())[:args.count]:
+        print(f"noise share {percent:7.3f} % {name}")
+    print(f"noise share {sum(list(found.values())[args.count:]):7.3f} % in {max(len(found) - args.count, 0)} other devices")
+    print(f"noise shares add up to {sum(found.values()):.3f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+* tia_core: two resistively loaded nmos pairs, cross-coupled shunt feedback rf
+.subckt tia_core inp inn outp outn range vbn vdd vss
+
+* stage 1
+XM1P an inp t1 vss sg13_lv_nmos w=24u l=0.13u ng=4         $ 21 uA/um: small Cgs on X, gm near 6 mS
+XM1N ap inn t1 vss sg13_lv_nmos w=24u l=0.13u ng=4
+XR1P vdd an vss rppd w=2u l=4.6u                             $ 0.6 kohm: 0.3 V drop, sets stage-2 input cm
+XR1N vdd ap vss rppd w=2u l=4.6u
+XT1 t1 vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=10           $ 10 x the bias unit: 1.0 mA
+
+* stage 2
+XM2P outp an t2 vss sg13_lv_nmos w=32u l=0.13u ng=8          $ 22 uA/um
+XM2N outn ap t2 vss sg13_lv_nmos w=32u l=0.13u ng=8
+XR2P vdd outp vss rppd w=2u l=3.6u                           $ 0.48 kohm: output cm equals X, no dc in rf
+XR2N vdd outn vss rppd w=2u l=3.6u
+XT2 t2 vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=14           $ 14 x: 1.4 mA
+
+* feedback: slow rf always in, fast branch in parallel through pmos switches
+XRFSP outp inn vss rppd w=1u l=26u                           $ 6.8 kohm slow
+XRFSN outn inp vss rppd w=1u l=26u
+XRFAP outp fap vss rppd w=1u l=10.6u                         $ 2.8 kohm branch: 6.8k || (2.8k + switch) near 2 kohm
+XRFAN outn fan vss rppd w=1u l=10.6u
+XSWP fap rangeb inn vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ on at vsg 0.85 V: below 0.2 kohm
+XSWN fan rangeb inp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
+* range decode: two static inverters
+XI1N rangen range vss vss sg13_lv_nmos w=1u l=0.13u
+XI1P rangen range vdd vdd sg13_lv_pmos w=2u l=0.13u
+XI2N rangeb rangen vss vss sg13_lv_nmos w=1u l=0.13u
+XI2P rangeb rangen vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends tia_core

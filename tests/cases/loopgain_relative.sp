@@ -1,0 +1,8 @@
+relative include test bench
+.param gain=100 fbsign=1 f2=1e15
+xdut out looptop
+rload out 0 1meg
+.include loopgain_top.sp
+.op
+.ac dec 50 1k 10g
+.end

@@ -1,0 +1,47 @@
+import pathlib
+import re
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FIGURES = {
+    "ac": {"zt_fast_dbohm", "bw_fast_ghz", "peaking_fast_db", "zt_slow_dbohm", "bw_slow_ghz", "peaking_slow_db"},
+    "noise": {"in_avg_pa"},
+    "psrr": {"gain_max", "gain_max_freq_mhz", "gain_fast", "gain_slow"},
+    "offset": {"vos_mv", "vos_fast_mv", "vos_slow_mv"},
+    "power": {"power_mw"},
+    "startup": set(),
+    "eye": {"tail_vds_min_mv"},
+    "chain": {"mean_fast_mv", "mean_slow_mv"},
+}
+
+
+def text(name):
+    deck = (BENCHES / f"{name}.sp").read_text()
+    return re.sub(r"(?m)^\.include (\S+\.inc)$", lambda match: (BENCHES / match[1]).read_text(), deck)
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_deck_prints_its_figures_once(name):
+    printed = re.findall(r"(?m)^print (.+)$", text(name))
+    names = [word for line in printed for word in line.split()]
+    assert sorted(names) == sorted(FIGURES[name])
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_deck_keeps_every_measure_quiet(name):
+    for line in re.findall(r"(?m)^meas .*$", text(name)):
+        assert line.endswith("> /dev/null"), line
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_deck_shares_the_world(name):
+    deck = (BENCHES / f"{name}.sp").read_text()
+    lines = deck.splitlines()
+    assert lines[0] and lines[0][0] not in ".*"
+    assert ".include world.inc" in lines and ".include ../design/daulux.sp" in lines
+    assert "xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux" in lines
+    assert not re.search(r"(?im)^\s*(\.temp|\.lib|\.option)\b", deck)
+    # the deck's own parameters come after the world's defaults
+    assert all(lines.index(line) > lines.index(".include world.inc") for line in lines if line.startswith(".param") and "vdd" not in line)
