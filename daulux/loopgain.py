@@ -228,7 +228,9 @@ def simulate(name, workdir, parts, settings, amplitudes, vectors):
     deck.write_text("\n".join(
         [f"loop gain {name}", *parts, *params, ".control", "set num_threads=1", "run",
          "setplot ac1", "set wr_singlescale", "set wr_vecnames",
-         f"wrdata {table} " + " ".join(vectors), ".endc", ".end", ""]))
+         f"wrdata {table} " + " ".join(vectors),
+         # without quit, batch mode runs the deck's analyses again after the block
+         "quit", ".endc", ".end", ""]))
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, timeout=3600,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)

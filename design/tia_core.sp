@@ -16,10 +16,10 @@ XR2N vdd outn vss rppd w=2u l=3.6u
 XT2 t2 vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=14           $ 14 x: 1.4 mA
 
 * feedback: slow rf always in, fast branch in parallel through pmos switches
-XRFSP outp inn vss rppd w=1u l=26u                           $ 6.8 kohm slow
-XRFSN outn inp vss rppd w=1u l=26u
-XRFAP outp fap vss rppd w=1u l=10.6u                         $ 2.8 kohm branch: 6.8k || (2.8k + switch) near 2 kohm
-XRFAN outn fan vss rppd w=1u l=10.6u
+XRFSP outp inn vss rppd w=1u l=33u                           $ 8.6 kohm slow: 68 dBohm aim
+XRFSN outn inp vss rppd w=1u l=33u
+XRFAP outp fap vss rppd w=1u l=13.8u                         $ 3.6 kohm branch: 8.6k || (3.6k + switch) near 2.6 kohm
+XRFAN outn fan vss rppd w=1u l=13.8u
 XSWP fap rangeb inn vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ on at vsg 0.85 V: below 0.2 kohm
 XSWN fan rangeb inp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
