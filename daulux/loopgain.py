@@ -138,7 +138,7 @@ def subckt_names(text):
             if len(tokens) > 1 and tokens[0].lower() == ".subckt"}
 
 
-def expand(path, root, drop, title=True, depth=0):
+def expand(path, root, drop, title=True, depth=0, control=False):
     """Template text with its includes inlined, less models and the cells' own copies."""
     if depth > 20:
         raise LoopError(f"includes nest too deep at {path}")
@@ -162,10 +162,10 @@ def expand(path, root, drop, title=True, depth=0):
                 name = path.parent / name
             if not name.is_file():
                 raise LoopError(f"include {name} not found")
-            output.append(expand(name, root, drop, False, depth + 1))
+            output.append(expand(name, root, drop, False, depth + 1, control))
         elif word in (".lib", ".end"):
             continue
-        elif word == ".control":
+        elif word == ".control" and not control:
             raise LoopError(f"{path} has a .control block; the tool writes its own")
         else:
             output.append(line)
@@ -219,14 +219,18 @@ def read_wrdata(path, count):
     return data[:, 0], [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(count)]
 
 
-def simulate(name, workdir, parts, settings, amplitudes, vectors):
+def simulate(name, workdir, parts, settings, amplitudes, vectors, op=()):
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     table = workdir / f"{name}.txt"
     table.unlink(missing_ok=True)
     params = [f".param {key}={value}" for key, value in settings + amplitudes]
+    reads = []
+    if op:
+        reads = ["setplot op1"] + [f"let op_{key} = {expression}" for key, expression in op]
+        reads += [f"print op_{key}" for key, _ in op]
     deck.write_text("\n".join(
-        [f"loop gain {name}", *parts, *params, ".control", "set num_threads=1", "run",
+        [f"loop gain {name}", *parts, *params, ".control", "set num_threads=1", "run", *reads,
          "setplot ac1", "set wr_singlescale", "set wr_vecnames",
          f"wrdata {table} " + " ".join(vectors),
          # without quit, batch mode runs the deck's analyses again after the block
@@ -240,23 +244,33 @@ def simulate(name, workdir, parts, settings, amplitudes, vectors):
     check_log(done.stdout + done.stderr)
     if done.returncode != 0:
         raise LoopError(f"ngspice exited with {done.returncode}, see {log}")
-    return read_wrdata(table, len(vectors))
+    values = {}
+    for key, _ in op:
+        found = re.findall(rf"^op_{key} = (\S+)\s*$", done.stdout, re.MULTILINE)
+        if len(found) != 1:
+            raise LoopError(f"{log} does not print op_{key} once")
+        values[key] = spice_number(found[0])
+    return read_wrdata(table, len(vectors)) + (values,)
 
 
-def measure(name, workdir, parts, settings, breaks, paths):
-    """Return ratio T from a voltage and a current injection, signed sums over the breaks."""
+def measure(name, workdir, parts, settings, breaks, paths, gains=(), op=()):
+    """Return frequency, ratio T from a voltage and a current injection (signed sums over the
+    breaks), each gain's ratio to the forward voltage, and the op values of the voltage run."""
     vectors = []
     for point in breaks:
         base = f"{paths[point.cell]}.{point.net}"
         vectors += [f"v({base}_break)", f"v({base}_probe)",
                     f"i(v.{paths[point.cell]}.vbreak_{point.net})"]
+    for _, plus, minus in gains:
+        vectors += [f"v({plus})", f"v({minus})"]
     runs = {}
     for kind in ("voltage", "current"):
         amplitudes = []
         for index, point in enumerate(breaks, 1):
             amplitudes.append((f"loop_voltage_{index}", point.sign if kind == "voltage" else 0))
             amplitudes.append((f"loop_current_{index}", point.sign if kind == "current" else 0))
-        runs[kind] = simulate(f"{name}_{kind}", workdir, parts, settings, amplitudes, vectors)
+        runs[kind] = simulate(f"{name}_{kind}", workdir, parts, settings, amplitudes, vectors,
+                              op if kind == "voltage" else ())
     frequency = runs["voltage"][0]
     if not np.allclose(frequency, runs["current"][0]):
         raise LoopError("the two injections ran at different frequencies")
@@ -280,7 +294,13 @@ def measure(name, workdir, parts, settings, breaks, paths):
         ratio = (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
     if not np.all(np.isfinite(ratio)):
         raise LoopError(f"{name}: the return ratio is not finite (no signal at a break?)")
-    return frequency, ratio
+    # a forward gain is read in the voltage run: the output's answer to the gates' voltage
+    count = 3 * len(breaks)
+    gain = {}
+    for index, (key, _, _) in enumerate(gains):
+        plus, minus = runs["voltage"][1][count + 2 * index:count + 2 * index + 2]
+        gain[key] = (plus - minus) / forward
+    return frequency, ratio, gain, runs["voltage"][2]
 
 
 def margins(frequency, ratio, at=()):
@@ -349,6 +369,10 @@ def arguments(argv):
     parser.add_argument("--label", metavar="L1,L2", help="figure suffix of each setting")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=FREQ",
                         help="also |T| as NAME and its phase as NAME_deg at FREQ (e.g. t10m=10meg)")
+    parser.add_argument("--gain", action="append", default=[], metavar="NAME=P,N",
+                        help="also |v(P) - v(N)| over the forward voltage at each --at frequency")
+    parser.add_argument("--op", action="append", default=[], metavar="NAME=EXPR",
+                        help="also an ngspice expression of the operating point, for each setting")
     parser.add_argument("--prefix", default="", help="prefix of every figure name")
     parser.add_argument("--device", default=KIT_MOS, metavar="REGEX",
                         help=f"model names of MOS instances (default {KIT_MOS})")
@@ -397,6 +421,21 @@ def run(options):
         if not re.fullmatch(r"\w+", name) or not where:
             raise LoopError(f"--at {item} is not NAME=FREQ")
         at.append((name, spice_number(where)))
+    gains = []
+    for item in options.gain:
+        name, _, nodes = item.partition("=")
+        nodes = nodes.split(",")
+        if not re.fullmatch(r"\w+", name) or len(nodes) != 2 or not all(nodes):
+            raise LoopError(f"--gain {item} is not NAME=P,N")
+        gains.append((name, nodes[0], nodes[1]))
+    if gains and not at:
+        raise LoopError("--gain needs an --at frequency")
+    op = []
+    for item in options.op:
+        name, _, expression = item.partition("=")
+        if not re.fullmatch(r"\w+", name) or not expression.strip():
+            raise LoopError(f"--op {item} is not NAME=EXPR")
+        op.append((name, expression.strip()))
     settings = settings_of(options)
     workdir = options.dir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -423,8 +462,15 @@ def run(options):
         worst = []
         for label, values in settings:
             name = "_".join(part for part in ("loopgain", mode or "main", label) if part)
-            frequency, ratio = measure(name, workdir, parts, values, points, paths)
+            frequency, ratio, gain, values_op = measure(
+                name, workdir, parts, values, points, paths,
+                gains if not mode else (), op if not mode else ())
             figures = margins(frequency, ratio, at)
+            for key, response in gain.items():
+                for where_name, where in at:
+                    figures[f"{key}_{where_name}"] = math.exp(np.interp(
+                        math.log(where), np.log(frequency), np.log(np.abs(response))))
+            figures.update(values_op)
             worst.append(figures["pm"])
             lines += [(figure_name(options.prefix, key, mode, label), value)
                       for key, value in figures.items()]
