@@ -12,8 +12,8 @@ XRFN senn fn vss rppd w=0.5u l=96u
 XCFP fp vss cap_cmim w=36u l=36u                           $ 2 pF
 XCFN fn vss cap_cmim w=36u l=36u
 
-* pair; OUTP high draws current from dn, so the n-side master drops and the p side's sink
-* takes more from IN: the PD current at IN pulls X down, so OUTP falls back
+* pair; OUTP high draws more from dn and less from dp, so the p-side master and sink
+* carry more, M1 on the signal half takes more through RD, X falls and OUTP falls back
 XMAP dn fp tail vss sg13_lv_nmos w=32u l=1u ng=4            $ 4.5 uA/um: gm near 1.6 mS, sigma VT 0.7 mV
 XMAN dp fn tail vss sg13_lv_nmos w=32u l=1u ng=4
 XT tail vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=3           $ 3 x the bias unit: 0.3 mA
