@@ -5,7 +5,6 @@ daulux input pole of the ACG, fast range
 * where |Z| falls 3 dB below that value: G / (2 pi C_IN) for a plain RC, and the true
 * corner where the boost's own lag makes the input partly inductive.
 * Run by the stab_acg bench after its loop gain.
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 .param iac=1

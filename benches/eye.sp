@@ -1,5 +1,4 @@
 daulux eye, fast range, PRBS7 under supply ripple
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 .param ripple=50m ripple_period=4n
@@ -12,9 +11,9 @@ apattern [%id(pdk IN)] pattern_fast
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 62.4n 0 5p
+tran 1p 62n 0 5p
 wrdata eye.txt v(outp) v(outn)
-meas tran tail_min min v(xdut.xbuf.tail) from=2n to=62.4n > /dev/null
+meas tran tail_min min v(xdut.xbuf.tail) from=2n to=62n > /dev/null
 let tail_vds_min_mv = 1e3*tail_min
 print tail_vds_min_mv
 .endc

@@ -1,5 +1,4 @@
 daulux input noise, fast range
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 .param iac=1

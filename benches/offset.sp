@@ -1,5 +1,4 @@
 daulux dark output offset, both ranges
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

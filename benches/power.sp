@@ -1,5 +1,4 @@
 daulux supply power, fast range, dark
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

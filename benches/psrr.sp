@@ -1,5 +1,4 @@
 daulux supply to differential output, both ranges
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 .param supply_ac=1

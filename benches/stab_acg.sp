@@ -4,7 +4,6 @@ daulux ACG boost loop gain, with the 0.5 pF photodiode
 * AC-coupled: |T| is small below the Cc, RG corner, so the margin is read at the falling
 * crossing. The operating point gives gm1 and gm_B R_B = gm_B x (V(VDD) - V(G1)) / I_B.
 * Fast range, dark input.
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

@@ -5,7 +5,6 @@ daulux shunt-feedback loop gain of the core, both ranges
 * cross-coupled Rf makes. The core drives the real buffer and the 100 ohm, 150 fF load,
 * and sees the ACG at its input, as in the chain. Dark input, DC loop closed.
 * Where |T| < 1 at every frequency the tool prints pm = 180 and no_crossing = 1.
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

@@ -4,7 +4,6 @@ daulux DC cancellation loop gain, both ranges
 * (Middlebrook) with the halves in antiphase, and reads the return ratio T.
 * Sign reference: T is positive at low frequency for negative feedback, so a
 * reversed loop reads a phase margin near -90 deg. Dark input.
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

@@ -1,5 +1,4 @@
 daulux start-up from a 1 us supply ramp, both ranges
-.param vdd=1.2
 .include world.inc
 .include ../design/daulux.sp
 .param supply_from=0 iin=100u

@@ -262,7 +262,8 @@ def measure(name, workdir, parts, settings, breaks, paths, gains=(), op=()):
         vectors += [f"v({base}_break)", f"v({base}_probe)",
                     f"i(v.{paths[point.cell]}.vbreak_{point.net})"]
     for _, plus, minus in gains:
-        vectors += [f"v({plus})", f"v({minus})"]
+        # ground has no vector: the forward voltage stands in and is zeroed below
+        vectors += [f"v({plus})", f"v({minus})" if minus != "0" else vectors[0]]
     runs = {}
     for kind in ("voltage", "current"):
         amplitudes = []
@@ -290,8 +291,10 @@ def measure(name, workdir, parts, settings, breaks, paths, gains=(), op=()):
     _, _, into_forward, into_return = sums("current")
     with np.errstate(divide="ignore", invalid="ignore"):
         t_voltage = -returned / forward
-        t_current = into_return / into_forward
-        ratio = (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+        # 1/Ti: zero where the forward side is an ideal gate, and then T = Tv
+        t_current_inverse = into_forward / into_return
+        # Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), divided through by Ti
+        ratio = (t_voltage - t_current_inverse) / (1 + (t_voltage + 2) * t_current_inverse)
     if not np.all(np.isfinite(ratio)):
         raise LoopError(f"{name}: the return ratio is not finite (no signal at a break?)")
     # a forward gain is read in the voltage run: the output's answer to the gates' voltage
@@ -299,6 +302,8 @@ def measure(name, workdir, parts, settings, breaks, paths, gains=(), op=()):
     gain = {}
     for index, (key, _, _) in enumerate(gains):
         plus, minus = runs["voltage"][1][count + 2 * index:count + 2 * index + 2]
+        if gains[index][2] == "0":
+            minus = 0
         gain[key] = (plus - minus) / forward
     return frequency, ratio, gain, runs["voltage"][2]
 

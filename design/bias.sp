@@ -1,32 +1,36 @@
-* bias: ibias diode, a pmos master, and one decoupled line per block
+* bias: the IBIAS diode, a pmos master, and one decoupled line per block
+* nmos unit: 4 um / 0.5 um at 100 uA (25 uA/um): VDSAT near 0.18 V, so the mirrored tails
+* keep their current down to 0.2 V at ss_cold. pmos unit: 16 um / 1 um at 100 uA.
 .subckt bias ibias vbc vbb vbd vbg vbp vdd vss
 
-* reference, 100 uA
-XD0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u             $ nmos unit: 2 um at 100 uA
-XC0 ibias vss cap_cmim w=20u l=20u
+* reference, 100 uA from the pin
+XD0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2        $ nmos unit
+XC0 ibias vss cap_cmim w=20u l=20u                           $ 0.6 pF: the pin's line quiet
 
 * pmos master
-XMP vbp ibias vss vss sg13_lv_nmos w=2u l=0.5u
-XPP vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4             $ pmos unit at 100 uA
-XCP vdd vbp cap_cmim w=20u l=20u
+XMP vbp ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2          $ 100 uA into the pmos diode
+XPP vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4             $ pmos unit
+XCP vdd vbp cap_cmim w=20u l=20u                             $ vbp rides on VDD
 
 * core tails
 XPC vbc vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDC vbc vbc vss vss sg13_lv_nmos w=2u l=0.5u
+XDC vbc vbc vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 XCC vbc vss cap_cmim w=20u l=20u
 
 * buffer tail
 XPB vbb vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDB vbb vbb vss vss sg13_lv_nmos w=2u l=0.5u
+XDB vbb vbb vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 XCB vbb vss cap_cmim w=20u l=20u
 
-* dc_cancel tail
+* dc_cancel tails
 XPD vbd vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDD vbd vbd vss vss sg13_lv_nmos w=2u l=0.5u
+XDD vbd vbd vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 XCD vbd vss cap_cmim w=20u l=20u
 
-* boost device bias, 25 uA into MB w/8
-XPG vbg vbp vdd vdd sg13_lv_pmos w=4u l=1u                   $ pmos unit/4
-XDG vbg vbg vss vss sg13_lv_nmos w=5u l=0.26u                $ MB/8: 0.2 mA in MB
+* boost device bias: 25 uA into a copy of MB. MB sits at 0.85 V of VDS and the diode at
+* 0.45 V; the short device's output conductance gives MB 1.3 x the width ratio, so the
+* ratio is 7.7 for 0.25 mA in MB
+XPG vbg vbp vdd vdd sg13_lv_pmos w=4u l=1u                   $ pmos unit / 4: 25 uA
+XDG vbg vbg vss vss sg13_lv_nmos w=10.4u l=0.26u ng=2        $ MB / 7.7
 XCG vbg vss cap_cmim w=20u l=20u
 .ends bias

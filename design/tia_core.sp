@@ -6,14 +6,14 @@ XM1P an inp t1 vss sg13_lv_nmos w=48u l=0.13u ng=8         $ 10 uA/um: gm/Id nea
 XM1N ap inn t1 vss sg13_lv_nmos w=48u l=0.13u ng=8
 XR1P vdd an vss rppd w=2u l=4.6u                             $ 0.6 kohm: 0.3 V drop, sets stage-2 input cm
 XR1N vdd ap vss rppd w=2u l=4.6u
-XT1 t1 vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=10           $ 10 x the bias unit: 1.0 mA
+XT1 t1 vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=20          $ 10 x the bias unit: 1.0 mA
 
 * stage 2
 XM2P outp an t2 vss sg13_lv_nmos w=64u l=0.13u ng=16        $ 11 uA/um: gm near 8 mS
 XM2N outn ap t2 vss sg13_lv_nmos w=64u l=0.13u ng=16
 XR2P vdd outp vss rppd w=2u l=3.6u                           $ 0.48 kohm: output cm equals X, no dc in rf
 XR2N vdd outn vss rppd w=2u l=3.6u
-XT2 t2 vbn vss vss sg13_lv_nmos w=28u l=0.5u ng=14           $ 14 x: 1.4 mA
+XT2 t2 vbn vss vss sg13_lv_nmos w=56u l=0.5u ng=28          $ 14 x: 1.4 mA
 
 * feedback: slow rf always in, fast branch in parallel through pmos switches
 XRFSP outp inn vss rppd w=1u l=33u                           $ 8.6 kohm slow: 68 dBohm aim
