@@ -29,6 +29,8 @@ def write(path, bit_time):
 
 
 if __name__ == "__main__":
-    here = pathlib.Path(__file__).resolve().parent
+    # python3 benches/prbs.py [FOLDER]: writes the pattern files into FOLDER (default benches/)
+    out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else pathlib.Path(__file__).resolve().parent
+    out.mkdir(parents=True, exist_ok=True)
     for name, bit_time in RATES.items():
-        write(here / name, bit_time)
+        write(out / name, bit_time)
