@@ -14,7 +14,7 @@ KIT_MOS = r"sg13_\w*[np]mos\w*"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FAILURES = re.compile(r"\berror\b|timestep too small|transient op|no such vector"
-                      r"|singular matrix|aborted|interrupted", re.IGNORECASE)
+                      r"|is not available|singular matrix|aborted|interrupted", re.IGNORECASE)
 
 
 class LoopError(Exception):

@@ -5,8 +5,8 @@
 .subckt acg inp inn outp outn sgp sgn vbg vdd vss
 
 * signal half
-XM1P outp g1p inp vss sg13_lv_nmos w=40u l=0.13u ng=8      $ 9 uA/um at 0.37 mA: gm1 near 5 mS, Cgs1 about 45 fF
-XRDP vdd outp vss rppd w=2u l=7.7u                        $ 1.0 kohm: 0.37 V drop at tt, A x RD sets the slow-range Zt
+XM1P outp g1p inp vss sg13_lv_nmos w=40u l=0.13u ng=8      $ 10 uA/um at 0.4 mA: gm1 near 5 mS, Cgs1 about 45 fF
+XRDP vdd outp vss rppd w=2u l=7.7u                        $ 1.0 kohm: 0.4 V drop at tt, A x RD sets the slow-range Zt
 XMBP g1p bgp vss vss sg13_lv_nmos w=80u l=0.26u ng=16     $ 3 uA/um at 0.25 mA: gm/Id near 17; gate area 21 um2 for matching
 XRBP vdd g1p vss rppd w=4u l=11.7u                        $ 0.76 kohm: 0.19 V drop keeps G1 near 0.89 V at ss_cold; wide to match
 XCCP inp bgp cap_cmim w=36u l=36u                         $ 1.9 pF with 100 kohm: 0.8 MHz coupling corner

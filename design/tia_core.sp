@@ -2,7 +2,7 @@
 .subckt tia_core inp inn outp outn range vbn vdd vss
 
 * stage 1
-XM1P an inp t1 vss sg13_lv_nmos w=48u l=0.13u ng=8         $ 10 uA/um: gm/Id near 12, gm near 6 mS, Cgs on X near 45 fF
+XM1P an inp t1 vss sg13_lv_nmos w=48u l=0.13u ng=8         $ 10 uA/um: gm/Id near 12, gm near 6 mS, Cgs on X near 60 fF
 XM1N ap inn t1 vss sg13_lv_nmos w=48u l=0.13u ng=8
 XR1P vdd an vss rppd w=2u l=4.6u                             $ 0.6 kohm: 0.3 V drop, sets stage-2 input cm
 XR1N vdd ap vss rppd w=2u l=4.6u
@@ -11,7 +11,7 @@ XT1 t1 vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=20          $ 10 x the bias unit
 * stage 2
 XM2P outp an t2 vss sg13_lv_nmos w=64u l=0.13u ng=16        $ 11 uA/um: gm near 8 mS
 XM2N outn ap t2 vss sg13_lv_nmos w=64u l=0.13u ng=16
-XR2P vdd outp vss rppd w=2u l=3.6u                           $ 0.48 kohm: output cm equals X, no dc in rf
+XR2P vdd outp vss rppd w=2u l=3.6u                           $ 0.48 kohm: Y sits 64 mV above X at tt, headroom for the buffer tail at ss_cold; about 25 uA of DC flows in the fast rf
 XR2N vdd outn vss rppd w=2u l=3.6u
 XT2 t2 vbn vss vss sg13_lv_nmos w=56u l=0.5u ng=28          $ 14 x: 1.4 mA
 

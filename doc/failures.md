@@ -1,0 +1,62 @@
+# Design failures met
+
+Each failure met while building the first transistor circuit, with its cause and its fix. All
+runs named here are schematic runs (`signoff sim` of one bench at one corner, or `signoff run`).
+
+## Transimpedance short of its limits at tt
+- Seen: the first netlist gave zt_fast 57.9 dBohm and zt_slow 64.4 dBohm at tt (limits 60 and
+  66), with bandwidth to spare (2.9 and 2.1 GHz).
+- Cause: the CML buffer's gain was 0.61 (80 um at 3.6 mA into 40 ohm a side), RD was 0.85 kohm
+  and the core's forward gain A was 5.6 (input pairs at 21 uA/um).
+- Fix: buffer 120 um at 4.8 mA (gain 0.84); RD 1.0 kohm; Rf 8.6 kohm slow, 3.6 kohm fast branch;
+  core pairs widened to 48 and 64 um (A 8.3 at tt). Now 64.7 and 71.4 dBohm at tt. A stays
+  below the plan's 12 (doc/design_review.rst, R1).
+
+## Poly resistors 6 to 60 times too large
+- Seen: the DC loop's dominant pole sat at 130 Hz instead of 10 kHz.
+- Cause: in the kit's rppd, `l` is the length of one segment and `b` the number of bends, so
+  l=1920u b=59 is 60 segments: 60 Mohm, not 1 Mohm. The same slip made the boost's gate feed
+  1.2 Mohm and the pre-filter 300 kohm.
+- Fix: schematics give rppd its whole length with b=0; bends belong to the layout.
+
+## DC loop gain of 1.6 and 22 mV of offset
+- Seen: stab_dc read L0 = 1.6 (fast) at tt; offset reached 22 mV in 16 samples at tt (limit
+  15); the chain's mean output was 32 mV.
+- Cause: the loop's pair (4 um, 10 uA a side) fed diode masters that carried more current than
+  the pair, so the gain to the sink gates was below 1 and the masters' own mismatch (0.8 um
+  devices) went to the output undivided.
+- Fix: pair 32 um at 130 uA a side into masters at 20 uA, whose current a common-mode loop holds
+  against a replica master; the gain to the sink gates is near 18. L0 23 fast and 50 slow at
+  tt, offset 4.9 mV worst over every corner.
+
+## Benches ran every corner at 1.2 V
+- Seen: the first `signoff run` read the same supply at every corner.
+- Cause: each deck set `.param vdd=1.2` after signoff's own `.param vdd`, and ngspice keeps the
+  last definition.
+- Fix: decks take vdd from signoff only.
+
+## Supply gain 0.154 V/V at ss_cold
+- Seen: psrr at ss_cold, sample 3, 0.154 V/V at 1 MHz (limit 0.1), falling as 1/f.
+- Cause: V(IN) was 0.196 V at ss_cold. MB carried 1.3 times its mirror ratio (its short
+  channel at 0.85 V of VDS against the reference diode's 0.45 V), so RB dropped 0.28 V and G1
+  sat low; the sinks, dense at 46 uA/um, ran in triode, and the DC loop's pMOS sources ran out of
+  headroom under masters at 0.92 V. Supply ripple then reached the sink gates directly, and
+  mismatch made it differential.
+- Fix: MB 80 um at 3 uA/um, RB 0.76 kohm (0.19 V), the reference ratio set to 7.7 for 0.25 mA;
+  sinks 16 um at 23 uA/um with their masters 0.8 um; the bias unit halved in density (4 um at
+  100 uA). V(IN) is now 0.249 V at ss_cold and the worst sample 0.059 V/V.
+
+## Chain stalled at ss_hot
+- Seen: `TRAN: Timestep too small` at 122.798 ns in the slow-range chain at ss_hot.
+- Cause: the run ended on the pattern file's last point, where the source's final breakpoint
+  stalled the step.
+- Fix: both chain runs and the eye run stop short of the file's last point (the counted bits
+  and the 2-bit latency search end well before).
+
+## Loop-gain tool read no return ratio
+- Seen: stab_dc's first run reported no AC data; later, ideal gates in the tool's own tests gave
+  a return ratio that was not finite.
+- Cause: ngspice in batch mode ran the deck's analyses a second time after the control block;
+  Middlebrook's current ratio Ti is infinite where the forward side is an ideal gate.
+- Fix: the tool's control block ends with `quit`; the return ratio is computed with 1/Ti, so
+  that T = Tv where Ti is infinite.
