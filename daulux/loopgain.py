@@ -172,7 +172,8 @@ def expand(path, root, drop, title=True, depth=0, control=False):
     return "\n".join(output)
 
 
-def instance_paths(text, cell):
+def hierarchy(text):
+    """Each subcircuit's instances, and the top level's, as (instance, target) pairs."""
     children = {}
     top = []
     stack = []
@@ -187,6 +188,12 @@ def instance_paths(text, cell):
             target, _ = instance_target(tokens)
             if target:
                 (children[stack[-1]] if stack else top).append((word, target))
+    return children, top
+
+
+def instance_paths(text, cell):
+    """Dotted paths of every instance of CELL below the top level."""
+    children, top = hierarchy(text)
     found = []
 
     def walk(instances, prefix, seen):
@@ -199,6 +206,65 @@ def instance_paths(text, cell):
 
     walk(top, [], set())
     return found
+
+
+def run_ngspice(deck, minutes=60):
+    """Run a deck in batch mode in its folder; its log lands beside it. Returns the output."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, timeout=60 * minutes,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except (OSError, subprocess.TimeoutExpired) as problem:
+        raise LoopError(f"ngspice did not run: {problem}")
+    log.write_text(done.stdout + done.stderr)
+    check_log(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LoopError(f"ngspice exited with {done.returncode}, see {log}")
+    return done.stdout
+
+
+def signoff_paths(parser):
+    """The options that a command bench takes from signoff's environment."""
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and options (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="leaf cell subcircuits (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
+                        help="working folder (default $SIGNOFF_DIR)")
+
+
+def require(options, *files):
+    for name in ("header", "netlist", "dir"):
+        if getattr(options, name) is None:
+            raise LoopError(f"no --{name} and no SIGNOFF_{name.upper()}")
+    for path in (*files, options.header, options.netlist):
+        if not Path(path).is_file():
+            raise LoopError(f"{path} not found")
+    options.dir = options.dir.resolve()
+    options.dir.mkdir(parents=True, exist_ok=True)
+
+
+def report(work, lines=print):
+    """Run WORK, which returns (name, value) figures; print them, or 'Error: ...' and exit 1."""
+    try:
+        figures = work()
+    except LoopError as problem:
+        print(f"Error: {problem}", flush=True)
+        return 1
+    for name, value in figures:
+        lines(f"{name} = {value:.6g}")
+    return 0
+
+
+def template_command(prog, doc, work, argv=None):
+    """main() of a command bench that takes one template deck and signoff's paths."""
+    parser = argparse.ArgumentParser(prog=prog, description=doc,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("template", type=Path)
+    signoff_paths(parser)
+    options = parser.parse_args(argv)
+    return report(lambda: work(options))
 
 
 def check_log(text):
@@ -235,18 +301,10 @@ def simulate(name, workdir, parts, settings, amplitudes, vectors, op=()):
          f"wrdata {table} " + " ".join(vectors),
          # without quit, batch mode runs the deck's analyses again after the block
          "quit", ".endc", ".end", ""]))
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, timeout=3600,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    except (OSError, subprocess.TimeoutExpired) as problem:
-        raise LoopError(f"ngspice did not run: {problem}")
-    log.write_text(done.stdout + done.stderr)
-    check_log(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise LoopError(f"ngspice exited with {done.returncode}, see {log}")
+    stdout = run_ngspice(deck)
     values = {}
     for key, _ in op:
-        found = re.findall(rf"^op_{key} = (\S+)\s*$", done.stdout, re.MULTILINE)
+        found = re.findall(rf"^op_{key} = (\S+)\s*$", stdout, re.MULTILINE)
         if len(found) != 1:
             raise LoopError(f"{log} does not print op_{key} once")
         values[key] = spice_number(found[0])
@@ -381,12 +439,7 @@ def arguments(argv):
     parser.add_argument("--prefix", default="", help="prefix of every figure name")
     parser.add_argument("--device", default=KIT_MOS, metavar="REGEX",
                         help=f"model names of MOS instances (default {KIT_MOS})")
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and options (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="leaf cell subcircuits (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
-                        help="working folder (default $SIGNOFF_DIR)")
+    signoff_paths(parser)
     parser.add_argument("--root", type=Path, default=ROOT, help="value of $ROOT in the template")
     return parser.parse_args(argv)
 
@@ -413,12 +466,7 @@ def settings_of(options):
 
 
 def run(options):
-    for name in ("header", "netlist", "dir"):
-        if getattr(options, name) is None:
-            raise LoopError(f"no --{name} and no SIGNOFF_{name.upper()}")
-    for path in (options.template, options.header, options.netlist):
-        if not path.is_file():
-            raise LoopError(f"{path} not found")
+    require(options, options.template)
     breaks = [parse_break(text) for text in options.breaks]
     at = []
     for item in options.at:
@@ -442,8 +490,7 @@ def run(options):
             raise LoopError(f"--op {item} is not NAME=EXPR")
         op.append((name, expression.strip()))
     settings = settings_of(options)
-    workdir = options.dir.resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+    workdir = options.dir
 
     cells_text = options.netlist.read_text()
     cells = workdir / "loopgain_cells.sp"
@@ -486,14 +533,7 @@ def run(options):
 
 def main(argv=None):
     options = arguments(argv)
-    try:
-        lines = run(options)
-    except LoopError as problem:
-        print(f"Error: {problem}", flush=True)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(lambda: run(options))
 
 
 if __name__ == "__main__":
