@@ -79,8 +79,12 @@ def instance_target(tokens):
     return bare[-1].lower(), bare[:-1]
 
 
-def rewrite_cells(text, breaks, device=KIT_MOS):
-    """Cut each break net at the gates inside its cell and add the injection sources."""
+def rewrite_cells(text, breaks, device=KIT_MOS, dc_open=False):
+    """Cut each break net at the gates inside its cell and add the injection sources.
+
+    With dc_open, the gates get the mean of their cell's break nets instead: the loop is open
+    to a difference between the breaks, so the operating point is the balanced one even where
+    the loop's sign is reversed and the closed circuit would latch."""
     pattern = re.compile(device, re.IGNORECASE)
     pending = {}
     for index, point in enumerate(breaks, 1):
@@ -100,9 +104,13 @@ def rewrite_cells(text, breaks, device=KIT_MOS):
             cells_seen.add(stack[-1])
         elif word == ".ends" and stack:
             cell = stack.pop()
-            for (break_cell, net), index in pending.items():
-                if break_cell == cell and not stack:
-                    output += injection_lines(net, index)
+            own = [net for (break_cell, net) in pending if break_cell == cell and not stack]
+            for net in own:
+                if dc_open:
+                    mean = " + ".join(f"v({other})" for other in own)
+                    output.append(f"bbreak_{net} {net}_break 0 v=({mean})/{len(own)}")
+                else:
+                    output += injection_lines(net, pending[(cell, net)])
         if stack:
             nets.setdefault(stack[0], set()).update(t.lower() for t in tokens)
         if len(stack) == 1 and word[:1] in ("x", "m"):
@@ -311,6 +319,22 @@ def simulate(name, workdir, parts, settings, amplitudes, vectors, op=()):
     return read_wrdata(table, len(vectors)) + (values,)
 
 
+NODE = re.compile(r"^([a-z_][\w.]*) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def balanced_nodeset(name, workdir, parts, settings):
+    """.nodeset lines from an operating point with the loop open to the breaks' difference."""
+    deck = workdir / f"{name}_balanced.sp"
+    params = [f".param {key}={value}" for key, value in settings]
+    deck.write_text("\n".join([f"balanced operating point {name}", *parts, *params, ".control",
+                               "set num_threads=1", "op", "print all", "quit", ".endc", ".end",
+                               ""]))
+    nodes = NODE.findall(run_ngspice(deck))
+    if not nodes:
+        raise LoopError(f"{deck.with_suffix('.log')} prints no node voltage")
+    return [f".nodeset v({node})={value}" for node, value in nodes]
+
+
 def measure(name, workdir, parts, settings, breaks, paths, gains=(), op=()):
     """Return frequency, ratio T from a voltage and a current injection (signed sums over the
     breaks), each gain's ratio to the forward voltage, and the op values of the voltage run."""
@@ -495,6 +519,7 @@ def run(options):
     cells_text = options.netlist.read_text()
     cells = workdir / "loopgain_cells.sp"
     cells.write_text(rewrite_cells(cells_text, breaks, options.device))
+    opened = workdir / "loopgain_cells_dc_open.sp"
     body = expand(options.template.resolve(), options.root.resolve(), subckt_names(cells_text))
     if not re.search(r"^\s*\.ac\s", body, re.IGNORECASE | re.MULTILINE):
         raise LoopError(f"{options.template} has no .ac analysis")
@@ -505,6 +530,7 @@ def run(options):
             raise LoopError(f"subckt {cell} is instantiated {len(found)} times, not once")
         paths[cell] = found[0]
     parts = [f".include {options.header.resolve()}", f".include {cells}", body]
+    balanced = [f".include {options.header.resolve()}", f".include {opened}", body]
 
     modes = [("", breaks)]
     if options.cm:
@@ -512,10 +538,13 @@ def run(options):
     lines = []
     for mode, points in modes:
         worst = []
+        opened.write_text(rewrite_cells(cells_text, points, options.device, dc_open=True))
         for label, values in settings:
             name = "_".join(part for part in ("loopgain", mode or "main", label) if part)
+            # the small-signal point is the balanced one, whatever the loop's sign
+            nodeset = balanced_nodeset(name, workdir, balanced, values)
             frequency, ratio, gain, values_op = measure(
-                name, workdir, parts, values, points, paths,
+                name, workdir, parts + nodeset, values, points, paths,
                 gains if not mode else (), op if not mode else ())
             figures = margins(frequency, ratio, at)
             for key, response in gain.items():

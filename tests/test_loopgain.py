@@ -146,3 +146,14 @@ def test_parse_break():
     assert parse_break("ACG:sgp:-1") == Break("acg", "sgp", -1)
     with pytest.raises(LoopError):
         parse_break("acg::1")
+
+
+def test_dc_open_copy_drives_the_gates_with_the_breaks_mean():
+    # the operating point for the small-signal runs: open to the breaks' difference only.
+    # A latching reversed loop is not built among these cases; the planted DC-loop fault is.
+    text = (CASES / "loopgain_cells.sp").read_text()
+    cut = rewrite_cells(text, [Break("diffloop", "inp", 1), Break("diffloop", "inn", -1)],
+                        DEVICE, dc_open=True)
+    assert "bbreak_inp inp_break 0 v=(v(inp) + v(inn))/2" in cut
+    assert "bbreak_inn inn_break 0 v=(v(inp) + v(inn))/2" in cut
+    assert "vbreak_" not in cut and "ibreak_" not in cut

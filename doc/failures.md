@@ -60,3 +60,13 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   Middlebrook's current ratio Ti is infinite where the forward side is an ideal gate.
 - Fix: the tool's control block ends with `quit`; the return ratio is computed with 1/Ti, so
   that T = Tv where Ti is infinite.
+
+## A reversed DC loop read as stable
+- Seen: with the planted DC-loop polarity fault, stab_dc read pm_dc = 180 (no crossing) at tt,
+  ss_hot and ff_cold, and -92.7 deg only at ss_cold (first CI run of this circuit).
+- Cause: with its sign reversed the loop latches; the operating point that ngspice found was
+  the latched one, where the loop has no gain, so |T| stayed below 1.
+- Fix: the loop-gain tool first solves the operating point with the loop open to the breaks'
+  difference (each cut gate held at the mean of the breaks), and gives that point to the
+  small-signal runs as .nodeset: the margin is read around the balanced point, where a
+  reversed loop reads about -90 deg.
