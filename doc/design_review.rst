@@ -58,9 +58,11 @@ extracted layout or from the model, which are not built yet.
      - fault aimed at pm_dc with stab_dc referenced to negative feedback; start-up with 100 uA
        on IN; PWL files start at the 100 uA average.
      - [[fault]] tests/faults/dc_loop_polarity.patch; startup at every corner.
-     - The fault's run reads pm_dc -100 deg (slow range) at tt and fails the row at every
-       corner, so the faults check passes; the clean copy meets pm_dc (71.3 deg worst,
-       ff_cold). startup 5.28 us worst (ss_cold).
+     - With the fault planted, stab_dc reads pm_dc -104 deg at tt, -92 at ss_hot, -101 at
+       ss_cold and -109 at ff_cold (worst of both ranges): the row fails at every corner and
+       the faults check passes; the clean copy meets pm_dc (71.3 deg worst, ff_cold). The
+       margin is read around the balanced operating point (failure notes, "A reversed DC loop read as stable": a reversed loop
+       latches, and read 180 before). startup 5.28 us worst (ss_cold).
    * - R5
      - The DC loop's corner and loop gain contradicted each other; L0 = 3 left a third of the
        average current on the output.
