@@ -23,4 +23,10 @@ XCCN inn bgn cap_cmim w=36u l=36u
 XRGN vbg bgn vss rppd w=0.5u l=192u
 XMSN inn sgn snn vss sg13_lv_nmos w=16u l=0.5u ng=4
 XRSN snn vss vss rppd w=4u l=3.2u
+
+* wire loads inside the block, estimated until it is drawn
+XWGP g1p vss cparasitic c=10f                            $ M1 gate to RB and MB drain
+XWGN g1n vss cparasitic c=10f
+XWBP bgp vss cparasitic c=5f                             $ Cc to MB gate
+XWBN bgn vss cparasitic c=5f
 .ends acg

@@ -45,4 +45,8 @@ XCC vg vdd cap_cmim w=26u l=26u                             $ 1 pF: the common-m
 XRP dp sgp vss rppd w=0.5u l=1920u                         $ 1 Mohm
 XRN dn sgn vss rppd w=0.5u l=1920u
 XCF sgp sgn cap_cmim w=82u l=82u                           $ 10 pF floating
+
+* wire loads inside the block, estimated until it is drawn
+XWDP dp vss cparasitic c=5f
+XWDN dn vss cparasitic c=5f
 .ends dc_cancel

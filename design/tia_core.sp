@@ -28,4 +28,10 @@ XI1N rangen range vss vss sg13_lv_nmos w=1u l=0.13u
 XI1P rangen range vdd vdd sg13_lv_pmos w=2u l=0.13u
 XI2N rangeb rangen vss vss sg13_lv_nmos w=1u l=0.13u
 XI2P rangeb rangen vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* wire loads inside the block, estimated until it is drawn
+XWAN an vss cparasitic c=15f                             $ stage 1 drain to stage 2 gate
+XWAP ap vss cparasitic c=15f
+XWFP fap vss cparasitic c=5f                             $ fast rf to its switch
+XWFN fan vss cparasitic c=5f
 .ends tia_core
