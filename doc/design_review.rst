@@ -37,18 +37,18 @@ extracted layout or from the model, which are not built yet.
      - blocker
      - ss_hot is the bandwidth corner; MB widened to 80 um at 3 uA/um for gm/Id near 17.
      - stab_acg prints gm1, gm_B R_B and f1 at every corner; ac bw_fast at ss_hot.
-     - gm1 4.54 mS, gm_B R_B 3.39, input conductance 15.0 mS, f1 5.5 GHz at ss_hot (ss_cold:
-       5.13 mS, 4.17, 20.0 mS, 7.4 GHz). The 12 mS aim is met at every corner. f1 is read as
+     - gm1 4.54 mS, gm_B R_B 3.39, input conductance 15.0 mS, f1 5.4 GHz at ss_hot (ss_cold:
+       5.13 mS, 4.17, 20.0 mS, 7.2 GHz). The 12 mS aim is met at every corner. f1 is read as
        the 3 dB fall of the input impedance from its 30 MHz value (benches/acg_input.sp):
        the boost's own lag makes the input partly inductive, so the plain RC formula does not
-       apply. bw_fast 2.07 GHz at ss_hot.
+       apply. bw_fast 2.01 GHz at ss_hot.
    * - R3
      - A large CML buffer loads stage 2 inside the fast loop; a dense one loses its tail VDS
        under ripple.
      - major
      - buffer pair 120 um at 20 uA/um, 4.8 mA, 0.2 kohm loads: G_buf 0.84 at tt.
      - stab_core and ac with the real buffer as load; eye prints the buffer tail's VDS.
-     - pm_fast 67.0 deg worst (ff_cold), 68.5 at ss_cold; fast-range peaking 1.9 to 3.1 dB.
+     - pm_fast 66.1 deg worst (ff_cold), 67.0 at ss_cold; fast-range peaking 2.1 to 3.5 dB.
        Buffer tail VDS under ripple: 127 mV minimum at ss_cold (aim 120 mV), 163 mV at
        ss_hot.
    * - R4
@@ -72,8 +72,8 @@ extracted layout or from the model, which are not built yet.
      - stab_dc prints L0 and the closed-loop corner per range; chain prints its mean output.
      - L0 fast 10.6 (ss_hot) to 28.0 (ff_cold), slow 20.7 to 63.6. Closed-loop corner slow
        135 kHz (ss_hot) to 630 kHz (ff_cold): **above the plan's 500 kHz at ff_cold** (not a
-       row; 396 kHz at tt). Chain mean over the last period: fast 4.9 to 8.1 mV, slow 3.2 to
-       5.3 mV (worst ss_hot).
+       row; 396 kHz at tt). Chain mean over the last period: fast 5.0 to 8.2 mV, slow 3.2 to
+       5.4 mV (worst ss_hot).
    * - R6
      - The optional rppd sink and pMOS drain source moved the core input out of saturation
        at ff_cold and with the average current.
@@ -91,8 +91,8 @@ extracted layout or from the model, which are not built yet.
      - major
      - RD 1.0 kohm, ss_hot budget; the noise bench prints each device's share once.
      - noise at every corner.
-     - 15.90 pA/rtHz at ss_hot (limit 22; the stretch goal of 15 is missed there), 13.86 at
-       tt. Largest shares at ss_hot: MB 14.7 % a half, RD 6.8 %, the sinks 5.9 %; the rppd
+     - 16.01 pA/rtHz at ss_hot (limit 22; the stretch goal of 15 is missed there), 13.92 at
+       tt. Largest shares at ss_hot: MB 14.8 % a half, RD 6.6 %, the sinks 5.9 %; the rppd
        resistors make noise in .noise (RD, RB and the sink degeneration are listed).
    * - R8
      - Supply gain through IN and C_PD with MB and RB mismatch, 0.063 to 0.076 V/V.
@@ -100,6 +100,6 @@ extracted layout or from the model, which are not built yet.
      - MB 21 um2 of gate, RB 4 um by 11.7 um; the halves interleaved once drawn.
      - psrr with 12 samples at every corner, printing the worst sample's frequency;
        ``make review-rb``: one half's RB 5 % high at tt.
-     - 0.059 V/V worst (ss_cold sample 5, at 1 MHz); at ff_cold the worst is at 1 GHz (0.057).
+     - 0.059 V/V worst (ss_cold sample 5, at 1 MHz); at ff_cold the worst is at 1 GHz (0.058).
        With RB 5 % high on the dummy half: 0.084 V/V at 1 GHz, slow range, tt (no mismatch).
        The stretch goal of 0.03 is missed.

@@ -33,22 +33,22 @@ row has them). None comes from an extracted layout or from the model.
 | row | limit | worst | corner of the worst | source |
 |---|---|---|---|---|
 | zt_fast, dBohm | >= 60 | 63.63 | ss_hot | schematic |
-| bw_fast, GHz | >= 1.75 | 2.07 | ss_hot | schematic |
+| bw_fast, GHz | >= 1.75 | 2.01 | ss_hot | schematic |
 | zt_slow, dBohm | >= 66 | 69.49 | ss_hot | schematic |
-| bw_slow, GHz | >= 0.9 | 1.28 | ss_hot | schematic |
-| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 15.90 | ss_hot | schematic |
-| noise_stretch (goal, gates nothing) | <= 15 | 15.90, missed | ss_hot | schematic |
+| bw_slow, GHz | >= 0.9 | 1.26 | ss_hot | schematic |
+| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 16.01 | ss_hot | schematic |
+| noise_stretch (goal, gates nothing) | <= 15 | 16.01, missed | ss_hot | schematic |
 | supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.059 | ss_cold sample 5 | schematic |
 | supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.059, missed | ss_cold sample 5 | schematic |
-| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 227.5 | ss_hot | schematic |
+| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 224.9 | ss_hot | schematic |
 | offset, mV (16 samples a corner) | <= 15 | 4.88 | ss_hot sample 10 | schematic |
 | power, mW | <= 24 | 10.58 | tt | schematic |
 | function_tt, bit errors | 0 | 0 | tt | schematic |
 | function, bit errors | 0 | 0 | every corner | schematic |
-| pm_fast, deg | >= 45 | 67.0 | ff_cold | schematic |
+| pm_fast, deg | >= 45 | 66.1 | ff_cold | schematic |
 | pm_slow, deg | >= 45 | 119.2 | ff_cold | schematic |
 | pm_dc, deg | >= 45 | 71.3 | ff_cold | schematic |
-| pm_acg, deg | >= 45 | 79.0 | ff_cold | schematic |
+| pm_acg, deg | >= 45 | 78.4 | ff_cold | schematic |
 | startup, us | <= 20 | 5.28 | ss_cold | schematic |
 | model_bw, % | <= 10 | not measured | - | the model is not built (signoff/pending) |
 
