@@ -9,10 +9,10 @@ import re
 import sys
 from pathlib import Path
 
-from daulux.loopgain import (ROOT, LoopError, expand, require, run_ngspice, subckt_names,
-                             template_command)
+from daulux.loopgain import (NUMBER, ROOT, LoopError, expand, require, run_ngspice,
+                             subckt_names, template_command)
 
-VALUE = re.compile(r"^(\w+) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.MULTILINE | re.IGNORECASE)
+VALUE = re.compile(rf"^(\w+) = ({NUMBER})\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 def included(template, header, netlist, root=ROOT, control=True):

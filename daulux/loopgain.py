@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_MOS = r"sg13_\w*[np]mos\w*"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+# a number as ngspice prints it
+NUMBER = r"[-+]?[\d.]+(?:e[-+]?\d+)?"
 FAILURES = re.compile(r"\berror\b|timestep too small|transient op|no such vector"
                       r"|is not available|singular matrix|aborted|interrupted", re.IGNORECASE)
 
@@ -319,7 +321,7 @@ def simulate(name, workdir, parts, settings, amplitudes, vectors, op=()):
     return read_wrdata(table, len(vectors)) + (values,)
 
 
-NODE = re.compile(r"^([a-z_][\w.]*) = ([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.MULTILINE | re.IGNORECASE)
+NODE = re.compile(rf"^([a-z_][\w.]*) = ({NUMBER})\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 def balanced_nodeset(name, workdir, parts, settings):

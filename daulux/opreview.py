@@ -4,19 +4,19 @@ Run from a command bench: it inlines the bench template (no .control), includes
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs one .op per photodiode current and prints
   m1_ua_SET, vin_v_SET, vx_v_SET   M1's current, V(IN) and V(X) on the signal half
   triode_SET                       how many MOS have |VDS| below |VDSAT|
-and a line 'out of saturation: PATH vds=... vdsat=...' for each, switches and diodes aside.
+and a line 'out of saturation: PATH vds=... vdsat=...' for each. The Rf switches and the
+range inverters of the core are left out: they work out of saturation by design.
 Exits 1 with 'Error: ...' when a run fails or a device's values are missing.
 """
 import re
 import sys
 
 from daulux.deck import included
-from daulux.loopgain import (KIT_MOS, LoopError, hierarchy, require, run_ngspice,
+from daulux.loopgain import (KIT_MOS, NUMBER, LoopError, hierarchy, require, run_ngspice,
                              spice_number, template_command)
 
 # devices that work out of saturation by design: Rf switches, range inverters
 SKIP = r"xdut\.xcore\.x(sw|i)\w*"
-NUMBER = r"([-+]?[\d.]+(?:e[-+]?\d+)?)"
 
 
 def mos_paths(text, device=KIT_MOS):
@@ -56,7 +56,7 @@ def run(options, settings=(("dark", "0"), ("lit", "100u")), skip=SKIP):
         stdout = run_ngspice(deck, minutes=10)
 
         def value(vector):
-            found = re.findall(rf"^{re.escape(vector)} = {NUMBER}\s*$", stdout,
+            found = re.findall(rf"^{re.escape(vector)} = ({NUMBER})\s*$", stdout,
                                re.MULTILINE | re.IGNORECASE)
             if len(found) != 1:
                 raise LoopError(f"{vector} is not printed once at {label}")
