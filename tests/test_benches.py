@@ -1,5 +1,6 @@
 import pathlib
 import re
+import tomllib
 
 import pytest
 
@@ -14,6 +15,7 @@ FIGURES = {
     "startup": set(),
     "eye": {"tail_vds_min_mv"},
     "chain": {"mean_fast_mv", "mean_slow_mv"},
+    "acg_input": {"rd_ohm", "ird_ua", "gin_ms", "f1_ghz", "gmb_rb_30m"},
 }
 
 
@@ -45,3 +47,15 @@ def test_deck_shares_the_world(name):
     assert not re.search(r"(?im)^\s*(\.temp|\.lib|\.option)\b", deck)
     # the deck's own parameters come after the world's defaults
     assert all(lines.index(line) > lines.index(".include world.inc") for line in lines if line.startswith(".param") and "vdd" not in line)
+
+
+def test_stab_acg_reads_no_device_probe():
+    # extracted devices are renumbered: node voltages and source currents only (R10)
+    config = tomllib.loads((ROOT / "signoff" / "daulux.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "stab_acg")
+    decks = re.findall(r"benches/\S+\.sp", bench["command"])
+    assert decks == ["benches/stab_acg.sp", "benches/acg_input.sp"]
+    assert "@" not in bench["command"]
+    for deck in decks:
+        code = [line for line in (ROOT / deck).read_text().splitlines()[1:] if not line.startswith("*")]
+        assert code and not any("@" in line for line in code), deck
