@@ -1,46 +1,85 @@
 # Daulux: dual-rate ACG transimpedance front end on IHP SG13G2.
-# make build    regenerate the PRBS7 pattern files and check them against the committed ones
-# make test     the measurement code's tests (pytest)
 # make signoff  signoff run on each configuration in signoff/ (the main job)
+# make test     the measurement code's tests (pytest)
+# make build    the venv, the PRBS7 pattern files checked against the committed ones, and the
+#               layouts of the drawn blocks in build/gds
 # make sim BENCH=ac CORNER=tt     one bench at one corner, while designing
+# make crossings                  the shortest benches at the crossings, into doc/crossings.md
+# make layout-png                 doc/acg_layout.png and doc/tia_core_layout.png from the GDS
 # make review-op                  design review R6: the chain's .op at ss_cold and ff_cold
 # make review-rb                  design review R8: psrr at tt with one half's RB 5% high
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := acg tia_core
 BENCH ?= ac
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := ac offset stab_core stab_dc stab_acg startup
+VENV := build/venv
 
-.PHONY: all build test signoff sim review-op review-rb clean
+# the benches' scripts run python3 -m daulux... and need the venv's packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build test signoff sim crossings layout-png review-op review-rb clean
 
 all: build test
 
-build:
+build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds)
 	$(PYTHON) benches/prbs.py build/pwl
 	cmp build/pwl/prbs7_2g5.pwl benches/prbs7_2g5.pwl
 	cmp build/pwl/prbs7_1g25.pwl benches/prbs7_1g25.pwl
 
-test:
-	$(PYTHON) -m pytest -q
+# Magic draws each block from the kit's device generators in a fresh folder; its GDS has no
+# EXTBlock on rppd, so the rppd marker (128/0) is copied onto 111/0 for the kit's LVS
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 \
+	  || { tail -n 20 build/layout/$*/magic.log; exit 1; }
+	test -s build/layout/$*/$*.gds || { tail -n 20 build/layout/$*/magic.log; echo "no GDS from $<"; exit 1; }
+	$(PYTHON_EXE) -c 'import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); \
+	  marker = layout.layer(128, 0); block = layout.layer(111, 0); \
+	  [cell.shapes(block).insert(cell.shapes(marker)) for cell in layout.each_cell()]; layout.write(sys.argv[2])' \
+	  build/layout/$*/$*.gds $@
 
-signoff:
+# the Python packages that the project imports, in a venv of its own, built when missing
+$(VENV)/stamp: requirements.txt
+	python3 -m venv --clear $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(VENV)/stamp
+	$(VENV)/bin/python -m pytest -q
+
+signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim:
+sim: build
 	signoff sim signoff/daulux.toml $(BENCH) --corner $(CORNER)
 
-review-op:
+crossings: build
+	python3 -m daulux.crossings signoff/crossings/daulux.toml doc/crossings.md \
+	  $(CROSSING_BENCHES:%=--bench %) $(CROSSINGS:%=--corner %)
+
+layout-png: $(DRAWN:%=build/gds/%.gds)
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# M1's current is a device probe, which an extracted acg renumbers: the review reads the schematic
+review-op: build
 	for corner in ss_cold ff_cold; do \
-	  signoff sim signoff/daulux.toml review_op --corner $$corner || exit 1; \
-	  grep -h "out of saturation" build/signoff/daulux.sim.review_op/spec/review_op/$$corner/command.log || true; \
+	  signoff sim signoff/daulux.toml review_op --corner $$corner --schematic || exit 1; \
+	  grep -h "^short at" build/signoff/daulux.sim.review_op/spec/review_op/$$corner/command.log || true; \
 	done
 
 # a copy of the project with tests/cases/review_rb_high.patch applied; the product is not touched
-review-rb:
+review-rb: build
 	rm -rf build/review_rb && mkdir -p build/review_rb
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/review_rb
 	cd build/review_rb && patch -p1 < tests/cases/review_rb_high.patch
-	cd build/review_rb && signoff sim signoff/daulux.toml psrr --corner tt --samples 0
+	cd build/review_rb && signoff sim signoff/daulux.toml psrr --corner tt --samples 0 --schematic
 
 clean:
 	rm -rf build
