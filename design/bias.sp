@@ -1,10 +1,12 @@
 * bias: the IBIAS diode, a pmos master, and one decoupled line per block
-* nmos unit: 4 um / 0.5 um at 100 uA (25 uA/um): VDSAT near 0.18 V, so the mirrored tails
-* keep their current down to 0.2 V at ss_cold. pmos unit: 16 um / 1 um at 100 uA.
+* Each line's diode runs at the density of the tails it feeds, so the ratio is the width
+* ratio. The tail lines run at 5 to 6 uA/um (VDSAT 0.13 to 0.14 V at ss_cold), which keeps
+* every tail 50 mV above its VDSAT with the 0.19 to 0.2 V that 1.08 V leaves them.
+* pmos unit: 16 um / 1 um at 100 uA.
 .subckt bias ibias vbc vbb vbd vbg vbp vdd vss
 
 * reference, 100 uA from the pin
-XD0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2        $ nmos unit
+XD0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2        $ 25 uA/um
 XC0 ibias vss cap_cmim w=20u l=20u                           $ 0.6 pF: the pin's line quiet
 
 * pmos master
@@ -14,17 +16,17 @@ XCP vdd vbp cap_cmim w=20u l=20u                             $ vbp rides on VDD
 
 * core tails
 XPC vbc vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDC vbc vbc vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XDC vbc vbc vss vss sg13_lv_nmos w=20u l=0.5u ng=4          $ 5 uA/um, the core tails' density
 XCC vbc vss cap_cmim w=20u l=20u
 
 * buffer tail
 XPB vbb vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDB vbb vbb vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XDB vbb vbb vss vss sg13_lv_nmos w=16u l=0.5u ng=4          $ 6.25 uA/um, the buffer tail's density
 XCB vbb vss cap_cmim w=20u l=20u
 
 * dc_cancel tails
 XPD vbd vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDD vbd vbd vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XDD vbd vbd vss vss sg13_lv_nmos w=16u l=0.5u ng=4          $ 6.25 uA/um
 XCD vbd vss cap_cmim w=20u l=20u
 
 * boost device bias: 25 uA into a copy of MB. MB sits at 0.85 V of VDS and the diode at

@@ -1,25 +1,43 @@
 * tia_core: two resistively loaded nmos pairs, cross-coupled shunt feedback rf
+* drawn in layout/tia_core.tcl: each resistor is two rppd bars in parallel (same l, half the
+* width each), interleaved A B B A; each pair row ends in a dummy finger with every terminal on vss.
+* The wire loads once estimated here (15 fF on an and ap, 5 fF on fap and fan) now come from
+* the extracted layout.
 .subckt tia_core inp inn outp outn range vbn vdd vss
 
 * stage 1
 XM1P an inp t1 vss sg13_lv_nmos w=48u l=0.13u ng=8         $ 10 uA/um: gm/Id near 12, gm near 6 mS, Cgs on X near 60 fF
 XM1N ap inn t1 vss sg13_lv_nmos w=48u l=0.13u ng=8
-XR1P vdd an vss rppd w=2u l=4.6u                             $ 0.6 kohm: 0.3 V drop, sets stage-2 input cm
-XR1N vdd ap vss rppd w=2u l=4.6u
-XT1 t1 vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=20          $ 10 x the bias unit: 1.0 mA
+XR1PA vdd an vss rppd w=1u l=4.6u                            $ 2 bars of 1.2 kohm: 0.6 kohm, 0.3 V drop, sets stage-2 input cm
+XR1PB vdd an vss rppd w=1u l=4.6u
+XR1NA vdd ap vss rppd w=1u l=4.6u
+XR1NB vdd ap vss rppd w=1u l=4.6u
+XT1 t1 vbn vss vss sg13_lv_nmos w=200u l=0.5u ng=20         $ 10 x its line's diode (20 um at 100 uA, 5 uA/um): 1.0 mA, VDSAT 0.13 V at ss_cold
+XD1L vss vss vss vss sg13_lv_nmos w=6u l=0.13u               $ dummy fingers at the row ends
+XD1R vss vss vss vss sg13_lv_nmos w=6u l=0.13u
 
 * stage 2
 XM2P outp an t2 vss sg13_lv_nmos w=64u l=0.13u ng=16        $ 11 uA/um: gm near 8 mS
 XM2N outn ap t2 vss sg13_lv_nmos w=64u l=0.13u ng=16
-XR2P vdd outp vss rppd w=2u l=3.6u                           $ 0.48 kohm: Y sits 64 mV above X at tt, headroom for the buffer tail at ss_cold; about 25 uA of DC flows in the fast rf
-XR2N vdd outn vss rppd w=2u l=3.6u
-XT2 t2 vbn vss vss sg13_lv_nmos w=56u l=0.5u ng=28          $ 14 x: 1.4 mA
+XR2PA vdd outp vss rppd w=1u l=3.3u                          $ 2 bars: 0.44 kohm, a 0.27 V drop at ss_cold leaves Y high enough for the buffer's tail
+XR2PB vdd outp vss rppd w=1u l=3.3u
+XR2NA vdd outn vss rppd w=1u l=3.3u
+XR2NB vdd outn vss rppd w=1u l=3.3u
+XT2 t2 vbn vss vss sg13_lv_nmos w=280u l=0.5u ng=28         $ 14 x its line's diode: 1.4 mA
+XD2L vss vss vss vss sg13_lv_nmos w=4u l=0.13u               $ dummy fingers at the row ends
+XD2R vss vss vss vss sg13_lv_nmos w=4u l=0.13u
 
 * feedback: slow rf always in, fast branch in parallel through pmos switches
-XRFSP outp inn vss rppd w=1u l=33u                           $ 8.6 kohm slow: 68 dBohm aim
-XRFSN outn inp vss rppd w=1u l=33u
-XRFAP outp fap vss rppd w=1u l=13.8u                         $ 3.6 kohm branch: 8.6k || (3.6k + switch) near 2.6 kohm
-XRFAN outn fan vss rppd w=1u l=13.8u
+XRFSPA outp inn vss rppd w=0.5u l=38.4u                      $ 2 bars: about 10 kohm slow, zt_slow 1.9 dB over its limit at ss_hot with bcs resistors
+XRFSPB outp inn vss rppd w=0.5u l=38.4u
+XRFSNA outn inp vss rppd w=0.5u l=38.4u
+XRFSNB outn inp vss rppd w=0.5u l=38.4u
+XRFAPA outp fap vss rppd w=0.5u l=11u                        $ 2 bars: with the slow rf about 2.3 kohm in the fast range, set for bandwidth with the extracted core
+XRFAPB outp fap vss rppd w=0.5u l=11u
+XRFANA outn fan vss rppd w=0.5u l=11u
+XRFANB outn fan vss rppd w=0.5u l=11u
+XCFP fap outp cap_cmim w=2.2u l=3.6u                        $ about 12 fF: a zero in the fast feedback near 6 GHz holds fast-range peaking under 3 dB at the cold corners; top plate on fap, bottom plate (the larger parasitic) on the low-impedance output
+XCFN fan outn cap_cmim w=2.2u l=3.6u
 XSWP fap rangeb inn vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ on at vsg 0.85 V: below 0.2 kohm
 XSWN fan rangeb inp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
@@ -28,10 +46,4 @@ XI1N rangen range vss vss sg13_lv_nmos w=1u l=0.13u
 XI1P rangen range vdd vdd sg13_lv_pmos w=2u l=0.13u
 XI2N rangeb rangen vss vss sg13_lv_nmos w=1u l=0.13u
 XI2P rangeb rangen vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* wire loads inside the block, estimated until it is drawn
-XWAN an vss cparasitic c=15f                             $ stage 1 drain to stage 2 gate
-XWAP ap vss cparasitic c=15f
-XWFP fap vss cparasitic c=5f                             $ fast rf to its switch
-XWFN fan vss cparasitic c=5f
 .ends tia_core

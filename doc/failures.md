@@ -70,3 +70,39 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   difference (each cut gate held at the mean of the breaks), and gives that point to the
   small-signal runs as .nodeset: the margin is read around the balanced point, where a
   reversed loop reads about -90 deg.
+
+## Tails and sinks out of saturation at ss_cold
+- Seen: the operating-point review (make review-op) listed at ss_cold the input sinks (VDS
+  0.16 V against a VDSAT of 0.23 V), the core's stage-1 tail and the buffer tail (0.13 V against
+  0.21 V) and the DC loop's common-mode pair and tail, and at ff_cold the common-mode tail.
+- Cause: every nMOS line mirrored a 25 uA/um unit, whose VDSAT in the kit's model is 0.21 V at
+  ss_cold; the sinks ran at 23 uA/um under 75 mV of degeneration on an input node at 0.25 V; the
+  core's input sat at 0.70 V, 0.13 V above one pair VGS.
+- Fix: the tail lines at 5 to 6.25 uA/um (VDSAT 0.13 to 0.14 V); the ACG's bias current from
+  0.4 to 0.3 mA, which lifts X to 0.78 V at ss_cold; sinks 30 um at 10 uA/um with 30 mV of
+  degeneration; the DC loop's pair in weak inversion with its drains lifted 0.22 V above the
+  masters; the buffer at 4.0 mA with 0.2 kohm loads, whose output common mode (0.65 V at
+  ss_cold) leaves the DC loop's tail its headroom. What stays short is listed in the design
+  review (R6).
+
+## Mirror ratio of the sinks 30% off
+- Seen: the sinks carried 359 uA instead of 0.3 mA with their masters at 18.6 uA.
+- Cause: the master's degeneration was a narrow rppd of another length than the sink's, and the
+  end resistance of a 0.5 um bar is a large part of a short one, so the two drops differed.
+- Fix: the master's resistor is the sink's at 1/15 of its width and the same length.
+
+## Fast-range peaking near 5 dB at the cold crossings
+- Seen: ac at ss, -20 C, 1.32 V read 4.9 dB of peaking in the fast range (3.5 dB at ss_cold).
+- Cause: the shunt loop's gain is highest cold at the high supply (A near 9.4), and the core's
+  three nodes (X, the stage-1 drain and Y) leave its margin near 60 deg there.
+- Fix: a 2.2 um cap_cmim (about 9 fF) across each fast Rf branch puts a zero in the feedback
+  near 7 GHz: 2.7 dB worst at the crossings, 2.2 dB at the corners, for 2% of bw_fast.
+
+## Start-up that never settled in the slow range
+- Seen: startup read 27.6 to 29 us at every corner (limit 20); in the slow range the output
+  toggled by 45 mV with a 4 us period and never settled.
+- Cause: the DC loop's common-mode amplifier sensed the pair's lifted drains. A master that the
+  fully steered pair starves loses its shift with its current, the common-mode loop reads the
+  drains' mean as low, and the two loops ran in a slow relaxation.
+- Fix: the common-mode loop senses the masters themselves against an unshifted replica; the
+  shift stays only on the pair's side. Start-up now settles in 5 to 13 us.
