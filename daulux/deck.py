@@ -166,8 +166,14 @@ def run_ngspice(deck, minutes=60):
     return done.stdout
 
 
+# a singular first Newton step that ngspice's gmin stepping then resolves, as long chains of
+# extracted resistor strips give: the operating point that follows is a converged one
+RESOLVED = re.compile(r"singular matrix:.*\n\s*\nNote: Starting dynamic gmin stepping\n"
+                      r"Note: Dynamic gmin stepping completed\n", re.IGNORECASE)
+
+
 def check_log(text):
-    for line in text.splitlines():
+    for line in RESOLVED.sub("", text).splitlines():
         if FAILURES.search(line):
             raise DeckError(f"ngspice: {line.strip()}")
 

@@ -1,6 +1,6 @@
 * bias: the IBIAS diode, a pmos master, and one decoupled line per block
-* Each line's diode runs at the density of the tails it feeds, so the ratio is the width
-* ratio. The tail lines run at 5 to 6 uA/um (VDSAT 0.13 to 0.14 V at ss_cold), which keeps
+* Each line's diode runs at the density and finger width of the tails it feeds, so the ratio is
+* the finger count (narrow fingers carry less per um). The tail lines run at 5 to 6 uA/um (VDSAT 0.13 to 0.14 V at ss_cold), which keeps
 * every tail 50 mV above its VDSAT with the 0.19 to 0.2 V that 1.08 V leaves them.
 * pmos unit: 16 um / 1 um at 100 uA.
 .subckt bias ibias vbc vbb vbd vbg vbp vdd vss
@@ -16,12 +16,12 @@ XCP vdd vbp cap_cmim w=20u l=20u                             $ vbp rides on VDD
 
 * core tails
 XPC vbc vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDC vbc vbc vss vss sg13_lv_nmos w=20u l=0.5u ng=4          $ 5 uA/um, the core tails' density
+XDC vbc vbc vss vss sg13_lv_nmos w=20u l=0.5u ng=2          $ 5 uA/um in 10 um fingers, as the core tails
 XCC vbc vss cap_cmim w=20u l=20u
 
 * buffer tail
 XPB vbb vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDB vbb vbb vss vss sg13_lv_nmos w=16u l=0.5u ng=4          $ 6.25 uA/um, the buffer tail's density
+XDB vbb vbb vss vss sg13_lv_nmos w=16u l=0.5u ng=2          $ 6.25 uA/um in 8 um fingers, as the buffer tail
 XCB vbb vss cap_cmim w=20u l=20u
 
 * dc_cancel tails

@@ -17,8 +17,8 @@ XCFN fn vss cap_cmim w=36u l=36u
 XMAP dsn fp tail vss sg13_lv_nmos w=48u l=0.5u ng=8        $ 3 uA/um, weak inversion: VGS low enough for a tail 0.19 V above ground at ss_cold; sigma VT 0.8 mV
 XMAN dsp fn tail vss sg13_lv_nmos w=48u l=0.5u ng=8
 XT tail vbn vss vss sg13_lv_nmos w=48u l=0.5u ng=12        $ 3 x its line's diode: 0.3 mA
-XSP dsp vg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12         $ 170 uA: pair half 150 + master 20; wide for a low VSG
-XSN dsn vg vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12
+XSP dsp vg vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24         $ 170 uA: pair half 150 + master 20; wide, so that it stays saturated with the lit master's shift at ss_cold
+XSN dsn vg vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
 
 * level shift: the master's 20 uA in 11 kohm holds the pair's drain 0.22 V above the
 * master, which sits at one VGS; without it the pair leaves saturation at ff_cold

@@ -163,6 +163,22 @@ def test_check_log_refuses_failures(line):
         deck.check_log(f"Circuit: x\n{line}\nmore\n")
 
 
+def test_check_log_takes_a_singular_step_that_gmin_stepping_resolved():
+    deck.check_log("Warning: singular matrix:  check nodes a and b\n\nNote: Starting dynamic gmin "
+                   "stepping\nNote: Dynamic gmin stepping completed\nmid = 2.5e-01\n")
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: singular matrix:  check nodes a and b\n\nNote: Starting dynamic gmin stepping\n"
+    "Warning: Dynamic gmin stepping failed\n",
+    "Warning: singular matrix:  check nodes a and b\nmid = 2.5e-01\n",
+    "Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node c\n",
+])
+def test_check_log_refuses_a_singular_matrix_left_standing(text):
+    with pytest.raises(deck.DeckError, match="singular"):
+        deck.check_log(text)
+
+
 def test_check_log_passes_a_clean_log():
     deck.check_log("Circuit: x\nNo. of Data Rows : 1\nmid = 2.5e-01\n")
 
