@@ -4,7 +4,7 @@ XMP outn inp tail vss sg13_lv_nmos w=120u l=0.13u ng=24     $ 17 uA/um: gm near 
 XMN outp inn tail vss sg13_lv_nmos w=120u l=0.13u ng=24
 XRP vdd outp vss rppd w=4u l=3u                              $ 0.2 kohm: 40 ohm with the 50 ohm half load, gain near 0.8; output cm 0.65 V at ss_cold for the dc loop's pair
 XRN vdd outn vss rppd w=4u l=3u
-XT tail vbn vss vss sg13_lv_nmos w=768u l=0.5u ng=96         $ 48 x its line's diode: 4.8 mA at tt, 3.5 mA at ss_cold
+XT tail vbn vss vss sg13_lv_nmos w=768u l=0.5u ng=96         $ 48 x its line's diode: 4.4 mA at tt, 3.5 mA at ss_cold
 
 * wire load inside the block, estimated until it is drawn
 XWT tail vss cparasitic c=20f                            $ the wide pair's common source

@@ -106,3 +106,32 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   drains' mean as low, and the two loops ran in a slow relaxation.
 - Fix: the common-mode loop senses the masters themselves against an unshifted replica; the
   shift stays only on the pair's side. Start-up now settles in 5 to 13 us.
+
+## Tails 20% above their mirror ratio
+- Seen: with the core's tails drawn in 10 um fingers, stage 1 drew 0.94 mA at ss_cold where
+  the same tail in 5 um fingers drew 0.75 mA; the buffer's tail in 8 um fingers drew 19% more
+  than its ratio to a diode of 4 um fingers.
+- Cause: a narrow finger of sg13_lv_nmos carries less current per um than a wide one at the
+  same VGS, so a mirror whose diode and tail differ in finger width is off by that effect,
+  which also moves over the corners.
+- Fix: each line's diode in bias.sp has the finger width of the tails it feeds; the ratios
+  are finger counts.
+
+## Start-up stuck in the slow range at ss_cold
+- Seen: with the ACG and the core extracted, startup read 26.8 us at ss_cold (slow range):
+  the output cycled by 40 mV with a 12 us period.
+- Cause: the lit half's master needs 27 uA, and its 11 kohm shift then leaves the 48 um pMOS
+  source 0.24 V of VSD at 1.08 V, at its VDSAT. During the ramp the source saturated, the
+  master starved, the sink's current fell below the photodiode's, IN rose until M1 turned off,
+  and the DC loop lost its path through the chain.
+- Fix: the DC loop's pMOS sources are 96 um, VDSAT 0.16 V; start-up settles in 10 to 12 us at
+  ss_cold.
+
+## Loop-gain runs refused on the extracted ACG
+- Seen: stab_acg gave no pm_acg at two corners with the extracted acg: "singular matrix:
+  check nodes xdut.xacg.net_n7_6_21_47 and ...".
+- Cause: the extracted boost-gate resistor is eight series strips; ngspice's first Newton step
+  on those inner nodes is singular, and its dynamic gmin stepping then converges. The deck
+  runner refused every log with 'singular matrix'.
+- Fix: the runner passes a singular step only where the log says at once that gmin stepping
+  completed; one left standing still fails (tests in tests/test_deck.py).
