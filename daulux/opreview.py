@@ -63,7 +63,7 @@ def run(options, settings=SETTINGS, skip=SKIP):
     figures = []
     for label, selected, current in settings:
         deck = options.dir / f"opreview_{label}.sp"
-        prints = ["print v(in) v(xdut.xp) @n.xdut.xacg.xm1p.nsg13_lv_nmos[ids]"]
+        prints = ["print v(in) v(xdut.xp)"]
         prints += [f"print {name}[vds] {name}[vdss] {name}[ids]" for name in names.values()]
         deck.write_text("\n".join([f"operating point {label}", *parts,
                                    f".param range={selected} iin={current}", ".control",
