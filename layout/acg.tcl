@@ -1,6 +1,9 @@
-# acg (design/acg.sp): signal half left of x = 0, dummy half right; inputs at the bottom,
-# outputs at the top. sizes a half, as in design/acg.sp: ng fingers in two groups, par
-# parallel or ser series strips, Cc in units; the dummy half takes the outer (A) places
+# acg (design/acg.sp): each matched mos a cross-quad, two rows p | n and n | p, so the halves
+# share a centroid; resistors and cc are mirror halves, p left of x = 0. the wiring is the
+# mirror image of itself with p and n swapped, but where a p wire crosses its n twin at the
+# axis: there p takes the outer or lower track and n the next. inputs at the bottom, outputs
+# at the top. sizes a half, as in design/acg.sp: ng fingers in two groups, par parallel or
+# ser series strips, cc in units
 set size {
     M1 {w 40  l 0.13 ng 8}
     MB {w 80  l 0.26 ng 16}
@@ -13,8 +16,12 @@ set size {
 }
 # trunk slots (p side, n mirrored), metal4 and metal5 by turns; metal3 track pitch
 set slot {sg 1 g1 1 in 2 sn 3 out 3 bg 4 vdd 4}
+# far stubs of row b's gates (p right, n left): half slots, layer clear of the neighbours
+set far {sg {1.5 5} g1 {1.5 5} bg {4.5 4}}
 set pitch 1.6
 set tp 1.0
+# pitch of a row's two crossing tracks
+set tw 1.0
 set bottom_ports {inp inn sgp sgn vbg vss}
 set top_ports {outp outn vdd}
 
@@ -67,104 +74,147 @@ proc track {net y xs {w 0.4}} {
     if {[trunks $net] ne ""} { land $net $y 3 }
 }
 
-# mos row: dummy, A, B, B, A, dummy; nets {p n}
+# cross-quad mos: row a dummy, p | n, dummy; row b dummy, n | p, dummy; nets {p n}. drain and
+# source tracks run over both groups to the trunks; row b's gates reach far stubs, which
+# cross back to the trunks in a channel above (p one track below its n twin)
 proc mosrow {dev y0 drain gate source} {
     set nf [expr {[sz $dev ng] / 2}]
     set wf [expr {double([sz $dev w]) / [sz $dev ng]}]
     set l [sz $dev l]
-    set order {}
-    foreach net [concat $drain $source] { if {[lsearch $order $net] < 0} { lappend order $net } }
-    set nd [llength [lsort -unique $drain]]
-    set ns [llength [lsort -unique $source]]
+    set pairs [list $drain $source]
     # drain vias at the top, source vias at the bottom; from l = 0.42 um the generator runs
     # them into its gate strip's metal2 (M2.b), so there they are centred and shortened
     set long [expr {$l >= 0.42}]
-    set n [llength $order]
     if {$long} {
         set cov [expr {int(100 * ($wf - 0.46) / ($wf - 0.15))}]
         set vd $cov; set vs $cov
-        set end [expr {$cov / 200.0 * ($wf - 0.15) - 0.15}]
+        set end0 [expr {$cov / 200.0 * ($wf - 0.15) - 0.15}]
     } else {
-        set end [expr {$wf / 2.0 - 0.535}]
-        set p [expr {min($::tp, (2 * $end - 0.65) / max($n - 2, 1))}]
-        set cov [expr {max(35, int(ceil(100 * (0.45 + $p * (max($nd, $ns) - 1)) / ($wf - 0.36))))}]
+        set end0 [expr {$wf / 2.0 - 0.535}]
+        set cov [expr {max(35, int(ceil(100 * 1.5 / ($wf - 0.36))))}]
         set vd -$cov; set vs +$cov
     }
     set r 0.8
-    set y0 [expr {$y0 + $r + 0.15}]
-    set names {}
-    foreach half {d n p p n d} k {0 1 2 3 4 5} {
-        set name ${dev}_$k
-        lappend names $name
-        fresh
-        if {$half eq "d"} {
-            magic::gencell sg13g2::sg13_lv_nmos $name w $wf l $l nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-        } else {
-            magic::gencell sg13g2::sg13_lv_nmos $name w $wf l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 \
-                viasrc $vs viadrn $vd
+    set ya [expr {$y0 + $r + 0.15}]
+    set rows {a {d p n d} b {d n p d}}
+    foreach {row halves} $rows {
+        set widths {}
+        foreach half $halves k {0 1 2 3} {
+            set name ${dev}_$row$k
+            fresh
+            if {$half eq "d"} {
+                magic::gencell sg13g2::sg13_lv_nmos $name w $wf l $l nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+            } else {
+                magic::gencell sg13g2::sg13_lv_nmos $name w $wf l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 \
+                    viasrc $vs viadrn $vd
+            }
+            lassign [bbox $name] x1 y1 x2 y2
+            lappend widths [expr {$x2 - $x1}]
+            set h [expr {$y2 - $y1}]
         }
-        lassign [bbox $name] x1 y1 x2 y2
-        lappend widths [expr {$x2 - $x1}]
-        set h [expr {$y2 - $y1}]
-    }
-    set gap 0.3
-    set x [expr {-([tcl::mathop::+ {*}$widths] + 5 * $gap) / 2.0}]
-    set left $x
-    foreach name $names wd $widths k {0 1 2 3 4 5} {
-        place $name $x $y0
-        if {$k >= 3} { select cell $name; sideways; select clear }
-        set x [expr {$x + $wd + $gap}]
-    }
-    set right [expr {$x - $gap}]
-    set cy [expr {$y0 + $h / 2.0}]
-
-    # drain and source columns from the groups' labels
-    foreach net $order { set cols($net) {} }
-    foreach name [lrange $names 1 4] i {1 0 0 1} {
-        lassign [at $name/[expr {$nf > 1 ? "D0" : "D"}]] xd yd
-        lassign [at $name/[expr {$nf > 1 ? "S1" : "S"}]] xs
-        set step [expr {$xs - $xd}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set net [lindex [expr {$k % 2 ? $source : $drain}] $i]
-            lappend cols($net) [expr {$xd + $k * $step}]
+        set yr($row) [expr {$row eq "a" ? $ya : $ya + $h + 0.8}]
+        # left half from the axis out, right half its mirror
+        set x -0.2
+        foreach k {1 0} {
+            set wd [lindex $widths $k]
+            set x [g [expr {$x - $wd}]]
+            place ${dev}_$row$k $x $yr($row)
+            place ${dev}_$row[expr {3 - $k}] [expr {-$x - $wd}] $yr($row)
+            select cell ${dev}_$row[expr {3 - $k}]; sideways; select clear
+            set x [expr {$x - 0.3}]
         }
-        lassign [at $name/G] - yg
-        set mid($name) [expr {$xd + $nf * $step / 2.0}]
+        set left [expr {$x + 0.3}]
+        set right [expr {-$left}]
+        set cy($row) [expr {$yr($row) + $h / 2.0}]
     }
-    # drain tracks from the top, source tracks from the bottom
-    if {$long} {
-        set end [expr {min($end, $yg - $yd - 0.65)}]
-        set p [expr {2 * $end / ($n - 1)}]
-    }
-    foreach net $order i [lsearch -all $order *] {
-        if {$long || $i < $nd} {
-            set y [expr {$yd + $end - $p * $i}]
-        } else {
-            set y [expr {$yd - $end + $p * ($n - 1 - $i)}]
+    set ytop [expr {$yr(b) + $h}]
+    set stubs {}
+    foreach {row halves} $rows {
+        foreach half {p n} { set cols($half,0) {}; set cols($half,1) {}; set mids($half) {} }
+        foreach k {1 2} {
+            set name ${dev}_$row$k
+            set half [lindex $halves $k]
+            lassign [at $name/[expr {$nf > 1 ? "D0" : "D"}]] xd yd
+            lassign [at $name/[expr {$nf > 1 ? "S1" : "S"}]] xs
+            set step [expr {$xs - $xd}]
+            for {set i 0} {$i <= $nf} {incr i} { lappend cols($half,[expr {$i % 2}]) [expr {$xd + $i * $step}] }
+            lassign [at $name/G] - yg
+            lappend mids($half) [expr {$xd + $nf * $step / 2.0}]
         }
-        track $net $y $cols($net)
-        foreach x $cols($net) { via $x $y 2 3 1 0 }
+        set end $end0
+        if {$long} { set end [expr {min($end, $yg - $yd - 0.65)}] }
+        set ys {}
+        foreach pair $pairs i {0 1} { lappend ys [expr {$i ? $yd - $end : $yd + $end}] }
+        lappend ys $yg
+        foreach half {p n} { set cols($half,g) $mids($half) }
+        foreach pair [concat $pairs [list $gate]] y $ys i {0 1 g} in {-1 1 0} {
+            if {[lindex $pair 0] eq [lindex $pair 1]} {
+                foreach x [concat $cols(p,$i) $cols(n,$i)] { via $x $y 2 3 1 0 }
+                track [lindex $pair 0] $y [concat $cols(p,$i) $cols(n,$i)]
+            } elseif {$i eq "g"} {
+                foreach net $pair half {p n} {
+                    foreach x $cols($half,$i) { via $x $y 2 3 1 0 }
+                    if {$row eq "a"} { track $net $y $cols($half,$i) } else { farstub $net $y $cols($half,$i) }
+                }
+                if {$row eq "b"} { lappend stubs [lindex $pair 0] $y }
+            } else {
+                # drain and source on two tracks over both groups, outer and one pitch
+                # inside: row b p outer, row a n outer, so each half has one of each
+                set yo [list $y [expr {$y + $in * $::tw}]]
+                if {$row eq "a"} { set yo [lreverse $yo] }
+                foreach net $pair half {p n} yy $yo {
+                    foreach x $cols($half,$i) { via $x $yy 2 3 1 0 }
+                    track $net $yy [concat $cols(p,$i) $cols(n,$i)] 0.3
+                }
+            }
+        }
     }
-    # gates: inner groups along their strips, outer groups above
-    set yp [expr {$yg + $::tp}]
-    foreach name [lrange $names 1 4] { via $mid($name) $yg 2 3 1 0 }
-    foreach k {1 4} { vwire m3 $mid([lindex $names $k]) $yg [expr {$yp + 0.15}] 0.3 }
-    track [lindex $gate 1] $yp [list $mid([lindex $names 1]) $mid([lindex $names 4])]
-    track [lindex $gate 0] $yg [list $mid([lindex $names 2]) $mid([lindex $names 3])]
     # dummies tied to the ring by a metal1 sheet
-    foreach name [list [lindex $names 0] [lindex $names 5]] side {-1 1} {
-        lassign [bbox $name] x1 y1 x2 y2
-        rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.05}] [expr {$x2 - 0.02}] [expr {$y2 - 0.05}]
-        set xr [expr {$side < 0 ? $left - $r : $right + $r}]
-        hwire m1 $cy [expr {$side < 0 ? $x1 + 0.1 : $x2 - 0.1}] $xr 0.4
+    foreach row {a b} {
+        foreach name [list ${dev}_${row}0 ${dev}_${row}3] side {-1 1} {
+            lassign [bbox $name] x1 y1 x2 y2
+            rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.05}] [expr {$x2 - 0.02}] [expr {$y2 - 0.05}]
+            set xr [expr {$side < 0 ? $left - $r : $right + $r}]
+            hwire m1 $cy($row) [expr {$side < 0 ? $x1 + 0.1 : $x2 - 0.1}] $xr 0.4
+        }
+        lappend ::later [list tie $cy($row) [expr {$left - $r}] [expr {$right + $r}]]
     }
-    box values [g [expr {$left - $r}]] [g [expr {$y0 - $r}]] [g [expr {$right + $r}]] [g [expr {$y0 + $h + $r}]]
+    box values [g [expr {$left - $r}]] [g [expr {$ya - $r}]] [g [expr {$right + $r}]] [g [expr {$ytop + $r}]]
     sg13g2::subconn_guard_draw
-    lappend ::later [list tie $cy [expr {$left - $r}] [expr {$right + $r}]]
-    return [list [expr {$y0 + $h + $r + 0.15}] $cy]
+    # channel: the gates' crossings, p at yc and n at yc + 1
+    set yc [expr {$ytop + $r + 0.6}]
+    foreach {p yb} $stubs {
+        set n [string range $p 0 end-1]n
+        set y2 [expr {$yc + 1.0}]
+        foreach net [list $p $n] y [list $yc $y2] o [list $y2 $yc] {
+            lassign [farx $net] xf lf
+            set xn [trunks $net]
+            hwire m3 $y [expr {min($xf, $xn) - 0.2}] [expr {max($xf, $xn) + 0.2}] 0.4
+            via $xf $y 3 $lf
+            vwire m$lf $xf [expr {$yb - 0.2}] [expr {$y2 + 0.2}] 0.4
+            land $net $y 3
+            land $net $o [layer $net]
+        }
+        set yc [expr {$yc + 3.2}]
+    }
+    return [list [expr {$yc - 2.2 + 0.6}] [expr {($cy(a) + $cy(b)) / 2.0}]]
+}
+# far stub of a half's net: x and layer
+proc farx {net} {
+    set key [string range $net 0 end-1]
+    lassign [dict get $::far $key] s lf
+    set x [expr {$s * $::pitch}]
+    list [expr {[string index $net end] eq "p" ? $x : -$x}] $lf
+}
+proc farstub {net y xs} {
+    lassign [farx $net] xf lf
+    set all [concat $xs $xf]
+    hwire m3 $y [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}] 0.4
+    via $xf $y 3 $lf
 }
 
-# resistor array, strips A B B A; nets {p n} at the top and bottom ends
+# resistor array: the p strips left of the axis, the n strips their mirror; nets {p n} at
+# the top and bottom ends
 proc resarray {dev y0 top bottom} {
     set par [expr {[dict exists $::size $dev par] ? [sz $dev par] : 1}]
     set ser [expr {[dict exists $::size $dev ser] ? [sz $dev ser] : 1}]
@@ -172,47 +222,40 @@ proc resarray {dev y0 top bottom} {
     set nx [expr {2 * $k}]
     fresh
     magic::gencell sg13g2::rppd $dev w [expr {double([sz $dev w]) / $par}] l [expr {double([sz $dev l]) / $ser}] nx $nx bar 0 guard 1
-    set a {}; set b {}
-    for {set i 0} {$i < $nx} {incr i} {
-        if {($i / 2) % 2 == $i % 2} { lappend a $i } else { lappend b $i }
-    }
-    # connections {end net strips}; a series chain starts at the top
+    # connections {end {p n} p strips}, the n strips mirrored; a series chain starts at the
+    # top next to the axis and runs out
     set conns {}
     if {$ser == 1} {
-        foreach end {t b} nets [list $top $bottom] {
-            if {[lindex $nets 0] eq [lindex $nets 1]} {
-                lappend conns [list $end [lindex $nets 0] [concat $a $b]]
-            } else {
-                lappend conns [list $end [lindex $nets 0] $b] [list $end [lindex $nets 1] $a]
-            }
-        }
+        set strips {}
+        for {set i 0} {$i < $k} {incr i} { lappend strips $i }
+        lappend conns [list t $top $strips] [list b $bottom $strips]
     } else {
-        lappend conns [list t [lindex $top 0] [list [lindex $b end] [lindex $a 0]]]
-        foreach chain [list [lreverse $b] $a] half {p n} {
-            for {set i 0} {$i < $ser - 1} {incr i} {
-                lappend conns [list [expr {$i % 2 ? "t" : "b"}] ${dev}${half}_$i [lrange $chain $i [expr {$i + 1}]]]
-            }
-            lappend conns [list [expr {$ser % 2 ? "b" : "t"}] [lindex $bottom [expr {$half eq "p" ? 0 : 1}]] [lrange $chain end end]]
+        set chain {}
+        for {set i [expr {$k - 1}]} {$i >= 0} {incr i -1} { lappend chain $i }
+        lappend conns [list t $top [lindex $chain 0]]
+        for {set i 0} {$i < $ser - 1} {incr i} {
+            lappend conns [list [expr {$i % 2 ? "t" : "b"}] [list ${dev}p_$i ${dev}n_$i] [lrange $chain $i [expr {$i + 1}]]]
         }
+        lappend conns [list [expr {$ser % 2 ? "b" : "t"}] $bottom [lindex $chain end]]
     }
-    # tracks, packed at each end
+    # tracks, packed at each end; a pair takes one level
     lassign [bbox $dev] x1 y1 x2 y2
     set width [expr {$x2 - $x1}]
     foreach end {t b} { set used($end) {} }
     set placed {}
     foreach c $conns {
-        lassign $c end net strips
-        set xs {}
-        foreach i $strips { lappend xs [lindex [at $dev/R1_$i] 0] }
-        set xs [lmap x $xs {expr {$x - $x1 - $width / 2.0}}]
-        set all [concat $xs [trunks $net]]
-        set lo [expr {[tcl::mathfunc::min {*}$all] - 0.2}]
-        set hi [expr {[tcl::mathfunc::max {*}$all] + 0.2}]
+        lassign $c end nets strips
+        set spans {}
+        foreach net $nets side {-1 1} {
+            set xs [lmap i $strips {expr {$side * ([lindex [at $dev/R1_$i] 0] - $x1 - $width / 2.0)}}]
+            set ext [concat $xs [trunks $net]]
+            lappend spans [list [expr {[tcl::mathfunc::min {*}$ext] - 0.2}] [expr {[tcl::mathfunc::max {*}$ext] + 0.2}]]
+        }
         set t 0
-        while {[lsearch -exact $used($end) $t] >= 0 && ![fits $end $t $lo $hi]} { incr t }
-        lappend ::span($end,$t) [list $lo $hi]
+        while {[lsearch -exact $used($end) $t] >= 0 && !([fits $end $t {*}[lindex $spans 0]] && [fits $end $t {*}[lindex $spans 1]])} { incr t }
+        foreach s $spans { lappend ::span($end,$t) $s }
         lappend used($end) $t
-        lappend placed [list $end $net $strips $t]
+        lappend placed [list $end $nets $strips $t]
     }
     set nt [expr {[llength [lsort -unique $used(b)]]}]
     set ntt [expr {[llength [lsort -unique $used(t)]]}]
@@ -220,16 +263,21 @@ proc resarray {dev y0 top bottom} {
     place $dev [expr {-$width / 2.0}] [expr {$y0 + $below}]
     lassign [bbox $dev] x1 y1 x2 y2
     foreach p $placed {
-        lassign $p end net strips t
+        lassign $p end nets strips t
         set y [expr {$end eq "t" ? $y2 + 0.4 + $::tp * $t : $y1 - 0.4 - $::tp * $t}]
-        set xs {}
-        foreach i $strips {
-            lassign [at $dev/[expr {$end eq "t" ? "R1" : "R2"}]_$i] x yh
-            vwire m2 $x $yh [expr {$end eq "t" ? $y + 0.15 : $y - 0.15}] 0.3
-            via $x $y 2 3 1 0
-            lappend xs $x
+        set ends [expr {$end eq "t" ? "R1" : "R2"}]
+        foreach net $nets half {p n} {
+            set xs {}
+            foreach i $strips {
+                if {$half eq "n"} { set i [expr {$nx - 1 - $i}] }
+                lassign [at $dev/${ends}_$i] x yh
+                vwire m2 $x $yh [expr {$end eq "t" ? $y + 0.15 : $y - 0.15}] 0.3
+                via $x $y 2 3 1 0
+                lappend xs $x
+            }
+            lappend xa($net,$y) {*}$xs
         }
-        track $net $y $xs
+        foreach net [lsort -unique $nets] { track $net $y $xa($net,$y) }
     }
     foreach key [array names ::span] { unset ::span($key) }
     set cy [expr {($y1 + $y2) / 2.0}]

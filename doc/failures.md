@@ -135,3 +135,20 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   runner refused every log with 'singular matrix'.
 - Fix: the runner passes a singular step only where the log says at once that gmin stepping
   completed; one left standing still fails (tests in tests/test_deck.py).
+
+## Supply gain 0.042 V/V from the drawn ACG with no mismatch
+- Seen: with the first extracted acg in the chain and no mismatch at all, psrr read 0.042 V/V
+  at 1 GHz at ss_cold (the schematic reads under 1e-9); with mismatch the worst of 12 samples
+  read 0.145, over the 0.1 limit.
+- Cause: each device row was A B B A with the dummy half on the outer places and longer
+  wires, so the two halves' nets carried different capacitance (g1n 2.7 fF more to ground
+  than g1p, inp 1.9 fF more to the other half's sink node than inn). The ripple that reaches
+  both G1 nodes through RB then came out differential.
+- Fix: M1, MB and the sinks are cross-quads (p n over n p in two rows, dummies at the row ends),
+  common-centroid in both directions, with the wiring mirrored so that every p net and its n
+  twin extract within 0.2 fF; resistors and Cc are mirror-image halves. A first cross-quad
+  that routed every crossing in a channel above the quad added 11 fF on IN; crossing drains
+  and sources inside the row on two tracks, with the tracks swapped between the rows, brought
+  it to 4 fF and the systematic supply gain to 0.0036 V/V.
+- A mirror-image layout without interleaving (p wholly left of the axis) reached 1e-9 with
+  no mismatch, but its halves share no centroid, which the specification requires.
