@@ -1,8 +1,7 @@
 * tia_core: two resistively loaded nmos pairs, cross-coupled shunt feedback rf
-* drawn in layout/tia_core.tcl: each resistor is two rppd bars in parallel (same l, half the
-* width each), interleaved A B B A; each pair row ends in a dummy finger with every terminal on vss.
-* The wire loads once estimated here (15 fF on an and ap, 5 fF on fap and fan) now come from
-* the extracted layout.
+* drawn in layout/tia_core.tcl: each pair a cross-quad with dummy fingers at the row ends
+* (every terminal on vss), the halves' wiring mirrored; each resistor two rppd bars in
+* parallel (same l, half the width each). Its wiring comes from the extracted layout.
 .subckt tia_core inp inn outp outn range vbn vdd vss
 
 * stage 1
@@ -32,12 +31,12 @@ XRFSPA outp inn vss rppd w=0.5u l=38.4u                      $ 2 bars: about 10 
 XRFSPB outp inn vss rppd w=0.5u l=38.4u
 XRFSNA outn inp vss rppd w=0.5u l=38.4u
 XRFSNB outn inp vss rppd w=0.5u l=38.4u
-XRFAPA outp fap vss rppd w=0.5u l=11u                        $ 2 bars: with the slow rf about 2.3 kohm in the fast range, set for bandwidth with the extracted core
-XRFAPB outp fap vss rppd w=0.5u l=11u
-XRFANA outn fan vss rppd w=0.5u l=11u
-XRFANB outn fan vss rppd w=0.5u l=11u
-XCFP fap outp cap_cmim w=2.2u l=3.6u                        $ about 12 fF: a zero in the fast feedback near 6 GHz holds fast-range peaking under 3 dB at the cold corners; top plate on fap, bottom plate (the larger parasitic) on the low-impedance output
-XCFN fan outn cap_cmim w=2.2u l=3.6u
+XRFAPA outp fap vss rppd w=0.5u l=10u                        $ 2 bars: with the slow rf about 2.2 kohm in the fast range, set for bw_fast at ss_hot with the extracted core
+XRFAPB outp fap vss rppd w=0.5u l=10u
+XRFANA outn fan vss rppd w=0.5u l=10u
+XRFANB outn fan vss rppd w=0.5u l=10u
+XCFP fap outp cap_cmim w=2.2u l=3.0u                        $ about 10 fF: a zero in the fast feedback near 7 GHz holds fast-range peaking under 3 dB at the cold corners; top plate on fap, bottom plate (the larger parasitic) on the low-impedance output
+XCFN fan outn cap_cmim w=2.2u l=3.0u
 XSWP fap rangeb inn vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ on at vsg 0.85 V: below 0.2 kohm
 XSWN fan rangeb inp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 

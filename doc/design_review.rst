@@ -1,12 +1,14 @@
 Design review of the Daulux plan
 ================================
 
-The plan (Daulux architecture, revision 2) answers eight faults that the review of revision 1
-found by reading and arithmetic. This table keeps, for each, the failing case, its severity, the
-fix, the run that covers it, and what that run gave on the first transistor circuit. Every
-result comes from the schematic with estimated wire loads, from ``signoff run
-signoff/daulux.toml`` on this commit unless the row names a make target; none comes from an
-extracted layout or from the model, which are not built yet.
+The plan (Daulux architecture, revisions 2 and 3) answers the faults that the reviews of
+revisions 1 and 3 found by reading and arithmetic (R1 to R10 here; R11 to R13 concern the model,
+which is not built yet), and the corner work on the first chain added its own findings (C1 to
+C4). This table keeps, for each, the failing case, its severity, the fix, the run that covers
+it, and what that run gave. Unless a row says otherwise the results come from ``signoff run
+signoff/daulux.toml`` on this commit, with the ACG and the TIA core on their extracted layouts
+(capacitance only) and the DC loop, the buffer and the bias on the schematic with estimated
+wire loads; none comes from the model.
 
 .. list-table::
    :header-rows: 1
@@ -25,32 +27,30 @@ extracted layout or from the model, which are not built yet.
      - RD 1.0 kohm; Rf 8.6 kohm slow and 8.6 kohm parallel 3.6 kohm fast (2.6 kohm); core
        input pairs widened to 48 and 64 um; stab_core prints 180 where abs(T) < 1.
      - ac at every corner; stab_core prints A and T at 10 MHz for both Rf.
-     - zt_slow 69.49 dBohm worst (ss_hot), 72.04 at ff_cold; zt_fast 63.63 (ss_hot). A at 10
-       MHz is 7.1 (ss_hot) to 9.4 (ss_cold), 8.3 at tt: **below the plan's A >= 12 at tt**
-       (not a row); Zt is met with 3.6 dB of margin. T at 10 MHz: fast 1.81 (ss_hot) to 2.50
-       (ff_cold), slow 0.78 (ss_hot) to 1.03 (ss_cold); pm_slow 119.2 deg worst. The core's
-       output sits 64 mV above its input at tt (plan: equal), headroom kept for the buffer's
-       tail at ss_cold, so about 25 uA of DC flows in the fast Rf.
+     - zt_slow 70.97 dBohm worst (ss_hot), zt_fast 63.09 (ss_hot). A at 10 MHz is 7.4
+       (ss_hot) to 9.4 (ss_cold and ff_cold), 8.3 at tt: **below the plan's A >= 12 at tt**
+       (not a row). T at 10 MHz: fast 2.15 (ss_hot) to 2.93 (ff_cold), slow 0.74 to 0.95;
+       pm_slow 123.9 deg worst. Rf is now 10 kohm slow and about 2.2 kohm fast.
    * - R2
      - The input pole, budgeted at ss_cold, falls at ss_hot where gm/Id drops; C_IN left out
        Cgs1 (1 + gm_B R_B) and MB's gate.
      - blocker
      - ss_hot is the bandwidth corner; MB widened to 80 um at 3 uA/um for gm/Id near 17.
      - stab_acg prints gm1, gm_B R_B and f1 at every corner; ac bw_fast at ss_hot.
-     - gm1 4.54 mS, gm_B R_B 3.39, input conductance 15.0 mS, f1 5.4 GHz at ss_hot (ss_cold:
-       5.13 mS, 4.17, 20.0 mS, 7.2 GHz). The 12 mS aim is met at every corner. f1 is read as
-       the 3 dB fall of the input impedance from its 30 MHz value (benches/acg_input.sp):
-       the boost's own lag makes the input partly inductive, so the plain RC formula does not
-       apply. bw_fast 2.01 GHz at ss_hot.
+     - With the ACG at 0.3 mA (R6) and drawn: gm_B R_B 2.98 from node voltages (R10), input
+       conductance 12.8 mS, f1 4.35 GHz at ss_hot (ss_cold: 3.67, 17.2 mS, 5.83 GHz). The
+       conductance is 6% above the plan's 12 mS aim at ss_hot; f1, read as the 3 dB fall of
+       the input impedance from its 30 MHz value (benches/acg_input.sp), is 1.7 times the
+       plan's 2.6 GHz. bw_fast 1.79 GHz at ss_hot (limit 1.75).
    * - R3
      - A large CML buffer loads stage 2 inside the fast loop; a dense one loses its tail VDS
        under ripple.
      - major
      - buffer pair 120 um at 20 uA/um, 4.8 mA, 0.2 kohm loads: G_buf 0.84 at tt.
      - stab_core and ac with the real buffer as load; eye prints the buffer tail's VDS.
-     - pm_fast 66.1 deg worst (ff_cold), 67.0 at ss_cold; fast-range peaking 2.1 to 3.5 dB.
-       Buffer tail VDS under ripple: 127 mV minimum at ss_cold (aim 120 mV), 163 mV at
-       ss_hot.
+     - pm_fast 64.9 deg worst (ff_cold), 67.4 at ss_cold; fast-range peaking 1.6 to 2.7 dB
+       at the corners with the feedback cap of C3. Buffer tail VDS under ripple: 147 mV minimum
+       (eye bench, worst corner).
    * - R4
      - The planted DC-loop polarity fault passed function_tt; a dark start-up and a dark PWL
        start hid the loop's state.
@@ -58,11 +58,10 @@ extracted layout or from the model, which are not built yet.
      - fault aimed at pm_dc with stab_dc referenced to negative feedback; start-up with 100 uA
        on IN; PWL files start at the 100 uA average.
      - [[fault]] tests/faults/dc_loop_polarity.patch; startup at every corner.
-     - With the fault planted, stab_dc reads pm_dc -104 deg at tt, -92 at ss_hot, -101 at
-       ss_cold and -109 at ff_cold (worst of both ranges): the row fails at every corner and
-       the faults check passes; the clean copy meets pm_dc (71.3 deg worst, ff_cold). The
-       margin is read around the balanced operating point (failure notes, "A reversed DC loop read as stable": a reversed loop
-       latches, and read 180 before). startup 5.28 us worst (ss_cold).
+     - The faults check passes with the fault planted (pm_dc fails at every corner); the clean
+       copy meets pm_dc, 78.4 deg worst (ff_cold). The margin is read around the balanced
+       operating point (failure notes, "A reversed DC loop read as stable"). startup 12.1 us
+       worst (ss_cold).
    * - R5
      - The DC loop's corner and loop gain contradicted each other; L0 = 3 left a third of the
        average current on the output.
@@ -70,36 +69,109 @@ extracted layout or from the model, which are not built yet.
      - the pair drives diode masters held at a mirrored current by a common-mode loop; pair gm
        18 x the masters' conductance; 1 Mohm and 10 pF floating at the sink gates.
      - stab_dc prints L0 and the closed-loop corner per range; chain prints its mean output.
-     - L0 fast 10.6 (ss_hot) to 28.0 (ff_cold), slow 20.7 to 63.6. Closed-loop corner slow
-       135 kHz (ss_hot) to 630 kHz (ff_cold): **above the plan's 500 kHz at ff_cold** (not a
-       row; 396 kHz at tt). Chain mean over the last period: fast 5.0 to 8.2 mV, slow 3.2 to
-       5.4 mV (worst ss_hot).
+     - Dominant RC raised to 1.25 Mohm and 10 pF. L0 fast 10.4 (ss_hot) to 17.1 (ff_cold), slow
+       25.7 to 49.3; closed-loop corner, slow range, 134 kHz (ss_hot) to 390 kHz (ff_cold), and
+       355 kHz at the worst crossing (doc/crossings.md): within the plan's 500 kHz. L0 fast at
+       the ss, 85 C, bcs crossing is 8.2, **below the plan's 10 there** (not a row). Chain mean
+       over the last period: fast 6.4 to 9.2 mV, slow 4.0 to 4.8 mV.
    * - R6
      - The optional rppd sink and pMOS drain source moved the core input out of saturation
        at ff_cold and with the average current.
      - major
      - both dropped: a degenerated nMOS sink steered by the DC loop.
-     - ``make review-op``: the chain's .op at ss_cold and ff_cold, dark and at 100 uA.
-     - ss_cold: M1 353 / 298 uA (dark / lit), V(IN) 0.249 / 0.261 V, V(X) 0.703 / 0.751 V;
-       ff_cold: 443 / 387 uA, 0.517 / 0.528 V, 0.925 / 0.963 V. The 50 uA common-mode half
-       moves X by 48 mV at ss_cold (**plan: 35 mV**). Out of saturation by the models' VDSAT
-       at ss_cold: the input sinks (VDS 0.16 V), the core's stage-1 tail and the buffer tail
-       (0.13 V), the DC loop's common-mode pair and tail; at ff_cold only the common-mode
-       loop's tail (0.22 V against 0.23 V). Open for the corner work.
+     - ``make review-op`` (schematic): the chain's .op at ss_cold and ff_cold, both ranges,
+       dark and at 100 uA, listing every MOS with less than 50 mV of VDS above its VDSAT.
+     - First chain: at ss_cold the input sinks (VDS 0.16 V against 0.23 V), the core's stage-1
+       tail and the buffer tail (0.13 against 0.21 V), the DC loop's common-mode pair and tail
+       out of saturation. Now (failure notes, "Tails and sinks out of saturation at ss_cold"):
+       no MOS is below its VDSAT at either corner. ss_cold: M1 286 / 228 uA (dark / lit),
+       V(IN) 0.264 / 0.279 V, V(X) 0.768 / 0.816 V; ff_cold: 368 / 311 uA, 0.532 / 0.545 V,
+       0.978 / 1.016 V. **Short of the 50 mV margin**, with the reason: the core's stage-1
+       tail at ss_cold (46 mV over VDSAT dark, fast; 39 slow), since X cannot rise further
+       without cutting RD's drop and so zt_slow; the buffer tail at ss_cold (18 to 25 mV),
+       since a higher core output costs stage-2 gain and a wider pair loads Y; the DC loop's
+       common-mode tail (21 to 24 mV, both corners), whose inputs sit one VGS above ground at
+       the masters; the DC loop's pair at ff_cold with light (33 to 35 mV). Each is in
+       saturation; what they cost is common-mode rejection in the buffer and the servo loops,
+       none of it in a row. The 50 uA common-mode half moves X by 48 mV at ss_cold (plan:
+       35 mV).
    * - R7
      - Noise at ss_hot reached 22 to 25 pA/rtHz with RD at 0.71 kohm.
      - major
      - RD 1.0 kohm, ss_hot budget; the noise bench prints each device's share once.
      - noise at every corner.
-     - 16.01 pA/rtHz at ss_hot (limit 22; the stretch goal of 15 is missed there), 13.92 at
-       tt. Largest shares at ss_hot: MB 14.8 % a half, RD 6.6 %, the sinks 5.9 %; the rppd
-       resistors make noise in .noise (RD, RB and the sink degeneration are listed).
+     - 17.16 pA/rtHz at ss_hot (limit 22; the stretch goal of 15 is missed there, two
+       attempts in the failure notes), 15.37 at tt. On the schematic before extraction the
+       largest shares at ss_hot were MB 13.5 % a half, the sinks 9.1 %, RD 6.6 %; the rppd
+       resistors make noise in .noise. The extracted devices are a finger an instance, so the
+       bench's share list now names single fingers.
    * - R8
      - Supply gain through IN and C_PD with MB and RB mismatch, 0.063 to 0.076 V/V.
      - major
      - MB 21 um2 of gate, RB 4 um by 11.7 um; the halves interleaved once drawn.
      - psrr with 12 samples at every corner, printing the worst sample's frequency;
        ``make review-rb``: one half's RB 5 % high at tt.
-     - 0.059 V/V worst (ss_cold sample 5, at 1 MHz); at ff_cold the worst is at 1 GHz (0.058).
-       With RB 5 % high on the dummy half: 0.084 V/V at 1 GHz, slow range, tt (no mismatch).
-       The stretch goal of 0.03 is missed.
+     - Drawn: the halves as cross-quads with mirrored wiring (C2). **supply_gain 0.1010 V/V at
+       ff_cold sample 10, over the 0.1 limit and in signoff/pending** (the same draw reads
+       0.069 to 0.092 at the other corners; the other 44 samples at most 0.056; schematic
+       0.088 worst). Three attempts are in the failure notes ("Supply gain against
+       mismatch"). The stretch goal of 0.03 is missed.
+   * - R9
+     - The extracted core reaches ngspice a device a finger, which costs CPU; merged as m
+       copies instead, MB's fingers would share one mismatch draw.
+     - major
+     - Read the first extracted netlists before the layout keys landed.
+     - ``signoff extract`` of acg and tia_core; one extracted chain and eye run at tt, timed.
+     - Magic writes one instance a finger (acg 108, tia_core 130 instances, no m= and no ng=),
+       each its own draw. Extracted chain at tt 142 s, eye 52 s (one thread each); the whole
+       signoff run of daulux 2 min 43 s on 8 cores.
+   * - R10
+     - stab_acg read gm1 and gm_B R_B through device probes, which the extracted acg renumbers.
+     - major
+     - gm_B R_B as abs(v(g1p)/v(bgp)) at 30 MHz, the 30 MHz input conductance, RD's current
+       from its drop against a replica rppd; the operating-point review keeps its device probes
+       and runs with --schematic.
+     - stab_acg at every corner with the acg layout key.
+     - pm_acg 78.8 deg worst (ss_cold); gm_B R_B 2.98 to 3.90, RD's current 277 to 362 uA.
+   * - C1
+     - Crossings of the specification's ranges: transimpedance margin near 1 dB at ss, 85 C,
+       bcs passives; fast-range peaking near 5 dB at the cold, high-supply crossings.
+     - major
+     - Rf and the feedback cap of C3 set on the extracted core; crossings kept as a run.
+     - ``make crossings`` (ac, offset, stab_core, stab_dc, stab_acg, startup at four
+       crossings), doc/crossings.md.
+     - Every row met at every crossing. zt_fast 60.33 dBohm at ss, 85 C, bcs: **0.33 dB over
+       its limit, short of the 1.5 dB aim**, the price of bw_fast on the extracted core (1.79
+       GHz at ss_hot); zt_slow 67.65 there. Fast-range peaking 3.33 dB at the two cold,
+       high-supply crossings (pm_fast 56.0 deg), at most 2.7 dB at the corners.
+   * - C2
+     - The first drawn ACG and core put unequal capacitance on their two halves: with no
+       mismatch the chain's supply gain read 0.042 (ACG) and 0.021 V/V (core) at 1 GHz.
+     - major
+     - Cross-quads for every matched pair, wiring mirrored between the halves, p and n nets
+       equal within 0.2 fF.
+     - psrr with one block extracted and no mismatch; supply_gain with its samples.
+     - 0.0036 (ACG) and 0.0020 V/V (core) with no mismatch. Failure notes, "Supply gain
+       0.042 V/V from the drawn ACG with no mismatch".
+   * - C3
+     - Extracted wiring against the schematic's estimates: bw_fast fell to 1.74 GHz at ss_hot.
+     - major
+     - Node X sets the bandwidth (+20 fF there costs 3.6%, under 1% elsewhere); Rf fast
+       trimmed to about 2.2 kohm, core input pair 48 um, feedback cap 2.2 x 3.0 um.
+     - ``signoff extract``; ac at every corner.
+     - Extracted against estimated: IN 39.8 fF in the ACG (estimate 20 fF between blocks),
+       G1 25.7 (10), Cc to MB 37.1 (5, with Cc's bottom plate), X 14.8 in the ACG plus 11.2
+       in the core (15 between blocks), stage-1 drains 30.8 (15), core outputs 23.5 (none in
+       the block), fast Rf node 4.6 (5). **G1, the Cc node and the stage-1 drains exceed 1.5
+       times their estimates**; the drawn devices' own contact metal is most of it. bw_fast
+       1.79 GHz at ss_hot (2.4% over its limit), noise 17.2 pA/rtHz at ss_hot (16.1 on the
+       schematic).
+   * - C4
+     - The block rows: the ACG's 30 MHz input conductance alone reads below the chain's,
+       since X carries the core's capacitance but not its feedback.
+     - minor
+     - signoff/acg.toml judges the input pole f1 (at least 3.5 GHz); signoff/tia_core.toml
+       the forward gain A at 10 MHz (at least 6).
+     - ``signoff run signoff/acg.toml`` and ``signoff/tia_core.toml``.
+     - f1 4.12 GHz worst (ss_hot); the block's conductance 11.9 mS at ss_hot. A 9.46 worst
+       (ss_hot). Both pass DRC and LVS; the planted crossed-gate fault fails LVS.

@@ -12,10 +12,13 @@ set size {
     r1  {w 1   l 4.6}
     r2  {w 1   l 3.3}
     rfs {w 0.5 l 38.4}
-    rfa {w 0.5 l 11}
-    cf  {w 2.2 l 3.6}
+    rfa {w 0.5 l 10}
+    cf  {w 2.2 l 3.0}
 }
 set gap 1.0
+# the input channel between the rows of pair 1, and the crossings' half width
+set gin 1.4
+set e 0.5
 
 # generator geometry: gate contact row past the finger end, via strip pulled in from it,
 # guard ring metal in from the cell's edge, resistor head in from the cell's edge
@@ -24,11 +27,19 @@ set sd 0.135
 set ring 0.46
 set head 1.21
 
+# the block is mirrored about x = 0 with its halves swapped: a shape drawn at x is drawn at -x
+# too, where the p half's net is the n half's; only the crossings at the axis are drawn once
+set both 1
+proc sides {} {expr {$::both ? {1 -1} : {1}}}
 proc g {v} {expr {round($v / 0.005) * 0.005}}
 proc rect {layer x1 y1 x2 y2} {
-    box values [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
-        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
-    paint $layer
+    foreach s [sides] {
+        set a [expr {$s * $x1}]
+        set b [expr {$s * $x2}]
+        box values [g [expr {min($a, $b)}]]um [g [expr {min($y1, $y2)}]]um \
+            [g [expr {max($a, $b)}]]um [g [expr {max($y1, $y2)}]]um
+        paint $layer
+    }
 }
 proc hw {layer y x1 x2 {w 0.4}} {
     set y [g $y]
@@ -54,6 +65,24 @@ proc pad2 {x y {w 0.4} {h 0.4}} {
 proc tag {name layer x y} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
     label $name c $layer
+}
+# a crossing at the axis between two lines: the net at (-e, ya) goes to (e, yb) on metal 4,
+# the one at (-e, yb) to (e, ya) on metal 5
+proc cross {ya yb} {
+    set ::both 0
+    set e $::e
+    set ym [expr {($ya + $yb) / 2}]
+    via 3 4 -$e $ya
+    vw m4 -$e $ya $ym
+    hw m4 $ym -$e $e 0.2
+    vw m4 $e $ym $yb
+    via 3 4 $e $yb
+    via 3 5 -$e $yb
+    vw m5 -$e $ym $yb
+    hw m5 $ym -$e $e 0.2
+    vw m5 $e $ya $ym
+    via 3 5 $e $ya
+    set ::both 1
 }
 
 # device cells; a one-finger twin gives the finger pitch from the two bounding boxes
@@ -94,19 +123,24 @@ proc mos {cell kind pars {short 0}} {
     return [dict create hw [lindex $b 2] hh [lindex $b 3] p [expr {2 * ([lindex $b1 2] - [lindex $b2 2])}] \
         w $w nf [dict get $pars nf] u [expr {$strip - 0.2}] v $low bar [expr {$w / 2.0 + $::gc}]]
 }
+# a resistor cell is two bars, one of each half or both of one half
 proc res {cell pars} {
-    set b [device $cell rppd [dict merge {nx 4 bar 0} $pars]]
+    set b [device $cell rppd [dict merge {nx 2 bar 0} $pars]]
     set b1 [device ${cell}_one rppd [dict merge {nx 1 bar 0} $pars]]
-    return [dict create hw [lindex $b 2] hh [lindex $b 3] p [expr {([lindex $b 2] - [lindex $b1 2]) * 2 / 3}]]
+    return [dict create hw [lindex $b 2] hh [lindex $b 3] p [expr {2 * ([lindex $b 2] - [lindex $b1 2])}]]
 }
-proc place {cell x y} {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
-    getcell $cell child 0 0
+# a cell at (x, y) and, mirrored, at (-x, y); flip turns it upside down
+proc place {cell x y {flip 0}} {
+    foreach s [expr {$x == 0 ? 1 : [sides]}] {
+        box values [g [expr {$s * $x}]]um [g $y]um [g [expr {$s * $x}]]um [g $y]um
+        getcell $cell child 0 0
+        if {$flip} {upsidedown}
+    }
 }
 # x of column j (0 .. nf) of a group centred at x
 proc col {d x j} {expr {$x + ($j - [dict get $d nf] / 2.0) * [dict get $d p]}}
-# x of bar i of a resistor array centred at x
-proc bar {d x i} {expr {$x + ($i - 1.5) * [dict get $d p]}}
+# x of bar i (0 outer, 1 inner on the left) of a resistor cell centred at x
+proc bar {d x i} {expr {$x + ($i - 0.5) * [dict get $d p]}}
 # a group's columns of one kind: drains (even) or sources (odd)
 proc cols {d x kind} {
     set out {}
@@ -152,346 +186,262 @@ foreach v {hw hh p u v bar} {
     foreach d {M1 D1 M2 D2 T1 T2 SW IN IP R1 R2 RS RA CF} {catch {set $d.$v [dict get [set $d] $v]}}
 }
 
-# stack: tail 1, pair 1, pair 2, tail 2, from the bottom
+# stack on the axis, from the bottom: tail 1, pair 1, pair 2, tail 2. each pair is a cross
+# quad of two rows with a dummy at each end: pair 1 has its p half (A) lower left and upper
+# right, pair 2 upper left and lower right. pair 2's upper row is upside down, so that both
+# rows' drains face the channel between them
 set yT1 0
-set yS1 [expr {$yT1 + ${T1.hh} + $gap + ${M1.hh}}]
-set yS2 [expr {$yS1 + ${M1.hh} + $gap + ${M2.hh}}]
-set yT2 [expr {$yS2 + ${M2.hh} + $gap + ${T2.hh}}]
-
-# pair rows: dummy A B B A dummy, abutted; A is the p half
-proc row {G D} {
-    set w [expr {4 * [dict get $G hw] + 2 * [dict get $D hw]}]
-    set x [expr {-$w}]
-    set xs {}
-    foreach part {d g g g g d} {
-        set c [expr {$part eq "g" ? $G : $D}]
-        set x [expr {$x + [dict get $c hw]}]
-        lappend xs $x
-        set x [expr {$x + [dict get $c hw]}]
-    }
-    return $xs
+set yA [expr {$yT1 + ${T1.hh} + $gap + ${M1.hh}}]
+set yB [expr {$yA + 2 * ${M1.hh} + $gin}]
+set yC [expr {$yB + ${M1.hh} + $gap + ${M2.hh}}]
+set yD [expr {$yC + 2 * ${M2.hh} + $gap}]
+set yT2 [expr {$yD + ${M2.hh} + $gap + ${T2.hh}}]
+set x1 [expr {-${M1.hw}}]
+set x2 [expr {-${M2.hw}}]
+foreach y [list $yA $yB] {
+    place m1 $x1 $y
+    place m1d [expr {2 * $x1 - ${D1.hw}}] $y
+    dummy $D1 [expr {2 * $x1 - ${D1.hw}}] $y
 }
-set x1 [row $M1 $D1]
-set x2 [row $M2 $D2]
-foreach {cell xs y D} [list m1 $x1 $yS1 $D1 m2 $x2 $yS2 $D2] {
-    place ${cell}d [lindex $xs 0] $y
-    place ${cell}d [lindex $xs 5] $y
-    dummy $D [lindex $xs 0] $y
-    dummy $D [lindex $xs 5] $y
-    foreach x [lrange $xs 1 4] {place $cell $x $y}
+foreach y [list $yC $yD] f {0 1} {
+    place m2 $x2 $y $f
+    place m2d [expr {2 * $x2 - ${D2.hw}}] $y $f
+    dummy $D2 [expr {2 * $x2 - ${D2.hw}}] $y
 }
 place t1 0 $yT1
 place t2 0 $yT2
-set A1 [list [lindex $x1 1] [lindex $x1 4]]
-set B1 [list [lindex $x1 2] [lindex $x1 3]]
-set A2 [list [lindex $x2 1] [lindex $x2 4]]
-set B2 [list [lindex $x2 2] [lindex $x2 3]]
-set ws [expr {max([lindex $x1 5] + ${D1.hw}, [lindex $x2 5] + ${D2.hw}, ${T1.hw}, ${T2.hw})}]
 
-# margin lanes left of the stack: vbn, vss
-set xvbn [expr {-$ws - 0.6}]
-set xvss [expr {-$ws - 1.2}]
+# lanes beside the pairs, over the tails: vbn, vss
+set xvbn [expr {2 * $x2 - 2 * ${D2.hw} - 0.5}]
+set xvss [expr {$xvbn - 0.6}]
 
-# right column: r1 above pair 1, r2 above r1
-set xr [expr {$ws + $gap + ${R1.hw}}]
-set yR1 [expr {$yS1 + ${M1.hh} + $gap + ${R1.hh}}]
-set yR2 [expr {$yR1 + ${R1.hh} + $gap + ${R2.hh}}]
-place r1 $xr $yR1
-place r2 $xr $yR2
-
-# pair 1 straps: an, ap, t1; gates: inp from the bottom contact rows, inn from the top ones
-set yan [expr {$yS1 + ${M1.u}}]
-set yap [expr {$yS1 + ${M1.v}}]
-set yt1 [expr {$yS1 - ${M1.u}}]
-set xright [expr {[bar $R1 $xr 3] + 0.3}]
-set xleft [expr {min([lindex $A2 0], [col $M1 [lindex $A1 0] 0]) - 0.3}]
-hw m3 $yan $xleft $xright
-hw m3 $yap [expr {min([lindex $B2 0], [col $M1 [lindex $B1 0] 0]) - 0.3}] $xright
-hw m3 $yt1 [col $M1 [lindex $A1 0] 0] [col $M1 [lindex $A1 1] [dict get $M1 nf]]
-foreach x $A1 {foreach c [cols $M1 $x d] {via 2 3 $c $yan}}
-foreach x $B1 {foreach c [cols $M1 $x d] {via 2 3 $c $yap}}
-foreach x [concat $A1 $B1] {foreach c [cols $M1 $x s] {via 2 3 $c $yt1}}
-# inputs (node X, the costliest capacitance): lines in the gaps below and above pair 1, clear
-# of its straps, with stubs to the gate rows (wide over the contacts' metal-2 tabs); they come
-# in beside pair 1, inn outside inp
-set xip [expr {[lindex $x1 0] - ${D1.hw} - 1.5}]
-set xin [expr {$xip - 1.5}]
-set yinp [expr {$yS1 - ${M1.hh} - $gap / 2}]
-set yinn [expr {$yS1 + ${M1.hh} + $gap / 2}]
-hw m3 $yinp $xip [lindex $A1 1]
-hw m3 $yinn $xin [lindex $B1 1]
-foreach xs [list $A1 $B1] y [list $yinp $yinn] s {-1 1} {
-    foreach x $xs {
-        set c [col $M1 $x [expr {[dict get $M1 nf] / 2}]]
-        vw m2 $c [expr {$yS1 + $s * ${M1.bar}}] $y 0.72
-        via 2 3 $c $y
-    }
-}
-
-# pair 2: outp, outn straps a group each, up or down to metal 5; t2; gate contacts down to an, ap
-set yop [expr {$yS2 + ${M2.u}}]
-set yon [expr {$yS2 + ${M2.v}}]
-set ylop [expr {$yop + 1.0}]
-set ylon [expr {$yon - 1.0}]
-set yt2 [expr {$yS2 - ${M2.u}}]
-hw m3 $yt2 [col $M2 [lindex $A2 0] 0] [col $M2 [lindex $A2 1] [dict get $M2 nf]]
-foreach xs [list $A2 $B2] y [list $yop $yon] yl [list $ylop $ylon] {
-    foreach x $xs {
-        hw m3 $y [col $M2 $x 0] [col $M2 $x [dict get $M2 nf]]
-        foreach c [cols $M2 $x d] {via 2 3 $c $y}
-        set c [col $M2 $x 2]
-        via 3 4 $c $y
-        vw m4 $c $y $yl
-        via 4 5 $c $yl
-    }
-}
-foreach x [concat $A2 $B2] {foreach c [cols $M2 $x s] {via 2 3 $c $yt2}}
-set yg2 [expr {$yS2 - ${M2.bar}}]
-foreach xs [list $A2 $B2] y [list $yan $yap] {
-    foreach x $xs {
-        via 2 4 $x $yg2
-        vw m4 $x $yg2 $y
-        via 3 4 $x $y
-    }
-}
-
-# tails: drains up to the pair's source strap, sources on vss, gates on vbn
-foreach T [list $T1 $T2] y [list $yT1 $yT2] s {-1 1} ys [list $yt1 $yt2] G [list $M1 $M2] xs [list $x1 $x2] {
+# tails: drains towards the pairs, sources on vss, gates on vbn
+foreach T [list $T1 $T2] y [list $yT1 $yT2] s {-1 1} {
     set yd [expr {$y - $s * [dict get $T u]}]
     set yv [expr {$y + $s * [dict get $T u]}]
     set yb [expr {$y + $s * [dict get $T bar]}]
-    set cs [lmap x [lrange $xs 1 4] {col $G $x 1}]
-    hw m3 $yd [tcl::mathfunc::min [col $T 0 0] {*}$cs] [tcl::mathfunc::max [col $T 0 [dict get $T nf]] {*}$cs]
-    hw m3 $yv $xvss [col $T 0 [dict get $T nf]]
-    hw m3 $yb $xvbn [col $T 0 [dict get $T nf]]
+    set xt [tie $T 0 $yv -1]
+    hw m3 $yd [col $T 0 0] 0
+    hw m3 $yv [expr {min($xt, $xvss)}] 0
+    hw m3 $yb [expr {min([col $T 0 0], $xvbn)}] 0
     foreach c [cols $T 0 d] {via 2 3 $c $yd}
     foreach c [cols $T 0 s] {via 2 3 $c $yv}
-    foreach j [list 1 [expr {[dict get $T nf] - 1}]] {via 2 3 [col $T 0 $j] $yb}
-    tie $T 0 $yv -1
-    foreach c $cs {
-        vw m4 $c $yd $ys
-        via 3 4 $c $yd
-        via 3 4 $c $ys
-    }
+    via 2 3 [col $T 0 1] $yb
     via 3 4 $xvss $yv
     via 3 4 $xvbn $yb
 }
-set yvbn1 [expr {$yT1 - ${T1.bar}}]
-set yvbn2 [expr {$yT2 + ${T2.bar}}]
-vw m4 $xvbn $yvbn1 $yvbn2
+set ytd1 [expr {$yT1 + ${T1.u}}]
+set ytd2 [expr {$yT2 - ${T2.u}}]
+vw m4 $xvbn [expr {$yT1 - ${T1.bar}}] [expr {$yT2 + ${T2.bar}}]
 
-# r1: bottom heads on an (bars 0, 3) and ap (bars 1, 2), top heads on vdd
-set yh [expr {$yR1 - ${R1.hh} + $head}]
-foreach i {0 1 2 3} y [list $yan $yap $yap $yan] {
-    set x [bar $R1 $xr $i]
-    pad2 $x $yh
-    via 2 4 $x $yh
-    vw m4 $x $yh $y
-    via 3 4 $x $y
+# pair 1: t1 straps across each row, up from tail 1 on two source columns; an, ap straps a group
+foreach y [list $yA $yB] j {1 3} {
+    set ys [expr {$y - ${M1.u}}]
+    hw m3 $ys [col $M1 $x1 0] 0
+    foreach c [cols $M1 $x1 s] {via 2 3 $c $ys}
+    hw m3 [expr {$y + ${M1.u}}] [col $M1 $x1 0] [col $M1 $x1 [dict get $M1 nf]]
+    foreach c [cols $M1 $x1 d] {via 2 3 $c [expr {$y + ${M1.u}}]}
+    set c [col $M1 $x1 $j]
+    vw m4 $c $ytd1 $ys
+    via 3 4 $c $ytd1
+    via 3 4 $c $ys
 }
-set xvddr [expr {$xr + ${R1.hw} + 0.3}]
-foreach R [list $R1 $R2] y [list $yR1 $yR2] {
-    set yh [expr {$y + [dict get $R hh] - $head}]
-    hw m3 $yh [bar $R $xr 0] $xvddr
-    foreach i {0 1 2 3} {
-        pad2 [bar $R $xr $i] $yh
-        via 2 3 [bar $R $xr $i] $yh
-    }
-    via 3 4 $xvddr $yh
+# inputs (node X, the costliest capacitance): the lower row's top gate contacts and the upper
+# row's bottom ones, on two lines in the channel that cross at the axis; inn goes out left
+set y1 [expr {$yA + ${M1.hh}}]
+set y2 [expr {$yB - ${M1.hh}}]
+foreach y [list $yA $yB] yl [list $y1 $y2] s {1 -1} {
+    vw m2 $x1 [expr {$y + $s * ${M1.bar}}] $yl 0.72
+    via 2 3 $x1 $yl
+}
+hw m3 $y1 $x1 -$e
+cross $y1 $y2
+
+# an from the lower row up to pair 2's upper row, ap from the upper row to pair 2's lower row;
+# both out left to r1 on two lines in the channel above pair 1, which cross at the axis
+set ya1 [expr {$yB + ${M1.u} + 0.65}]
+set ya2 [expr {$yC - ${M2.bar} - 0.65}]
+set xan $x1
+set xap [col $M1 $x1 0]
+foreach x [list $xan $xap] y [list $yA $yB] yg [list [expr {$yD - ${M2.bar}}] [expr {$yC - ${M2.bar}}]] yl [list $ya1 $ya2] {
+    via 3 4 $x [expr {$y + ${M1.u}}]
+    vw m4 $x [expr {$y + ${M1.u}}] $yg
+    via 2 4 $x $yg
+    via 3 4 $x $yl
+}
+cross $ya1 $ya2
+
+# pair 2: t2 straps across each row, down from tail 2 on four source columns; outn (lower
+# row) and outp (upper row) drain straps cross at the axis
+set yo1 [expr {$yC + ${M2.u}}]
+set yo2 [expr {$yD - ${M2.u}}]
+foreach ys [list [expr {$yC - ${M2.u}}] [expr {$yD + ${M2.u}}]] {
+    hw m3 $ys [col $M2 $x2 0] 0
+    foreach c [cols $M2 $x2 s] {via 2 3 $c $ys}
+}
+foreach j {1 5 3 7} ys [list [expr {$yC - ${M2.u}}] [expr {$yC - ${M2.u}}] [expr {$yD + ${M2.u}}] [expr {$yD + ${M2.u}}]] {
+    set c [col $M2 $x2 $j]
+    vw m4 $c $ys $ytd2
+    via 3 4 $c $ys
+    via 3 4 $c $ytd2
+    via 3 4 $c [expr {$yD + ${M2.u}}]
+}
+foreach y [list $yo1 $yo2] {foreach c [cols $M2 $x2 d] {via 2 3 $c $y}}
+set xo [expr {[col $M2 $x2 0] - 0.4}]
+hw m3 $yo2 $xo -$e
+via 3 5 $xo $yo2
+cross $yo1 $yo2
+
+# r1 and r2 beside the pairs, a p and an n bar in each cell: r1's top heads on the an line
+# (inner bar) and up to the ap line (outer), r2's bottom heads on the outn line (inner) and
+# up to the outp line (outer); the other heads on vdd
+set xR [expr {$xvss - 0.6 - ${R1.hw}}]
+set xvdd [expr {$xR - ${R1.hw} - 0.5}]
+set yR1 [expr {$ya1 - ${R1.hh} + $head}]
+set yR2 [expr {$yo1 + ${R2.hh} - $head}]
+place r1 $xR $yR1
+place r2 $xR $yR2
+set xi [bar $R1 $xR 1]
+set xu [bar $R1 $xR 0]
+hw m3 $ya1 $xi -$e
+hw m3 $ya2 $xu -$e
+hw m3 $yo1 $xi -$e
+foreach y [list $ya1 $yo1] yz [list $ya2 $yo2] t {4 5} {
+    pad2 $xi $y
+    via 2 3 $xi $y
+    pad2 $xu $y
+    via 2 4 $xu $y
+    vw m4 $xu $y $yz
+    via [expr {$t - 1}] $t $xu $yz
+}
+foreach y [list [expr {$yR1 - ${R1.hh} + $head}] [expr {$yR2 + ${R2.hh} - $head}]] {
+    hw m3 $y $xvdd $xi
+    foreach x [list $xi $xu] {pad2 $x $y; via 2 3 $x $y}
+    via 3 4 $xvdd $y
 }
 
-# left column: rf switches, fast rf, slow rf, range inverters
-set xsn [expr {$xvss - 0.6 - $gap - ${SW.hw}}]
-set xsp [expr {$xsn - 2 * ${SW.hw}}]
-place sw $xsn $yS1
-place sw $xsp $yS1
-set xa [expr {$xsp - ${SW.hw} - $gap - ${RA.hw}}]
+# left column, from the stack out: the fast-range switch with cf above it, the fast rf, the
+# slow rf. the switch's sources sit on the inn line, its drains on the fap line (metal 5)
+set xS [expr {$xvdd - 0.5 - max(${SW.hw}, ${CF.hw})}]
+set xa [expr {$xS - max(${SW.hw}, ${CF.hw}) - $gap - ${RA.hw}}]
 set xb [expr {$xa - ${RA.hw} - $gap - ${RS.hw}}]
-set ysw [expr {$yS1 + ${SW.u}}]
-set ysn [expr {$yS1 + ${SW.v}}]
-set ysl [expr {$yS1 - ${SW.u}}]
-# input lines under the left column: inp level with its line under pair 1, inn on the
-# switches' source row; rangeb between fap and the outputs; the fast rf's bottom heads on fan
-set ylp $yinp
-set yln $ysl
-set yrb [expr {($ysw + $ylon) / 2}]
-set yRA [expr {$ysn + ${RA.hh} - $head}]
-set yRS [expr {($yS1 + ($ylop + $ylon) / 2) / 2}]
+set ysw [expr {$y2 + ${SW.u}}]
+set yf [expr {$ysw + ${SW.u}}]
+place sw $xS $ysw
+hw m3 $y2 [bar $RS $xb 0] -$e
+via 2 3 $xS $y2
+hw m3 $yf [col $SW $xS 0] [col $SW $xS 2]
+foreach c [cols $SW $xS d] {via 2 3 $c $yf}
+via 3 5 [col $SW $xS 0] $yf
+hw m5 $yf [bar $RA $xa 0] $xS
+set ytie [expr {$ysw - 0.6}]
+set xt [tie $SW $xS $ytie 1]
+hw m3 $ytie $xt $xvdd
+via 3 4 $xvdd $ytie
+# cf above: top plate (topmetal 1) down onto the fap line, bottom plate (metal 5) up to outp
+set ycf [expr {$ysw + ${SW.hh} + 0.3 + ${CF.hh}}]
+place cf $xS $ycf
+rect m5 [expr {$xS - 0.31}] [expr {$yf - 0.31}] [expr {$xS + 0.31}] [expr {$yf + 0.31}]
+rect via5 [expr {$xS - 0.31}] [expr {$yf - 0.31}] [expr {$xS + 0.31}] [expr {$yf + 0.31}]
+rect m6 [expr {$xS - 0.82}] [expr {$yf - 0.63}] [expr {$xS + 0.82}] $ycf
+via 4 5 [expr {$xS + 0.9}] [expr {$ycf + 1.2}]
+vw m4 [expr {$xS + 0.9}] [expr {$ycf + 1.2}] $yo2
+via 4 5 [expr {$xS + 0.9}] $yo2
+# the rf cells: bottom heads on fap (fast) or inn (slow), top heads joined and up to outp
+set yRA [expr {$yf + ${RA.hh} - $head}]
+set yRS [expr {$y2 + ${RS.hh} - $head}]
 place rfa $xa $yRA
 place rfs $xb $yRS
-
-# switches: fap/inn on the left one, fan/inp on the right one, gates on rangeb
-foreach x [list $xsp $xsn] yf [list $ysw $ysn] yi [list $yln $ylp] {
-    set nf [dict get $SW nf]
-    hw m3 $yf [col $SW $x 0] [col $SW $x $nf]
-    hw m3 $ysl [col $SW $x 0] [col $SW $x $nf]
-    foreach c [cols $SW $x d] {via 2 3 $c $yf}
-    foreach c [cols $SW $x s] {via 2 3 $c $ysl}
-    set c [col $SW $x 1]
-    if {$yi == $ysl} {
-        via 3 5 $c $ysl
-    } else {
-        via 3 4 $c $ysl
-        vw m4 $c $ysl $yi
-        via 4 5 $c $yi
-    }
-    via 3 5 [col $SW $x 0] $yf
-    via 2 3 [col $SW $x 1] [expr {$yS1 + ${SW.bar}}]
+foreach i {0 1} {
+    pad2 [bar $RA $xa $i] $yf
+    via 2 5 [bar $RA $xa $i] $yf
+    pad2 [bar $RS $xb $i] $y2
+    via 2 3 [bar $RS $xb $i] $y2
 }
-# rangeb comes down left of the caps onto the gate strap
-set xrb [expr {$xa + ${RA.hw} - 0.3}]
-hw m3 [expr {$yS1 + ${SW.bar}}] $xrb [col $SW $xsn $nf]
-via 3 4 $xrb [expr {$yS1 + ${SW.bar}}]
-vw m4 $xrb [expr {$yS1 + ${SW.bar}}] $yrb
-via 4 5 $xrb $yrb
-set xvdds [tie $SW $xsp $yS1 -1 4]
-
-# cf above the switches, mirrored about their middle: bottom plate (metal 5) on the output,
-# top plate (topmetal 1) down onto the fap or fan line
-set xcp [expr {($xsp + $xsn) / 2 - ${CF.hw} - 0.3}]
-set xcn [expr {($xsp + $xsn) / 2 + ${CF.hw} + 0.3}]
-set ycf [expr {$ysw + 0.31 + 0.3 + ${CF.hh}}]
-foreach x [list $xcp $xcn] yf [list $ysw $ysn] yo [list $ylop $ylon] s {1 -1} {
-    place cf $x $ycf
-    rect m5 [expr {$x - 0.31}] [expr {$yf - 0.31}] [expr {$x + 0.31}] [expr {$yf + 0.31}]
-    rect via5 [expr {$x - 0.31}] [expr {$yf - 0.31}] [expr {$x + 0.31}] [expr {$yf + 0.31}]
-    rect m6 [expr {$x - 0.82}] [expr {$yf - 0.63}] [expr {$x + 0.82}] $ycf
-    set xo [expr {$x + $s * 0.9}]
-    via 4 5 $xo [expr {$ycf + 1.2}]
-    vw m4 $xo [expr {$ycf + 1.2}] $yo
-    via 4 5 $xo $yo
-}
-
-# resistor arrays: top heads on the outputs (the slow rf has its n half outside), the fast
-# rf's bottom heads up to fap and fan
-foreach R [list $RA $RS] x [list $xa $xb] y [list $yRA $yRS] hs {{0 1 1 0} {1 0 0 1}} {
+foreach R [list $RA $RS] x [list $xa $xb] y [list $yRA $yRS] {
     set yt [expr {$y + [dict get $R hh] - $head}]
-    foreach i {0 1 2 3} h $hs {
-        set c [bar $R $x $i]
-        pad2 $c $yt
-        via 2 4 $c $yt
-        vw m4 $c $yt [lindex [list $ylop $ylon] $h]
-        via 4 5 $c [lindex [list $ylop $ylon] $h]
-    }
+    hw m3 $yt [bar $R $x 0] [bar $R $x 1]
+    foreach i {0 1} {pad2 [bar $R $x $i] $yt; via 2 3 [bar $R $x $i] $yt}
+    via 3 4 [bar $R $x 1] $yt
+    vw m4 [bar $R $x 1] $yt $yo2
+    via 4 5 [bar $R $x 1] $yo2
 }
-set yb [expr {$yRA - ${RA.hh} + $head}]
-foreach i {0 1 2 3} y [list $ysw $ysn $ysn $ysw] {
-    set c [bar $RA $xa $i]
-    pad2 $c $yb
-    via 2 4 $c $yb
-    vw m4 $c $yb $y
-    via 4 5 $c $y
-}
-# the slow rf's input heads: bars 1, 2 (inn) joined on metal 3, bars 0, 3 (inp) on metal 4
-# below the heads, and one drop a net, so that inp and inn come out equal
-set yb [expr {$yRS - ${RS.hh} + $head}]
-set ys [expr {$yb - 0.7}]
-foreach i {0 1 2 3} {pad2 [bar $RS $xb $i] $yb}
-foreach i {0 3} {via 2 4 [bar $RS $xb $i] $yb; vw m4 [bar $RS $xb $i] $yb $ys}
-hw m4 $ys [bar $RS $xb 0] [bar $RS $xb 3] 0.2
-foreach i {1 2} {via 2 3 [bar $RS $xb $i] $yb}
-hw m3 $yb [bar $RS $xb 1] [bar $RS $xb 2]
-via 3 4 [bar $RS $xb 1] $yb
-foreach i {3 1} y [list $ylp $yln] {
-    vw m4 [bar $RS $xb $i] $yb $y
-    via 4 5 [bar $RS $xb $i] $y
-}
+hw m5 $yo2 [bar $RS $xb 1] $xo
 
-# range inverters at the edge: inv2 drives rangeb, inv1 drives rangen
-set xi2 [expr {$xb - ${RS.hw} - $gap - ${IP.hw}}]
-set xi1 [expr {$xi2 - 2 * ${IP.hw} - $gap}]
-set yP [expr {$yS1 + $gap / 2 + ${IP.hh}}]
-set yN [expr {$yS1 - $gap / 2 - ${IN.hh}}]
+# range inverters beside tail 2, mirrored: inv1 (left) drives rangen, inv2 (right) drives
+# rangeb; nmos on tail 2's vss strap, pmos below it. rangen crosses over tail 2 on metal 5,
+# rangeb runs along the top and down beside the switches onto their top gate contacts
+set xI [expr {$xvdd - 0.5 - ${IP.hw} - 0.3}]
+set yN [expr {$yT2 + ${T2.u}}]
+set yM [expr {$yN - ${IN.hh} - $gap / 2}]
+set yP [expr {$yM - $gap / 2 - ${IP.hh}}]
 set ip [expr {${IP.p} / 2}]
-foreach x [list $xi1 $xi2] {
-    place ivp $x $yP
-    place ivn $x $yN
-    set xo [expr {$x - $ip - 0.6}]
-    hw m3 $yP $xo [expr {$x - $ip}]
-    hw m3 $yN $xo [expr {$x - $ip}]
-    via 2 3 [expr {$x - $ip}] $yP
-    via 2 3 [expr {$x - $ip}] $yN
-    vw m4 $xo $yN $yP
-    via 3 4 $xo $yP
-    via 3 4 $xo $yN
-    set xv [expr {$x + ${IP.hw} - $ring + 0.1}]
-    hw m3 $yP [expr {$x + $ip}] $xv
-    hw m3 $yN [expr {$x + $ip}] $xv
-    via 2 3 [expr {$x + $ip}] $yP
-    via 2 3 [expr {$x + $ip}] $yN
-    tie $IP $x $yP 1
-    tie $IN $x $yN 1
-    via 3 4 $xv $yP
-    via 3 4 $xv $yN
-    set ya [expr {$yP - ${IP.bar}}]
-    set yb [expr {$yN + ${IN.bar}}]
-    foreach y [list $ya $yb [expr {$yP + ${IP.bar}}] [expr {$yN - ${IN.bar}}]] {pad2 $x $y 0.8 0.2}
-    via 2 4 $x $ya
-    via 2 4 $x $yb
-    vw m4 $x $ya $yb
-    lappend xvs $xv
-    lappend xos $xo
+place ivp $xI $yP
+place ivn $xI $yN
+set xq [expr {$xI - $ip - 0.6}]
+set xv [expr {$xI + ${IP.hw} - $ring + 0.1}]
+foreach y [list $yP $yN] D [list $IP $IN] {
+    hw m3 $y $xq [expr {$xI - $ip}]
+    via 2 3 [expr {$xI - $ip}] $y
+    via 2 3 [expr {$xI + $ip}] $y
+    via 3 4 $xq $y
+    tie $D $xI $y 1
 }
-hw m3 $yS1 [lindex $xos 0] $xi2
-via 3 4 [lindex $xos 0] $yS1
-via 3 4 $xi2 $yS1
-set xo2 [lindex $xos 1]
-vw m4 $xo2 $yP $yrb
-via 4 5 $xo2 $yrb
-
-# metal-5 lines
-set xl [expr {[bar $RS $xb 0] - 0.3}]
-hw m5 $ylp [expr {[bar $RS $xb 3] - 0.3}] $xip
-hw m5 $yln [expr {[bar $RS $xb 1] - 0.3}] $xin
-hw m5 $ylop $xl [expr {[bar $R2 $xr 3] + 0.3}]
-hw m5 $ylon $xl [expr {[bar $R2 $xr 3] + 0.3}]
-hw m5 $ysw [expr {[bar $RA $xa 0] - 0.3}] [expr {[col $SW $xsp 0] + 0.3}]
-hw m5 $ysn [expr {[bar $RA $xa 0] - 0.3}] [expr {$xcn + 0.3}]
-hw m5 $yrb [expr {$xo2 - 0.3}] $xrb
-via 3 5 $xip $yinp
-via 4 5 $xin $yln
-vw m4 $xin $yln $yinn
-via 3 4 $xin $yinn
-foreach i {0 1 2 3} y [list $ylop $ylon $ylon $ylop] {
-    set x [bar $R2 $xr $i]
-    set yb [expr {$yR2 - ${R2.hh} + $head}]
-    pad2 $x $yb
-    via 2 4 $x $yb
-    vw m4 $x $yb $y
-    via 4 5 $x $y
-}
+vw m4 $xq $yN $yP
+hw m3 $yP [expr {$xI + $ip}] $xvdd
+via 3 4 $xvdd $yP
+hw m3 $yN [expr {$xI + $ip}] [expr {$ring - 0.1 - ${T2.hw}}]
+set ya [expr {$yP + ${IP.bar}}]
+set yb [expr {$yN - ${IN.bar}}]
+foreach y [list $ya $yb [expr {$yP - ${IP.bar}}] [expr {$yN + ${IN.bar}}]] {pad2 $xI $y 0.8 0.2}
+via 2 4 $xI $ya
+via 2 4 $xI $yb
+vw m4 $xI $ya $yb
+set yrb [expr {$yT2 + ${T2.hh} + 0.5}]
+set xrb [expr {$xa + ${RA.hw} + 0.5}]
+set ysg [expr {$ysw + ${SW.bar}}]
+hw m3 $yrb $xrb 0
+via 3 4 $xrb $yrb
+vw m4 $xrb $ysg $yrb
+via 3 4 $xrb $ysg
+hw m3 $ysg $xrb $xS
+via 2 3 $xS $ysg
+set both 0
+via 4 5 $xq $yM
+via 4 5 [expr {-$xI}] $yM
+hw m5 $yM $xq [expr {-$xI}]
+vw m4 [expr {-$xq}] $yN $yrb
+via 3 4 [expr {-$xq}] $yrb
+set both 1
 
 # supplies: vdd on metal 5 along the top, vss along the bottom
-set ytop [expr {max($yRS + ${RS.hh}, $yT2 + ${T2.hh}, $yR2 + ${R2.hh}, $yP + ${IP.hh}) + 0.5}]
-set ybot [expr {min($yRS - ${RS.hh}, $yT1 - ${T1.hh}, $yRA - ${RA.hh}, $yN - ${IN.hh}) - 0.5}]
-set xe0 [expr {[lindex $xos 0] - 0.5}]
-set xe1 [expr {$xvddr + 0.5}]
-hw m5 $ytop $xe0 $xe1 0.8
-hw m5 $ybot $xe0 $xe1 0.8
-vw m4 $xvddr [expr {$yR1 + ${R1.hh} - $head}] $ytop
-vw m4 $xvss [expr {$yT2 + ${T2.u}}] $ybot
-foreach x [list $xvdds {*}$xvs] y [list $yS1 $yP $yP] {vw m4 $x $y $ytop}
-foreach x $xvs {vw m4 $x $yN $ybot}
-foreach x [list $xvddr $xvdds {*}$xvs] {via 4 5 $x $ytop}
-foreach x [list $xvss {*}$xvs] {via 4 5 $x $ybot}
+set ytop [expr {max($yRS + ${RS.hh}, $yrb + 0.5) + 0.5}]
+set ybot [expr {$yT1 - ${T1.hh} - 0.5}]
+set xe [expr {$xb - ${RS.hw} - 0.5}]
+hw m5 $ytop $xe 0 0.8
+hw m5 $ybot $xe 0 0.8
+vw m4 $xvss $ybot [expr {$yT2 + ${T2.u}}]
+via 4 5 $xvss $ybot
+vw m4 $xvdd $ytie $ytop
+via 4 5 $xvdd $ytop
 
 # ports and probed nets, labelled on metal
-tag inp m5 $xip $ylp
-tag inn m5 $xin $yln
-tag outp m5 $xvbn $ylop
-tag outn m5 $xvbn $ylon
-tag range m4 $xi1 $yS1
-tag vbn m4 $xvbn $yS1
-tag vdd m5 [expr {$xe0 + 0.5}] $ytop
-tag vss m5 [expr {$xe0 + 0.5}] $ybot
-tag an m3 [lindex $A1 0] $yan
-tag ap m3 [lindex $B1 0] $yap
-tag t1 m3 [lindex $A1 0] $yt1
-tag t2 m3 [lindex $A2 0] $yt2
-tag fap m5 [col $SW $xsp 0] $ysw
-tag fan m5 [col $SW $xsn 0] $ysn
-tag rangeb m5 $xo2 $yrb
-tag rangen m4 [lindex $xos 0] $yS1
+tag inp m3 $x1 $y1
+tag inn m3 [expr {-$x1}] $y1
+tag outp m3 $x2 $yo2
+tag outn m3 [expr {-$x2}] $yo2
+tag range m4 $xI $yM
+tag vbn m4 $xvbn $yA
+tag vdd m5 0 $ytop
+tag vss m5 0 $ybot
+tag an m3 [col $M1 $x1 0] [expr {$yA + ${M1.u}}]
+tag ap m3 [col $M1 [expr {-$x1}] 0] [expr {$yA + ${M1.u}}]
+tag t1 m3 0 [expr {$yA - ${M1.u}}]
+tag t2 m3 0 [expr {$yC - ${M2.u}}]
+tag fap m5 [col $SW $xS 0] $yf
+tag fan m5 [expr {-[col $SW $xS 0]}] $yf
+tag rangeb m3 0 $yrb
+tag rangen m4 $xq $yM
 
 select top cell
 puts "tia_core: [select bbox]"

@@ -18,72 +18,108 @@ Every block is transistors from the kit: sg13_lv MOS, rppd resistors and cap_cmi
 ```
 
 The ACG's boost (MB and RB per half, MB's gate AC-coupled to the input) multiplies the input
-stage's transconductance by 1 + gm_B R_B, about 4.9, which keeps the input pole of the 0.5 pF
+stage's transconductance by 1 + gm_B R_B, about 4 (3.0 at ss_hot to 3.9 at ff_cold), which keeps the input pole of the 0.5 pF
 photodiode far above the band. The DC loop steers the two input sinks differentially, so it
 adds no device at the input and cancels the photodiode's average current.
 
 ## Results
 
-All figures below come from `signoff run signoff/daulux.toml` on this commit (the run that CI
-makes), on the **schematic** with estimated wire loads (no block is drawn yet), at the corners of
-the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_cold
-(1.32 V, -20 C). Worst is the worst over the corners (and over the fixed-seed samples where the
-row has them). None comes from an extracted layout or from the model.
+All figures below come from `make signoff` on this commit (the run that CI makes), at the
+corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20
+C), ff_cold (1.32 V, -20 C). The ACG and the TIA core run on their **extracted layouts**
+(capacitance only, every finger its own instance and mismatch draw); the DC loop, the buffer
+and the bias run on the **schematic** with estimated wire loads, and so do the wires between
+the blocks (signoff labels such a mixed run "schematic"). Worst is the worst over the corners
+and over the fixed-seed samples where the row has them. No figure comes from the model, which
+is not built yet.
 
-| row | limit | worst | corner of the worst | source |
+| row | limit | worst | where | source |
 |---|---|---|---|---|
-| zt_fast, dBohm | >= 60 | 63.63 | ss_hot | schematic |
-| bw_fast, GHz | >= 1.75 | 2.01 | ss_hot | schematic |
-| zt_slow, dBohm | >= 66 | 69.49 | ss_hot | schematic |
-| bw_slow, GHz | >= 0.9 | 1.26 | ss_hot | schematic |
-| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 16.01 | ss_hot | schematic |
-| noise_stretch (goal, gates nothing) | <= 15 | 16.01, missed | ss_hot | schematic |
-| supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.059 | ss_cold sample 5 | schematic |
-| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.059, missed | ss_cold sample 5 | schematic |
-| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 224.9 | ss_hot | schematic |
-| offset, mV (16 samples a corner) | <= 15 | 4.88 | ss_hot sample 10 | schematic |
-| power, mW | <= 24 | 10.58 | tt | schematic |
-| function_tt, bit errors | 0 | 0 | tt | schematic |
-| function, bit errors | 0 | 0 | every corner | schematic |
-| pm_fast, deg | >= 45 | 66.1 | ff_cold | schematic |
-| pm_slow, deg | >= 45 | 119.2 | ff_cold | schematic |
-| pm_dc, deg | >= 45 | 71.3 | ff_cold | schematic |
-| pm_acg, deg | >= 45 | 78.4 | ff_cold | schematic |
-| startup, us | <= 20 | 5.28 | ss_cold | schematic |
+| zt_fast, dBohm | >= 60 | 63.09 | ss_hot | extracted acg and tia_core |
+| bw_fast, GHz | >= 1.75 | 1.792 | ss_hot | extracted acg and tia_core |
+| zt_slow, dBohm | >= 66 | 70.97 | ss_hot | extracted acg and tia_core |
+| bw_slow, GHz | >= 0.9 | 0.992 | ss_hot | extracted acg and tia_core |
+| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.16 | ss_hot | extracted acg and tia_core |
+| noise_stretch (goal, gates nothing) | <= 15 | 17.16, missed | ss_hot | extracted acg and tia_core |
+| supply_gain, V/V (12 samples a corner) | <= 0.1 | **0.1010, missed (pending)** | ff_cold sample 10 | extracted acg and tia_core |
+| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.1010, missed | ff_cold sample 10 | extracted acg and tia_core |
+| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 226.2 | ss_hot | extracted acg and tia_core |
+| offset, mV (16 samples a corner) | <= 15 | 2.72 | ss_cold sample 5 | extracted acg and tia_core |
+| power, mW | <= 24 | 10.50 | tt | extracted acg and tia_core |
+| function_tt, bit errors | 0 | 0 | tt | extracted acg and tia_core |
+| function, bit errors | 0 | 0 | every corner | extracted acg and tia_core |
+| pm_fast, deg | >= 45 | 64.9 | ff_cold | extracted acg and tia_core |
+| pm_slow, deg | >= 45 | 123.9 | tt | extracted acg and tia_core |
+| pm_dc, deg | >= 45 | 78.4 | ff_cold | extracted acg and tia_core |
+| pm_acg, deg | >= 45 | 78.8 | ss_cold | extracted acg and tia_core |
+| startup, us | <= 20 | 12.1 | ss_cold | extracted acg and tia_core |
 | model_bw, % | <= 10 | not measured | - | the model is not built (signoff/pending) |
 
-The verdict of that run is SIGNOFF OPEN: every binding row is met on the schematic, and what is
-not built yet (the drawn ACG and TIA core, the model and its bench, the datasheet, the layout and
-model faults) stands in signoff/pending. The design review's runs and their results are in
-doc/design_review.rst; the design failures met so far are in doc/failures.md.
+The verdict of that run is SIGNOFF OPEN. supply_gain misses its limit by 1% in one fixed-seed
+sample (sample 10 reads 0.069 to 0.101 at the four corners, the other 44 samples at most
+0.056; the schematic's worst is 0.088); it stands in signoff/pending with three recorded
+attempts (doc/failures.md, "Supply gain against mismatch"). The model, its bench and fault,
+and the datasheet stand there too. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF PASS:
+zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole, 4.12
+GHz worst against 3.5; the core's forward gain, 9.46 worst against 6), with a planted crossed
+gate in the core that LVS catches.
+
+Fast-range peaking is at most 2.7 dB at the corners. At the crossings of the specification's
+ranges (doc/crossings.md, from `make crossings`) every row is met; zt_fast has 0.33 dB of margin
+at ss, 85 C with bcs passives, and peaking reaches 3.3 dB at the cold, high-supply crossings.
+The operating-point review (`make review-op`, schematic) finds no MOS below its VDSAT at ss_cold
+or ff_cold; the four that stay short of a 50 mV margin are listed with their reasons in
+doc/design_review.rst (R6), with the other review findings and the extracted wiring against
+the schematic's estimates (C3). The design failures met so far are in doc/failures.md.
+
+| block | drawn by | area, um2 | layout |
+|---|---|---|---|
+| acg | layout/acg.tcl | 7790 | doc/acg_layout.png |
+| tia_core | layout/tia_core.tcl | 3712 | doc/tia_core_layout.png |
+
+Both are drawn from the kit's device generators: the matched pairs as cross-quads (p n over n p)
+with dummy fingers at the row ends, the two halves' wiring mirrored so that each net and its
+twin carry the same capacitance.
 
 ## Set-up
 
-The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice and
-the IHP SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means that everything that fails is on the pending list.
+The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice,
+Magic and KLayout's Python module ($PYTHON_EXE) and the IHP SG13G2 kit under PDK_ROOT. Its last
+line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
+that fails is on the pending list.
 
-    signoff run signoff/daulux.toml     # the main job: sign-off of the whole chain
-    make test                           # the tests of the measurement code (pytest)
+    make signoff     # the main job: sign-off of every configuration in signoff/
+    make test        # the measurement code's tests (pytest)
 
-`.ci/run` installs what the project uses (make, patch, and numpy and pytest in a venv), runs
-`make build` and `make test`, then `signoff run` on each configuration in signoff/, prints
-signoff/pending and each verdict, and fails on SIGNOFF FAIL or ERROR.
+Both build the venv build/venv from requirements.txt (numpy and pytest, with `python3 -m venv`,
+Debian's python3-venv) when it is missing. `make signoff` also draws the layouts into build/gds
+and runs `signoff run` on signoff/daulux.toml, acg.toml and tia_core.toml with the venv first
+on PATH, since the benches' scripts import numpy.
 
-While designing: `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `make review-op`
-and `make review-rb` are design-review runs (R6, R8).
+`.ci/run` installs what the project uses (make, patch, python3-venv), runs `make test` and
+`make build`, then `signoff run` on each configuration in signoff/, prints signoff/pending and
+each verdict, and fails on SIGNOFF FAIL or ERROR.
+
+While designing: `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `make crossings`
+writes doc/crossings.md; `make review-op` and `make review-rb` are design-review runs (R6, R8);
+`make layout-png` redraws the layout pictures in doc/ from the GDS (doc/layout_png.py).
 
 ## Layout of the project
 
 - design/: acg.sp, tia_core.sp, dc_cancel.sp, cml_buffer.sp, bias.sp (one block a file) and
-  daulux.sp, the top, which wires them with estimated wire loads.
+  daulux.sp, the top, which wires them with estimated wire loads between the blocks.
+- layout/: acg.tcl and tia_core.tcl, one Magic script a drawn block.
 - benches/: one ngspice deck per bench (ac, noise, psrr, eye, offset, power, chain, startup,
-  stab_core, stab_dc, stab_acg with acg_input, review_op), world.inc (photodiode, supply, load),
-  and the PRBS7 pattern files with their generator benches/prbs.py.
+  stab_core, stab_dc, stab_acg with acg_input, review_op), the block benches acg_block and
+  tia_core_block, world.inc (photodiode, supply, load), and the PRBS7 pattern files with their
+  generator benches/prbs.py.
 - daulux/: measurement code the benches call: eye opening and bit errors (eye.py), the input-
   referred noise integral (noise.py), settling (settle.py), operating-point checks (opcheck.py,
-  opreview.py), loop gain by double injection (loopgain.py), and a deck runner (deck.py).
+  opreview.py), loop gain by double injection (loopgain.py), the crossings table
+  (crossings.py), and the ngspice runner, parsing and report they share (deck.py).
 - tests/: pytest cases with known answers; tests/cases/ holds the inputs the project writes,
-  tests/faults/ the planted fault.
-- signoff/: daulux.toml, the locked limits' copy daulux.limits.toml, and pending.
-- doc/: design_review.rst, failures.md.
+  tests/faults/ the planted faults.
+- signoff/: daulux.toml, acg.toml, tia_core.toml, the locked limits' copy daulux.limits.toml,
+  pending, and crossings/daulux.toml (the crossings, run by make crossings, not by CI).
+- doc/: design_review.rst, failures.md, crossings.md (generated), the layout pictures and their
+  generator.

@@ -152,3 +152,29 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   it to 4 fF and the systematic supply gain to 0.0036 V/V.
 - A mirror-image layout without interleaving (p wholly left of the axis) reached 1e-9 with
   no mismatch, but its halves share no centroid, which the specification requires.
+
+## Supply gain against mismatch
+- Seen: with the extracted ACG and core, psrr's worst fixed-seed sample reads 0.1010 V/V at
+  ff_cold (sample 10, at 1 GHz in the slow range; limit 0.1). The same draw reads 0.069 to
+  0.092 at the other corners; the other 44 samples read at most 0.056.
+- Cause: the supply reaches both G1 nodes through RB, IN follows at 1/(1 + gm_B R_B), and the
+  photodiode and dummy capacitances turn that common ripple into input current; a mismatch of
+  gm_B R_B between the halves makes it differential. The extracted devices are a finger an
+  instance, each its own draw, which gives other draws than the schematic's (0.088 worst).
+- Attempts: (1) RB fed from a 20 ohm, 20 pF filtered rail: schematic worst 0.061 to 0.048 V/V,
+  not adopted for its 13,000 um2 of cap_cmim, twice the drawn ACG; (2) MB and its bias copy at
+  0.5 um length for a smaller sigma VT: 0.088, worse, since MB's gate slows the boost;
+  (3) the drawn halves made equal in capacitance (cross-quads with mirrored wiring): the
+  mismatch-free supply gain fell from 0.042 to 0.004 V/V (ACG) and from 0.021 to 0.002 (core),
+  and the worst sample from 0.145 to 0.101. The row stays in signoff/pending.
+- Stretch goal (0.03 V/V): missed; attempts (1) and (2) above were made at it as well.
+
+## Noise stretch goal missed
+- Seen: noise reads 17.2 pA/rtHz at ss_hot on the extracted core (limit 22, stretch goal 15);
+  MB, the sinks and RD carry the largest shares.
+- Attempts (schematic, with estimated wire loads, at the design point before extraction, 16.1
+  pA/rtHz): (1) MB at twice its current with RB halved: 15.36 pA/rtHz, bw_fast 1.84 GHz at
+  ss_hot (5% lower, since gm_B R_B falls with MB's density); (2) the same with the sinks' and
+  masters' degeneration doubled to 60 mV: 15.11 pA/rtHz, bw_fast 1.83 GHz, and the sinks below
+  their saturation margin at ss_cold. Neither reaches 15, both cost bandwidth that extraction
+  needs, so neither is adopted.
