@@ -173,5 +173,5 @@ wire loads; none comes from the model.
      - signoff/acg.toml judges the input pole f1 (at least 3.5 GHz); signoff/tia_core.toml
        the forward gain A at 10 MHz (at least 6).
      - ``signoff run signoff/acg.toml`` and ``signoff/tia_core.toml``.
-     - f1 4.12 GHz worst (ss_hot); the block's conductance 11.9 mS at ss_hot. A 9.46 worst
+     - f1 4.11 GHz worst (ss_hot); the block's conductance 11.9 mS at ss_hot. A 9.40 worst
        (ss_hot). Both pass DRC and LVS; the planted crossed-gate fault fails LVS.

@@ -60,8 +60,8 @@ sample (sample 10 reads 0.069 to 0.101 at the four corners, the other 44 samples
 0.056; the schematic's worst is 0.088); it stands in signoff/pending with three recorded
 attempts (doc/failures.md, "Supply gain against mismatch"). The model, its bench and fault,
 and the datasheet stand there too. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF PASS:
-zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole, 4.12
-GHz worst against 3.5; the core's forward gain, 9.46 worst against 6), with a planted crossed
+zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole, 4.11
+GHz worst against 3.5; the core's forward gain, 9.40 worst against 6), with a planted crossed
 gate in the core that LVS catches.
 
 Fast-range peaking is at most 2.7 dB at the corners. At the crossings of the specification's
