@@ -126,21 +126,26 @@ def hierarchy(text):
     return children, top
 
 
-def instance_paths(text, cell):
-    """Dotted paths of every instance of CELL below the top level."""
+def instances_where(text, wanted):
+    """Dotted path and target of every instance below the top level whose target is wanted."""
     children, top = hierarchy(text)
     found = []
 
     def walk(instances, prefix, seen):
         for name, target in instances:
             path = prefix + [name]
-            if target == cell:
-                found.append(".".join(path))
+            if wanted(target):
+                found.append((".".join(path), target))
             elif target in children and target not in seen:
                 walk(children[target], path, seen | {target})
 
     walk(top, [], set())
     return found
+
+
+def instance_paths(text, cell):
+    """Dotted paths of every instance of CELL below the top level."""
+    return [path for path, _ in instances_where(text, lambda target: target == cell)]
 
 
 def included(template, header, netlist, root=ROOT, control=True):

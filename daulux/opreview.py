@@ -16,7 +16,7 @@ Exits 1 with 'Error: ...' when a run fails or a device's values are missing.
 import re
 import sys
 
-from daulux.deck import (KIT_MOS, NUMBER, DeckError, hierarchy, included, require, run_ngspice,
+from daulux.deck import (KIT_MOS, NUMBER, DeckError, included, instances_where, require, run_ngspice,
                          spice_number, template_command)
 
 # devices that work out of saturation by design: Rf switches, range inverters
@@ -29,19 +29,7 @@ SETTINGS = (("fast_dark", 0, "0"), ("fast_lit", 0, "100u"), ("slow_dark", 1, "0"
 
 def mos_paths(text, device=KIT_MOS):
     """Instance path and model of every kit MOS below the top level's instances."""
-    pattern = re.compile(device, re.IGNORECASE)
-    children, top = hierarchy(text)
-    found = []
-
-    def walk(instances, prefix):
-        for name, target in instances:
-            if pattern.fullmatch(target):
-                found.append((".".join(prefix + [name]), target))
-            elif target in children:
-                walk(children[target], prefix + [name])
-
-    walk(top, [])
-    return found
+    return instances_where(text, re.compile(device, re.IGNORECASE).fullmatch)
 
 
 def shortfall(vds, vdsat, ids, margin=MARGIN, idle=IDLE):
