@@ -5,8 +5,9 @@ daulux input of the ACG, fast range: input conductance and pole, boost gain, M1'
 * where |Z| falls 3 dB below that value: G / (2 pi C_IN) for a plain RC, and the true
 * corner where the boost's own lag makes the input partly inductive.
 * In the same run, gm_B R_B is the boost's gain from MB's gate to M1's gate at 30 MHz,
-* |v(g1p)/v(bgp)|. M1's current is read from the RD drop, (V(VDD) - V(X)) / RD at the
-* operating point, with RD's value at the corner from a replica: a lone rppd of RD's size
+* |v(g1p)/v(bgp)|. M1's current is read from the RD drop, (V(vda) - V(X)) / RD at the
+* operating point (vda: the ACG's filtered rail from the bias block),
+* with RD's value at the corner from a replica: a lone rppd of RD's size
 * with a bench source across it. That is RD's current: M1's drain current less the DC
 * current that the Rf pair feeds into X where Y sits above X (23 uA, 6%, at tt).
 * Only node voltages and source currents are read, so the figures hold on the extracted acg,
@@ -23,7 +24,7 @@ vrdcopy rdcopy 0 dc 0.4
 .control
 op
 let rd_ohm = v(rdcopy)/(-i(vrdcopy))
-let ird_ua = 1e6*(v(vdd) - v(xdut.xp))/rd_ohm
+let ird_ua = 1e6*(v(xdut.vda) - v(xdut.xp))/rd_ohm
 print rd_ohm ird_ua
 ac dec 100 10meg 50g
 let zin = mag(v(in))

@@ -1,10 +1,10 @@
 * daulux: the chain of the five leaves, with estimated wire loads
 .subckt daulux IN IDUM OUTP OUTN RANGE IBIAS VDD VSS
-xacg IN IDUM xp xn sgp sgn vbg VDD VSS acg
+xacg IN IDUM xp xn sgp sgn vbg vda VSS acg
 xcore xp xn yp yn RANGE vbc VDD VSS tia_core
 xbuf yp yn OUTP OUTN vbb VDD VSS cml_buffer
 xdc OUTP OUTN sgp sgn RANGE vbd vbp VDD VSS dc_cancel
-xbias IBIAS vbc vbb vbd vbg vbp VDD VSS bias
+xbias IBIAS vbc vbb vbd vbg vbp vda VDD VSS bias
 
 * wire loads
 xwin IN VSS cparasitic c=20f

@@ -27,7 +27,7 @@ wire loads; none comes from the model.
      - RD 1.0 kohm; Rf 8.6 kohm slow and 8.6 kohm parallel 3.6 kohm fast (2.6 kohm); core
        input pairs widened to 48 and 64 um; stab_core prints 180 where abs(T) < 1.
      - ac at every corner; stab_core prints A and T at 10 MHz for both Rf.
-     - zt_slow 70.97 dBohm worst (ss_hot), zt_fast 63.09 (ss_hot). A at 10 MHz is 7.4
+     - zt_slow 70.95 dBohm worst (ss_hot), zt_fast 63.13 (ss_hot). A at 10 MHz is 7.4
        (ss_hot) to 9.4 (ss_cold and ff_cold), 8.3 at tt: **below the plan's A >= 12 at tt**
        (not a row). T at 10 MHz: fast 2.15 (ss_hot) to 2.93 (ff_cold), slow 0.74 to 0.95;
        pm_slow 123.9 deg worst. Rf is now 10 kohm slow and about 2.2 kohm fast.
@@ -37,11 +37,11 @@ wire loads; none comes from the model.
      - blocker
      - ss_hot is the bandwidth corner; MB widened to 80 um at 3 uA/um for gm/Id near 17.
      - stab_acg prints gm1, gm_B R_B and f1 at every corner; ac bw_fast at ss_hot.
-     - With the ACG at 0.3 mA (R6) and drawn: gm_B R_B 2.98 from node voltages (R10), input
-       conductance 12.8 mS, f1 4.35 GHz at ss_hot (ss_cold: 3.67, 17.2 mS, 5.83 GHz). The
-       conductance is 6% above the plan's 12 mS aim at ss_hot; f1, read as the 3 dB fall of
+     - With the ACG at 0.3 mA (R6) and drawn: gm_B R_B 2.88 from node voltages (R10), input
+       conductance 12.5 mS, f1 4.23 GHz at ss_hot (ss_cold: 3.57, 16.8 mS, 5.70 GHz). The
+       conductance is 4% above the plan's 12 mS aim at ss_hot; f1, read as the 3 dB fall of
        the input impedance from its 30 MHz value (benches/acg_input.sp), is 1.7 times the
-       plan's 2.6 GHz. bw_fast 1.79 GHz at ss_hot (limit 1.75).
+       plan's 2.6 GHz. bw_fast 1.785 GHz at ss_hot (limit 1.75).
    * - R3
      - A large CML buffer loads stage 2 inside the fast loop; a dense one loses its tail VDS
        under ripple.
@@ -84,14 +84,15 @@ wire loads; none comes from the model.
      - First chain: at ss_cold the input sinks (VDS 0.16 V against 0.23 V), the core's stage-1
        tail and the buffer tail (0.13 against 0.21 V), the DC loop's common-mode pair and tail
        out of saturation. Now (failure notes, "Tails and sinks out of saturation at ss_cold"):
-       no MOS is below its VDSAT at either corner. ss_cold: M1 286 / 228 uA (dark / lit),
-       V(IN) 0.264 / 0.279 V, V(X) 0.768 / 0.816 V; ff_cold: 368 / 311 uA, 0.532 / 0.545 V,
-       0.978 / 1.016 V. **Short of the 50 mV margin**, with the reason: the core's stage-1
-       tail at ss_cold (46 mV over VDSAT dark, fast; 39 slow), since X cannot rise further
-       without cutting RD's drop and so zt_slow; the buffer tail at ss_cold (18 to 25 mV),
+       no MOS is below its VDSAT at either corner. With the ACG's filtered rail (R8):
+       ss_cold: M1 285 / 227 uA (dark / lit, fast range), V(IN) 0.256 / 0.272 V, V(X) 0.761 /
+       0.809 V; ff_cold: 367 / 310 uA, 0.523 / 0.536 V, 0.971 / 1.009 V. **Short of the 50 mV
+       margin**, with the reason: the core's stage-1 tail at ss_cold (41 mV over VDSAT dark,
+       fast; 32 slow; 46 and 39 before the rail's 11 mV drop), since X cannot rise further
+       without cutting RD's drop and so zt_slow; the buffer tail at ss_cold (17 to 24 mV),
        since a higher core output costs stage-2 gain and a wider pair loads Y; the DC loop's
        common-mode tail (21 to 24 mV, both corners), whose inputs sit one VGS above ground at
-       the masters; the DC loop's pair at ff_cold with light (33 to 35 mV). Each is in
+       the masters; the DC loop's pair at ff_cold with light (32 to 35 mV). Each is in
        saturation; what they cost is common-mode rejection in the buffer and the servo loops,
        none of it in a row. The 50 uA common-mode half moves X by 48 mV at ss_cold (plan:
        35 mV).
@@ -100,7 +101,7 @@ wire loads; none comes from the model.
      - major
      - RD 1.0 kohm, ss_hot budget; the noise bench prints each device's share once.
      - noise at every corner.
-     - 17.16 pA/rtHz at ss_hot (limit 22; the stretch goal of 15 is missed there, two
+     - 17.19 pA/rtHz at ss_hot (limit 22; the stretch goal of 15 is missed there, two
        attempts in the failure notes), 15.37 at tt. On the schematic before extraction the
        largest shares at ss_hot were MB 13.5 % a half, the sinks 9.1 %, RD 6.6 %; the rppd
        resistors make noise in .noise. The extracted devices are a finger an instance, so the
@@ -108,14 +109,17 @@ wire loads; none comes from the model.
    * - R8
      - Supply gain through IN and C_PD with MB and RB mismatch, 0.063 to 0.076 V/V.
      - major
-     - MB 21 um2 of gate, RB 4 um by 11.7 um; the halves interleaved once drawn.
+     - MB 21 um2 of gate, RB 4 um by 11.7 um; the halves interleaved once drawn; RB and RD
+       on a filtered rail.
      - psrr with 12 samples at every corner, printing the worst sample's frequency;
        ``make review-rb``: one half's RB 5 % high at tt.
-     - Drawn: the halves as cross-quads with mirrored wiring (C2). **supply_gain 0.1010 V/V at
-       ff_cold sample 10, over the 0.1 limit and in signoff/pending** (the same draw reads
-       0.069 to 0.092 at the other corners; the other 44 samples at most 0.056; schematic
-       0.088 worst). Three attempts are in the failure notes ("Supply gain against
-       mismatch"). The stretch goal of 0.03 is missed.
+     - Drawn: the halves as cross-quads with mirrored wiring (C2): supply_gain 0.1010 V/V at
+       ff_cold sample 10, over the limit (RB's path 0.071 and RD's 0.041 of it at 1 GHz, slow
+       range). Fix: the ACG's supply pin fed from a rail of its own in the bias block, 10 ohm
+       and 40 pF of nMOS gate capacitance (a 400 MHz low-pass; 11 to 14 mV less at X and G1).
+       Now 0.0452 V/V worst (ff_cold sample 10), 0.025 to 0.040 at the other corners. The
+       stretch goal of 0.03 is missed. The attempts are in the failure notes ("Supply gain
+       against mismatch").
    * - R9
      - The extracted core reaches ngspice a device a finger, which costs CPU; merged as m
        copies instead, MB's fingers would share one mismatch draw.
@@ -132,7 +136,7 @@ wire loads; none comes from the model.
        from its drop against a replica rppd; the operating-point review keeps its device probes
        and runs with --schematic.
      - stab_acg at every corner with the acg layout key.
-     - pm_acg 78.8 deg worst (ss_cold); gm_B R_B 2.98 to 3.90, RD's current 277 to 362 uA.
+     - pm_acg 78.9 deg worst (ff_cold); gm_B R_B 2.88 to 3.81, RD's current 279 to 370 uA.
    * - C1
      - Crossings of the specification's ranges: transimpedance margin near 1 dB at ss, 85 C,
        bcs passives; fast-range peaking near 5 dB at the cold, high-supply crossings.
@@ -140,7 +144,7 @@ wire loads; none comes from the model.
      - Rf and the feedback cap of C3 set on the extracted core; crossings kept as a run.
      - ``make crossings`` (ac, offset, stab_core, stab_dc, stab_acg, startup at four
        crossings), doc/crossings.md.
-     - Every row met at every crossing. zt_fast 60.33 dBohm at ss, 85 C, bcs: **0.33 dB over
+     - Every row met at every crossing. zt_fast 60.35 dBohm at ss, 85 C, bcs: **0.35 dB over
        its limit, short of the 1.5 dB aim**, the price of bw_fast on the extracted core (1.79
        GHz at ss_hot); zt_slow 67.65 there. Fast-range peaking 3.33 dB at the two cold,
        high-supply crossings (pm_fast 56.0 deg), at most 2.7 dB at the corners.
@@ -164,7 +168,7 @@ wire loads; none comes from the model.
        in the core (15 between blocks), stage-1 drains 30.8 (15), core outputs 23.5 (none in
        the block), fast Rf node 4.6 (5). **G1, the Cc node and the stage-1 drains exceed 1.5
        times their estimates**; the drawn devices' own contact metal is most of it. bw_fast
-       1.79 GHz at ss_hot (2.4% over its limit), noise 17.2 pA/rtHz at ss_hot (16.1 on the
+       1.785 GHz at ss_hot (2.0% over its limit), noise 17.2 pA/rtHz at ss_hot (16.1 on the
        schematic).
    * - C4
      - The block rows: the ACG's 30 MHz input conductance alone reads below the chain's,

@@ -14,7 +14,8 @@ Every block is transistors from the kit: sg13_lv MOS, rppd resistors and cap_cmi
   IDUM -+--[acg: dummy half]---------------------------------X' crossed, RANGE switches     | 150 fF
   0.5 pF      sink ^                                             the fast Rf in             |
               +--- sink gates <--[dc_cancel: RC pre-filter, pair, masters, RC at the gates]--+
-  IBIAS 100 uA --> [bias: nMOS and pMOS mirror lines, decoupled] --> tails, MB bias, DC loop
+  IBIAS 100 uA --> [bias: nMOS and pMOS mirror lines, decoupled] --> tails, MB bias, DC loop;
+                   the ACG's rail: 10 ohm, 40 pF of gate capacitance --> RB, RD
 ```
 
 The ACG's boost (MB and RB per half, MB's gate AC-coupled to the input) multiplies the input
@@ -35,37 +36,36 @@ is not built yet.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| zt_fast, dBohm | >= 60 | 63.09 | ss_hot | extracted acg and tia_core |
-| bw_fast, GHz | >= 1.75 | 1.792 | ss_hot | extracted acg and tia_core |
-| zt_slow, dBohm | >= 66 | 70.97 | ss_hot | extracted acg and tia_core |
-| bw_slow, GHz | >= 0.9 | 0.992 | ss_hot | extracted acg and tia_core |
-| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.16 | ss_hot | extracted acg and tia_core |
-| noise_stretch (goal, gates nothing) | <= 15 | 17.16, missed | ss_hot | extracted acg and tia_core |
-| supply_gain, V/V (12 samples a corner) | <= 0.1 | **0.1010, missed (pending)** | ff_cold sample 10 | extracted acg and tia_core |
-| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.1010, missed | ff_cold sample 10 | extracted acg and tia_core |
-| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 226.2 | ss_hot | extracted acg and tia_core |
+| zt_fast, dBohm | >= 60 | 63.13 | ss_hot | extracted acg and tia_core |
+| bw_fast, GHz | >= 1.75 | 1.785 | ss_hot | extracted acg and tia_core |
+| zt_slow, dBohm | >= 66 | 70.95 | ss_hot | extracted acg and tia_core |
+| bw_slow, GHz | >= 0.9 | 0.990 | ss_hot | extracted acg and tia_core |
+| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.19 | ss_hot | extracted acg and tia_core |
+| noise_stretch (goal, gates nothing) | <= 15 | 17.19, missed | ss_hot | extracted acg and tia_core |
+| supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.0452 | ff_cold sample 10 | extracted acg and tia_core |
+| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.0452, missed | ff_cold sample 10 | extracted acg and tia_core |
+| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 223.0 | ss_hot | extracted acg and tia_core |
 | offset, mV (16 samples a corner) | <= 15 | 2.72 | ss_cold sample 5 | extracted acg and tia_core |
-| power, mW | <= 24 | 10.50 | tt | extracted acg and tia_core |
+| power, mW | <= 24 | 10.48 | tt | extracted acg and tia_core |
 | function_tt, bit errors | 0 | 0 | tt | extracted acg and tia_core |
 | function, bit errors | 0 | 0 | every corner | extracted acg and tia_core |
 | pm_fast, deg | >= 45 | 64.9 | ff_cold | extracted acg and tia_core |
 | pm_slow, deg | >= 45 | 123.9 | tt | extracted acg and tia_core |
 | pm_dc, deg | >= 45 | 78.4 | ff_cold | extracted acg and tia_core |
-| pm_acg, deg | >= 45 | 78.8 | ss_cold | extracted acg and tia_core |
+| pm_acg, deg | >= 45 | 78.9 | ff_cold | extracted acg and tia_core |
 | startup, us | <= 20 | 12.1 | ss_cold | extracted acg and tia_core |
 | model_bw, % | <= 10 | not measured | - | the model is not built (signoff/pending) |
 
-The verdict of that run is SIGNOFF OPEN. supply_gain misses its limit by 1% in one fixed-seed
-sample (sample 10 reads 0.069 to 0.101 at the four corners, the other 44 samples at most
-0.056; the schematic's worst is 0.088); it stands in signoff/pending with three recorded
-attempts (doc/failures.md, "Supply gain against mismatch"). The model, its bench and fault,
-and the datasheet stand there too. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF PASS:
+The verdict of that run is SIGNOFF OPEN: the model, its bench and fault, and the datasheet
+stand in signoff/pending. supply_gain is met since the ACG's supply pin (RB and RD) moved to a
+rail of its own in the bias block, 10 ohm and 40 pF of nMOS gate capacitance (doc/failures.md,
+"Supply gain against mismatch"); its stretch goal of 0.03 is missed. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF PASS:
 zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole, 4.11
 GHz worst against 3.5; the core's forward gain, 9.40 worst against 6), with a planted crossed
 gate in the core that LVS catches.
 
 Fast-range peaking is at most 2.7 dB at the corners. At the crossings of the specification's
-ranges (doc/crossings.md, from `make crossings`) every row is met; zt_fast has 0.33 dB of margin
+ranges (doc/crossings.md, from `make crossings`) every row is met; zt_fast has 0.35 dB of margin
 at ss, 85 C with bcs passives, and peaking reaches 3.3 dB at the cold, high-supply crossings.
 The operating-point review (`make review-op`, schematic) finds no MOS below its VDSAT at ss_cold
 or ff_cold; the four that stay short of a 50 mV margin are listed with their reasons in

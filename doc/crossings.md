@@ -5,97 +5,97 @@ Each bench ran once at each crossing; rows are judged by signoff sim, figures ar
 
 | crossing | bench | row | value | limit | status | netlist |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | ac | zt_fast | 65.48461 dBohm | at least 60 | met | schematic |
-| ss_cold_hv | ac | bw_fast | 2.311295 GHz | at least 1.75 | met | schematic |
-| ss_cold_hv | ac | zt_slow | 74.94671 dBohm | at least 66 | met | schematic |
-| ss_cold_hv | ac | bw_slow | 1.201991 GHz | at least 0.9 | met | schematic |
-| ff_hot_lv | ac | zt_fast | 61.04586 dBohm | at least 60 | met | schematic |
-| ff_hot_lv | ac | bw_fast | 1.972837 GHz | at least 1.75 | met | schematic |
-| ff_hot_lv | ac | zt_slow | 69.01633 dBohm | at least 66 | met | schematic |
-| ff_hot_lv | ac | bw_slow | 1.085446 GHz | at least 0.9 | met | schematic |
-| ss_hot_bcs | ac | zt_fast | 60.33037 dBohm | at least 60 | met | schematic |
-| ss_hot_bcs | ac | bw_fast | 1.853156 GHz | at least 1.75 | met | schematic |
-| ss_hot_bcs | ac | zt_slow | 67.65366 dBohm | at least 66 | met | schematic |
-| ss_hot_bcs | ac | bw_slow | 1.061503 GHz | at least 0.9 | met | schematic |
-| ff_cold_wcs | ac | zt_fast | 65.91754 dBohm | at least 60 | met | schematic |
-| ff_cold_wcs | ac | bw_fast | 2.367448 GHz | at least 1.75 | met | schematic |
-| ff_cold_wcs | ac | zt_slow | 75.72879 dBohm | at least 66 | met | schematic |
-| ff_cold_wcs | ac | bw_slow | 1.201855 GHz | at least 0.9 | met | schematic |
-| ss_cold_hv | offset | offset | 2.684804 mV | at most 15 | met | schematic |
-| ff_hot_lv | offset | offset | 2.650219 mV | at most 15 | met | schematic |
-| ss_hot_bcs | offset | offset | 2.649876 mV | at most 15 | met | schematic |
-| ff_cold_wcs | offset | offset | 2.699606 mV | at most 15 | met | schematic |
-| ss_cold_hv | stab_core | pm_fast | 57.3836 deg | at least 45 | met | schematic |
-| ss_cold_hv | stab_core | pm_slow | 134.291 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_core | pm_fast | 88.5399 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_core | pm_slow | 118.459 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_core | pm_fast | 98.0331 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_core | pm_slow | 117.211 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_core | pm_fast | 55.9865 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_core | pm_slow | 128.098 deg | at least 45 | met | schematic |
-| ss_cold_hv | stab_dc | pm_dc | 76.2491 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_dc | pm_dc | 86.63 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_dc | pm_dc | 88.4142 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_dc | pm_dc | 74.3721 deg | at least 45 | met | schematic |
-| ss_cold_hv | stab_acg | pm_acg | 73.4689 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_acg | pm_acg | 95.8882 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_acg | pm_acg | 99.3607 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_acg | pm_acg | 73.4235 deg | at least 45 | met | schematic |
-| ss_cold_hv | startup | startup | 8.2384 us | at most 20 | met | schematic |
-| ff_hot_lv | startup | startup | 6.1445 us | at most 20 | met | schematic |
-| ss_hot_bcs | startup | startup | 4.9588 us | at most 20 | met | schematic |
-| ff_cold_wcs | startup | startup | 7.8481 us | at most 20 | met | schematic |
+| ss_cold_hv | ac | zt_fast | 65.49822 dBohm | at least 60 | met | schematic |
+| ss_cold_hv | ac | bw_fast | 2.306683 GHz | at least 1.75 | met | schematic |
+| ss_cold_hv | ac | zt_slow | 74.93726 dBohm | at least 66 | met | schematic |
+| ss_cold_hv | ac | bw_slow | 1.200961 GHz | at least 0.9 | met | schematic |
+| ff_hot_lv | ac | zt_fast | 61.06488 dBohm | at least 60 | met | schematic |
+| ff_hot_lv | ac | bw_fast | 1.967847 GHz | at least 1.75 | met | schematic |
+| ff_hot_lv | ac | zt_slow | 69.00918 dBohm | at least 66 | met | schematic |
+| ff_hot_lv | ac | bw_slow | 1.084033 GHz | at least 0.9 | met | schematic |
+| ss_hot_bcs | ac | zt_fast | 60.35438 dBohm | at least 60 | met | schematic |
+| ss_hot_bcs | ac | bw_fast | 1.847711 GHz | at least 1.75 | met | schematic |
+| ss_hot_bcs | ac | zt_slow | 67.6403 dBohm | at least 66 | met | schematic |
+| ss_hot_bcs | ac | bw_slow | 1.059906 GHz | at least 0.9 | met | schematic |
+| ff_cold_wcs | ac | zt_fast | 65.92778 dBohm | at least 60 | met | schematic |
+| ff_cold_wcs | ac | bw_fast | 2.363208 GHz | at least 1.75 | met | schematic |
+| ff_cold_wcs | ac | zt_slow | 75.72228 dBohm | at least 66 | met | schematic |
+| ff_cold_wcs | ac | bw_slow | 1.201064 GHz | at least 0.9 | met | schematic |
+| ss_cold_hv | offset | offset | 2.684225 mV | at most 15 | met | schematic |
+| ff_hot_lv | offset | offset | 2.645645 mV | at most 15 | met | schematic |
+| ss_hot_bcs | offset | offset | 2.647768 mV | at most 15 | met | schematic |
+| ff_cold_wcs | offset | offset | 2.699226 mV | at most 15 | met | schematic |
+| ss_cold_hv | stab_core | pm_fast | 57.4033 deg | at least 45 | met | schematic |
+| ss_cold_hv | stab_core | pm_slow | 134.506 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_core | pm_fast | 88.6222 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_core | pm_slow | 118.487 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_core | pm_fast | 98.2113 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_core | pm_slow | 117.228 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_core | pm_fast | 55.9859 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_core | pm_slow | 128.219 deg | at least 45 | met | schematic |
+| ss_cold_hv | stab_dc | pm_dc | 76.2991 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_dc | pm_dc | 86.6701 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_dc | pm_dc | 88.4678 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_dc | pm_dc | 74.4196 deg | at least 45 | met | schematic |
+| ss_cold_hv | stab_acg | pm_acg | 73.5298 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_acg | pm_acg | 96.1247 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_acg | pm_acg | 99.6017 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_acg | pm_acg | 73.4908 deg | at least 45 | met | schematic |
+| ss_cold_hv | startup | startup | 8.2459 us | at most 20 | met | schematic |
+| ff_hot_lv | startup | startup | 6.1655 us | at most 20 | met | schematic |
+| ss_hot_bcs | startup | startup | 4.9722 us | at most 20 | met | schematic |
+| ff_cold_wcs | startup | startup | 7.8668 us | at most 20 | met | schematic |
 
 ## ac
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | zt_fast_dbohm 65.485, bw_fast_ghz 2.3113, peaking_fast_db 3.333, zt_slow_dbohm 74.947, bw_slow_ghz 1.202, peaking_slow_db 0.00945 |
-| ff_hot_lv | zt_fast_dbohm 61.046, bw_fast_ghz 1.9728, peaking_fast_db 1.1609, zt_slow_dbohm 69.016, bw_slow_ghz 1.0854, peaking_slow_db -3e-05 |
-| ss_hot_bcs | zt_fast_dbohm 60.33, bw_fast_ghz 1.8532, peaking_fast_db 0.92067, zt_slow_dbohm 67.654, bw_slow_ghz 1.0615, peaking_slow_db -3e-05 |
-| ff_cold_wcs | zt_fast_dbohm 65.918, bw_fast_ghz 2.3674, peaking_fast_db 3.3264, zt_slow_dbohm 75.729, bw_slow_ghz 1.2019, peaking_slow_db 0.01611 |
+| ss_cold_hv | zt_fast_dbohm 65.498, bw_fast_ghz 2.3067, peaking_fast_db 3.3367, zt_slow_dbohm 74.937, bw_slow_ghz 1.201, peaking_slow_db 0.00908 |
+| ff_hot_lv | zt_fast_dbohm 61.065, bw_fast_ghz 1.9678, peaking_fast_db 1.1563, zt_slow_dbohm 69.009, bw_slow_ghz 1.084, peaking_slow_db -3e-05 |
+| ss_hot_bcs | zt_fast_dbohm 60.354, bw_fast_ghz 1.8477, peaking_fast_db 0.91485, zt_slow_dbohm 67.64, bw_slow_ghz 1.0599, peaking_slow_db -3e-05 |
+| ff_cold_wcs | zt_fast_dbohm 65.928, bw_fast_ghz 2.3632, peaking_fast_db 3.3297, zt_slow_dbohm 75.722, bw_slow_ghz 1.2011, peaking_slow_db 0.01594 |
 
 ## offset
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | vos_fast_mv 0.040097..2.507, vos_slow_mv 0.0020586..2.6848, vos_mv 0.040097..2.6848 |
-| ff_hot_lv | vos_fast_mv 0.18499..2.6502, vos_slow_mv 0.082491..2.5212, vos_mv 0.18499..2.6502 |
-| ss_hot_bcs | vos_fast_mv 0.1027..2.6499, vos_slow_mv 0.10164..2.5427, vos_mv 0.18219..2.6499 |
-| ff_cold_wcs | vos_fast_mv 0.077214..2.5287, vos_slow_mv 0.015442..2.6996, vos_mv 0.090818..2.6996 |
+| ss_cold_hv | vos_fast_mv 0.044163..2.5068, vos_slow_mv 0.0020978..2.6842, vos_mv 0.044163..2.6842 |
+| ff_hot_lv | vos_fast_mv 0.18704..2.6456, vos_slow_mv 0.084121..2.5237, vos_mv 0.18704..2.6456 |
+| ss_hot_bcs | vos_fast_mv 0.096383..2.6478, vos_slow_mv 0.10132..2.5466, vos_mv 0.18189..2.6478 |
+| ff_cold_wcs | vos_fast_mv 0.072251..2.5281, vos_slow_mv 0.016874..2.6992, vos_mv 0.092558..2.6992 |
 
 ## stab_core
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | l0_fast 6.0257, pm_fast_deg 57.384, ugf_fast_mhz 1283.1, corner_fast_khz 1072.2, t10m_fast 3.5854, t10m_fast_deg -1.5598, a_t10m_fast 11.72, l0_slow 7.0025, pm_slow_deg 134.29, ugf_slow_mhz 281.72, corner_slow_khz 990.58, t10m_slow 1.1768, t10m_slow_deg -1.7523, a_t10m_slow 12.582, pm_deg 57.384, l0_cm_fast 0.0089298, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 2.2714e+05, t10m_cm_fast 0.0089157, t10m_cm_fast_deg -197.22, l0_cm_slow 0.0028472, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 89038, t10m_cm_slow 0.0028525, t10m_cm_slow_deg -198.14, pm_cm_deg 180 |
-| ff_hot_lv | l0_fast 2.8754, pm_fast_deg 88.54, ugf_fast_mhz 937, corner_fast_khz 630.94, t10m_fast 1.8781, t10m_fast_deg -1.2214, a_t10m_fast 6.226, l0_slow 3.0469, pm_slow_deg 118.46, ugf_slow_mhz 0.33135, corner_slow_khz 435.65, t10m_slow 0.62335, t10m_slow_deg -1.3758, a_t10m_slow 6.6668, pm_deg 88.54, l0_cm_fast 0.0049877, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.7381e+05, t10m_cm_fast 0.0051864, t10m_cm_fast_deg -209.44, l0_cm_slow 0.0015654, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 66367, t10m_cm_slow 0.0016481, t10m_cm_slow_deg -211.91, pm_cm_deg 180 |
-| ss_hot_bcs | l0_fast 2.3803, pm_fast_deg 98.033, ugf_fast_mhz 801.59, corner_fast_khz 601.29, t10m_fast 1.6213, t10m_fast_deg -1.2098, a_t10m_fast 5.6014, l0_slow 2.3988, pm_slow_deg 117.21, ugf_slow_mhz 0.25927, corner_slow_khz 344.95, t10m_slow 0.56071, t10m_slow_deg -1.338, a_t10m_slow 5.9904, pm_deg 98.033, l0_cm_fast 0.0047599, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.536e+05, t10m_cm_fast 0.004894, t10m_cm_fast_deg -208.16, l0_cm_slow 0.0015617, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 65132, t10m_cm_slow 0.0016165, t10m_cm_slow_deg -210.44, pm_cm_deg 180 |
-| ff_cold_wcs | l0_fast 6.7276, pm_fast_deg 55.986, ugf_fast_mhz 1332.5, corner_fast_khz 1157.7, t10m_fast 3.8622, t10m_fast_deg -1.5748, a_t10m_fast 12.366, l0_slow 8.034, pm_slow_deg 128.1, ugf_slow_mhz 321.16, corner_slow_khz 1134.9, t10m_slow 1.24, t10m_slow_deg -1.787, a_t10m_slow 13.267, pm_deg 55.986, l0_cm_fast 0.0097203, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 2.5178e+05, t10m_cm_fast 0.0097118, t10m_cm_fast_deg -197.02, l0_cm_slow 0.0030389, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 93592, t10m_cm_slow 0.0030488, t10m_cm_slow_deg -198, pm_cm_deg 180 |
+| ss_cold_hv | l0_fast 6.0125, pm_fast_deg 57.403, ugf_fast_mhz 1280.4, corner_fast_khz 1070, t10m_fast 3.5778, t10m_fast_deg -1.561, a_t10m_fast 11.705, l0_slow 6.9745, pm_slow_deg 134.51, ugf_slow_mhz 280.19, corner_slow_khz 986.68, t10m_slow 1.1749, t10m_slow_deg -1.7523, a_t10m_slow 12.561, pm_deg 57.403, l0_cm_fast 0.0090687, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.6585e+05, t10m_cm_fast 0.0090499, t10m_cm_fast_deg -197.15, l0_cm_slow 0.0029092, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 46124, t10m_cm_slow 0.0029114, t10m_cm_slow_deg -197.94, pm_cm_deg 180 |
+| ff_hot_lv | l0_fast 2.8695, pm_fast_deg 88.622, ugf_fast_mhz 934.46, corner_fast_khz 630.17, t10m_fast 1.8747, t10m_fast_deg -1.2227, a_t10m_fast 6.2227, l0_slow 3.0345, pm_slow_deg 118.49, ugf_slow_mhz 0.33016, corner_slow_khz 433.96, t10m_slow 0.62289, t10m_slow_deg -1.376, a_t10m_slow 6.662, pm_deg 88.622, l0_cm_fast 0.0051016, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.3128e+05, t10m_cm_fast 0.0052923, t10m_cm_fast_deg -209.25, l0_cm_slow 0.0016163, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 43271, t10m_cm_slow 0.0016936, t10m_cm_slow_deg -211.44, pm_cm_deg 180 |
+| ss_hot_bcs | l0_fast 2.3734, pm_fast_deg 98.211, ugf_fast_mhz 798, corner_fast_khz 600.34, t10m_fast 1.617, t10m_fast_deg -1.2111, a_t10m_fast 5.5956, l0_slow 2.3849, pm_slow_deg 117.23, ugf_slow_mhz 0.25782, corner_slow_khz 343.04, t10m_slow 0.55988, t10m_slow_deg -1.3379, a_t10m_slow 5.9818, pm_deg 98.211, l0_cm_fast 0.0048811, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.0803e+05, t10m_cm_fast 0.0050079, t10m_cm_fast_deg -207.96, l0_cm_slow 0.0016188, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 45017, t10m_cm_slow 0.0016685, t10m_cm_slow_deg -209.93, pm_cm_deg 180 |
+| ff_cold_wcs | l0_fast 6.7141, pm_fast_deg 55.986, ugf_fast_mhz 1330.4, corner_fast_khz 1155.9, t10m_fast 3.8561, t10m_fast_deg -1.5759, a_t10m_fast 12.356, l0_slow 8.0069, pm_slow_deg 128.22, ugf_slow_mhz 320.17, corner_slow_khz 1131.2, t10m_slow 1.2387, t10m_slow_deg -1.7873, a_t10m_slow 13.253, pm_deg 55.986, l0_cm_fast 0.0098767, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.8845e+05, t10m_cm_fast 0.0098617, t10m_cm_fast_deg -196.95, l0_cm_slow 0.003107, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 41887, t10m_cm_slow 0.003113, t10m_cm_slow_deg -197.79, pm_cm_deg 180 |
 
 ## stab_dc
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | l0_fast 20.152, pm_fast_deg 87.97, ugf_fast_mhz 0.107, corner_fast_khz 106.97, l0_slow 59.704, pm_slow_deg 76.249, ugf_slow_mhz 0.31047, corner_slow_khz 316.92, pm_deg 76.249 |
-| ff_hot_lv | l0_fast 9.4092, pm_fast_deg 93.813, ugf_fast_mhz 0.072571, corner_fast_khz 72.953, l0_slow 23.477, pm_slow_deg 86.63, ugf_slow_mhz 0.18179, corner_slow_khz 182.02, pm_deg 86.63 |
-| ss_hot_bcs | l0_fast 8.2326, pm_fast_deg 95.025, ugf_fast_mhz 0.063345, corner_fast_khz 63.788, l0_slow 19.078, pm_slow_deg 88.414, ugf_slow_mhz 0.14767, corner_slow_khz 147.81, pm_deg 88.414 |
-| ff_cold_wcs | l0_fast 21.636, pm_fast_deg 87.309, ugf_fast_mhz 0.11493, corner_fast_khz 114.9, l0_slow 66.684, pm_slow_deg 74.372, ugf_slow_mhz 0.34407, corner_slow_khz 354.14, pm_deg 74.372 |
+| ss_cold_hv | l0_fast 20.14, pm_fast_deg 87.98, ugf_fast_mhz 0.10694, corner_fast_khz 106.91, l0_slow 59.513, pm_slow_deg 76.299, ugf_slow_mhz 0.30957, corner_slow_khz 315.91, pm_deg 76.299 |
+| ff_hot_lv | l0_fast 9.3999, pm_fast_deg 93.825, ugf_fast_mhz 0.072499, corner_fast_khz 72.881, l0_slow 23.385, pm_slow_deg 86.67, ugf_slow_mhz 0.18109, corner_slow_khz 181.31, pm_deg 86.67 |
+| ss_hot_bcs | l0_fast 8.2223, pm_fast_deg 95.041, ugf_fast_mhz 0.063265, corner_fast_khz 63.707, l0_slow 18.971, pm_slow_deg 88.468, ugf_slow_mhz 0.14685, corner_slow_khz 146.99, pm_deg 88.468 |
+| ff_cold_wcs | l0_fast 21.613, pm_fast_deg 87.322, ugf_fast_mhz 0.11482, corner_fast_khz 114.78, l0_slow 66.495, pm_slow_deg 74.42, ugf_slow_mhz 0.34321, corner_slow_khz 353.13, pm_deg 74.42 |
 
 ## stab_acg
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | l0 0.0054188, pm_deg 73.469, ugf_mhz 1731.4, rd_ohm 1123.3, ird_ua 322.12, gin_ms 20.687, f1_ghz 7.012, gmb_rb_30m 4.2259 |
-| ff_hot_lv | l0 0.0023634, pm_deg 95.888, ugf_mhz 1171.8, rd_ohm 938.64, ird_ua 318.06, gin_ms 12.816, f1_ghz 4.3578, gmb_rb_30m 2.7896 |
-| ss_hot_bcs | l0 0.0021908, pm_deg 99.361, ugf_mhz 1057.7, rd_ohm 938.64, ird_ua 282.92, gin_ms 11.736, f1_ghz 4.0042, gmb_rb_30m 2.5431 |
-| ff_cold_wcs | l0 0.0057438, pm_deg 73.424, ugf_mhz 1810.5, rd_ohm 1123.3, ird_ua 353, gin_ms 21.745, f1_ghz 7.3424, gmb_rb_30m 4.5469 |
+| ss_cold_hv | l0 0.0054476, pm_deg 73.53, ugf_mhz 1719.6, rd_ohm 1123.3, ird_ua 329.64, gin_ms 20.218, f1_ghz 6.8602, gmb_rb_30m 4.1029 |
+| ff_hot_lv | l0 0.0023823, pm_deg 96.125, ugf_mhz 1160.1, rd_ohm 938.64, ird_ua 327.83, gin_ms 12.569, f1_ghz 4.2645, gmb_rb_30m 2.7142 |
+| ss_hot_bcs | l0 0.0022087, pm_deg 99.602, ugf_mhz 1047.3, rd_ohm 938.64, ird_ua 291.55, gin_ms 11.512, f1_ghz 3.9169, gmb_rb_30m 2.4735 |
+| ff_cold_wcs | l0 0.0057716, pm_deg 73.491, ugf_mhz 1797.7, rd_ohm 1123.3, ird_ua 361.38, gin_ms 21.261, f1_ghz 7.1852, gmb_rb_30m 4.4184 |
 
 ## startup
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | settle_fast_us 5.9538, settle_slow_us 8.2384, settle_us 8.2384 |
-| ff_hot_lv | settle_fast_us 6.1445, settle_slow_us 5.9582, settle_us 6.1445 |
-| ss_hot_bcs | settle_fast_us 4.8315, settle_slow_us 4.9588, settle_us 4.9588 |
-| ff_cold_wcs | settle_fast_us 7.2456, settle_slow_us 7.8481, settle_us 7.8481 |
+| ss_cold_hv | settle_fast_us 5.9721, settle_slow_us 8.2459, settle_us 8.2459 |
+| ff_hot_lv | settle_fast_us 6.1655, settle_slow_us 5.9719, settle_us 6.1655 |
+| ss_hot_bcs | settle_fast_us 4.8427, settle_slow_us 4.9722, settle_us 4.9722 |
+| ff_cold_wcs | settle_fast_us 7.2662, settle_slow_us 7.8668, settle_us 7.8668 |

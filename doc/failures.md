@@ -154,20 +154,31 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   no mismatch, but its halves share no centroid, which the specification requires.
 
 ## Supply gain against mismatch
-- Seen: with the extracted ACG and core, psrr's worst fixed-seed sample reads 0.1010 V/V at
-  ff_cold (sample 10, at 1 GHz in the slow range; limit 0.1). The same draw reads 0.069 to
+- Seen: with the extracted ACG and core, psrr's worst fixed-seed sample read 0.1010 V/V at
+  ff_cold (sample 10, at 1 GHz in the slow range; limit 0.1). The same draw read 0.069 to
   0.092 at the other corners; the other 44 samples read at most 0.056.
 - Cause: the supply reaches both G1 nodes through RB, IN follows at 1/(1 + gm_B R_B), and the
   photodiode and dummy capacitances turn that common ripple into input current; a mismatch of
   gm_B R_B between the halves makes it differential. The extracted devices are a finger an
   instance, each its own draw, which gives other draws than the schematic's (0.088 worst).
+  Split by supply (sample 10's deck with each block's supply pin fed by its own AC source,
+  slow range, 1 GHz): RB 0.071, RD 0.041, the core 0.011, the buffer, DC loop and bias 0.002
+  or less.
 - Attempts: (1) RB fed from a 20 ohm, 20 pF filtered rail: schematic worst 0.061 to 0.048 V/V,
   not adopted for its 13,000 um2 of cap_cmim, twice the drawn ACG; (2) MB and its bias copy at
   0.5 um length for a smaller sigma VT: 0.088, worse, since MB's gate slows the boost;
   (3) the drawn halves made equal in capacitance (cross-quads with mirrored wiring): the
   mismatch-free supply gain fell from 0.042 to 0.004 V/V (ACG) and from 0.021 to 0.002 (core),
-  and the worst sample from 0.145 to 0.101. The row stays in signoff/pending.
-- Stretch goal (0.03 V/V): missed; attempts (1) and (2) above were made at it as well.
+  and the worst sample from 0.145 to 0.101.
+- Fix: (4) the ACG's whole supply pin (RB and RD) fed from a rail of its own in the bias
+  block: 10 ohm of rsil and 40 pF of nMOS gate capacitance (3,200 um2, a quarter of the area
+  of the same cap in cap_cmim), a 400 MHz low-pass. Sample 10 with ideal R and C of each size
+  first (10 to 20 ohm, 20 to 80 pF, RB alone or RB and RD): 0.019 to 0.071; the chosen one,
+  with the kit's devices, `signoff run signoff/daulux.toml`: worst 0.0452 V/V (ff_cold
+  sample 10), 0.040 ss_cold, 0.034 tt, 0.025 ss_hot. Cost: 1.1 mA through 10 ohm lowers X
+  and G1 by 11 to 14 mV, so the core's stage-1 tail at ss_cold has 41 mV over VDSAT (was
+  46; design review R6); bw_fast 1.785 GHz at ss_hot (was 1.792).
+- Stretch goal (0.03 V/V): missed, 0.045; attempts (1), (2) and (4) were made at it as well.
 
 ## Noise stretch goal missed
 - Seen: noise reads 17.2 pA/rtHz at ss_hot on the extracted core (limit 22, stretch goal 15);
