@@ -8,6 +8,9 @@
 # make layout-png                 doc/acg_layout.png and doc/tia_core_layout.png from the GDS
 # make review-op                  design review R6: the chain's .op at ss_cold and ff_cold
 # make review-rb                  design review R8: psrr at tt with one half's RB 5% high
+# make records                    the model's long records into doc/records.md (estimates)
+# make overload                   the largest error-free PRBS7 amplitude into doc/overload.md
+# make datasheet-plots            doc/datasheet_*.png from the make signoff run's data
 
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -24,7 +27,7 @@ VENV := build/venv
 # the benches' scripts run python3 -m daulux... and need the venv's packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test signoff sim crossings layout-png review-op review-rb clean
+.PHONY: all build test signoff sim crossings layout-png review-op review-rb records overload datasheet-plots clean
 
 all: build test
 
@@ -80,6 +83,20 @@ review-rb: build
 	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/review_rb
 	cd build/review_rb && patch -p1 < tests/cases/review_rb_high.patch
 	cd build/review_rb && signoff sim signoff/daulux.toml psrr --corner tt --samples 0 --schematic
+
+# the model's long records (estimates): PRBS 2^15-1 eyes, the model's PRBS7 eye against the
+# chain's, the sensitivity at a BER of 1e-12; from the model and chain benches at every corner
+records: build
+	signoff sim signoff/daulux.toml model chain --out build/signoff/records
+	python3 -m daulux.records build/signoff/records/spec doc/records.md
+
+# input overload: the largest PRBS7 amplitude with no bit error, in each range, at every corner
+overload: build
+	python3 -m daulux.overload doc/overload.md
+
+# the datasheet's curves from the make signoff run's data (build/signoff/daulux/spec)
+datasheet-plots:
+	python3 doc/datasheet_plots.py build/signoff/daulux/spec doc
 
 clean:
 	rm -rf build

@@ -5,9 +5,13 @@ daulux transimpedance, both ranges
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 ac dec 50 1meg 20g
 let zt_db = db(v(outp)-v(outn))
+* the curves for the datasheet's plots (doc/datasheet_plots.py)
+wrdata zt_fast.txt zt_db
 meas ac zt find zt_db at=10meg > /dev/null
 let zt_3db = zt - db(sqrt(2))
 meas ac bw when zt_db=$&zt_3db fall=1 from=10meg > /dev/null
@@ -22,6 +26,7 @@ reset
 op
 ac dec 50 1meg 20g
 let zt_db = db(v(outp)-v(outn))
+wrdata zt_slow.txt zt_db
 meas ac zt find zt_db at=10meg > /dev/null
 let zt_3db = zt - db(sqrt(2))
 meas ac bw when zt_db=$&zt_3db fall=1 from=10meg > /dev/null

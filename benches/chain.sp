@@ -3,9 +3,10 @@ daulux chain, PRBS7 at 2.5 Gb/s fast then 1.25 Gb/s slow
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 
-* each range's pattern, from 100 uA; the other is scaled to nothing
+* each range's pattern, from 100 uA; the other is scaled to nothing. In the slow run the idle
+* fast pattern is stretched twice, so that its file's last point (62.4 ns) falls after the run
 apattern_fast [%id(pdk IN)] pattern_fast
-.model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[0] amplscale=[{1-range}])
+.model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[0] amplscale=[{1-range}] timescale={1+range})
 apattern_slow [%id(pdk IN)] pattern_slow
 .model pattern_slow filesource (file="$ROOT/benches/prbs7_1g25.pwl" amploffset=[0] amplscale=[{range}])
 

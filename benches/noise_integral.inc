@@ -4,6 +4,11 @@
 .control
 op
 noise v(outp,outn) ipd dec 70 10k 1.75g 1
+* the input density for the datasheet's plots (doc/datasheet_plots.py)
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let in_avg_pa = 1e12*inoise_total/sqrt(1.75e9)
 print in_avg_pa

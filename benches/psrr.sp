@@ -5,9 +5,13 @@ daulux supply to differential output, both ranges
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 ac dec 50 1meg 1g
 let gain = mag(v(outp)-v(outn))
+* the curves for the datasheet's plots (doc/datasheet_plots.py)
+wrdata psrr_fast.txt gain
 let gain_fast = vecmax(gain)
 let fast_mhz = vecmax(real(frequency)*(gain ge gain_fast))/1e6
 print gain_fast
@@ -17,6 +21,7 @@ reset
 op
 ac dec 50 1meg 1g
 let gain = mag(v(outp)-v(outn))
+wrdata psrr_slow.txt gain
 let gain_slow = vecmax(gain)
 let slow_mhz = vecmax(real(frequency)*(gain ge gain_slow))/1e6
 print gain_slow

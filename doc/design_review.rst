@@ -2,13 +2,13 @@ Design review of the Daulux plan
 ================================
 
 The plan (Daulux architecture, revisions 2 and 3) answers the faults that the reviews of
-revisions 1 and 3 found by reading and arithmetic (R1 to R10 here; R11 to R13 concern the model,
-which is not built yet), and the corner work on the first chain added its own findings (C1 to
-C4). This table keeps, for each, the failing case, its severity, the fix, the run that covers
+revisions 1 and 3 found by reading and arithmetic (R1 to R13 here; R11 to R13 concern the model
+and its fault), and the corner work on the first chain added its own findings (C1 to C5). This table keeps, for each, the failing case, its severity, the fix, the run that covers
 it, and what that run gave. Unless a row says otherwise the results come from ``signoff run
 signoff/daulux.toml`` on this commit, with the ACG and the TIA core on their extracted layouts
 (capacitance only) and the DC loop, the buffer and the bias on the schematic with estimated
-wire loads; none comes from the model.
+wire loads; R11 to R13 give the model bench's figures of that run and the long records of
+``make records`` (estimates from the model, doc/records.md).
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,51 @@ wire loads; none comes from the model.
        and runs with --schematic.
      - stab_acg at every corner with the acg layout key.
      - pm_acg 78.9 deg worst (ff_cold); gm_B R_B 2.88 to 3.81, RD's current 279 to 370 uA.
+   * - R11
+     - The planted model fault as first planned (a narrower fast Rf switch) raises zt_fast and
+       costs bw_fast about 9%: caught at no corner; patched in tia_core.sp alone it would not
+       reach the extracted netlist.
+     - major
+     - A slip in a block that stays schematic: the buffer tail's width typed 68 um for 768 um
+       (a dropped digit), a [[fault]] aimed at zt_fast.
+     - [[fault]] tests/faults/buffer_tail_digit.patch in signoff/daulux.toml; ``signoff sim``
+       of ac and model on a patched copy (build/fault_copy).
+     - zt_fast 46.1 to 48.0 dBohm at the four corners (63.1 to 64.6 without it; limit 60),
+       zt_slow 53.9 to 57.2; the faults check passes. The model's buffer, fitted from its
+       block runs at ss_cold: gain 0.90 to 0.10, limited swing 162 to 8.0 mV, zt_fast 64.5 to
+       46.6 dBohm. At tt, ss_hot and ff_cold the DC loop's gain under the fault stays below 1
+       (1.7 fast at ss_cold) and the model bench stops: "the model cannot be composed: |loop|
+       never falls through 1", so the faulty chain has no high-pass corner to fit.
+   * - R12
+     - A two-pole Zt(s) alone settles in a few bits, so a PRBS 2^15-1 eye from it misses the DC
+       loop's droop and the buffer's limiting.
+     - major
+     - The DC loop as a high-pass per range, its corner the unity crossing of L = H Gs Zc Ab
+       from a dc_cancel run and the ACG's sink-gate run; the buffer's limiting as a tanh fitted
+       to a DC sweep of cml_buffer; the model's PRBS7 eye and mean against the chain's.
+     - model bench (eye_prbs7_*, mean_prbs7_*, f_hp_*); ``make records`` (doc/records.md).
+     - f_hp within 5% of stab_dc's closed-loop corners (1 to 2% at tt, ss_hot and ss_cold, 4
+       to 5% at ff_cold). PRBS7 eye, model against chain: fast 231.1 / 236.1 mV (tt) to 255.3
+       / 263.8 (ff_cold), slow 322.2 / 320.8 (ss_cold) to 424.9 / 428.2 (ff_cold), within 4%.
+       Mean output: the model's 1.0 to 2.0 mV against the chain's 4.0 to 9.1 mV: **the model
+       misses 3 to 8 mV of the chain's mean**, which it does not explain (it has no offset at
+       the nominal seed). Droop over 15 bits: fast 0.21 to 0.49%, slow 1.0 to 2.8% (ff_cold).
+   * - R13
+     - With no mismatch samples in the model bench, offset and supply gain fitted from its runs
+       come out near zero; the sensitivity 2 Q i_rms leaves out the residual offset.
+     - major
+     - Offset and supply gain as sigmas from sensitivities (1 mV in series with one half's
+       gates, one half's resistor 1% longer, 19 pairs) times the kit's mismatch coefficients;
+       sensitivity 2 (Q i_rms + V_os / Zt) over the model eye's ISI fraction.
+     - model bench (offset_2sigma_*, supply_gain_2sigma_*); pytest (tests/test_model.py,
+       tests/test_modelbench.py); ``make records``.
+     - Offset 2 sigma 3.03 to 3.18 mV against the worst of 16 samples 2.54 to 2.72 mV a
+       corner. Supply gain (mismatch-free plus 2 sigma): 0.032, 0.023, 0.039, 0.043 V/V at tt,
+       ss_hot, ss_cold, ff_cold against the worst of 12 samples 0.034, 0.025, 0.040, 0.045:
+       **3 to 7% low**, the common-mode current that the ACG feeds the core, made differential
+       by the core's mismatch, being left out. Sensitivity at a BER of 1e-12 (doc/records.md):
+       fast 19.4 uA pp (-18.6 dBm) worst (ff_cold, tt), slow 8.8 uA pp (-22.0 dBm), the 2
+       sigma offset's term 4.2 uA pp of the fast range's 19.4 at tt.
    * - C1
      - Crossings of the specification's ranges: transimpedance margin near 1 dB at ss, 85 C,
        bcs passives; fast-range peaking near 5 dB at the cold, high-supply crossings.
@@ -179,3 +224,13 @@ wire loads; none comes from the model.
      - ``signoff run signoff/acg.toml`` and ``signoff/tia_core.toml``.
      - f1 4.11 GHz worst (ss_hot); the block's conductance 11.9 mS at ss_hot. A 9.40 worst
        (ss_hot). Both pass DRC and LVS; the planted crossed-gate fault fails LVS.
+   * - C5
+     - Input overload: the largest error-free PRBS7 amplitude is 0.40 to 0.50 mA pp (fast) and
+       0.45 to 0.50 (slow), 2 to 2.5 times the specified 200 uA pp; the specification sets no
+       limit on it.
+     - minor
+     - **Open**: not analysed. The chain's mean output grows with the amplitude (fast, tt: 8 mV
+       at 0.2 mA, 30 mV at 0.5, 77 mV at 1); the DC loop must take amplitude / 2 through the
+       signal half's sink, whose margin over VDSAT is 60 mV at ss_cold.
+     - ``make overload`` (doc/overload.md), four corners, nine amplitudes.
+     - Reported in the datasheet; no row.

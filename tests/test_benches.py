@@ -15,6 +15,7 @@ FIGURES = {
     "startup": set(),
     "eye": {"tail_vds_min_mv"},
     "chain": {"mean_fast_mv", "mean_slow_mv"},
+    "overload": {"mean_fast_mv", "mean_slow_mv"},
     "acg_input": {"rd_ohm", "ird_ua", "gin_ms", "f1_ghz", "gmb_rb_30m"},
 }
 

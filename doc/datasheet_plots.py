@@ -1,0 +1,323 @@
+"""Draw the datasheet's main curves from a signoff run: python3 doc/datasheet_plots.py SPEC OUT.
+
+SPEC is the run's spec folder (make signoff writes build/signoff/daulux/spec), OUT the folder
+that gets datasheet_zt.png, datasheet_noise.png, datasheet_supply.png and datasheet_eyes.png.
+Run by make datasheet-plots; the pictures in doc/ are its output and are not edited by hand.
+The corners, sample count and limits come from signoff/daulux.limits.toml; the curves from the
+ngspice wrdata tables the benches write (header of names, scale first). Every input must be
+there and readable, or nothing is drawn and the exit status is 1.
+"""
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from matplotlib.collections import LineCollection  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from daulux import eye, prbs  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "daulux.limits.toml"
+RANGES = ("fast", "slow")
+RATES = {"fast": 2.5e9, "slow": 1.25e9}
+SIZE, DPI = (6.4, 3.6), 100
+LIMIT = dict(color="black", linestyle="--", linewidth=1)
+SOURCE = ("signoff run signoff/daulux.toml, {} bench{}, extracted ACG and TIA core, "
+          "schematic DC loop, buffer and bias")
+ZT_BAND = (1e6, 20e9)
+SUPPLY_BAND = (1e6, 1e9)
+ZT_AT = 10e6       # the ac bench reads Zt here and the -3 dB point from it
+EYE_POINTS = 101   # per two-bit trace
+COUNTED = prbs.FIRST_COUNTED + np.arange(prbs.PERIOD)
+
+plt.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7,
+                     "axes.grid": True, "grid.linewidth": 0.4, "grid.alpha": 0.5,
+                     "savefig.dpi": DPI})
+
+
+class InputError(Exception):
+    pass
+
+
+# ngspice wrdata table with wr_vecnames: a header (scale, name), then the scale and the vector,
+# which takes two columns (real, imaginary) when ngspice kept it complex; a real one is wanted
+def read_curve(path, scale, name):
+    try:
+        with open(path) as file:
+            lines = [(number, line.split()) for number, line in enumerate(file, 1) if line.strip()]
+    except OSError as error:
+        raise InputError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text table") from None
+    if len(lines) < 3:
+        raise InputError(f"{path}: no curve (a header and two rows at least)")
+    (_, header), *rows = lines
+    if header[:2] != [scale, name] or len(header) > 3:
+        raise InputError(f"{path}: header {' '.join(header)!r}, expected {scale!r} and {name!r}")
+    width = len(rows[0][1])
+    if width not in (2, 3):
+        raise InputError(f"{path}:{rows[0][0]}: {width} columns, expected 2 or 3")
+    data = np.empty((len(rows), width))
+    for row, (number, fields) in enumerate(rows):
+        if len(fields) != width:
+            raise InputError(f"{path}:{number}: {len(fields)} columns, expected {width}")
+        try:
+            data[row] = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+    if not np.isfinite(data).all():
+        raise InputError(f"{path}: values not finite")
+    steps = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    if steps.size:
+        raise InputError(f"{path}:{rows[steps[0] + 1][0]}: {scale} does not increase")
+    if width == 3 and np.abs(data[:, 2]).max() > 1e-9 * np.abs(data[:, 1]).max():
+        raise InputError(f"{path}: {name} has an imaginary part; a real vector is expected")
+    return data[:, 0], data[:, 1]
+
+
+def read_positive(path, scale, name):
+    x, y = read_curve(path, scale, name)
+    if (y <= 0).any():
+        raise InputError(f"{path}: {name} is not positive everywhere")
+    return x, y
+
+
+def read_eye(path):
+    try:
+        time, outp, outn = eye.read(path)
+    except OSError as error:
+        raise InputError(f"{path}: cannot read: {error.strerror}") from None
+    except (ValueError, UnicodeDecodeError) as error:
+        raise InputError(f"{error}" if str(path) in f"{error}" else f"{path}: {error}") from None
+    return time, outp - outn
+
+
+def read_limits(path=LIMITS):
+    try:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+        corners = [corner["name"] for corner in table["corner"]]
+        specs = {spec["name"]: spec for spec in table["spec"]}
+        limits = {name: float(specs[name][key]) for name, key in
+                  [("zt_fast", "min"), ("bw_fast", "min"), ("zt_slow", "min"), ("bw_slow", "min"),
+                   ("noise", "max"), ("supply_gain", "max")]}
+        samples = int(specs["supply_gain"]["samples"])
+    except OSError as error:
+        raise InputError(f"{path}: cannot read: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{path}: no corners, supply_gain samples or limits ({error})") from None
+    if not corners or samples < 1:
+        raise InputError(f"{path}: no corners or no samples")
+    return corners, limits, samples
+
+
+def load(spec, corners, samples):
+    data = {"ac": {}, "noise": {}, "psrr": {}, "eye": {}}
+    for corner in corners:
+        for rng in RANGES:
+            data["ac"][rng, corner] = read_curve(spec / "ac" / corner / f"zt_{rng}.txt",
+                                                 "frequency", "zt_db")
+            for sample in range(1, samples + 1):
+                data["psrr"][rng, corner, sample] = read_positive(
+                    spec / "psrr" / f"{corner}_sample_{sample}" / f"psrr_{rng}.txt",
+                    "frequency", "gain")
+        data["noise"][corner] = read_positive(spec / "noise" / corner / "noise_density.txt",
+                                           "frequency", "inoise_spectrum")
+        # fast: the eye bench, with supply ripple; slow: the chain bench's slow run
+        for rng, path in (("fast", spec / "eye" / corner / "eye.txt"),
+                          ("slow", spec / "chain" / corner / "chain_slow.txt")):
+            data["eye"][rng, corner] = eye_traces(path, 1 / RATES[rng])
+    return data
+
+
+# as the eye bench's measurement (polarity +1), then two bits around each counted bit's
+# sampling instant, which falls at one bit: the found eye, x (ps), traces (mV), samples (mV)
+def eye_traces(path, bit):
+    time, v = read_eye(path)
+    try:
+        found = eye.measure(time, v, bit, prbs.pattern(), prbs.FIRST_COUNTED, 1)
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    instants = prbs.LEAD_TIME + COUNTED * bit + found.delay
+    window = np.linspace(-bit, bit, EYE_POINTS)
+    if instants[0] - bit < time[0] or instants[-1] + bit > time[-1]:
+        raise InputError(f"{path}: waveform spans {time[0]:g} to {time[-1]:g} s, the eye needs "
+                         f"{instants[0] - bit:g} to {instants[-1] + bit:g} s")
+    traces = np.interp(instants[:, None] + window, time, v) * 1e3
+    return found, (window + bit) * 1e12, traces, np.interp(instants, time, v) * 1e3
+
+
+def figure(title, bench, panels=1):
+    fig, axes = plt.subplots(1, panels, figsize=SIZE, squeeze=False)
+    fig.suptitle(title, fontsize=9)
+    fig.text(0.5, 0.015, SOURCE.format(*bench), ha="center", va="bottom", fontsize=6.5,
+             color="0.3")
+    return fig, list(axes[0])
+
+
+def save(fig, out, name):
+    path = out / name
+    fig.tight_layout(rect=(0, 0.04, 1, 1), pad=0.6)
+    fig.savefig(path, metadata={"Software": "doc/datasheet_plots.py",
+                                "Source": "make signoff (signoff/daulux.toml)"})
+    plt.close(fig)
+    return path
+
+
+def bandwidth(f, zt):
+    # as the ac bench: Zt at 10 MHz, then its first fall through 3 dB less above 10 MHz
+    at = np.interp(np.log(ZT_AT), np.log(f), zt)
+    level = at - 20 * np.log10(np.sqrt(2))
+    above = f >= ZT_AT
+    fa, za = f[above], zt[above]
+    under = np.flatnonzero(za < level)
+    if not under.size or under[0] == 0:
+        return at, None
+    k = under[0]
+    return at, float(np.interp(level, [za[k], za[k - 1]], [fa[k], fa[k - 1]]))
+
+
+def draw_zt(data, corners, limits, out):
+    fig, axes = figure(f"Transimpedance, corners {', '.join(corners)}", ("ac", ""), 2)
+    for ax, rng in zip(axes, RANGES):
+        zt_min, bw_min = limits[f"zt_{rng}"], limits[f"bw_{rng}"]
+        top = 0
+        for corner in corners:
+            f, zt = data["ac"][rng, corner]
+            at, bw = bandwidth(f, zt)
+            top = max(top, zt.max())
+            read = f"{at:.1f} dBohm, " + (f"{bw / 1e9:.2f} GHz" if bw else "no -3 dB")
+            line, = ax.semilogx(f, zt, linewidth=1, label=f"{corner}: {read}")
+            if bw:
+                ax.plot(bw, at - 20 * np.log10(np.sqrt(2)), "o", color=line.get_color(),
+                        markersize=3)
+        ax.axhline(zt_min, **LIMIT)
+        ax.axvline(bw_min * 1e9, **LIMIT)
+        ax.set_xlim(*ZT_BAND)
+        ax.set_ylim(zt_min - 15, top + 3)
+        ax.set_title(f"{rng} range {RATES[rng] / 1e9:g} Gb/s, dots at -3 dB\n"
+                     f"limits (dashed): {zt_min:g} dBohm at 10 MHz, {bw_min:g} GHz")
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_ylabel("Zt (dBohm)")
+        ax.legend(loc="lower left", handlelength=1.5)
+    return save(fig, out, "datasheet_zt.png")
+
+
+def draw_noise(data, corners, limits, out):
+    fig, (ax,) = figure(f"Input-referred noise, fast range, corners {', '.join(corners)}",
+                        ("noise", ""))
+    for corner in corners:
+        f, density = data["noise"][corner]
+        ax.loglog(f, density * 1e12, linewidth=1, label=corner)
+    curves = data["noise"].values()
+    band = min(f[0] for f, _ in curves), max(f[-1] for f, _ in curves)
+    ax.axhline(limits["noise"], **LIMIT, label=f"limit on the RMS average to {hertz(band[1])}: "
+                                                 f"{limits['noise']:g} pA/rtHz")
+    ax.set_xlim(*band)
+    ticks = [m * 10.0 ** e for e in range(-1, 6) for m in (1, 2, 5)]
+    ax.set_yticks(ticks, [f"{t:g}" for t in ticks])
+    ax.set_yticks([], minor=True)
+    ax.set_ylim(min(d.min() for _, d in curves) * 0.8e12, max(d.max() for _, d in curves) * 1.25e12)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input noise density (pA/rtHz)")
+    ax.legend(loc="upper right")
+    return save(fig, out, "datasheet_noise.png")
+
+
+def draw_supply(data, corners, limits, samples, out):
+    worst = {}
+    for rng in RANGES:
+        peaks = {(corner, sample): data["psrr"][rng, corner, sample][1].max()
+                 for corner in corners for sample in range(1, samples + 1)}
+        worst[rng] = max(peaks, key=peaks.get)
+    fig, axes = figure(f"Supply gain, {samples} mismatch samples at the worst of "
+                       f"{', '.join(corners)}", ("psrr", ""), 2)
+    for ax, rng in zip(axes, RANGES):
+        corner, bad = worst[rng]
+        for sample in range(1, samples + 1):
+            f, gain = data["psrr"][rng, corner, sample]
+            if sample != bad:
+                ax.loglog(f, gain, color="0.65", linewidth=0.7)
+        f, gain = data["psrr"][rng, corner, bad]
+        peak = int(np.argmax(gain))
+        ax.loglog(f, gain, color="tab:red", linewidth=1.3,
+                  label=f"sample {bad}: {gain[peak]:.3g} V/V at {hertz(f[peak])}")
+        ax.plot([], [], color="0.65", linewidth=0.7, label="other samples")
+        ax.axhline(limits["supply_gain"], **LIMIT)
+        ax.text(1.1e6, limits["supply_gain"] * 1.08, f"limit {limits['supply_gain']:g} V/V",
+                va="bottom")
+        low = min(data["psrr"][rng, corner, s][1].min() for s in range(1, samples + 1))
+        ax.set_xlim(*SUPPLY_BAND)
+        # a decade above the limit for the legend
+        ax.set_ylim(low / 2, 10 * max(limits["supply_gain"], gain[peak]))
+        ax.set_title(f"{rng} range, worst corner {corner}")
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_ylabel("supply gain (V/V)")
+        ax.legend(loc="upper right")
+    return save(fig, out, "datasheet_supply.png")
+
+
+def hertz(f):
+    return f"{f / 1e9:.3g} GHz" if f >= 1e9 else f"{f / 1e6:.3g} MHz"
+
+
+def draw_eyes(data, corners, out):
+    worst = {rng: min(corners, key=lambda corner: data["eye"][rng, corner][0].opening)
+             for rng in RANGES}
+    fig, axes = figure(f"Differential output eyes at the worst of {', '.join(corners)}",
+                       ("eye and chain", "es"), 2)
+    for ax, rng in zip(axes, RANGES):
+        corner = worst[rng]
+        found, x, traces, at = data["eye"][rng, corner]
+        bit = 1 / RATES[rng]
+        ax.add_collection(LineCollection([np.column_stack((x, y)) for y in traces],
+                                         colors="tab:blue", linewidths=0.5, alpha=0.35,
+                                         antialiaseds=False))  # keeps the file small
+        ones = prbs.pattern()[COUNTED] > 0
+        low, high = at[~ones].max(), at[ones].min()
+        ax.plot([bit * 1e12] * 2, [low, high], color="tab:red", linewidth=2)
+        ax.set_xlim(0, 2 * bit * 1e12)
+        pad = 0.08 * (traces.max() - traces.min())
+        ax.set_ylim(traces.min() - pad, traces.max() + pad)
+        bench = "eye bench, supply ripple" if rng == "fast" else "chain bench, no ripple"
+        ax.set_title(f"{rng} range {RATES[rng] / 1e9:g} Gb/s, {bench}\nworst {corner}: "
+                     f"inner opening {found.opening * 1e3:.1f} mV (red)")
+        ax.set_xlabel(f"time within two bits (ps), sampled at {bit * 1e12:g} ps")
+        ax.set_ylabel("v(outp) - v(outn) (mV)")
+    path = save(fig, out, "datasheet_eyes.png")
+    chosen = ", ".join(f"{rng} {worst[rng]} {data['eye'][rng, worst[rng]][0].opening * 1e3:.1f} mV"
+                       for rng in RANGES)
+    return path, chosen
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 doc/datasheet_plots.py SPEC_FOLDER OUT_FOLDER", file=sys.stderr)
+        return 2
+    spec, out = Path(argv[0]), Path(argv[1])
+    try:
+        if not spec.is_dir():
+            raise InputError(f"{spec}: no such run folder")
+        if not out.is_dir():
+            raise InputError(f"{out}: no such output folder")
+        corners, limits, samples = read_limits()
+        data = load(spec, corners, samples)
+    except InputError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {draw_zt(data, corners, limits, out)}")
+    print(f"wrote {draw_noise(data, corners, limits, out)}")
+    print(f"wrote {draw_supply(data, corners, limits, samples, out)}")
+    path, chosen = draw_eyes(data, corners, out)
+    print(f"wrote {path} (worst: {chosen})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,7 +4,8 @@ A dual-rate optical receiver front end on IHP SG13G2 (sg13_lv MOS, 1.2 V): an ad
 common-gate (ACG) transimpedance amplifier that turns the current of a 0.5 pF photodiode into a
 differential voltage, at least 60 dBohm over 1.75 GHz for 2.5 Gb/s (fast range) or 66 dBohm over
 0.9 GHz for 1.25 Gb/s (slow range), from a 1.08 to 1.32 V rail shared with logic, -20 to 85 C.
-Every block is transistors from the kit: sg13_lv MOS, rppd resistors and cap_cmim capacitors.
+Every block is transistors from the kit: sg13_lv MOS, rppd and rsil resistors and cap_cmim
+capacitors.
 
 ```
              VDD
@@ -19,8 +20,8 @@ Every block is transistors from the kit: sg13_lv MOS, rppd resistors and cap_cmi
 ```
 
 The ACG's boost (MB and RB per half, MB's gate AC-coupled to the input) multiplies the input
-stage's transconductance by 1 + gm_B R_B, about 4 (3.0 at ss_hot to 3.9 at ff_cold), which keeps the input pole of the 0.5 pF
-photodiode far above the band. The DC loop steers the two input sinks differentially, so it
+stage's transconductance by 1 + gm_B R_B, with gm_B R_B from 2.9 (ss_hot) to 3.8 (ff_cold),
+which keeps the input pole of the 0.5 pF photodiode far above the band. The DC loop steers the two input sinks differentially, so it
 adds no device at the input and cancels the photodiode's average current.
 
 ## Results
@@ -31,8 +32,9 @@ C), ff_cold (1.32 V, -20 C). The ACG and the TIA core run on their **extracted l
 (capacitance only, every finger its own instance and mismatch draw); the DC loop, the buffer
 and the bias run on the **schematic** with estimated wire loads, and so do the wires between
 the blocks (signoff labels such a mixed run "schematic"). Worst is the worst over the corners
-and over the fixed-seed samples where the row has them. No figure comes from the model, which
-is not built yet.
+and over the fixed-seed samples where the row has them. The one model figure, model_bw, compares
+the model's fast-range bandwidth (fitted from block runs of the same cells) with the chain's.
+The datasheet (doc/datasheet.md) gives these figures with min, typ and max, and its curves.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -54,12 +56,14 @@ is not built yet.
 | pm_dc, deg | >= 45 | 78.4 | ff_cold | extracted acg and tia_core |
 | pm_acg, deg | >= 45 | 78.9 | ff_cold | extracted acg and tia_core |
 | startup, us | <= 20 | 12.1 | ss_cold | extracted acg and tia_core |
-| model_bw, % | <= 10 | not measured | - | the model is not built (signoff/pending) |
+| model_bw, % | <= 10 | 1.03 | ss_cold | model bench: the model against the chain, both on extracted acg and tia_core |
 
-The verdict of that run is SIGNOFF OPEN: the model, its bench and fault, and the datasheet
-stand in signoff/pending. supply_gain is met since the ACG's supply pin (RB and RD) moved to a
-rail of its own in the bias block, 10 ohm and 40 pF of nMOS gate capacitance (doc/failures.md,
-"Supply gain against mismatch"); its stretch goal of 0.03 is missed. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF PASS:
+The verdict of that run is SIGNOFF PASS, with both planted circuit faults caught (the DC
+loop's polarity fails pm_dc; a dropped digit in the buffer tail's width fails zt_fast at every
+corner). supply_gain is met since the ACG's supply pin (RB and RD) moved to a rail of its own in
+the bias block, 10 ohm and 40 pF of nMOS gate capacitance (doc/failures.md, "Supply gain
+against mismatch"). The two stretch goals, noise 15 pA/rtHz and supply gain 0.03 V/V, are
+missed and gate nothing; their attempts are in doc/failures.md. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF PASS:
 zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole, 4.11
 GHz worst against 3.5; the core's forward gain, 9.40 worst against 6), with a planted crossed
 gate in the core that LVS catches.
@@ -70,7 +74,28 @@ at ss, 85 C with bcs passives, and peaking reaches 3.3 dB at the cold, high-supp
 The operating-point review (`make review-op`, schematic) finds no MOS below its VDSAT at ss_cold
 or ff_cold; the four that stay short of a 50 mV margin are listed with their reasons in
 doc/design_review.rst (R6), with the other review findings and the extracted wiring against
-the schematic's estimates (C3). The design failures met so far are in doc/failures.md.
+the schematic's estimates (C3). The design failures met so far are in doc/failures.md. The
+input overload (`make overload`, doc/overload.md) is 0.40 mA pp in the fast range and 0.45 mA
+pp in the slow range at the worst corner, 2 to 2.5 times the specified 200 uA pp; no row bounds
+it, and its cause is not analysed yet (design review C5).
+
+## Model and long records
+
+model/ is a Python model of errors and noise: each range's Zt(s) as a two-pole response
+(Zt0, f0, Q) times the DC loop's high-pass, the buffer's tanh limiting, the input-referred
+noise spectrum, and offset and supply gain as sigmas from each matched pair's sensitivity times
+the kit's mismatch coefficients. The model bench (daulux/modelbench.py, bench "model") fits
+it at each corner from four block runs on the same cells as the chain (benches/model_*.sp: the
+ACG with the photodiode into the core, the core in each range, the buffer into its load, the DC
+loop's path) and compares its fast-range bandwidth with the chain's ac deck: within 1.03% at
+every corner in the run above (model_bw), with Zt within 0.11 dB. Its 2 sigma offset is 3.0 to
+3.2 mV against a worst sample of 2.7 mV; its supply gain (2 sigma) 0.023 to 0.043 V/V against
+0.025 to 0.045 V/V (design review R13). `make records` writes the model's PRBS 2^15-1 eyes,
+the droop, the PRBS7 eye against the chain's and the sensitivity at a BER of 1e-12 into
+doc/records.md, all estimates: 19.4 uA pp (-18.6 dBm at 0.7 A/W) in the fast range and 8.8 uA
+pp (-22.0 dBm) in the slow range, worst corner.
+
+## Layout
 
 | block | drawn by | area, um2 | layout |
 |---|---|---|---|
@@ -91,8 +116,8 @@ that fails is on the pending list.
     make signoff     # the main job: sign-off of every configuration in signoff/
     make test        # the measurement code's tests (pytest)
 
-Both build the venv build/venv from requirements.txt (numpy and pytest, with `python3 -m venv`,
-Debian's python3-venv) when it is missing. `make signoff` also draws the layouts into build/gds
+Both build the venv build/venv from requirements.txt (numpy, matplotlib and pytest, with
+`python3 -m venv`, Debian's python3-venv) when it is missing. `make signoff` also draws the layouts into build/gds
 and runs `signoff run` on signoff/daulux.toml, acg.toml and tia_core.toml with the venv first
 on PATH, since the benches' scripts import numpy.
 
@@ -103,6 +128,9 @@ each verdict, and fails on SIGNOFF FAIL or ERROR.
 While designing: `make sim BENCH=ac CORNER=tt` runs one bench at one corner. `make crossings`
 writes doc/crossings.md; `make review-op` and `make review-rb` are design-review runs (R6, R8);
 `make layout-png` redraws the layout pictures in doc/ from the GDS (doc/layout_png.py).
+Longer runs whose results are kept in doc/, failures too: `make records` (the model's long
+records, doc/records.md), `make overload` (the input overload, doc/overload.md) and, after
+`make signoff`, `make datasheet-plots` (the datasheet's curves from that run's data).
 
 ## Layout of the project
 
@@ -110,16 +138,22 @@ writes doc/crossings.md; `make review-op` and `make review-rb` are design-review
   daulux.sp, the top, which wires them with estimated wire loads between the blocks.
 - layout/: acg.tcl and tia_core.tcl, one Magic script a drawn block.
 - benches/: one ngspice deck per bench (ac, noise, psrr, eye, offset, power, chain, startup,
-  stab_core, stab_dc, stab_acg with acg_input, review_op), the block benches acg_block and
-  tia_core_block, world.inc (photodiode, supply, load), and the PRBS7 pattern files with their
+  stab_core, stab_dc, stab_acg with acg_input, review_op, overload), the block benches
+  acg_block and tia_core_block, the model's four block runs (model_acg, model_core,
+  model_buffer, model_dc), world.inc (photodiode, supply, load), and the PRBS7 pattern files with their
   generator benches/prbs.py.
 - daulux/: measurement code the benches call: eye opening and bit errors (eye.py), the input-
   referred noise integral (noise.py), settling (settle.py), operating-point checks (opcheck.py,
   opreview.py), loop gain by double injection (loopgain.py), the crossings table
-  (crossings.py), and the ngspice runner, parsing and report they share (deck.py).
+  (crossings.py), the model bench (modelbench.py) and its long records (records.py), the input
+  overload sweep (overload.py), and the ngspice runner, parsing and report they share (deck.py).
+- model/: the Python model of errors and noise: the two-pole transimpedance and the DC loop's
+  high-pass (response.py), the buffer's tanh limiting (limiter.py), noise densities
+  (noise.py), mismatch sigmas (mismatch.py), and the PRBS records and sensitivity (records.py).
 - tests/: pytest cases with known answers; tests/cases/ holds the inputs the project writes,
   tests/faults/ the planted faults.
 - signoff/: daulux.toml, acg.toml, tia_core.toml, the locked limits' copy daulux.limits.toml,
   pending, and crossings/daulux.toml (the crossings, run by make crossings, not by CI).
-- doc/: design_review.rst, failures.md, crossings.md (generated), the layout pictures and their
-  generator.
+- doc/: datasheet.md with its curves (datasheet_*.png, drawn by datasheet_plots.py),
+  design_review.rst, failures.md, the generated records.md, overload.md and crossings.md, the
+  layout pictures and their generator.

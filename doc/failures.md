@@ -189,3 +189,40 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   masters' degeneration doubled to 60 mV: 15.11 pA/rtHz, bw_fast 1.83 GHz, and the sinks below
   their saturation margin at ss_cold. Neither reaches 15, both cost bandwidth that extraction
   needs, so neither is adopted.
+
+## RD's current read against the wrong rail
+- Seen: after the ACG's supply pin moved to its filtered rail, stab_acg's RD current (ird_ua)
+  would have read 11 to 14 uA high.
+- Cause: benches/acg_input.sp took RD's drop from VDD, and RD now hangs from the rail vda,
+  11 to 14 mV below it.
+- Fix: the drop is read from v(xdut.vda).
+
+## Model bandwidth from a complex two-pole fit
+- Seen: the first model bench at tt (schematic buffer, DC loop and bias, extracted ACG and
+  core) fitted Q = 2.17 and 6.96 dB of peaking in the fast range, and a bandwidth of 1.917 GHz
+  against the chain's 2.123 GHz (9.7%, just inside the 10% row); the chain peaks 2.1 dB.
+- Cause: the composed response Ai Zc Ab has a phase of -150 deg at 1.6 GHz, the delay of the
+  poles above the band; a least-squares two-pole fit of the complex samples bends its Q up to
+  follow that phase.
+- Fix: the two-pole form is fitted to the magnitude only (1/|Zt|^2 is a polynomial in f^2),
+  from 10 MHz to 1.2 times the composed response's -3 dB point. The model's bandwidth is then
+  within 1.03% of the chain's at every corner, with 2.28 dB of peaking at tt
+  (`signoff sim signoff/daulux.toml model`).
+
+## Model noise at the decision point shaped by the two-pole fit
+- Seen: the first records gave i_rms = 1.41 uA in the fast range at tt, 2.2 times the average
+  density (15.1 pA/rtHz) times the root of 1.75 GHz.
+- Cause: the input-referred density rises as f^2 and faster above the band, and the two-pole
+  fit falls only as f^-4 there, so their product stayed flat up to 10 GHz; the transistors'
+  response falls faster.
+- Fix: i_rms is the input density shaped by the composed block response |Ai Zc Ab|^2 over its
+  10 MHz value; 0.95 uA at tt.
+
+## Overload run stalled on the idle pattern's last point
+- Seen: the first `make overload` stopped at tt with "Timestep too small" at 62.3975 ns in the
+  slow-range run at 0.4 and 0.6 mA; the same deck passed in other run folders.
+- Cause: the fast pattern, scaled to nothing in the slow run, still ends at 62.4 ns, inside the
+  122 ns slow run, and its final breakpoint stalled the step (as in "Chain stalled at ss_hot").
+- Fix: in the slow run the idle fast pattern is stretched twice (timescale), so that its last
+  point falls after the run; benches/overload.sp and benches/chain.sp both. The chain's figures
+  at tt are unchanged (eye 236.13 and 378.31 mV, mean 8.30 and 4.30 mV).
