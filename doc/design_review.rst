@@ -136,7 +136,9 @@ wire loads; R11 to R13 give the model bench's figures of that run and the long r
        from its drop against a replica rppd; the operating-point review keeps its device probes
        and runs with --schematic.
      - stab_acg at every corner with the acg layout key.
-     - pm_acg 78.9 deg worst (ff_cold); gm_B R_B 2.88 to 3.81, RD's current 279 to 370 uA.
+     - pm_acg 78.9 deg worst (ff_cold); gm_B R_B 2.88 to 3.81, RD's current 270 to 358 uA
+       (read from the ACG's rail since that rail was filtered; failure notes, "RD's current read
+       against the wrong rail").
    * - R11
      - The planted model fault as first planned (a narrower fast Rf switch) raises zt_fast and
        costs bw_fast about 9%: caught at no corner; patched in tia_core.sp alone it would not

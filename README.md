@@ -51,11 +51,11 @@ The datasheet (doc/datasheet.md) gives these figures with min, typ and max, and 
 | power, mW | <= 24 | 10.48 | tt | extracted acg and tia_core |
 | function_tt, bit errors | 0 | 0 | tt | extracted acg and tia_core |
 | function, bit errors | 0 | 0 | every corner | extracted acg and tia_core |
-| pm_fast, deg | >= 45 | 64.9 | ff_cold | extracted acg and tia_core |
-| pm_slow, deg | >= 45 | 123.9 | tt | extracted acg and tia_core |
-| pm_dc, deg | >= 45 | 78.4 | ff_cold | extracted acg and tia_core |
-| pm_acg, deg | >= 45 | 78.9 | ff_cold | extracted acg and tia_core |
-| startup, us | <= 20 | 12.1 | ss_cold | extracted acg and tia_core |
+| pm_fast, deg | >= 45 | 64.96 | ff_cold | extracted acg and tia_core |
+| pm_slow, deg | >= 45 | 123.94 | tt | extracted acg and tia_core |
+| pm_dc, deg | >= 45 | 78.43 | ff_cold | extracted acg and tia_core |
+| pm_acg, deg | >= 45 | 78.91 | ff_cold | extracted acg and tia_core |
+| startup, us | <= 20 | 12.09 | ss_cold | extracted acg and tia_core |
 | model_bw, % | <= 10 | 1.03 | ss_cold | model bench: the model against the chain, both on extracted acg and tia_core |
 
 The verdict of that run is SIGNOFF PASS, with both planted circuit faults caught (the DC

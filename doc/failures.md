@@ -192,10 +192,10 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 
 ## RD's current read against the wrong rail
 - Seen: after the ACG's supply pin moved to its filtered rail, stab_acg's RD current (ird_ua)
-  would have read 11 to 14 uA high.
+  read 9 to 13 uA high (279 to 370 uA over the corners in one run).
 - Cause: benches/acg_input.sp took RD's drop from VDD, and RD now hangs from the rail vda,
   11 to 14 mV below it.
-- Fix: the drop is read from v(xdut.vda).
+- Fix: the drop is read from v(xdut.vda): 270 to 358 uA.
 
 ## Model bandwidth from a complex two-pole fit
 - Seen: the first model bench at tt (schematic buffer, DC loop and bias, extracted ACG and
