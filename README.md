@@ -88,7 +88,8 @@ the kit's mismatch coefficients. The model bench (daulux/modelbench.py, bench "m
 it at each corner from four block runs on the same cells as the chain (benches/model_*.sp: the
 ACG with the photodiode into the core, the core in each range, the buffer into its load, the DC
 loop's path) and compares its fast-range bandwidth with the chain's ac deck: within 1.03% at
-every corner in the run above (model_bw), with Zt within 0.11 dB. Its 2 sigma offset is 3.0 to
+every corner in the run above (model_bw), with Zt within 0.11 dB; its averaged input noise
+reads 13.8 to 16.8 pA/rtHz against the noise bench's 14.0 to 17.2. Its 2 sigma offset is 3.0 to
 3.2 mV against a worst sample of 2.7 mV; its supply gain (2 sigma) 0.023 to 0.043 V/V against
 0.025 to 0.045 V/V (design review R13). `make records` writes the model's PRBS 2^15-1 eyes,
 the droop, the PRBS7 eye against the chain's and the sensitivity at a BER of 1e-12 into
