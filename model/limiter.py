@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from model.arrays import paired
+
 ITERATIONS = 200  # Levenberg-Marquardt steps; a clean sweep converges in about 20
 SATURATION = 0.8  # both ends of the sweep must reach this fraction of vlim
 
@@ -20,11 +22,7 @@ def fit_tanh(vin, vout):
     Raises ValueError on non-finite data or a sweep whose ends do not both reach
     |vout - vout0| >= 0.8 vlim on opposite sides.
     """
-    x, y = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
-    if x.shape != y.shape or x.ndim != 1 or x.size < 5:
-        raise ValueError("vin and vout must be 1-D arrays of one length, 5 points at least")
-    if not (np.isfinite(x).all() and np.isfinite(y).all()):
-        raise ValueError("vin and vout must be finite")
+    x, y = paired(vin, vout, 5, ("vin", "vout"))
     order = np.argsort(x)
     x, y = x[order], y[order]
     if np.any(np.diff(x) == 0):

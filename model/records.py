@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from model.arrays import paired
+
 from daulux import prbs as _prbs
 
 from model.limiter import limit
@@ -219,11 +221,7 @@ def _bits(bits):
 
 
 def _record(t, x):
-    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
-    if t.shape != x.shape or t.ndim != 1 or t.size < 2:
-        raise ValueError("t and the signal must be 1-D arrays of one length, 2 samples at least")
-    if not (np.isfinite(t).all() and np.isfinite(x).all()):
-        raise ValueError("t and the signal must be finite")
+    t, x = paired(t, x, 2, ("t", "the signal"))
     steps = np.diff(t)
     if steps[0] <= 0 or np.ptp(steps) > UNIFORM * steps[0]:
         raise ValueError("t must be a uniform increasing grid")

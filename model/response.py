@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from model.arrays import paired
+
 HALF_POWER_DB = 10 * np.log10(2)  # 3.0103 dB
 # a2 (2 pi f_max)^2 below this fraction of a0 + a1 (2 pi f_max): no second pole in the band
 UNRESOLVED = 1e-6
@@ -140,11 +142,9 @@ def compose(f, *blocks):
 
 def _fit_band(f, h, f_max):
     # the samples up to f_max, checked: 3 at least, finite, none zero
-    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
-    if f.shape != h.shape or f.ndim != 1:
-        raise ValueError("f and h must be 1-D arrays of one length")
-    if not (np.isfinite(f).all() and np.isfinite(h).all() and f_max > 0):
-        raise ValueError("f, h and f_max must be finite")
+    f, h = paired(f, h, 0, ("f", "h"), complex_y=True)
+    if not (np.isfinite(f_max) and f_max > 0):
+        raise ValueError("f_max must be finite and positive")
     band = (f >= 0) & (f <= f_max)
     if np.count_nonzero(band) < 3:
         raise ValueError("need 3 samples at least up to f_max")
@@ -154,11 +154,7 @@ def _fit_band(f, h, f_max):
 
 
 def _log_grid(f, h):
-    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
-    if f.shape != h.shape or f.ndim != 1 or f.size < 2:
-        raise ValueError("f and h must be 1-D arrays of one length, 2 samples at least")
-    if not (np.isfinite(f).all() and np.isfinite(h).all()):
-        raise ValueError("f and h must be finite")
+    f, h = paired(f, h, 2, ("f", "h"), complex_y=True)
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise ValueError("f must be positive and increasing")
     if np.any(h == 0):
