@@ -226,17 +226,20 @@ def template_command(prog, doc, work, argv=None):
     return report(lambda: work(options))
 
 
-def run(options):
-    require(options, options.template)
-    name = options.template.stem
-    deck = options.dir / f"{name}.sp"
-    deck.write_text("\n".join([f"deck {name}",
-                               *included(options.template, options.header, options.netlist),
-                               ".end", ""]))
+def template_values(template, header, netlist, folder):
+    """Run a template deck with the header and cells in FOLDER; its printed figures."""
+    name = Path(template).stem
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join([f"deck {name}", *included(template, header, netlist), ".end", ""]))
     values = VALUE.findall(run_ngspice(deck))
     if not values:
         raise DeckError(f"{deck.with_suffix('.log')} prints no 'name = number'")
     return [(key, float(value)) for key, value in values]
+
+
+def run(options):
+    require(options, options.template)
+    return template_values(options.template, options.header, options.netlist, options.dir)
 
 
 def main(argv=None):

@@ -37,6 +37,7 @@ from pathlib import Path
 import numpy as np
 
 from daulux import deck, records
+from daulux import noise as daulux_noise
 from model import limiter, mismatch, noise, response
 
 RANGES = {"fast": 0, "slow": 1}
@@ -168,20 +169,13 @@ def read_noise(path):
     """ascii raw of a noise1 plot: the frequencies, the vectors' names and their densities
     (V/rtHz), one row a frequency and one column a name."""
     try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as problem:
-        raise ModelError(f"cannot read {path}: {problem.strerror}")
-    head, found, values = text.partition("\nValues:\n")
-    names = re.findall(r"(?m)^\t\d+\t(.+?)\t[\w-]+(?: grid=\d+)?$", head)
-    points = re.search(r"No\. Points:\s*(\d+)", head)
-    if not found or len(names) < 2 or not points or names[0] != "frequency":
+        names, rows = daulux_noise.read_points(path)
+    except daulux_noise.NoiseError as problem:
+        raise ModelError(str(problem))
+    table = np.array(rows)
+    if names[0] != "frequency" or len(names) < 2:
         raise ModelError(f"{path}: not an ascii raw file of a noise plot")
-    count = int(points.group(1))
-    try:
-        table = np.array(values.split(), dtype=float).reshape(count, len(names) + 1)[:, 1:]
-    except ValueError:
-        raise ModelError(f"{path}: not {count} points of {len(names)} vectors")
-    if count < 2 or not np.isfinite(table).all():
+    if len(rows) < 2 or not np.isfinite(table).all():
         raise ModelError(f"{path}: too few points or a value that is not finite")
     return table[:, 0], names, table
 
@@ -189,17 +183,15 @@ def read_noise(path):
 def block_noise(names, table, blocks):
     """Power density of the sources in the named top-level instances, summed (V^2/Hz).
 
-    A device's own vector is left out where it has sources of its own (osdi models give a
-    wrong device total); duplicated source names count each time, as ngspice lists them."""
-    sources = [name[len("onoise_"):] for name in names if name.startswith("onoise_")
-               and name != "onoise_spectrum"]
-    devices = {one for one in sources if any(other.startswith(one + "_") for other in sources)}
+    A device's own vector is left out where it has sources of its own (daulux.noise's
+    device_totals); duplicated source names count each time, as ngspice lists them."""
+    sources = [name[len("onoise_"):] for name in names
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = daulux_noise.device_totals(sources)
     total = np.zeros(table.shape[0])
     for column, name in enumerate(names):
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
         source = name[len("onoise_"):]
-        if source in devices:
+        if not name.startswith("onoise_") or name == "onoise_spectrum" or source in devices:
             continue
         path = source.split(".")
         if len(path) > 1 and path[1] in blocks:
@@ -262,7 +254,7 @@ def control_for(block, r, pairs):
     # the buffer has no range pin: its two runs differ only in the core's output level
     c = ([] if block == "buffer" else [f"alterparam range={r}", "reset"]) + ["op"]
     c += [f"let {name} = {vector}" for name, vector in run["levels"].items()]
-    c += [f"let base = {run['output']}", f"print {' '.join(run['levels'])} base".replace("  ", " ")]
+    c += [f"let base = {run['output']}", "print " + " ".join([*run["levels"], "base"])]
     if block == "buffer":
         c += [f"dc vdp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}", "let vout = v(outp)-v(outn)",
               f"wrdata buffer_dc_{r}.txt vout"]
@@ -296,6 +288,12 @@ def block_run(options, block, levels):
 
 
 # --- the model ------------------------------------------------------------------------------
+
+def on_grid(f_to, f_from, x):
+    """Complex samples x(f_from) at f_to, real and imaginary parts linear in log f."""
+    log_to, log_from = np.log(f_to), np.log(f_from)
+    return np.interp(log_to, log_from, x.real) + 1j * np.interp(log_to, log_from, x.imag)
+
 
 def compose(options):
     base = Path(options.netlist).read_text()
@@ -351,8 +349,7 @@ def compose(options):
         n_buf = block_noise(names3, table3, {"xbuf", "xbias"})
         if not (np.allclose(fn2, fn) and np.allclose(fn3, fn)):
             raise ModelError("the noise runs' frequency grids differ")
-        interp = lambda x: np.interp(np.log(fn), np.log(f), x.real) + 1j * np.interp(np.log(fn), np.log(f), x.imag)
-        ai_n, zc_n, ab_n = interp(ai), interp(zc), interp(ab)
+        ai_n, zc_n, ab_n = (on_grid(fn, f, x) for x in (ai, zc, ab))
         s_in = noise.total(noise.refer(n_acg, ai_n), noise.refer(n_core, ai_n * zc_n),
                            noise.refer(n_buf, ai_n * zc_n * ab_n))
         in_avg = noise.average_density(fn, s_in, NOISE_BAND)
@@ -363,27 +360,21 @@ def compose(options):
         i_rms = noise.rms(fn, s_in * shape, fn[-1])
 
         # offset: forward pairs divided by 1 + L0, the DC loop's referred to its input
-        h0 = abs(h[0])
+        # each run's output change to the chain's output, at DC
+        printed = {"acg": acg[label], "core": core[label], "buffer": buffer[label], "dc": dc[label]}
+        to_output = {"acg": abs(zc[0] * ab[0]) / (1 + l0), "core": abs(ab[0]) / (1 + l0),
+                     "buffer": 1 / (1 + l0), "dc": l0 / (1 + l0) / abs(h[0])}
         contributions = []
         for run, name, cell, kind, nets in PAIRS:
-            sigma = sigmas[name]
-            if run == "acg":
-                delta = (need(acg[label], f"d_{name}")[0] - need(acg[label], "base")[0]) * abs(zc[0] * ab[0]) / (1 + l0)
-            elif run == "core":
-                delta = (need(core[label], f"d_{name}")[0] - need(core[label], "base")[0]) * abs(ab[0]) / (1 + l0)
-            elif run == "buffer":
-                delta = (need(buffer[label], f"d_{name}")[0] - need(buffer[label], "base")[0]) / (1 + l0)
-            else:
-                delta = (need(dc[label], f"d_{name}")[0] - need(dc[label], "base")[0]) / h0 * l0 / (1 + l0)
-            contributions.append((delta, sigma))
+            moved, base = need(printed[run], f"d_{name}", "base")
+            contributions.append(((moved - base) * to_output[run], sigmas[name]))
         offset_2sigma = mismatch.two_sigma(contributions)
 
         # supply gain: the nominal response plus 2 sigma of the pairs' changes, 1 MHz to 1 GHz
         fs, (sa,) = read_table(d / f"acg_sup_{r}.txt")
         _, (sc,) = read_table(d / f"core_sup_{r}.txt")
         _, (sb,) = read_table(d / f"buffer_sup_{r}.txt")
-        on = lambda x: np.interp(np.log(fs), np.log(f), x.real) + 1j * np.interp(np.log(fs), np.log(f), x.imag)
-        zc_s, ab_s = on(zc), on(ab)
+        zc_s, ab_s = on_grid(fs, f, zc), on_grid(fs, f, ab)
         nominal = sa * zc_s * ab_s + sc * ab_s + sb
         spread = np.zeros(len(fs))
         for run, name, cell, kind, nets in PAIRS:
@@ -420,10 +411,8 @@ def compose(options):
 
 def chain_bandwidth(options):
     """The chain's own ac deck, benches/ac.sp, on the same cells: the transistors' answer."""
-    path = options.dir / "chain_ac.sp"
-    path.write_text("\n".join(["deck chain_ac", *deck.included(deck.ROOT / "benches" / "ac.sp",
-                                options.header, options.netlist), ".end", ""]))
-    values = dict((key, float(value)) for key, value in deck.VALUE.findall(deck.run_ngspice(path)))
+    values = dict(deck.template_values(deck.ROOT / "benches" / "ac.sp", options.header,
+                                       options.netlist, options.dir))
     return need(values, "bw_fast_ghz", "bw_slow_ghz", "zt_fast_dbohm", "zt_slow_dbohm")
 
 

@@ -14,31 +14,46 @@ class NoiseError(Exception):
     pass
 
 
-# ngspice ascii raw file of one point: (vector name, value) pairs; names may repeat
-def read_raw(path):
+# ngspice ascii raw file: the vectors' names (they may repeat) and one row of values a point
+def read_points(path):
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise NoiseError(f"cannot read {path}: {error.strerror}") from None
     head, found, values = text.partition("\nValues:\n")
-    names = re.findall(r"(?m)^\t\d+\t(.+?)\t\S+$", head)
-    numbers = values.split()[1:]
-    if not found or not names or len(numbers) != len(names):
-        raise NoiseError(f"{path}: not a one-point ascii raw file")
+    names = re.findall(r"(?m)^\t\d+\t(.+?)\t[^\t\n]+$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)$", head)
+    numbers = values.split()
+    if not found or not names or not points or len(numbers) != int(points[1]) * (len(names) + 1):
+        raise NoiseError(f"{path}: not an ascii raw file")
     try:
-        return [(re.sub(r"^[vi]\((.*)\)$", r"\1", name), float(number)) for name, number in zip(names, numbers)]
+        rows = [[float(number) for number in numbers[k + 1:k + 1 + len(names)]]
+                for k in range(0, len(numbers), len(names) + 1)]
     except ValueError:
         raise NoiseError(f"{path}: a value is not a number") from None
+    return names, rows
 
 
-# sums of the sources' powers: a device's own total is wrong for osdi models
+# one point: (vector name, value) pairs
+def read_raw(path):
+    names, rows = read_points(path)
+    if len(rows) != 1:
+        raise NoiseError(f"{path}: not a one-point ascii raw file")
+    return [(re.sub(r"^[vi]\((.*)\)$", r"\1", name), value) for name, value in zip(names, rows[0])]
+
+
+# the names that are a device's own total where the device also lists its sources: that
+# total is wrong for osdi models, so the sources' powers are summed instead
+def device_totals(names):
+    return {name for name in names if any(other.startswith(name + "_") for other in names)}
+
+
 def shares(vectors):
     totals = [value for name, value in vectors if name == PREFIX.rstrip("_")]
     parts = [(name[len(PREFIX):], value) for name, value in vectors if name.startswith(PREFIX)]
     if not totals or not totals[0] or not parts:
         raise NoiseError("no integrated output noise by device; run .noise with a summary count")
-    names = {name for name, _ in parts}
-    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    devices = device_totals({name for name, _ in parts})
     found = {}
     for name, value in parts:
         if name not in devices:
