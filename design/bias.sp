@@ -14,9 +14,29 @@ XMP vbp ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2          $ 100 uA into the p
 XPP vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4             $ pmos unit
 XCP vdd vbp cap_cmim w=20u l=20u                             $ vbp rides on VDD
 
-* core tails
-XPC vbc vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XDC vbc vbc vss vss sg13_lv_nmos w=20u l=0.5u ng=2          $ 5 uA/um in 10 um fingers, as the core tails
+* core tails from a PTAT reference: n UT ln 4 over an rppd resistor, about 4 uA a branch in
+* weak inversion. The core's gain falls with temperature at a fixed current and its peaking
+* rises at the cold, high-supply corners; a current that follows T / R gives the hot corners
+* 1.4 times the cold ones' current. The cascodes hold MB's drain at MA's, so the current
+* does not follow the supply.
+XQMA vn vn vss vss sg13_lv_nmos w=50u l=1u ng=10             $ 0.08 uA/um: weak inversion
+XQCA vcq vcq vn vss sg13_lv_nmos w=10u l=0.5u ng=2
+XQMB md vn sr vss sg13_lv_nmos w=200u l=1u ng=40             $ 4 x MA
+XQCB vpt vcq md vss sg13_lv_nmos w=10u l=0.5u ng=2
+XQR sr vss vss rppd w=0.5u l=18.08u                          $ 9.4 kohm: 36 mV at 4 uA
+XQPA vpt vpt vdd vdd sg13_lv_pmos w=4u l=2u
+XQPB vcq vpt vdd vdd sg13_lv_pmos w=4u l=2u
+XQC vdd vpt cap_cmim w=20u l=20u
+
+* start-up: a copy of the reference against a weak pull-down; at zero current st falls and
+* XQPK feeds the nmos side. Running, the copy holds st at the rail and XQPK is off
+XQPX st vpt vdd vdd sg13_lv_pmos w=16u l=2u ng=4
+XQNX st vdd vss vss sg13_lv_nmos w=0.3u l=50u                $ under 1 uA
+XQPK vcq st vdd vdd sg13_lv_pmos w=1u l=1u
+
+* core tails: 32 copies, about 140 uA at tt into the tails' diode
+XPC vbc vpt vdd vdd sg13_lv_pmos w=128u l=2u ng=32
+XDC vbc vbc vss vss sg13_lv_nmos w=20u l=0.5u ng=2          $ 7 uA/um at tt in 10 um fingers, as the core tails
 XCC vbc vss cap_cmim w=20u l=20u
 
 * buffer tail

@@ -1,0 +1,84 @@
+* agc: the overload mode's control. It holds the DC loop's sink difference at a threshold above
+* the specified average and turns the excess into the extra sink on IN and the dump behind M1.
+* Level: replicas of the input sinks read at their gates (the difference is the average
+* photocurrent the DC loop carries), against 20 uA (about 150 uA of average at 1/6 scale, past the DC loop's residue). A low-gm
+* integrator drives vagc. Attack: replicas of the DC loop's masters, which move within the
+* pre-filter's 100 ns, pump vagc up when the loop runs out. Release: the integrator's slew.
+.subckt agc sgp sgn dp dn vx vdump vda vbp vbn vdd vss
+
+* level replicas, one 5 um finger of the sinks with 6 x their degeneration: (0.3 mA + or - d)/6
+XLP err sgp slp vss sg13_lv_nmos w=5u l=0.5u
+XRLP slp vss vss rppd w=1.25u l=2.5u                          $ 0.6 kohm
+XLN ln sgn sln vss sg13_lv_nmos w=5u l=0.5u
+XRLN sln vss vss rppd w=1.25u l=2.5u
+
+* error: ln mirrored into err with the threshold, lp drawn out; 2.7 kohm to vref
+XPL1 ln ln vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XPL2 err ln vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XPTH err vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                 $ pmos unit / 5: 20 uA
+XRA err vref vss rppd w=0.5u l=5.2u                          $ 2.7 kohm: 4.5 mV of error per 10 uA of average
+XPR vref vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2              $ 50 uA, so that vref takes the error current and stays put
+XDR vref vref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* integrator: weak-inversion pair at about 50 nA, mirrored up and down into 10 pF, so that
+* vagc swings to either rail. Level above the threshold pulls err below vref and vagc rises.
+* Crossover near 10 kHz, five times under the DC loop's slowest corner
+XIA1 ia err it vss sg13_lv_nmos w=10u l=1.5u ng=2            $ large for a low offset: 3 mV is 7 uA of average
+XIA2 ib vref it vss sg13_lv_nmos w=10u l=1.5u ng=2
+XIT it vbn vss vss sg13_lv_nmos w=0.3u l=20u                 $ tail near 50 nA
+XIL1 ia ia vdd vdd sg13_lv_pmos w=1u l=4u
+XIL2 ib ib vdd vdd sg13_lv_pmos w=1u l=4u
+XIL3 vagc ib vdd vdd sg13_lv_pmos w=1u l=4u
+XIL4 im ia vdd vdd sg13_lv_pmos w=1u l=4u
+XIN1 im im vss vss sg13_lv_nmos w=1u l=4u
+XIN2 vagc im vss vss sg13_lv_nmos w=1u l=4u
+XCI vagc vss cap_cmim w=82u l=82u                            $ 10 pF, linear: a mos gate loses its inversion charge over the lower half of vagc's range
+
+* attack: master replicas (2 um, as dc_cancel's); dp above dn by more than 20 uA (300 uA of
+* average, past the level's steady 150) drops att and turns the pump on
+XAP att dp sap vss sg13_lv_nmos w=2u l=0.5u
+XRAP sap vss vss rppd w=0.5u l=2.5u
+XAN an dn san vss sg13_lv_nmos w=2u l=0.5u
+XRAN san vss vss rppd w=0.5u l=2.5u
+XPA1 an an vdd vdd sg13_lv_pmos w=4u l=0.5u
+XPA2 att an vdd vdd sg13_lv_pmos w=4u l=0.5u
+XPAT att vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                 $ pmos unit / 5: 20 uA
+XPK vagc att pk vdd sg13_lv_pmos w=2u l=1u                    $ pump switch
+XPKS pk vbp vdd vdd sg13_lv_pmos w=0.8u l=1u                   $ 5 uA: 0.5 V/us into 10 pF, the attack within 1 us without overshooting the DC loop
+
+* vagc to current: 9 kohm under the source, 50 uA at full scale
+XMV iv vagc sv vss sg13_lv_nmos w=10u l=0.5u ng=2
+XRV sv vss vss rppd w=0.5u l=17.3u                           $ 9 kohm
+XPV1 iv iv vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XPV2 vx iv vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* extra sink's diode: one 1 um finger against the sink's 40 um
+XND vx vx vss vss sg13_lv_nmos w=1u l=0.13u
+XBX vx vbn vss vss sg13_lv_nmos w=0.5u l=4u                  $ bleed, under 1 uA: vx at ground when idle
+
+* dump: a 1/6 replica of the cascode pair (one cascode finger, a sixth of the dump) carries a
+* copy of the dummy sink (the cascode's current once the DC loop has balanced X) and one finger's
+* worth of the extra sink. A servo sets vdump until the replica cascode carries the copy alone,
+* read against a second replica cascode. The dump then takes 6 x 5 / 50 = 0.6 of the extra sink's
+* current, so that M1's current at a '1' stays near the cascode's in the mode.
+XNR dr sgn snr vss sg13_lv_nmos w=5u l=0.5u                  $ one finger of the dummy sink: / 6
+XRNR snr vss vss rppd w=1.25u l=2.5u                         $ 0.6 kohm, the sink's x 6
+XNV dr vx vss vss sg13_lv_nmos w=3.5u l=0.13u                $ 0.07 of the extra sink: IN sits lower than dr, so the sink carries less a um
+XMCR vda vda dr vss sg13_lv_nmos w=5u l=0.13u                $ one cascode finger
+XMDR vda vdump dr vss sg13_lv_nmos w=30u l=0.13u ng=6         $ the dump / 6
+XPB dr vbp vdd vdd sg13_lv_pmos w=0.4u l=1u                  $ 2.5 uA into dr: idle, the servo holds vdump at ground
+XNR2 dq sgn snq vss sg13_lv_nmos w=5u l=0.5u
+XRNR2 snq vss vss rppd w=1.25u l=2.5u
+XMCQ vda vda dq vss sg13_lv_nmos w=5u l=0.13u
+
+* servo, two stages: dr above dq lifts so, which lets vdump fall. The output is a pmos common
+* source, so that vdump reaches within a few mV of the rail, where the dump must sit at 2 mA pp
+XSA1 so dq st vss sg13_lv_nmos w=4u l=0.5u
+XSA2 sq dr st vss sg13_lv_nmos w=4u l=0.5u
+XST st vbn vss vss sg13_lv_nmos w=1u l=2u                    $ about 2 uA
+XSL1 sq sq vdd vdd sg13_lv_pmos w=2u l=1u
+XSL2 so sq vdd vdd sg13_lv_pmos w=2u l=1u
+XSP vdump so vdd vdd sg13_lv_pmos w=4u l=0.5u
+XSN vdump vbn vss vss sg13_lv_nmos w=1u l=2u                 $ about 2 uA: vdump at ground when idle
+XSC vdump so cap_cmim w=6u l=6u                              $ 55 fF of Miller compensation
+.ends agc
