@@ -13,7 +13,9 @@ drawn blocks are their extracted netlists), each range in turn:
 The model composes them (model/):
   Zt(f) = Ai Zc Ab, its magnitude fitted as a two-pole response (Zt0, f0, Q) from 10 MHz
   to 1.2 times its own -3 dB point (the excess phase, a delay, is left out);
-  L(f) = H Gs Zc Ab, the DC loop's gain, whose unity crossing is the high-pass corner f_hp;
+  L(f) = H Gs Zc Ab, the DC loop's gain: L0 its magnitude at 1 kHz, f_hp its unity crossing,
+  and Zt(f) times 1 / (1 + L0 / (1 + j f/f_p)), f_p = f_hp / sqrt(L0^2 - 1), the model's
+  transimpedance with the loop closed: 1 / (1 + L0) of DC is left at the output;
   S_in(f) = N_acg / |Ai|^2 + N_core / |Ai Zc|^2 + N_buf / |Ai Zc Ab|^2, each block's own
   devices only, averaged over 1.75 GHz as the noise bench does;
   offset and supply gain as sigmas: each matched pair's sensitivity, from the same block runs
@@ -387,7 +389,7 @@ def compose(options):
         supply_2sigma = float(np.max(abs(nominal) + 2 * np.sqrt(spread)))
 
         bw = response.bw_two_pole(f0, q)
-        zt_ref = abs(response.zt(F_REF, zt0, f0, q, f_hp))
+        zt_ref = abs(response.zt(F_REF, zt0, f0, q, f_hp, l0))
         figures += [(f"zt_{label}_dbohm", 20 * np.log10(zt_ref)), (f"f0_{label}_ghz", f0 / 1e9),
                     (f"q_{label}", q), (f"bw_{label}_ghz", bw / 1e9),
                     (f"peaking_{label}_db", response.peaking_db(q)),
@@ -398,7 +400,7 @@ def compose(options):
         figures += [(f"i_rms_{label}_na", 1e9 * i_rms),
                     (f"out_cm_{label}_v", sum(need(buffer[label], "vo_p", "vo_n")) / 2)]
         # the model's PRBS7 eye and mean for the chain bench's pattern (make records compares)
-        eye7, mean7 = records.model_prbs7({"zt0": zt0, "f0": f0, "q": q, "f_hp": f_hp,
+        eye7, mean7 = records.model_prbs7({"zt0": zt0, "f0": f0, "q": q, "f_hp": f_hp, "l0": l0,
                                            "gain": gain, "vlim": vlim}, records.RATES[label])
         figures += [(f"eye_prbs7_{label}_mv", 1e3 * eye7), (f"mean_prbs7_{label}_mv", 1e3 * mean7)]
         if label == "fast":

@@ -3,16 +3,19 @@
 SPEC is the folder of a `signoff sim signoff/daulux.toml model chain` run (make records). For
 each corner and range it reads the model's parameters (model/CORNER/model_params.json, fitted by
 daulux.modelbench from block runs) and the chain's PRBS7 run (chain/CORNER), and works out:
-  - the model's PRBS 2^15-1 eye at 200 uA peak to peak, with the droop of the DC loop's
-    high-pass over the pattern's longest run of equal bits (15 bits), 100 (1 - exp(-w_hp T_run));
+  - the model's PRBS 2^15-1 eye at 200 uA peak to peak, with the droop of the DC loop's return
+    over the pattern's longest run of equal bits (15 bits),
+    100 L0/(1 + L0) (1 - exp(-w_c T_run)), w_c the closed loop's pole (model/records.py);
   - the model's PRBS7 eye and mean output for the chain's own pattern file, against the chain's
-    (the check that the model's limiting and high-pass are right), both measured by daulux.eye;
+    (the check that the model's limiting and DC loop are right: the loop leaves
+    1/(1 + L0) of the average current), both measured by daulux.eye;
   - the sensitivity at a bit error rate of 1e-12: 2 (Q i_rms + V_os / Zt) divided by the model
     eye's share of its ISI-free height, in uA peak to peak and in dBm of average optical power
     at 0.7 A/W (model/records.py). V_os is the model's 2 sigma offset.
 Every figure is an estimate from the model; OUT says so and names the run.
 """
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -30,8 +33,16 @@ BER = 1e-12
 RESPONSIVITY = 0.7
 
 
+# what the records read of each range in model_params.json
+PARAMS = ("zt0", "zt_ref", "f0", "q", "f_hp", "l0", "gain", "vlim", "i_rms", "offset_2sigma")
+
+
 class RecordError(Exception):
     pass
+
+
+def _number(x):
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and not math.isnan(x)
 
 
 def chain_means(run_log):
@@ -48,7 +59,7 @@ def model_prbs7(p, rate):
     time, current = prbs.pwl(bits, 1 / rate)
     t = np.arange(0, time[-1], 1 / rate / SAMPLES_PER_BIT)
     v = records.respond(t, np.interp(t, time, current), p["zt0"], p["f0"], p["q"], p["f_hp"],
-                        p["gain"], p["vlim"])
+                        p["l0"], p["gain"], p["vlim"])
     opened = eye.measure(t, v, 1 / rate, bits, prbs.FIRST_COUNTED, 1)
     start = prbs.LEAD_TIME + prbs.FIRST_COUNTED / rate
     counted = (t >= start) & (t < start + prbs.PERIOD / rate)
@@ -58,11 +69,11 @@ def model_prbs7(p, rate):
 def model_prbs15(p, rate):
     bits = records.prbs(15)
     t, i = records.waveform(bits, rate, AMPLITUDE, samples_per_bit=SAMPLES_PER_BIT)
-    v = records.respond(t, i, p["zt0"], p["f0"], p["q"], p["f_hp"], p["gain"], p["vlim"])
+    v = records.respond(t, i, p["zt0"], p["f0"], p["q"], p["f_hp"], p["l0"], p["gain"], p["vlim"])
     opening, _ = records.eye_opening(t, v, rate, bits, skip_bits=2)
     # the same bits through a response with no ISI: the limited mid-band level
     ideal = 2 * p["vlim"] * np.tanh(abs(p["zt0"]) * AMPLITUDE / 2 / p["vlim"])
-    droop = records.droop_pct(p["f_hp"], records.longest_run(bits), rate)
+    droop = records.droop_pct(p["f_hp"], p["l0"], records.longest_run(bits), rate)
     return opening, ideal, droop
 
 
@@ -72,12 +83,17 @@ def corner_rows(spec, corner):
         params = json.loads(params_file.read_text())
     except (OSError, ValueError) as problem:
         raise RecordError(f"{params_file}: {problem}")
+    for label in RATES:
+        p = params.get(label) if isinstance(params, dict) else None
+        if not isinstance(p, dict):
+            raise RecordError(f"{params_file}: no {label} range")
+        bad = [key for key in PARAMS if not _number(p.get(key))]
+        if bad:
+            raise RecordError(f"{params_file}: {label} has no number for {', '.join(bad)}")
     chain = spec / "chain" / corner
     means = chain_means(chain / "run.log")
     rows = []
     for label, rate in RATES.items():
-        if label not in params:
-            raise RecordError(f"{params_file}: no {label} range")
         p = params[label]
         opening15, ideal, droop = model_prbs15(p, rate)
         model7, mean7 = model_prbs7(p, rate)
@@ -136,8 +152,9 @@ TIA core extracted), except the chain's PRBS7 eye and mean, which come from the 
 the same cells (extracted ACG and core, schematic DC loop, buffer and bias).
 
 - PRBS15 eye: PRBS 2^15-1 at 200 uA peak to peak, 80 ps edges, inner eye height of the model's
-  output with the buffer's tanh limiting; droop: the DC loop's high-pass over the longest run of
-  equal bits (15), 100 (1 - exp(-2 pi f_hp 15 T)).
+  output with the buffer's tanh limiting; droop: the DC loop's return 1 / (1 + L(s)),
+  L(s) = L0 / (1 + s/w_p) crossing unity at f_hp, over the longest run of equal bits (15),
+  100 L0/(1 + L0) (1 - exp(-w_c 15 T)), w_c = (1 + L0) w_p.
 - PRBS7 eye and mean: the chain bench's pattern (its lead, edges and counted period) through the
   model, measured as the chain's own eye by daulux.eye, against the chain's run at the corner.
 - Sensitivity at a BER of 1e-12 (Q = {records.q_of_ber(BER):.3f}): 2 (Q i_rms + V_os / Zt) divided

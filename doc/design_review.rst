@@ -158,16 +158,34 @@ wire loads; R11 to R13 give the model bench's figures of that run and the long r
      - A two-pole Zt(s) alone settles in a few bits, so a PRBS 2^15-1 eye from it misses the DC
        loop's droop and the buffer's limiting.
      - major
-     - The DC loop as a high-pass per range, its corner the unity crossing of L = H Gs Zc Ab
-       from a dc_cancel run and the ACG's sink-gate run; the buffer's limiting as a tanh fitted
-       to a DC sweep of cml_buffer; the model's PRBS7 eye and mean against the chain's.
-     - model bench (eye_prbs7_*, mean_prbs7_*, f_hp_*); ``make records`` (doc/records.md).
-     - f_hp within 5% of stab_dc's closed-loop corners (1 to 2% at tt, ss_hot and ss_cold, 4
-       to 5% at ff_cold). PRBS7 eye, model against chain: fast 231.1 / 236.1 mV (tt) to 255.3
-       / 263.8 (ff_cold), slow 322.2 / 320.8 (ss_cold) to 424.9 / 428.2 (ff_cold), within 4%.
-       Mean output: the model's 1.0 to 2.0 mV against the chain's 4.0 to 9.1 mV: **the model
-       misses 3 to 8 mV of the chain's mean**, which it does not explain (it has no offset at
-       the nominal seed). Droop over 15 bits: fast 0.21 to 0.49%, slow 1.0 to 2.8% (ff_cold).
+     - The DC loop as its return 1 / (1 + L(s)) per range, L(s) = L0 / (1 + s/w_p), w_p =
+       w_hp / sqrt(L0^2 - 1), with L0 and the unity crossing f_hp read from L = H Gs Zc Ab
+       (a dc_cancel run and the ACG's sink-gate run), so that 1 / (1 + L0) of the average
+       current is left at the output; the buffer's limiting as a tanh fitted to a DC sweep of
+       cml_buffer; the model's PRBS7 eye and mean against the chain's.
+     - model bench (eye_prbs7_*, mean_prbs7_*, l0_*, f_hp_*); pytest (tests/test_model.py,
+       tests/test_modelbench.py); ``make records`` (doc/records.md).
+     - ``signoff sim signoff/daulux.toml model chain`` at tt, then at ss_hot, ss_cold and
+       ff_cold: the model against the chain, with the ACG and the TIA core extracted
+       (capacitance only) and the other blocks schematic. model_bw 0.20, 1.01, 1.03, 0.30%.
+       f_hp as in the CI run, within 5% of stab_dc's corners; L0 fast 10.4 to 16.5, slow 25.6
+       to 47.2. PRBS7 eye, model against chain: fast 230.7 / 236.1 mV (tt) to 255.1 / 263.8
+       (ff_cold), slow 322.2 / 320.8 (ss_cold) to 424.8 / 428.2 (ff_cold), within 4%. Mean
+       output, model / chain at tt, ss_hot, ss_cold, ff_cold: fast 6.98 / 8.30, 7.92 / 9.11,
+       5.11 / 6.37, 6.67 / 7.91 mV (0.80 to 0.87); slow 3.34 / 4.30, 3.59 / 4.84, 2.39 / 4.02,
+       3.45 / 4.13 (0.59 to 0.83): **the slow range misses 20% at tt, ss_hot and ss_cold**,
+       and not through the floor. The floor 100 uA Zt0 / (1 + L0) is 8.6 to 13.2 mV against
+       8.3 to 13.0 in an .op of the chain bench's deck at 100 uA. The loop (corner 55 to 369
+       kHz) does not move within the counted period, so the mean is that floor and the 0.79 uA
+       by which the period's average exceeds its starting 100 uA, through the limiting. Less
+       the mean of the same deck with the pattern's 100 uA balanced at the operating point
+       (iin = -100u), the floor's share is fast 5.95 / 6.73, 6.97 / 8.28, 4.07 / 5.34, 5.56 /
+       6.03 mV and slow 1.63 / 1.70, 2.17 / 2.24, 0.97 / 1.15, 1.42 / 1.40. The slow misses are
+       the balanced-input mean, 1.4 to 2.0 mV in the model against 2.6 to 2.9 in the chain,
+       whose settled ones and zeros are centred 0.7 to 1.1 mV above zero and whose output is
+       above zero for 0.505 to 0.506 of the period against the pattern's 64/127: an even-order
+       asymmetry that the model's odd tanh cannot have. Droop over 15 bits: fast 0.21 to
+       0.49%, slow 1.0 to 2.8% (ff_cold).
    * - R13
      - With no mismatch samples in the model bench, offset and supply gain fitted from its runs
        come out near zero; the sensitivity 2 Q i_rms leaves out the residual offset.

@@ -10,6 +10,7 @@ from model.arrays import paired
 from daulux import prbs as _prbs
 
 from model.limiter import limit
+from model.response import loop_poles
 
 UNIFORM = 1e-6  # relative spread of time steps accepted as a uniform grid
 TAPS = {15: (14, 13)}  # x^15 + x^14 + 1: output taps of the shift register
@@ -68,29 +69,34 @@ def waveform(bits, rate, amplitude, samples_per_bit=32, edge=80e-12, average=Tru
     return n * dt, (i if average else i - mean)
 
 
-def respond(t, i, zt0, f0, q, f_hp, gain=None, vlim=None):
-    """Model output v(t) of the current i(t) through Zt(s) = two-pole low-pass times s/(s + w_hp).
+def respond(t, i, zt0, f0, q, f_hp, l0, gain=None, vlim=None):
+    """Model output v(t) of the current i(t) through Zt(s) = two-pole low-pass times the DC
+    loop's return 1 / (1 + L(s)), L(s) = L0 / (1 + s/w_p) crossing unity at f_hp
+    (response.loop_poles: w_p = 2 pi f_p, w_c = (1 + L0) w_p).
 
-    State space, with w0 = 2 pi f0, wh = 2 pi f_hp and zt0 = 1 inside:
-        x1' = w0 x2,   x2' = -w0 x1 - (w0/q) x2 + w0 i,   x3' = wh (x1 - x3),   v = zt0 (x1 - x3),
-    so that x1 is the low-pass output and x3 the DC loop's estimate of it. It is discretised
-    exactly for an input linear between the samples of the uniform grid (first-order hold, from
-    the exponential of the augmented matrix). The states start at the DC steady state of i[0]
-    held forever: x1 = x3 = i[0], so v starts at 0 and the high-pass removes the record's
-    starting level (the benches start settled at the average current). With f_hp = 0 there is no
-    high-pass: x3 stays 0 and v starts at zt0 i[0].
+    State space, with w0 = 2 pi f0 and zt0 = 1 inside:
+        x1' = w0 x2,   x2' = -w0 x1 - (w0/q) x2 + w0 i,   v = zt0 (x1 - x3),
+        x3' = w_p (L0 (x1 - x3) - x3) = (w_c - w_p) x1 - w_c x3,
+    so that x1 is the low-pass output and x3 the part of it that the DC loop cancels. It is
+    discretised exactly for an input linear between the samples of the uniform grid (first-order
+    hold, from the exponential of the augmented matrix). The states start at the DC steady state
+    of i[0] held forever: x1 = i[0], x3 = i[0] L0 / (1 + L0), so v starts at zt0 i[0] / (1 + L0),
+    the loop's floor (the benches start settled at their first level). L0 = inf is the
+    high-pass s / (s + w_hp), v starting at 0. With f_hp = 0 there is no loop: x3 stays 0 and v
+    starts at zt0 i[0].
     If gain and vlim are given the buffer limits the output: zt0 already includes the buffer's
     small-signal gain, so its input is v / gain and out = limit(v / gain, gain, vlim)
     = vlim tanh(v / vlim).
     """
     t, i = _record(t, i)
-    if not (zt0 != 0 and np.isfinite(zt0) and 0 < f0 < np.inf and 0 < q < np.inf
-            and 0 <= f_hp < np.inf):
-        raise ValueError("need zt0 finite and non-zero, f0 and q positive, f_hp not negative")
+    if not (zt0 != 0 and np.isfinite(zt0) and 0 < f0 < np.inf and 0 < q < np.inf):
+        raise ValueError("need zt0 finite and non-zero, f0 and q positive")
+    f_p, f_c = loop_poles(f_hp, l0)
     if (gain is None) != (vlim is None):
         raise ValueError("give both gain and vlim, or neither")
-    phi, g0, g1 = _discretise(2 * np.pi * f0, q, 2 * np.pi * f_hp, t[1] - t[0])
-    v = zt0 * _simulate(phi, g0, g1, i, (i[0], 0.0, i[0] if f_hp > 0 else 0.0))
+    phi, g0, g1 = _discretise(2 * np.pi * f0, q, 2 * np.pi * f_p, 2 * np.pi * f_c, t[1] - t[0])
+    cancelled = i[0] * (1 - f_p / f_c) if f_hp > 0 else 0.0  # L0 / (1 + L0) = 1 - f_p / f_c
+    v = zt0 * _simulate(phi, g0, g1, i, (i[0], 0.0, cancelled))
     if gain is None:
         return v
     if not (gain != 0 and np.isfinite(gain) and 0 < vlim < np.inf):
@@ -132,11 +138,14 @@ def eye_opening(t, v, rate, bits, skip_bits=0):
     return float(openings[best]), float((phases[best] + phases[end]) / 2)
 
 
-def droop_pct(f_hp, run_bits, rate):
-    """Droop of a one-pole high-pass over n equal bits: 100 (1 - exp(-2 pi f_hp n / rate))."""
-    if not (f_hp >= 0 and run_bits >= 0 and 0 < rate < np.inf):
-        raise ValueError("need f_hp and run_bits not negative, rate positive")
-    return 100 * (1 - math.exp(-2 * math.pi * f_hp * run_bits / rate))
+def droop_pct(f_hp, l0, run_bits, rate):
+    """Droop of the DC loop's return over n equal bits, from its step response
+    1/(1 + L0) + L0/(1 + L0) exp(-w_c t): 100 L0/(1 + L0) (1 - exp(-2 pi f_c n / rate)),
+    with L0/(1 + L0) = 1 - f_p/f_c (response.loop_poles)."""
+    if not (run_bits >= 0 and 0 < rate < np.inf):
+        raise ValueError("need run_bits not negative, rate positive")
+    f_p, f_c = loop_poles(f_hp, l0)
+    return 100 * (1 - f_p / f_c) * (1 - math.exp(-2 * math.pi * f_c * run_bits / rate))
 
 
 def q_of_ber(ber):
@@ -174,10 +183,10 @@ def optical_dbm(i_pp, responsivity=0.7):
     return 10 * math.log10(i_pp / responsivity / 2 / 1e-3)
 
 
-def _discretise(w0, q, wh, h):
+def _discretise(w0, q, wp, wc, h):
     # x[n+1] = phi x[n] + g0 i[n] + g1 (i[n+1] - i[n]): exp of [[A h, B h, 0], [0, 0, 1], [0, 0, 0]]
     m = np.zeros((5, 5))
-    m[:3, :3] = np.array([[0, w0, 0], [-w0, -w0 / q, 0], [wh, 0, -wh]]) * h
+    m[:3, :3] = np.array([[0, w0, 0], [-w0, -w0 / q, 0], [wc - wp, 0, -wc]]) * h
     m[1, 3] = w0 * h
     m[3, 4] = 1
     e = _expm(m)

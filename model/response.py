@@ -1,4 +1,4 @@
-"""Small-signal transimpedance of a range: a two-pole low-pass times the DC loop's high-pass."""
+"""Small-signal transimpedance of a range: a two-pole low-pass times the DC loop's return."""
 
 import numpy as np
 
@@ -15,15 +15,32 @@ def two_pole(f, zt0, f0, q):
     return zt0 / (1 + 1j * x / q - x**2)
 
 
-def highpass(f, f_hp):
-    """H(f) = j f / (j f + f_hp): the DC loop's one-pole high-pass."""
+def loop_poles(f_hp, l0):
+    """(f_p, f_c) of the DC loop's gain L(f) = L0 / (1 + j f/f_p) that crosses unity at f_hp:
+
+        f_p = f_hp / sqrt(L0^2 - 1),   f_c = (1 + L0) f_p = f_hp sqrt((L0 + 1) / (L0 - 1)),
+
+    f_c being the closed loop's pole. L0 = inf gives (0, f_hp). Needs L0 > 1 (a loop that never
+    reaches 1 has no crossing) and f_hp finite, not negative.
+    """
+    if not (0 <= f_hp < np.inf and l0 > 1):
+        raise ValueError("need f_hp finite and not negative, l0 above 1")
+    return f_hp / np.sqrt(l0**2 - 1), f_hp * np.sqrt((1 + 1 / l0) / (1 - 1 / l0))
+
+
+def dc_loop(f, f_hp, l0):
+    """D(f) = 1 / (1 + L(f)) = (j f + f_p) / (j f + f_c): the DC loop's return, D(0) = 1/(1 + L0).
+
+    At L0 = inf it is the high-pass j f / (j f + f_hp).
+    """
+    f_p, f_c = loop_poles(f_hp, l0)
     jf = 1j * np.asarray(f, dtype=float)
-    return jf / (jf + f_hp)
+    return (jf + f_p) / (jf + f_c)
 
 
-def zt(f, zt0, f0, q, f_hp):
-    """Zt(f) = two_pole(f) * highpass(f)."""
-    return two_pole(f, zt0, f0, q) * highpass(f, f_hp)
+def zt(f, zt0, f0, q, f_hp, l0):
+    """Zt(f) = two_pole(f) * dc_loop(f)."""
+    return two_pole(f, zt0, f0, q) * dc_loop(f, f_hp, l0)
 
 
 def bw_two_pole(f0, q):
@@ -118,9 +135,9 @@ def bw_from_samples(f, h, f_ref=10e6):
 def loop_corner(f, loop):
     """Frequency where |loop| first falls through 1, interpolated in log f and dB.
 
-    It stands for the DC loop's closed-loop high-pass corner: for L = L0 / (1 + s/wl) it is
-    wl sqrt(L0^2 - 1), about L0 wl, and the closed-loop pole wl (1 + L0) lies above it by the
-    factor sqrt((L0 + 1) / (L0 - 1)), about 1 + 1/L0.
+    For L = L0 / (1 + s/wl) it is wl sqrt(L0^2 - 1), about L0 wl, and the closed-loop pole
+    wl (1 + L0) lies above it by the factor sqrt((L0 + 1) / (L0 - 1)), about 1 + 1/L0
+    (loop_poles).
     """
     f, db = _log_grid(f, loop)
     crossing = _first_fall(f, db, 0.0, f[0])

@@ -26,7 +26,7 @@ def crossing(x, y, level):
 def step(f0, f_hp, q, periods=20, per_period=1000):
     t = np.arange(periods * per_period + 1) / (f0 * per_period)
     i = np.where(t > 0, 1e-6, 0.0)
-    return t, records.respond(t, i, ZT0, f0, q, f_hp)
+    return t, records.respond(t, i, ZT0, f0, q, f_hp, math.inf)
 
 
 # response
@@ -59,21 +59,110 @@ def test_bandwidth_from_samples_needs_a_fall():
 
 
 def test_zt_mid_band_is_zt0():
-    assert response.zt(1e6, ZT0, F0, Q, 1e3) == pytest.approx(ZT0, rel=1e-3)
+    assert response.zt(1e6, ZT0, F0, Q, 1e3, 9.0) == pytest.approx(ZT0, rel=1e-3)
 
 
 def test_highpass_leads_by_45_degrees_at_its_corner():
-    assert np.angle(response.highpass(1e5, 1e5), deg=True) == pytest.approx(45.0)
-    assert abs(response.highpass(1e5, 1e5)) == pytest.approx(BUTTERWORTH)
+    assert np.angle(response.dc_loop(1e5, 1e5, math.inf), deg=True) == pytest.approx(45.0)
+    assert abs(response.dc_loop(1e5, 1e5, math.inf)) == pytest.approx(BUTTERWORTH)
 
 
 def test_compose_multiplies_and_checks_shapes():
     f = np.logspace(3, 10, 50)
-    expected = response.zt(f, ZT0, F0, Q, 1e5)
-    composed = response.compose(f, response.two_pole(f, ZT0, F0, Q), response.highpass(f, 1e5))
+    expected = response.zt(f, ZT0, F0, Q, 1e5, 9.0)
+    composed = response.compose(f, response.two_pole(f, ZT0, F0, Q), response.dc_loop(f, 1e5, 9.0))
     assert np.allclose(composed, expected, rtol=1e-14)
     with pytest.raises(ValueError):
         response.compose(f, expected[:-1])
+
+
+# the DC loop's floor: 1 / (1 + L), L = L0 / (1 + j f/f_p) crossing unity at f_hp
+
+F_HP = 88e3
+
+
+def test_loop_poles_known_answers():
+    # L0 = 9: f_p = f_hp / sqrt(80), f_c = 10 f_p = f_hp sqrt(10/8)
+    f_p, f_c = response.loop_poles(F_HP, 9.0)
+    assert f_p == pytest.approx(F_HP / math.sqrt(80), rel=1e-12)
+    assert f_c == pytest.approx(F_HP * math.sqrt(1.25), rel=1e-12)
+    assert response.loop_poles(F_HP, math.inf) == (0.0, F_HP)
+
+
+def test_loop_gain_of_loop_poles_crosses_unity_at_f_hp():
+    # the one-pole loop that loop_poles stands for gives back the corner the bench reads
+    f_p, _ = response.loop_poles(F_HP, 9.0)
+    f = np.logspace(2, 8, 601)
+    assert abs(9.0 / (1 + 1j * F_HP / f_p)) == pytest.approx(1.0, rel=1e-12)
+    assert response.loop_corner(f, 9.0 / (1 + 1j * f / f_p)) == pytest.approx(F_HP, rel=1e-3)
+
+
+def test_dc_loop_leaves_a_tenth_of_dc_at_l0_nine():
+    assert response.dc_loop(0.0, F_HP, 9.0) == pytest.approx(0.1, rel=1e-12)
+    assert response.dc_loop(0.0, F_HP, 99.0) == pytest.approx(0.01, rel=1e-12)
+    # at the crossing, |L| = 1: D = (1 + j sqrt(80)) / (10 + j sqrt(80))
+    expected = (1 + 1j * math.sqrt(80)) / (10 + 1j * math.sqrt(80))
+    assert response.dc_loop(F_HP, F_HP, 9.0) == pytest.approx(expected, rel=1e-12)
+    assert abs(1 / response.dc_loop(F_HP, F_HP, 9.0) - 1) == pytest.approx(1.0, rel=1e-12)
+    assert response.dc_loop(1e9, F_HP, 9.0) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_dc_loop_is_the_old_highpass_at_infinite_gain():
+    f = np.logspace(0, 9, 91)
+    highpass = 1j * f / (1j * f + F_HP)
+    assert np.allclose(response.dc_loop(f, F_HP, math.inf), highpass, rtol=1e-14, atol=0)
+    assert response.dc_loop(0.0, F_HP, math.inf) == 0
+    assert np.allclose(response.dc_loop(f, F_HP, 1e6), highpass, rtol=0, atol=2e-6)
+
+
+def test_zt_at_dc_is_zt0_over_one_plus_l0():
+    assert response.zt(0.0, ZT0, F0, Q, F_HP, 9.0) == pytest.approx(ZT0 / 10, rel=1e-12)
+    assert response.zt(0.0, -ZT0, F0, Q, F_HP, 19.0) == pytest.approx(-ZT0 / 20, rel=1e-12)
+
+
+def test_respond_held_current_stays_on_the_floor():
+    # a current held since before the record: the loop has settled, v = zt0 i / (1 + L0)
+    t = np.arange(1001) * 1e-10
+    v = records.respond(t, np.full(t.size, 100e-6), ZT0, F0, Q, F_HP, 9.0)
+    assert np.allclose(v, ZT0 * 100e-6 / 10, rtol=1e-9, atol=0)
+    assert np.allclose(records.respond(t, np.full(t.size, 100e-6), ZT0, F0, Q, F_HP, math.inf),
+                       0, rtol=0, atol=1e-12)
+
+
+def test_respond_step_settles_to_the_floor_at_the_closed_loop_pole():
+    # 0 to 100 uA: v = zt0 i (0.1 + 0.9 exp(-2 pi f_c (t - d))) once the two-pole has settled,
+    # d the delay of the first-order hold's ramp over the first sample (0.5 ns) and the
+    # two-pole's group delay 1 / (w0 q)
+    f_hp, l0 = 1e6, 9.0
+    f_c = f_hp * math.sqrt(1.25)
+    d = 0.5e-9 + 1 / (2 * np.pi * F0 * Q)
+    t = np.arange(20001) * 1e-9
+    v = records.respond(t, np.where(t > 0, 100e-6, 0.0), ZT0, F0, Q, f_hp, l0)
+    late = t > 20e-9
+    expected = ZT0 * 100e-6 * (0.1 + 0.9 * np.exp(-2 * np.pi * f_c * (t[late] - d)))
+    assert np.allclose(v[late], expected, rtol=1e-5, atol=0)
+    assert v[-1] == pytest.approx(ZT0 * 100e-6 / 10, rel=1e-9)
+
+
+def test_respond_sine_matches_zt_with_the_floor():
+    # at the loop's crossing, where the floor and the closed-loop pole both count
+    f = f_hp = 50e6
+    t = np.arange(100001) * 1e-11
+    v = records.respond(t, 1e-6 * np.sin(2 * np.pi * f * t), ZT0, F0, Q, f_hp, 9.0)
+    late = t > 0.5e-6
+    basis = np.stack([np.sin(2 * np.pi * f * t[late]), np.cos(2 * np.pi * f * t[late])], axis=1)
+    re, im = np.linalg.lstsq(basis, v[late] / 1e-6, rcond=None)[0]
+    assert complex(re, im) == pytest.approx(response.zt(f, ZT0, F0, Q, f_hp, 9.0), rel=1e-3)
+
+
+def test_mean_of_a_prbs_follows_the_floor():
+    # PRBS7 from its mean (64 ones of 127 at 200 uA), loop frozen over the record: the mean
+    # over the second period is I_avg zt0 / (1 + L0)
+    bits, rate = np.tile(records.prbs(7), 2), 2.5e9
+    t, i = records.waveform(bits, rate, 200e-6, samples_per_bit=16)
+    v = records.respond(t, i, ZT0, F0, Q, 1e3, 9.0)
+    second = (t >= 127 / rate) & (t < 254 / rate)
+    assert np.mean(v[second]) == pytest.approx(ZT0 * 200e-6 * 64 / 127 / 10, rel=2e-3)
 
 
 def test_fit_two_pole_exact():
@@ -248,8 +337,16 @@ def test_longest_run_is_cyclic():
 
 def test_droop():
     expected = 100 * (1 - math.exp(-2 * math.pi * 400e3 * 15 / 1.25e9))
-    assert records.droop_pct(400e3, 15, 1.25e9) == pytest.approx(expected, rel=1e-12)
-    assert records.droop_pct(400e3, 15, 1.25e9) == pytest.approx(3.0, abs=0.05)
+    assert records.droop_pct(400e3, math.inf, 15, 1.25e9) == pytest.approx(expected, rel=1e-12)
+    assert records.droop_pct(400e3, math.inf, 15, 1.25e9) == pytest.approx(3.0, abs=0.05)
+
+
+def test_droop_of_the_floored_loop():
+    # L0 = 9: nine tenths of a step can droop, at the closed-loop pole f_c = f_hp sqrt(10/8)
+    f_c = 400e3 * math.sqrt(10 / 8)
+    expected = 100 * 0.9 * (1 - math.exp(-2 * math.pi * f_c * 15 / 1.25e9))
+    assert records.droop_pct(400e3, 9.0, 15, 1.25e9) == pytest.approx(expected, rel=1e-12)
+    assert records.droop_pct(400e3, 9.0, 1e9, 1.25e9) == pytest.approx(90.0, rel=1e-12)
 
 
 def test_waveform_levels_and_edges():
@@ -310,17 +407,17 @@ def test_highpass_decay_after_a_step():
 def test_respond_sine_matches_zt():
     f, f_hp = 1e9, 50e6
     t = np.arange(100001) * 1e-12
-    v = records.respond(t, 1e-6 * np.sin(2 * np.pi * f * t), ZT0, F0, Q, f_hp)
+    v = records.respond(t, 1e-6 * np.sin(2 * np.pi * f * t), ZT0, F0, Q, f_hp, math.inf)
     late = t > 80e-9
     basis = np.stack([np.sin(2 * np.pi * f * t[late]), np.cos(2 * np.pi * f * t[late])], axis=1)
     re, im = np.linalg.lstsq(basis, v[late] / 1e-6, rcond=None)[0]
-    assert complex(re, im) == pytest.approx(response.zt(f, ZT0, F0, Q, f_hp), rel=1e-3)
+    assert complex(re, im) == pytest.approx(response.zt(f, ZT0, F0, Q, f_hp, math.inf), rel=1e-3)
 
 
 def test_respond_limits_at_vlim():
     t = np.arange(2001) * 1e-12
     i = np.where(t > 0, 1e-3, 0.0)
-    out = records.respond(t, i, ZT0, F0, Q, 1e3, gain=2.0, vlim=0.3)
+    out = records.respond(t, i, ZT0, F0, Q, 1e3, math.inf, gain=2.0, vlim=0.3)
     assert np.abs(out).max() <= 0.3
     assert out[-1] == pytest.approx(0.3 * math.tanh(1.0 / 0.3), rel=1e-3)
 
@@ -378,7 +475,7 @@ def test_eye_of_one_pole_lowpass():
 
 def test_model_eye_of_a_wide_receiver_is_open():
     t, i = records.waveform(PRBS7, RATE, 20e-6)
-    v = records.respond(t, i, ZT0, 20e9, BUTTERWORTH, 1e3)
+    v = records.respond(t, i, ZT0, 20e9, BUTTERWORTH, 1e3, math.inf)
     opening, _ = records.eye_opening(t, v, RATE, PRBS7, skip_bits=16)
     assert opening == pytest.approx(ZT0 * 20e-6, rel=0.01)
 
@@ -410,13 +507,26 @@ GRID = np.arange(64) * 1e-11
     lambda: records.longest_run([0, 2, 1]),
     lambda: records.waveform([], RATE, 1e-6),
     lambda: records.waveform([0, 1], RATE, 1e-6, edge=1e-9),
-    lambda: records.respond([], [], ZT0, F0, Q, 1e3),
-    lambda: records.respond(GRID, np.where(GRID > 1e-10, np.nan, 0.0), ZT0, F0, Q, 1e3),
-    lambda: records.respond(GRID ** 1.01, np.zeros(64), ZT0, F0, Q, 1e3),
-    lambda: records.respond(GRID, np.zeros(64), ZT0, F0, Q, 1e3, gain=2.0),
+    lambda: records.respond([], [], ZT0, F0, Q, 1e3, 9.0),
+    lambda: records.respond(GRID, np.where(GRID > 1e-10, np.nan, 0.0), ZT0, F0, Q, 1e3, 9.0),
+    lambda: records.respond(GRID ** 1.01, np.zeros(64), ZT0, F0, Q, 1e3, 9.0),
+    lambda: records.respond(GRID, np.zeros(64), ZT0, F0, Q, 1e3, 9.0, gain=2.0),
     lambda: records.eye_opening([], [], RATE, [0, 1]),
     lambda: records.eye_opening(GRID, np.zeros(64), RATE, []),
     lambda: records.eye_opening(GRID, np.full(64, np.nan), RATE, [0, 1]),
+    lambda: response.loop_poles(F_HP, 1.0),
+    lambda: response.loop_poles(F_HP, 0.5),
+    lambda: response.loop_poles(F_HP, -9.0),
+    lambda: response.loop_poles(F_HP, np.nan),
+    lambda: response.loop_poles(-F_HP, 9.0),
+    lambda: response.loop_poles(np.nan, 9.0),
+    lambda: response.dc_loop(1e3, F_HP, np.nan),
+    lambda: response.zt(1e3, ZT0, F0, Q, F_HP, 1.0),
+    lambda: records.respond(GRID, np.zeros(64), ZT0, F0, Q, 1e3, np.nan),
+    lambda: records.respond(GRID, np.zeros(64), ZT0, F0, Q, 1e3, 0.9),
+    lambda: records.respond(GRID, np.zeros(64), ZT0, F0, Q, -1e3, 9.0),
+    lambda: records.droop_pct(400e3, 1.0, 15, 1.25e9),
+    lambda: records.droop_pct(400e3, np.nan, 15, 1.25e9),
     lambda: records.q_of_ber(0.0),
     lambda: records.sensitivity(np.nan, 0.0, 1e3, 7.0),
     lambda: records.sensitivity(1e-6, 0.0, 1e3, 7.0, eye_fraction=0.0),

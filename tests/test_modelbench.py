@@ -1,3 +1,6 @@
+import json
+import math
+
 import numpy as np
 import pytest
 
@@ -132,3 +135,36 @@ def test_chain_means(tmp_path):
     log.write_text("mean_fast_mv = 6.5\n")
     with pytest.raises(records.RecordError):
         records.chain_means(log)
+
+
+PARAMS = {"zt0": 1450.0, "zt_ref": 1450.0, "f0": 1.6e9, "q": 1.2, "f_hp": 88e3, "l0": 13.8,
+          "gain": 0.95, "vlim": 0.196, "i_rms": 9.5e-7, "offset_2sigma": 3e-3}
+
+
+def write_params(spec, fast):
+    folder = spec / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_params.json").write_text(json.dumps({"fast": fast, "slow": PARAMS}))
+
+
+@pytest.mark.parametrize("l0", [None, "13.8", math.nan, True])
+def test_records_refuse_a_missing_or_garbled_loop_gain(tmp_path, l0):
+    fast = {key: value for key, value in PARAMS.items() if key != "l0"}
+    if l0 is not None:
+        fast["l0"] = l0
+    write_params(tmp_path, fast)
+    with pytest.raises(records.RecordError, match="fast has no number for l0"):
+        records.corner_rows(tmp_path, "tt")
+
+
+def test_model_prbs7_mean_sits_on_the_floor():
+    # no limiting to speak of (vlim 100 V), a loop slow against the pattern: the chain bench's
+    # pattern starts settled at 100 uA, whose floor is zt0 100 uA / (1 + L0); the period's
+    # average, 200 uA x 64/127, is 0.79 uA more, which the frozen loop leaves whole
+    p = dict(PARAMS, l0=9.0, f_hp=1e3, vlim=100.0, gain=1.0)
+    _, mean = records.model_prbs7(p, 2.5e9)
+    expected = 1450.0 * (100e-6 / 10 + (200e-6 * 64 / 127 - 100e-6))
+    assert mean == pytest.approx(expected, rel=2e-3)
+    # the old high-pass (L0 = inf) keeps only the 0.79 uA
+    _, no_floor = records.model_prbs7(dict(p, l0=math.inf), 2.5e9)
+    assert no_floor == pytest.approx(1450.0 * (200e-6 * 64 / 127 - 100e-6), rel=2e-3)

@@ -7,8 +7,9 @@ TIA core extracted), except the chain's PRBS7 eye and mean, which come from the 
 the same cells (extracted ACG and core, schematic DC loop, buffer and bias).
 
 - PRBS15 eye: PRBS 2^15-1 at 200 uA peak to peak, 80 ps edges, inner eye height of the model's
-  output with the buffer's tanh limiting; droop: the DC loop's high-pass over the longest run of
-  equal bits (15), 100 (1 - exp(-2 pi f_hp 15 T)).
+  output with the buffer's tanh limiting; droop: the DC loop's return 1 / (1 + L(s)),
+  L(s) = L0 / (1 + s/w_p) crossing unity at f_hp, over the longest run of equal bits (15),
+  100 L0/(1 + L0) (1 - exp(-w_c 15 T)), w_c = (1 + L0) w_p.
 - PRBS7 eye and mean: the chain bench's pattern (its lead, edges and counted period) through the
   model, measured as the chain's own eye by daulux.eye, against the chain's run at the corner.
 - Sensitivity at a BER of 1e-12 (Q = 7.034): 2 (Q i_rms + V_os / Zt) divided
@@ -19,17 +20,17 @@ the same cells (extracted ACG and core, schematic DC loop, buffer and bias).
 
 | corner | range | Zt, dBohm | f0, GHz | Q | f_hp, kHz | PRBS15 eye, mV | droop, % | PRBS7 eye model / chain, mV | mean model / chain, mV | i_rms, nA | 2 sigma offset, mV | eye / ISI-free | sensitivity, uA pp | sensitivity, dBm |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 63.24 | 1.569 | 1.176 | 88.1 | 223.4 | 0.33 | 231.1 / 236.1 | 1.03 / 8.30 | 949 | 3.03 | 0.905 | 19.36 | -18.6 |
-| tt | slow | 71.91 | 1.164 | 0.689 | 237.0 | 371.0 | 1.77 | 377.4 / 378.3 | 1.71 / 4.30 | 489 | 3.13 | 0.982 | 8.62 | -22.1 |
-| ss_hot | fast | 63.07 | 1.370 | 1.088 | 54.9 | 229.2 | 0.21 | 232.2 / 236.1 | 0.95 / 9.11 | 880 | 3.06 | 0.984 | 16.96 | -19.2 |
-| ss_hot | slow | 70.91 | 1.044 | 0.674 | 135.4 | 326.9 | 1.02 | 330.3 / 329.8 | 1.42 / 4.84 | 477 | 3.18 | 0.989 | 8.63 | -22.1 |
-| ss_cold | fast | 64.52 | 1.488 | 1.241 | 88.7 | 234.9 | 0.33 | 239.6 / 246.3 | 1.04 / 6.37 | 842 | 3.05 | 0.932 | 16.60 | -19.3 |
-| ss_cold | slow | 72.78 | 1.090 | 0.708 | 228.0 | 320.1 | 1.70 | 322.2 / 320.8 | 1.42 / 4.02 | 433 | 3.14 | 0.993 | 7.58 | -22.7 |
-| ff_cold | fast | 63.43 | 1.799 | 1.262 | 129.5 | 248.0 | 0.49 | 255.3 / 263.8 | 1.11 / 7.91 | 1025 | 3.05 | 0.956 | 19.37 | -18.6 |
-| ff_cold | slow | 72.68 | 1.287 | 0.710 | 369.2 | 413.4 | 2.75 | 424.9 / 428.2 | 2.03 / 4.13 | 505 | 3.13 | 0.971 | 8.81 | -22.0 |
+| tt | fast | 63.24 | 1.569 | 1.176 | 88.1 | 223.0 | 0.33 | 230.7 / 236.1 | 6.98 / 8.30 | 949 | 3.03 | 0.904 | 19.39 | -18.6 |
+| tt | slow | 71.91 | 1.164 | 0.689 | 237.0 | 370.8 | 1.77 | 377.3 / 378.3 | 3.34 / 4.30 | 489 | 3.13 | 0.981 | 8.62 | -22.1 |
+| ss_hot | fast | 63.07 | 1.370 | 1.088 | 54.9 | 228.4 | 0.21 | 231.5 / 236.1 | 7.92 / 9.11 | 880 | 3.06 | 0.980 | 17.01 | -19.2 |
+| ss_hot | slow | 70.91 | 1.044 | 0.674 | 135.4 | 326.6 | 1.02 | 330.2 / 329.8 | 3.59 / 4.84 | 477 | 3.18 | 0.988 | 8.63 | -22.1 |
+| ss_cold | fast | 64.52 | 1.488 | 1.241 | 88.7 | 234.4 | 0.33 | 239.2 / 246.3 | 5.11 / 6.37 | 842 | 3.05 | 0.930 | 16.64 | -19.3 |
+| ss_cold | slow | 72.78 | 1.090 | 0.708 | 228.0 | 320.0 | 1.70 | 322.2 / 320.8 | 2.39 / 4.02 | 433 | 3.14 | 0.993 | 7.59 | -22.7 |
+| ff_cold | fast | 63.43 | 1.799 | 1.262 | 129.5 | 247.8 | 0.49 | 255.1 / 263.8 | 6.67 / 7.91 | 1025 | 3.05 | 0.955 | 19.39 | -18.6 |
+| ff_cold | slow | 72.68 | 1.287 | 0.710 | 369.2 | 413.1 | 2.75 | 424.8 / 428.2 | 3.45 / 4.13 | 505 | 3.13 | 0.970 | 8.82 | -22.0 |
 
-Worst sensitivity: fast range 19.37 uA pp (-18.6 dBm) at
-ff_cold; slow range 8.81 uA pp (-22.0 dBm) at
+Worst sensitivity: fast range 19.39 uA pp (-18.6 dBm) at
+tt; slow range 8.82 uA pp (-22.0 dBm) at
 ff_cold.
 
 Not run here: mismatch samples (the offset is the model's 2 sigma from its sensitivities), supply
