@@ -1,7 +1,7 @@
 * agc: the overload mode's control. It holds the DC loop's sink difference at a threshold above
 * the specified average and turns the excess into the extra sink on IN and the dump behind M1.
 * Level: replicas of the input sinks read at their gates (the difference is the average
-* photocurrent the DC loop carries), against 20 uA (about 150 uA of average at 1/6 scale, past the DC loop's residue). A low-gm
+* photocurrent the DC loop carries), against 25 uA (about 150 uA of average at 1/6 scale). A low-gm
 * integrator drives vagc. Attack: replicas of the DC loop's masters, which move within the
 * pre-filter's 100 ns, pump vagc up when the loop runs out. Release: the integrator's slew.
 .subckt agc sgp sgn dp dn vx vdump vda vbp vbn vdd vss
@@ -15,10 +15,13 @@ XRLN sln vss vss rppd w=1.25u l=2.5u
 * error: ln mirrored into err with the threshold, lp drawn out; 2.7 kohm to vref
 XPL1 ln ln vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XPL2 err ln vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XPTH err vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                 $ pmos unit / 5: 20 uA
+XPTH err vbp vdd vdd sg13_lv_pmos w=4u l=1u                   $ pmos unit / 4: 25 uA
 XRA err vref vss rppd w=0.5u l=5.2u                          $ 2.7 kohm: 4.5 mV of error per 10 uA of average
-XPR vref vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2              $ 50 uA, so that vref takes the error current and stays put
-XDR vref vref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* vref: a copy of ln's diode at 50 uA, so that at balance err sits at ln's level and both
+* replicas and both mirror halves see the same drain voltage at every supply
+XPR vref vref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XDR vref vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2            $ 50 uA
 
 * integrator: weak-inversion pair at about 50 nA, mirrored up and down into 10 pF, so that
 * vagc swings to either rail. Level above the threshold pulls err below vref and vagc rises.
@@ -35,14 +38,15 @@ XIN2 vagc im vss vss sg13_lv_nmos w=1u l=4u
 XCI vagc vss cap_cmim w=82u l=82u                            $ 10 pF, linear: a mos gate loses its inversion charge over the lower half of vagc's range
 
 * attack: master replicas (2 um, as dc_cancel's); dp above dn by more than 20 uA (300 uA of
-* average, past the level's steady 150) drops att and turns the pump on
+* sink difference, twice the level's steady 150) drops att and turns the pump on
 XAP att dp sap vss sg13_lv_nmos w=2u l=0.5u
 XRAP sap vss vss rppd w=0.5u l=2.5u
 XAN an dn san vss sg13_lv_nmos w=2u l=0.5u
 XRAN san vss vss rppd w=0.5u l=2.5u
 XPA1 an an vdd vdd sg13_lv_pmos w=4u l=0.5u
 XPA2 att an vdd vdd sg13_lv_pmos w=4u l=0.5u
-XPAT att vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                 $ pmos unit / 5: 20 uA
+XPAT att vbp vdd vdd sg13_lv_pmos w=1.6u l=1u                 $ 10 uA
+XRAT vdd att vss rppd w=0.5u l=86u                           $ 45 kohm: att falls 0.45 V, the pump's threshold, 10 uA past the 10 uA; a soft comparator
 XPK vagc att pk vdd sg13_lv_pmos w=2u l=1u                    $ pump switch
 XPKS pk vbp vdd vdd sg13_lv_pmos w=0.8u l=1u                   $ 5 uA: 0.5 V/us into 10 pF, the attack within 1 us without overshooting the DC loop
 
