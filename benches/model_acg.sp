@@ -12,7 +12,7 @@ daulux model block run: the ACG with the 0.5 pF photodiode into the core's input
 .include world.inc
 .param sg_ac=0
 
-xacg IN IDUM xa xb sgp sgn vbg 0 0 vda 0 acg
+xacg IN IDUM xa xb sgp sgn vbg 0 0 0 vda 0 acg
 xbias IBIAS vbc vbb vbd vbg vbp vda VDD 0 bias
 vsxp xa xp 0
 vsxn xb xn 0

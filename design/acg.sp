@@ -7,7 +7,7 @@
 * the same share of the signal; the dummy half carries both devices held off.
 * Drawn by layout/acg.tcl, whose size table follows this file; its wire loads come from
 * the extracted netlist. Cc is four repeated units, since a cap_cmim unit is at most 30 um.
-.subckt acg inp inn outp outn sgp sgn vbg vx vdump vdd vss
+.subckt acg inp inn outp outn sgp sgn vbg vx vdump vdn vdd vss
 
 * signal half
 XM1P d1p g1p inp vss sg13_lv_nmos w=40u l=0.13u ng=8       $ 7.5 uA/um at 0.3 mA: gm1 near 4.5 mS, Cgs1 about 45 fF
@@ -25,10 +25,11 @@ XRGP vbg bgp vss rppd w=0.5u l=192u                       $ 100 kohm dc feed fro
 XMSP inp sgp snp vss sg13_lv_nmos w=30u l=0.5u ng=6       $ sink at 10 uA/um: VDSAT 0.17 V, 60 mV under the 0.23 V left at ss_cold
 XRSP snp vss vss rppd w=7.5u l=2.5u                       $ 0.1 kohm degeneration: 30 mV, 15 x the master's resistor in width
 
-* dummy half, the same devices; its dump and extra sink are held off
+* dummy half, the same devices; its dump and extra sink are held off, the dump's gate (vdn)
+* by a twin of vdump's network in agc
 XM1N d1n g1n inn vss sg13_lv_nmos w=40u l=0.13u ng=8
 XMCN outn vdd d1n vss sg13_lv_nmos w=30u l=0.13u ng=6
-XMDN vdd vss d1n vss sg13_lv_nmos w=180u l=0.13u ng=36
+XMDN vdd vdn d1n vss sg13_lv_nmos w=180u l=0.13u ng=36
 XMXN inn vss vss vss sg13_lv_nmos w=50u l=0.13u ng=10
 XRDN vdd outn vss rppd w=2u l=7.7u
 XMBN g1n bgn vss vss sg13_lv_nmos w=80u l=0.26u ng=16

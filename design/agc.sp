@@ -4,7 +4,7 @@
 * photocurrent the DC loop carries), against 25 uA (about 150 uA of average at 1/6 scale). A low-gm
 * integrator drives vagc. Attack: replicas of the DC loop's masters, which move within the
 * pre-filter's 100 ns, pump vagc up when the loop runs out. Release: the integrator's slew.
-.subckt agc sgp sgn dp dn vx vdump vda vbp vbn vdd vss
+.subckt agc sgp sgn dp dn vx vdump vdn vda vbp vbn vdd vss
 
 * level replicas, one 5 um finger of the sinks with 6 x their degeneration: (0.3 mA + or - d)/6
 XLP err sgp slp vss sg13_lv_nmos w=5u l=0.5u
@@ -58,7 +58,8 @@ XPV2 vx iv vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * extra sink's diode: one 1 um finger against the sink's 40 um
 XND vx vx vss vss sg13_lv_nmos w=1u l=0.13u
-XBX vx vbn vss vss sg13_lv_nmos w=0.5u l=4u                  $ bleed, under 1 uA: vx at ground when idle
+XBX vx vbn vss vss sg13_lv_nmos w=1u l=2u                    $ bleed, about 3 uA: vx held at ground when idle
+XCX vx vss cap_cmim w=26u l=26u                              $ 1 pF: idle, vx stays as quiet as the dummy's grounded gate
 
 * dump: a 1/6 replica of the cascode pair (one cascode finger, a sixth of the dump) carries a
 * copy of the dummy sink (the cascode's current once the DC loop has balanced X) and one finger's
@@ -70,19 +71,29 @@ XRNR snr vss vss rppd w=1.25u l=2.5u                         $ 0.6 kohm, the sin
 XNV dr vx vss vss sg13_lv_nmos w=3.5u l=0.13u                $ 0.07 of the extra sink: IN sits lower than dr, so the sink carries less a um
 XMCR vda vda dr vss sg13_lv_nmos w=5u l=0.13u                $ one cascode finger
 XMDR vda vdump dr vss sg13_lv_nmos w=30u l=0.13u ng=6         $ the dump / 6
-XPB dr vbp vdd vdd sg13_lv_pmos w=0.4u l=1u                  $ 2.5 uA into dr: idle, the servo holds vdump at ground
+XPB dr vbp vdd vdd sg13_lv_pmos w=1.6u l=1u                  $ 10 uA into dr: idle, the servo drives vdump hard to ground; the dump starts past 0.15 mA of extra sink
 XNR2 dq sgn snq vss sg13_lv_nmos w=5u l=0.5u
 XRNR2 snq vss vss rppd w=1.25u l=2.5u
 XMCQ vda vda dq vss sg13_lv_nmos w=5u l=0.13u
 
 * servo, two stages: dr above dq lifts so, which lets vdump fall. The output is a pmos common
-* source, so that vdump reaches within a few mV of the rail, where the dump must sit at 2 mA pp
+* source, so that vdump reaches within a few mV of the rail, where the dump must sit at 2 mA pp.
+* The 5 pF on vdump is the dominant pole (unity gain near 120 kHz, so's pole near 300 kHz), and
+* so is held to the rail rather than to vdump, whose supply coupling is then the dumps' own
 XSA1 so dq st vss sg13_lv_nmos w=4u l=0.5u
 XSA2 sq dr st vss sg13_lv_nmos w=4u l=0.5u
-XST st vbn vss vss sg13_lv_nmos w=1u l=2u                    $ about 2 uA
+XST st vbn vss vss sg13_lv_nmos w=0.5u l=4u                  $ about 0.5 uA
 XSL1 sq sq vdd vdd sg13_lv_pmos w=2u l=1u
 XSL2 so sq vdd vdd sg13_lv_pmos w=2u l=1u
 XSP vdump so vdd vdd sg13_lv_pmos w=4u l=0.5u
 XSN vdump vbn vss vss sg13_lv_nmos w=1u l=2u                 $ about 2 uA: vdump at ground when idle
-XSC vdump so cap_cmim w=6u l=6u                              $ 55 fF of Miller compensation
+XSO so vdd cap_cmim w=8u l=8u                                $ 0.1 pF
+XSD vdump vss cap_cmim w=58u l=58u                           $ 5 pF
+
+* the dummy dump's gate: a twin of vdump's idle network, so that the rail couples into both
+* halves' d1 alike through the dumps' overlaps (5 pF, the pull-down, and the replica dump's
+* 18 fF of overlap to the rail)
+XSN2 vdn vbn vss vss sg13_lv_nmos w=1u l=2u
+XSD2 vdn vss cap_cmim w=58u l=58u
+XSE2 vdn vda cap_cmim w=3.5u l=3.5u
 .ends agc

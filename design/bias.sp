@@ -59,7 +59,8 @@ XCG vbg vss cap_cmim w=20u l=20u
 * the ACG's rail: RB and RD reach VDD through 10 ohm with 40 pF of gate capacitance below it,
 * a 400 MHz low-pass. The boost turns supply ripple at G1 into input current through the
 * photodiode and dummy capacitances, which rises with frequency; a mismatch of the halves makes
-* it differential (design review C5). 1.1 mA through 10 ohm costs X and G1 11 mV.
-XRA vdd vda vss rsil w=10u l=14u                             $ 10 ohm in 1.4 squares of rsil
+* it differential (design review C5). 1.1 mA through 10 ohm costs X and G1 11 mV; in the
+* overload mode the dump's current flows here too.
+XRA vdd vda vss rsil w=40u l=56u                             $ 10 ohm in 1.4 squares of rsil, 40 um wide for the dump's 2 mA (0.1 mA/um)
 XCA vss vda vss vss sg13_lv_nmos w=800u l=4u ng=80           $ 40 pF at 12.6 fF/um2 in inversion; 4 um fingers keep the channel's RC near 60 ps
 .ends bias

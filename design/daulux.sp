@@ -1,10 +1,10 @@
 * daulux: the chain of the five leaves, with estimated wire loads
 .subckt daulux IN IDUM OUTP OUTN RANGE IBIAS VDD VSS
-xacg IN IDUM xp xn sgp sgn vbg vx vdump vda VSS acg
+xacg IN IDUM xp xn sgp sgn vbg vx vdump vdn vda VSS acg
 xcore xp xn yp yn RANGE vbc VDD VSS tia_core
 xbuf yp yn OUTP OUTN vbb VDD VSS cml_buffer
 xdc OUTP OUTN sgp sgn dp dn RANGE vbd vbp VDD VSS dc_cancel
-xagc sgp sgn dp dn vx vdump vda vbp vbd VDD VSS agc
+xagc sgp sgn dp dn vx vdump vdn vda vbp vbd VDD VSS agc
 xbias IBIAS vbc vbb vbd vbg vbp vda VDD VSS bias
 
 * wire loads
@@ -20,6 +20,7 @@ xwsp sgp VSS cparasitic c=10f
 xwsn sgn VSS cparasitic c=10f
 xwvx vx VSS cparasitic c=15f
 xwvd vdump VSS cparasitic c=15f
+xwvn vdn VSS cparasitic c=15f
 xwdp dp VSS cparasitic c=5f
 xwdn dn VSS cparasitic c=5f
 .ends daulux
