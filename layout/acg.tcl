@@ -1,11 +1,16 @@
 # acg (design/acg.sp): each matched mos a cross-quad, two rows p | n and n | p, so the halves
-# share a centroid; resistors and cc are mirror halves, p left of x = 0. the wiring is the
-# mirror image of itself with p and n swapped, but where a p wire crosses its n twin at the
-# axis: there p takes the outer or lower track and n the next. inputs at the bottom, outputs
-# at the top. sizes a half, as in design/acg.sp: ng fingers in two groups, par parallel or
-# ser series strips, cc in units
+# share a centroid; the dump and the extra sink, whose gates differ between the halves and
+# which idle off, are mirror halves p | n in every row; resistors and cc are mirror halves, p
+# left of x = 0. the wiring is the mirror image of itself with p and n swapped, but where a p
+# wire crosses its n twin at the axis: there p takes the outer or lower track and n the next.
+# inputs at the bottom, outputs at the top. sizes a half, as in design/acg.sp: ng fingers in
+# two groups, or in one group a row for mirror halves (rows); par parallel or ser series
+# strips, cc in units
 set size {
     M1 {w 40  l 0.13 ng 8}
+    MC {w 30  l 0.13 ng 6}
+    MD {w 180 l 0.13 ng 36 rows 3}
+    MX {w 50  l 0.13 ng 10 rows 1}
     MB {w 80  l 0.26 ng 16}
     MS {w 30  l 0.5  ng 6}
     RD {w 2   l 7.7  par 2}
@@ -14,16 +19,19 @@ set size {
     RG {w 0.5 l 192  ser 8}
     CC {w 18  l 18   units 4}
 }
-# trunk slots (p side, n mirrored), metal4 and metal5 by turns; metal3 track pitch
-set slot {sg 1 g1 1 in 2 sn 3 out 3 bg 4 vdd 4}
+# trunk slots (p side, n mirrored), metal4 and metal5 by turns; metal3 track pitch. vx and
+# vdump on the p side only, outermost, so that the n twins' gate tracks, which run on to vss,
+# pass nothing more
+set slot {sg 1 g1 1 in 2 sn 3 out 3 bg 4 d1 4 vdd 5 vx 6 vdump 6}
+set single {vx vdump}
 # far stubs of row b's gates (p right, n left): half slots, layer clear of the neighbours
 set far {sg {1.5 5} g1 {1.5 5} bg {4.5 4}}
 set pitch 1.6
 set tp 1.0
 # pitch of a row's two crossing tracks
 set tw 1.0
-set bottom_ports {inp inn sgp sgn vbg vss}
-set top_ports {outp outn vdd}
+set bottom_ports {inp inn sgp sgn vbg vss vx}
+set top_ports {outp outn vdd vdump}
 
 file delete -force acg.mag
 load acg
@@ -50,35 +58,43 @@ proc trunks {net} {
         if {![info exists ::xvss]} { return {-1000 1000} }
         return [list [expr {-$::xvss}] $::xvss]
     }
-    set key [string range $net 0 end-1]
-    if {$net eq "vdd"} { set key vdd }
+    set key [netkey $net]
     if {![dict exists $::slot $key]} { return {} }
     set x [expr {[dict get $::slot $key] * $::pitch}]
-    switch -- [string index $net end] { p { return [expr {-$x}] } n { return $x } default { return [list [expr {-$x}] $x] } }
+    if {$key eq $net} { return [expr {$net in $::single ? -$x : [list [expr {-$x}] $x]}] }
+    expr {[string index $net end] eq "p" ? -$x : $x}
 }
+proc netkey {net} { expr {[dict exists $::slot $net] ? $net : [string range $net 0 end-1]} }
 proc layer {net} {
     if {$net eq "vss"} { return 4 }
-    set key [expr {$net eq "vdd" ? "vdd" : [string range $net 0 end-1]}]
+    set key [netkey $net]
     expr {[dict exists $::slot $key] ? 4 + ([dict get $::slot $key] % 2 == 0) : 5}
 }
 # via stacks are drawn last, over the wires
 set vias {}
 proc via {x y lo hi {n 1} {padlo 1}} { lappend ::vias [list $x $y $lo $hi $n $padlo] }
-proc land {net y layer} { lappend ::land($net) [list $y $layer] }
+# side -1 or 1: the trunk on that side only
+proc land {net y layer {side 0}} { lappend ::land($net) [list $y $layer $side] }
+proc sided {xs side} { lmap x $xs {expr {$x * $side >= 0 ? $x : [continue]}} }
 
 # metal3 track through xs and on to the net's trunks
-proc track {net y xs {w 0.4}} {
-    if {$net eq "vss" && ![info exists ::xvss]} { lappend ::later [list track $net $y $xs $w]; return }
-    set all [concat $xs [trunks $net]]
+proc track {net y xs {w 0.4} {side 0}} {
+    if {$net eq "vss" && ![info exists ::xvss]} { lappend ::later [list track $net $y $xs $w $side]; return }
+    set tx [sided [trunks $net] $side]
+    set all [concat $xs $tx]
     hwire m3 $y [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}] $w
-    if {[trunks $net] ne ""} { land $net $y 3 }
+    if {$tx ne ""} { land $net $y 3 $side }
 }
 
 # cross-quad mos: row a dummy, p | n, dummy; row b dummy, n | p, dummy; nets {p n}. drain and
 # source tracks run over both groups to the trunks; row b's gates reach far stubs, which
-# cross back to the trunks in a channel above (p one track below its n twin)
+# cross back to the trunks in a channel above (p one track below its n twin). with rows in
+# the size table, mirror halves instead: every row dummy, p | n, dummy, each half's tracks
+# on its own side
 proc mosrow {dev y0 drain gate source} {
-    set nf [expr {[sz $dev ng] / 2}]
+    set mirror [dict exists $::size $dev rows]
+    set nr [expr {$mirror ? [sz $dev rows] : 2}]
+    set nf [expr {[sz $dev ng] / $nr}]
     set wf [expr {double([sz $dev w]) / [sz $dev ng]}]
     set l [sz $dev l]
     set pairs [list $drain $source]
@@ -96,7 +112,11 @@ proc mosrow {dev y0 drain gate source} {
     }
     set r 0.8
     set ya [expr {$y0 + $r + 0.15}]
-    set rows {a {d p n d} b {d n p d}}
+    set rows {}
+    for {set i 0} {$i < $nr} {incr i} {
+        lappend rows [lindex {a b c d} $i] [expr {$mirror || $i % 2 == 0 ? {d p n d} : {d n p d}}]
+    }
+    set ri 0
     foreach {row halves} $rows {
         set widths {}
         foreach half $halves k {0 1 2 3} {
@@ -112,7 +132,8 @@ proc mosrow {dev y0 drain gate source} {
             lappend widths [expr {$x2 - $x1}]
             set h [expr {$y2 - $y1}]
         }
-        set yr($row) [expr {$row eq "a" ? $ya : $ya + $h + 0.8}]
+        set yr($row) [expr {$ya + $ri * ($h + 0.8)}]
+        incr ri
         # left half from the axis out, right half its mirror
         set x -0.2
         foreach k {1 0} {
@@ -127,7 +148,7 @@ proc mosrow {dev y0 drain gate source} {
         set right [expr {-$left}]
         set cy($row) [expr {$yr($row) + $h / 2.0}]
     }
-    set ytop [expr {$yr(b) + $h}]
+    set ytop [expr {$yr($row) + $h}]
     set stubs {}
     foreach {row halves} $rows {
         foreach half {p n} { set cols($half,0) {}; set cols($half,1) {}; set mids($half) {} }
@@ -148,9 +169,16 @@ proc mosrow {dev y0 drain gate source} {
         lappend ys $yg
         foreach half {p n} { set cols($half,g) $mids($half) }
         foreach pair [concat $pairs [list $gate]] y $ys i {0 1 g} in {-1 1 0} {
+            # mirror halves: drain and source one pitch inside, clear of the gate's landings
+            if {$mirror} { set y [expr {$y + $in * $::tw}] }
             if {[lindex $pair 0] eq [lindex $pair 1]} {
                 foreach x [concat $cols(p,$i) $cols(n,$i)] { via $x $y 2 3 1 0 }
                 track [lindex $pair 0] $y [concat $cols(p,$i) $cols(n,$i)]
+            } elseif {$mirror} {
+                foreach net $pair half {p n} side {-1 1} {
+                    foreach x $cols($half,$i) { via $x $y 2 3 1 0 }
+                    track $net $y $cols($half,$i) 0.4 $side
+                }
             } elseif {$i eq "g"} {
                 foreach net $pair half {p n} {
                     foreach x $cols($half,$i) { via $x $y 2 3 1 0 }
@@ -170,17 +198,20 @@ proc mosrow {dev y0 drain gate source} {
         }
     }
     # dummies tied to the ring by a metal1 sheet
-    foreach row {a b} {
+    foreach {row halves} $rows {
         foreach name [list ${dev}_${row}0 ${dev}_${row}3] side {-1 1} {
             lassign [bbox $name] x1 y1 x2 y2
             rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.05}] [expr {$x2 - 0.02}] [expr {$y2 - 0.05}]
             set xr [expr {$side < 0 ? $left - $r : $right + $r}]
             hwire m1 $cy($row) [expr {$side < 0 ? $x1 + 0.1 : $x2 - 0.1}] $xr 0.4
         }
-        lappend ::later [list tie $cy($row) [expr {$left - $r}] [expr {$right + $r}]]
+        # mirror halves: the tie one pitch low, clear of a vss drain's landing
+        lappend ::later [list tie [expr {$cy($row) - $mirror * $::tw}] [expr {$left - $r}] [expr {$right + $r}]]
     }
     box values [g [expr {$left - $r}]] [g [expr {$ya - $r}]] [g [expr {$right + $r}]] [g [expr {$ytop + $r}]]
     sg13g2::subconn_guard_draw
+    set ymid [expr {($cy(a) + $cy($row)) / 2.0}]
+    if {$stubs eq ""} { return [list [expr {$ytop + $r}] $ymid] }
     # channel: the gates' crossings, p at yc and n at yc + 1
     set yc [expr {$ytop + $r + 0.6}]
     foreach {p yb} $stubs {
@@ -197,7 +228,7 @@ proc mosrow {dev y0 drain gate source} {
         }
         set yc [expr {$yc + 3.2}]
     }
-    return [list [expr {$yc - 2.2 + 0.6}] [expr {($cy(a) + $cy(b)) / 2.0}]]
+    return [list [expr {$yc - 2.2 + 0.6}] $ymid]
 }
 # far stub of a half's net: x and layer
 proc farx {net} {
@@ -302,17 +333,21 @@ proc fits {end t lo hi} {
 set y 0
 lassign [resarray RS $y {snp snn} {vss vss}] y ; set y [expr {$y + 0.6}]
 lassign [mosrow MS $y {inp inn} {sgp sgn} {snp snn}] y ; set y [expr {$y + 0.6}]
+# extra sink: vss on the end columns, so that in takes the inner ones
+lassign [mosrow MX $y {vss vss} {vx vss} {inp inn}] y ; set y [expr {$y + 0.6}]
 lassign [resarray RG $y {vbg vbg} {bgp bgn}] y ; set y [expr {$y + 0.6}]
 lassign [mosrow MB $y {g1p g1n} {bgp bgn} {vss vss}] y ybg ; set y [expr {$y + 0.6}]
 lassign [resarray RB $y {vdd vdd} {g1p g1n}] y yin ; set y [expr {$y + 0.6}]
-lassign [mosrow M1 $y {outp outn} {g1p g1n} {inp inn}] y ; set y [expr {$y + 0.6}]
+lassign [mosrow M1 $y {d1p d1n} {g1p g1n} {inp inn}] y ; set y [expr {$y + 0.6}]
+lassign [mosrow MD $y {vdd vdd} {vdump vss} {d1p d1n}] y ; set y [expr {$y + 0.6}]
+lassign [mosrow MC $y {outp outn} {vdd vdd} {d1p d1n}] y ; set y [expr {$y + 0.6}]
 lassign [resarray RD $y {vdd vdd} {outp outn}] y
 
 # substrate trunks
 select top cell
 lassign [box values] bx1 - bx2
 select clear
-set xvss [g [expr {max(-$bx1, $bx2, 4 * $pitch + 1.5) + 1.5}]]
+set xvss [g [expr {max(-$bx1, $bx2, [tcl::mathfunc::max {*}[dict values $slot]] * $pitch + 0.2) + 1.5}]]
 foreach c $later { {*}$c }
 
 # cc, mirrored; bottom plates (metal5) to the boost gates, top plates (topmetal1) to the inputs
@@ -343,14 +378,15 @@ select clear
 set ylo [g [expr {$by1 - 1.0}]]
 set yhi [g [expr {$by2 + 1.0}]]
 foreach net [array names land] {
-    set ys [lmap l $land($net) {lindex $l 0}]
-    if {$net in $bottom_ports} { lappend ys $ylo }
-    if {$net in $top_ports} { lappend ys $yhi }
     set w [expr {$net in {vdd vss} ? 1.0 : 0.4}]
     set t [layer $net]
     foreach x [trunks $net] {
+        set here [lmap l $land($net) {expr {[lindex $l 2] * $x >= 0 ? $l : [continue]}}]
+        set ys [lmap l $here {lindex $l 0}]
+        if {$net in $bottom_ports} { lappend ys $ylo }
+        if {$net in $top_ports} { lappend ys $yhi }
         vwire m$t $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] $w
-        foreach l $land($net) {
+        foreach l $here {
             lassign $l y k
             if {$k < $t} { via $x $y $k $t [expr {$net in {vdd vss} ? 2 : 1}] } elseif {$k > $t} { via $x $y $t $k }
         }
@@ -374,7 +410,7 @@ foreach v $vias {
 }
 
 # labels: ports at the edges, probed nets on their trunks
-foreach net [concat $bottom_ports $top_ports g1p g1n bgp bgn snp snn] {
+foreach net [concat $bottom_ports $top_ports g1p g1n bgp bgn snp snn d1p d1n] {
     set ys [lmap l $land($net) {lindex $l 0}]
     foreach x [trunks $net] {
         if {$net in $bottom_ports} { set y [expr {$ylo + 0.2}] } elseif {$net in $top_ports} { set y [expr {$yhi - 0.2}] } else {
