@@ -54,7 +54,7 @@ SWEEP = (-0.3, 0.3, 0.005)   # vdp, half the differential input of the buffer
 # gate, source or drain); resistors: the two nets. Kind "mos" takes 1 mV in series with the
 # gates, "res" 1% more length on every bar.
 PAIRS = [
-    ("acg", "acg_m1", "acg", "mos", ("outp", "g1p", "inp")),
+    ("acg", "acg_m1", "acg", "mos", ("d1p", "g1p", "inp")),
     ("acg", "acg_mb", "acg", "mos", ("g1p", "bgp", "vss")),
     ("acg", "acg_ms", "acg", "mos", ("inp", "sgp", "snp")),
     ("acg", "acg_rd", "acg", "res", ("vdd", "outp")),

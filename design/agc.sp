@@ -23,31 +23,46 @@ XRA err vref vss rppd w=0.5u l=5.2u                          $ 2.7 kohm: 4.5 mV 
 XPR vref vref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XDR vref vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2            $ 50 uA
 
-* integrator: weak-inversion pair at about 50 nA, mirrored up and down into 10 pF, so that
-* vagc swings to either rail. Level above the threshold pulls err below vref and vagc rises.
-* Crossover near 10 kHz, five times under the DC loop's slowest corner
+* integrator: weak-inversion pair at about 0.1 uA, mirrored up and down at 1/10 into 10 pF, so
+* that vagc swings to either rail. Level above the threshold pulls err below vref and vagc
+* rises. The release slews near 1.2 mV/us, 6 uA/us of extra sink, slower than the DC loop's
+* sink gates can take the current back; crossover near 1 kHz
 XIA1 ia err it vss sg13_lv_nmos w=10u l=1.5u ng=2            $ large for a low offset: 3 mV is 7 uA of average
 XIA2 ib vref it vss sg13_lv_nmos w=10u l=1.5u ng=2
-XIT it vbn vss vss sg13_lv_nmos w=0.3u l=20u                 $ tail near 50 nA
-XIL1 ia ia vdd vdd sg13_lv_pmos w=1u l=4u
-XIL2 ib ib vdd vdd sg13_lv_pmos w=1u l=4u
-XIL3 vagc ib vdd vdd sg13_lv_pmos w=1u l=4u
-XIL4 im ia vdd vdd sg13_lv_pmos w=1u l=4u
-XIN1 im im vss vss sg13_lv_nmos w=1u l=4u
-XIN2 vagc im vss vss sg13_lv_nmos w=1u l=4u
+XIT it vbn vss vss sg13_lv_nmos w=0.3u l=20u                 $ tail near 0.12 uA
+XIL1 ia ia vdd vdd sg13_lv_pmos w=10u l=20u ng=10             $ every mirror device here in 1 um by 20 um fingers: the 1/10 outputs exact
+XIL2 ib ib vdd vdd sg13_lv_pmos w=10u l=20u ng=10
+XIL3 vagc ib vdd vdd sg13_lv_pmos w=1u l=20u                 $ 1/10
+XIL4 im ia vdd vdd sg13_lv_pmos w=10u l=20u ng=10
+XIN1 im im vss vss sg13_lv_nmos w=10u l=20u ng=10
+XIN2 vagc im vss vss sg13_lv_nmos w=1u l=20u                 $ 1/10
 XCI vagc vss cap_cmim w=82u l=82u                            $ 10 pF, linear: a mos gate loses its inversion charge over the lower half of vagc's range
 
-* attack: master replicas (2 um, as dc_cancel's); dp above dn by more than 20 uA (300 uA of
-* sink difference, twice the level's steady 150) drops att and turns the pump on
+* start-up hold: vagc held at ground for about 10 us after power-up, while the DC loop settles;
+* its masters slew to their limit then, as in an overload, and would fire the attack
+XHI hc vbp vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ about 0.1 uA
+XHC hc vss cap_cmim w=40u l=40u                              $ 2.4 pF: 0.04 V/us
+XHN hb hc vss vss sg13_lv_nmos w=1u l=0.5u
+XHP hb hc vdd vdd sg13_lv_pmos w=1u l=0.5u
+XHK vagc hb vss vss sg13_lv_nmos w=2u l=0.13u
+
+* attack: master replicas (2 um, as dc_cancel's); dp above dn by 30 uA (450 uA of sink
+* difference, where the DC loop runs out; three times the level's steady 150) drops att and
+* turns the pump on. Below that att sits at the rail, so that the pump does not leak into the
+* integrator's 12 nA
 XAP att dp sap vss sg13_lv_nmos w=2u l=0.5u
 XRAP sap vss vss rppd w=0.5u l=2.5u
 XAN an dn san vss sg13_lv_nmos w=2u l=0.5u
 XRAN san vss vss rppd w=0.5u l=2.5u
 XPA1 an an vdd vdd sg13_lv_pmos w=4u l=0.5u
 XPA2 att an vdd vdd sg13_lv_pmos w=4u l=0.5u
-XPAT att vbp vdd vdd sg13_lv_pmos w=1.6u l=1u                 $ 10 uA
-XRAT vdd att vss rppd w=0.5u l=86u                           $ 45 kohm: att falls 0.45 V, the pump's threshold, 10 uA past the 10 uA; a soft comparator
-XPK vagc att pk vdd sg13_lv_pmos w=2u l=1u                    $ pump switch
+XPAT att vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                 $ 20 uA
+XRAT vdd att vss rppd w=0.5u l=86u                           $ 45 kohm: att falls 0.45 V, the pump's threshold, 10 uA past the 20 uA; a soft comparator
+XAI ai att vss vss sg13_lv_nmos w=0.5u l=0.5u                 $ two inverters: the pump's gate at the rail exactly, since
+XAJ ai att vdd vdd sg13_lv_pmos w=1u l=0.5u                   $ att stays 0.1 V under it while the replica draws current,
+XAK ak ai vss vss sg13_lv_nmos w=0.5u l=0.5u                  $ and a pmos there leaks more than the integrator's 12 nA
+XAL ak ai vdd vdd sg13_lv_pmos w=1u l=0.5u
+XPK vagc ak pk vdd sg13_lv_pmos w=2u l=1u                     $ pump switch
 XPKS pk vbp vdd vdd sg13_lv_pmos w=0.8u l=1u                   $ 5 uA: 0.5 V/us into 10 pF, the attack within 1 us without overshooting the DC loop
 
 * vagc to current: 9 kohm under the source, 50 uA at full scale
@@ -62,15 +77,15 @@ XBX vx vbn vss vss sg13_lv_nmos w=1u l=2u                    $ bleed, about 3 uA
 XCX vx vss cap_cmim w=26u l=26u                              $ 1 pF: idle, vx stays as quiet as the dummy's grounded gate
 
 * dump: a 1/6 replica of the cascode pair (one cascode finger, a sixth of the dump) carries a
-* copy of the dummy sink (the cascode's current once the DC loop has balanced X) and one finger's
-* worth of the extra sink. A servo sets vdump until the replica cascode carries the copy alone,
-* read against a second replica cascode. The dump then takes 6 x 5 / 50 = 0.6 of the extra sink's
-* current, so that M1's current at a '1' stays near the cascode's in the mode.
+* copy of the dummy sink (the cascode's current once the DC loop has balanced X) and a copy of
+* the extra sink. A servo sets vdump until the replica cascode carries the copy alone, read
+* against a second replica cascode. The dump then takes about 0.6 of the extra sink's current,
+* so that M1's current at a '1' stays near the cascode's in the mode.
 XNR dr sgn snr vss sg13_lv_nmos w=5u l=0.5u                  $ one finger of the dummy sink: / 6
 XRNR snr vss vss rppd w=1.25u l=2.5u                         $ 0.6 kohm, the sink's x 6
-XNV dr vx vss vss sg13_lv_nmos w=3.5u l=0.13u                $ 0.07 of the extra sink: IN sits lower than dr, so the sink carries less a um
+XNV dr vx vss vss sg13_lv_nmos w=2.8u l=0.13u                $ 0.07 of the extra sink: IN sits lower than dr, so the sink carries less a um
 XMCR vda vda dr vss sg13_lv_nmos w=5u l=0.13u                $ one cascode finger
-XMDR vda vdump dr vss sg13_lv_nmos w=30u l=0.13u ng=6         $ the dump / 6
+XMDR vda vdump dr vss sg13_lv_nmos w=20u l=0.13u ng=4         $ the dump / 6
 XPB dr vbp vdd vdd sg13_lv_pmos w=1.6u l=1u                  $ 10 uA into dr: idle, the servo drives vdump hard to ground; the dump starts past 0.15 mA of extra sink
 XNR2 dq sgn snq vss sg13_lv_nmos w=5u l=0.5u
 XRNR2 snq vss vss rppd w=1.25u l=2.5u
@@ -92,8 +107,8 @@ XSD vdump vss cap_cmim w=58u l=58u                           $ 5 pF
 
 * the dummy dump's gate: a twin of vdump's idle network, so that the rail couples into both
 * halves' d1 alike through the dumps' overlaps (5 pF, the pull-down, and the replica dump's
-* 18 fF of overlap to the rail)
+* 12 fF of overlap to the rail)
 XSN2 vdn vbn vss vss sg13_lv_nmos w=1u l=2u
 XSD2 vdn vss cap_cmim w=58u l=58u
-XSE2 vdn vda cap_cmim w=3.5u l=3.5u
+XSE2 vdn vda cap_cmim w=2.8u l=2.8u
 .ends agc

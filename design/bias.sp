@@ -51,9 +51,9 @@ XCD vbd vss cap_cmim w=20u l=20u
 
 * boost device bias: 25 uA into a copy of MB. MB sits at 0.85 V of VDS and the diode at
 * 0.45 V; the short device's output conductance gives MB 1.3 x the width ratio, so the
-* ratio is 7.7 for 0.25 mA in MB
+* ratio is 11.5 for 0.375 mA in MB
 XPG vbg vbp vdd vdd sg13_lv_pmos w=4u l=1u                   $ pmos unit / 4: 25 uA
-XDG vbg vbg vss vss sg13_lv_nmos w=10.4u l=0.26u ng=2        $ MB / 7.7
+XDG vbg vbg vss vss sg13_lv_nmos w=6.94u l=0.26u ng=2        $ MB / 11.5
 XCG vbg vss cap_cmim w=20u l=20u
 
 * the ACG's rail: RB and RD reach VDD through 10 ohm with 40 pF of gate capacitance below it,

@@ -31,12 +31,12 @@ XRFSPA outp inn vss rppd w=0.5u l=38.4u                      $ 2 bars: about 10 
 XRFSPB outp inn vss rppd w=0.5u l=38.4u
 XRFSNA outn inp vss rppd w=0.5u l=38.4u
 XRFSNB outn inp vss rppd w=0.5u l=38.4u
-XRFAPA outp fap vss rppd w=0.5u l=10u                        $ 2 bars: with the slow rf about 2.2 kohm in the fast range, set for bw_fast at ss_hot with the extracted core
-XRFAPB outp fap vss rppd w=0.5u l=10u
-XRFANA outn fan vss rppd w=0.5u l=10u
-XRFANB outn fan vss rppd w=0.5u l=10u
-XCFP fap outp cap_cmim w=2.2u l=3.0u                        $ about 10 fF: a zero in the fast feedback near 7 GHz holds fast-range peaking under 3 dB at the cold corners; top plate on fap, bottom plate (the larger parasitic) on the low-impedance output
-XCFN fan outn cap_cmim w=2.2u l=3.0u
+XRFAPA outp fap vss rppd w=0.5u l=9u                         $ 2 bars: with the slow rf about 2.0 kohm in the fast range, set for bw_fast at ss_hot with the extracted core and the overload mode's devices
+XRFAPB outp fap vss rppd w=0.5u l=9u
+XRFANA outn fan vss rppd w=0.5u l=9u
+XRFANB outn fan vss rppd w=0.5u l=9u
+XCFP fap outp cap_cmim w=2.2u l=2.0u                        $ about 7 fF: a zero in the fast feedback near 11 GHz holds fast-range peaking under 3 dB at the cold crossings; top plate on fap, bottom plate (the larger parasitic) on the low-impedance output
+XCFN fan outn cap_cmim w=2.2u l=2.0u
 XSWP fap rangeb inn vdd sg13_lv_pmos w=8u l=0.13u ng=2       $ on at vsg 0.85 V: below 0.2 kohm
 XSWN fan rangeb inp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 

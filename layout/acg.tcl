@@ -9,21 +9,22 @@
 set size {
     M1 {w 40  l 0.13 ng 8}
     MC {w 30  l 0.13 ng 6}
-    MD {w 180 l 0.13 ng 36 rows 3}
-    MX {w 50  l 0.13 ng 10 rows 1}
+    MD {w 120 l 0.13 ng 24 rows 2}
+    MX {w 40  l 0.13 ng 8  rows 1}
     MB {w 80  l 0.26 ng 16}
     MS {w 30  l 0.5  ng 6}
     RD {w 2   l 7.7  par 2}
-    RB {w 4   l 11.7 par 2}
+    RB {w 4   l 7.8  par 2}
     RS {w 7.5 l 2.5  par 2}
     RG {w 0.5 l 192  ser 8}
     CC {w 18  l 18   units 4}
 }
-# trunk slots (p side, n mirrored), metal4 and metal5 by turns; metal3 track pitch. vx and
-# vdump on the p side only, outermost, so that the n twins' gate tracks, which run on to vss,
-# pass nothing more
-set slot {sg 1 g1 1 in 2 sn 3 out 3 bg 4 d1 4 vdd 5 vx 6 vdump 6}
-set single {vx vdump}
+# trunk slots (p side, n mirrored), metal4 and metal5 by turns; metal3 track pitch. vx on the
+# p side only, outermost, so that its n twin's gate track, which runs on to vss, passes nothing
+# more; vdump and the dummy dump's gate vdn mirror each other
+set slot {sg 1 g1 1 in 2 sn 3 out 3 bg 4 d1 4 vdd 5 vx 6 vdump 6 vdn 6}
+set single {vx vdump vdn}
+set nside {vdn}
 # far stubs of row b's gates (p right, n left): half slots, layer clear of the neighbours
 set far {sg {1.5 5} g1 {1.5 5} bg {4.5 4}}
 set pitch 1.6
@@ -31,7 +32,7 @@ set tp 1.0
 # pitch of a row's two crossing tracks
 set tw 1.0
 set bottom_ports {inp inn sgp sgn vbg vss vx}
-set top_ports {outp outn vdd vdump}
+set top_ports {outp outn vdd vdump vdn}
 
 file delete -force acg.mag
 load acg
@@ -61,7 +62,7 @@ proc trunks {net} {
     set key [netkey $net]
     if {![dict exists $::slot $key]} { return {} }
     set x [expr {[dict get $::slot $key] * $::pitch}]
-    if {$key eq $net} { return [expr {$net in $::single ? -$x : [list [expr {-$x}] $x]}] }
+    if {$key eq $net} { return [expr {$net in $::single ? ($net in $::nside ? $x : -$x) : [list [expr {-$x}] $x]}] }
     expr {[string index $net end] eq "p" ? -$x : $x}
 }
 proc netkey {net} { expr {[dict exists $::slot $net] ? $net : [string range $net 0 end-1]} }
@@ -339,7 +340,7 @@ lassign [resarray RG $y {vbg vbg} {bgp bgn}] y ; set y [expr {$y + 0.6}]
 lassign [mosrow MB $y {g1p g1n} {bgp bgn} {vss vss}] y ybg ; set y [expr {$y + 0.6}]
 lassign [resarray RB $y {vdd vdd} {g1p g1n}] y yin ; set y [expr {$y + 0.6}]
 lassign [mosrow M1 $y {d1p d1n} {g1p g1n} {inp inn}] y ; set y [expr {$y + 0.6}]
-lassign [mosrow MD $y {vdd vdd} {vdump vss} {d1p d1n}] y ; set y [expr {$y + 0.6}]
+lassign [mosrow MD $y {vdd vdd} {vdump vdn} {d1p d1n}] y ; set y [expr {$y + 0.6}]
 lassign [mosrow MC $y {outp outn} {vdd vdd} {d1p d1n}] y ; set y [expr {$y + 0.6}]
 lassign [resarray RD $y {vdd vdd} {outp outn}] y
 

@@ -12,8 +12,8 @@ set size {
     r1  {w 1   l 4.6}
     r2  {w 1   l 3.3}
     rfs {w 0.5 l 38.4}
-    rfa {w 0.5 l 10}
-    cf  {w 2.2 l 3.0}
+    rfa {w 0.5 l 9}
+    cf  {w 2.2 l 2.0}
 }
 set gap 1.0
 # the input channel between the rows of pair 1, and the crossings' half width

@@ -226,3 +226,69 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: in the slow run the idle fast pattern is stretched twice (timescale), so that its last
   point falls after the run; benches/overload.sp and benches/chain.sp both. The chain's figures
   at tt are unchanged (eye 236.13 and 378.31 mV, mean 8.30 and 4.30 mV).
+
+## Overload mode: two drains on dead nets
+- Seen: in the first schematic run with the agc leaf, vagc sat at the rail in the dark, and the
+  mode engaged only at 300 uA of average with its error reading "below threshold".
+- Cause: the integrator's input device and the signal-side level replica each had their drain
+  on a net that nothing else used (`ia`, `lp`), so one half of each comparison was missing.
+- Fix: both drains on the nets they compare into (vagc, err). The mode then engaged between 150
+  and 200 uA at tt (`signoff sim ... ac --schematic` and operating points at 0 to 1 mA).
+
+## Overload mode: a relaxation oscillation in the slow range
+- Seen: at ss_cold in the slow range with 200 uA of DC light, the operating point failed, and a
+  transient from the fast range's operating point oscillated near 2 MHz: vagc jumped on each
+  attack and fell at about 1 V/us, the output swinging 0.16 V.
+- Cause: the integrator's capacitor was an nMOS gate of 160 um2, about 2 pF and not the 20 pF
+  intended, and below its threshold (the lower half of vagc's range at ss_cold) nearly none of
+  it; the release then ran a hundred times faster than planned, and the pump of tens of uA
+  overshot the DC loop on every attack.
+- Fix: a linear 10 pF cap_cmim, the integrator's tail at about 50 nA (release near 5 mV/us), and
+  a pump of 5 uA behind a soft comparator (45 kohm on its node). The transient settles within
+  10 us, and the operating point converges at every corner, range and level from 0 to 1 mA.
+
+## Overload mode: the dump's share set by a loose replica
+- Seen: the dump took 0.18, then 0.43, then 0.76 of the extra sink's current where 0.55 to 0.6
+  was meant, so M1 went off at a '1' above 300 uA of average, or carried 2 mA and pulled IN
+  down.
+- Cause: the replica cascode was a 1 um finger at another density than the 5 um fingers of the
+  cascode, its current a fixed bias rather than the cascode's own, the pMOS that fed the replica
+  dump ran in triode within 0.1 V of the rail, and the extra sink sits at V(IN) (0.2 to 0.3 V,
+  near triode) while its copy sat at 0.6 V.
+- Fix: every replica a whole finger of the device it copies, at 1/6 (cascode 30 um, dump
+  180 um, extra sink 50 um); the replica cascode fed by a copy of the dummy sink, whose current
+  the DC loop makes the cascode's; a two-stage servo that sets vdump until the replica cascode
+  carries that copy alone; the extra sink's copy trimmed to 3.5 um for the drain voltage. The
+  dump then takes 0.62 to 0.67 of the extra sink at the four corners, and M1 keeps 0.31 to
+  0.43 mA at a '1' at 1 mA pp (operating points, schematic).
+
+## Overload mode: a threshold that followed the supply
+- Seen: the mode engaged near 130 uA of average at ss_cold (1.08 V) and near 190 uA at ff_cold
+  (1.32 V); at ss_cold in the slow range the integrator's error at 100 uA was 1.2 mV from
+  engaging.
+- Cause: the pMOS mirror that copies the dummy replica into the error node, and the two
+  replicas, sat at drain voltages that moved differently with the supply (channel-length
+  modulation at l = 0.5 um).
+- Fix: the error node's reference is a copy of the mirror's diode, so that at balance every
+  pair in the comparison sees the same drain voltage; the threshold current back at 25 uA.
+  The mode now engages between 150 uA (ss) and 190 uA (ff_cold), with 4 to 14 mV of error in
+  hand at 125 uA at every corner.
+
+## Overload mode: supply gain of 0.68 V/V with no mismatch
+- Seen: with the mode's devices in, psrr with no mismatch read 0.68 V/V at ff_cold on the
+  schematic (1.5e-7 before), and 0.44 to 0.85 V/V with the drawn ACG.
+- Cause: idle, the dump's gate was held only by a 2 uA pull-down against the servo's output
+  pMOS, whose Miller capacitor ends on a node that rides on the rail; 0.12 to 0.67 V/V of the
+  supply reached vdump and went through the 180 um dump's overlap capacitance into d1 on the
+  signal half alone, while the dummy dump's gate sat on ground.
+- Fix: the servo's output pMOS driven hard off when idle (10 uA of offset into its replica), no
+  Miller path to vdump (its 5 pF is the servo's dominant pole), and the dummy dump's gate on a
+  twin of vdump's network (vdn, a new port of acg). Now 0.0017 to 0.0041 V/V with no mismatch on
+  the schematic and 0.0027 to 0.0060 with the drawn ACG and core; the extra sink's gate, vx,
+  is most of what is left (0.002 V/V), and was left alone.
+
+## The ACG rail's resistor over its current density
+- Seen: at ff_cold the kit's rsil model warned that XRA's current density exceeded its jmax; the
+  warning was already there before the overload mode, which adds up to 2 mA of dump current.
+- Cause: 10 um of rsil carried 1.2 mA dark at ff_cold; the model's limit is 0.1 mA/um.
+- Fix: XRA 40 um wide at the same 1.4 squares (10 ohm); the warning is gone.
