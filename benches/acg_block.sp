@@ -39,7 +39,7 @@ xcf sgp sgn cap_cmim w=82u l=82u
 cxp xp 0 60f
 cxn xn 0 60f
 
-xacg IN IDUM xp xn sgp sgn vbg 0 0 0 VDD 0 acg
+xacg IN IDUM xp xn sgp sgn vbg 0 0 0 VDD VDD 0 acg
 
 .control
 set num_threads=1

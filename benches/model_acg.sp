@@ -12,8 +12,8 @@ daulux model block run: the ACG with the 0.5 pF photodiode into the core's input
 .include world.inc
 .param sg_ac=0
 
-xacg IN IDUM xa xb sgp sgn vbg 0 0 0 vda 0 acg
-xbias IBIAS vbc vbb vbd vbg vbp vda VDD 0 bias
+xacg IN IDUM xa xb sgp sgn vbg 0 0 0 vcas vda 0 acg
+xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD 0 bias
 vsxp xa xp 0
 vsxn xb xn 0
 xcore xp xn yp yn RANGE vbcq VDDQ 0 tia_core
@@ -22,7 +22,7 @@ xbuf yp yn OUTP OUTN vbbq VDDQ 0 cml_buffer
 * quiet supply and bias for the core and the buffer
 vquiet VDDQ 0 dc {vdd}
 ibiasq VDDQ IBIASQ dc 100u
-xbiasq IBIASQ vbcq vbbq vbdq vbgq vbpq vdaq VDDQ 0 bias
+xbiasq IBIASQ vbcq vbbq vbdq vbgq vbpq vdaq vcasq VDDQ 0 bias
 
 * sink gates: replica masters, the DC loop's filter, a source in series with each gate
 ismp VDDQ dp dc 20u

@@ -12,7 +12,7 @@ vsupply supply_source 0 dc {vdd} ac {supply_ac}
 rsupply supply_source supply_wire 0.5
 lsupply supply_wire VDD 1n
 ibias VDD IBIAS dc 100u
-xbias IBIAS vbc vbb vbd vbg vbp vda VDD 0 bias
+xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD 0 bias
 
 vcmp cmp 0 dc {vyp}
 vcmn cmn 0 dc {vyn}

@@ -14,7 +14,7 @@ vsupply supply_source 0 dc {vdd} ac {supply_ac}
 rsupply supply_source supply_wire 0.5
 lsupply supply_wire VDD 1n
 ibias VDD IBIAS dc 100u
-xbias IBIAS vbc vbb vbd vbg vbp vda VDD 0 bias
+xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD 0 bias
 vrange RANGE 0 dc {range*vdd}
 
 * X: RD from a source at the ACG's level, the AC drive, the sensing sources
@@ -31,7 +31,7 @@ xcore xp xn yp yn RANGE vbc VDD 0 tia_core
 * the buffer and the load, quiet
 vquiet VDDQ 0 dc {vdd}
 ibiasq VDDQ IBIASQ dc 100u
-xbiasq IBIASQ vbcq vbbq vbdq vbgq vbpq vdaq VDDQ 0 bias
+xbiasq IBIASQ vbcq vbbq vbdq vbgq vbpq vdaq vcasq VDDQ 0 bias
 xbuf yp yn OUTP OUTN vbbq VDDQ 0 cml_buffer
 rload OUTP OUTN 100
 cloadp OUTP 0 150f

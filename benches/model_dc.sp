@@ -9,7 +9,7 @@ daulux model block run: the DC cancellation loop's forward path
 
 vsupply VDD 0 dc {vdd}
 ibias VDD IBIAS dc 100u
-xbias IBIAS vbc vbb vbd vbg vbp vda VDD 0 bias
+xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD 0 bias
 vrange RANGE 0 dc {range*vdd}
 
 vsenp senp 0 dc {vop} ac {iac/2}

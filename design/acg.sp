@@ -7,11 +7,11 @@
 * the same share of the signal; the dummy half carries both devices held off.
 * Drawn by layout/acg.tcl, whose size table follows this file; its wire loads come from
 * the extracted netlist. Cc is four repeated units, since a cap_cmim unit is at most 30 um.
-.subckt acg inp inn outp outn sgp sgn vbg vx vdump vdn vdd vss
+.subckt acg inp inn outp outn sgp sgn vbg vx vdump vdn vcas vdd vss
 
 * signal half
 XM1P d1p g1p inp vss sg13_lv_nmos w=40u l=0.13u ng=8       $ 7.5 uA/um at 0.3 mA: gm1 near 4.5 mS, Cgs1 about 45 fF
-XMCP outp vdd d1p vss sg13_lv_nmos w=30u l=0.13u ng=6      $ cascode, gate on the rail: 10 uA/um leaves M1 0.17 V of VDS at ss_cold; the pole at d1 sits near 10 GHz
+XMCP outp vcas d1p vss sg13_lv_nmos w=30u l=0.13u ng=6     $ cascode, gate on the rail filtered: 10 uA/um leaves M1 0.17 V of VDS at ss_cold
 XMDP vdd vdump d1p vss sg13_lv_nmos w=120u l=0.13u ng=24   $ dump, 4 x the cascode: its source junction on d1 sets the cascode's noise and a pole; 4 times the cascode's current at 2 mA pp with its gate at the rail
 XMXP inp vx vss vss sg13_lv_nmos w=40u l=0.13u ng=8        $ extra sink, off when idle: 2 mA at VGS 0.8 V with 0.15 V of VDS at ss_cold; 20 fF on IN, 0.3 pA/rtHz of the boost's noise
 XRDP vdd outp vss rppd w=2u l=7.7u                        $ 1.0 kohm: 0.3 V drop leaves X at 0.78 V at ss_cold for the core's tail; A x RD sets the slow-range Zt
@@ -28,7 +28,7 @@ XRSP snp vss vss rppd w=7.5u l=2.5u                       $ 0.1 kohm degeneratio
 * dummy half, the same devices; its dump and extra sink are held off, the dump's gate (vdn)
 * by a twin of vdump's network in agc
 XM1N d1n g1n inn vss sg13_lv_nmos w=40u l=0.13u ng=8
-XMCN outn vdd d1n vss sg13_lv_nmos w=30u l=0.13u ng=6
+XMCN outn vcas d1n vss sg13_lv_nmos w=30u l=0.13u ng=6
 XMDN vdd vdn d1n vss sg13_lv_nmos w=120u l=0.13u ng=24
 XMXN inn vss vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 XRDN vdd outn vss rppd w=2u l=7.7u

@@ -3,7 +3,7 @@
 * the finger count (narrow fingers carry less per um). The tail lines run at 5 to 6 uA/um (VDSAT 0.13 to 0.14 V at ss_cold), which keeps
 * every tail 50 mV above its VDSAT with the 0.19 to 0.2 V that 1.08 V leaves them.
 * pmos unit: 16 um / 1 um at 100 uA.
-.subckt bias ibias vbc vbb vbd vbg vbp vda vdd vss
+.subckt bias ibias vbc vbb vbd vbg vbp vda vcas vdd vss
 
 * reference, 100 uA from the pin
 XD0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2        $ 25 uA/um
@@ -63,4 +63,10 @@ XCG vbg vss cap_cmim w=20u l=20u
 * overload mode the dump's current flows here too.
 XRA vdd vda vss rsil w=40u l=56u                             $ 10 ohm in 1.4 squares of rsil, 40 um wide for the dump's 2 mA (0.1 mA/um)
 XCA vss vda vss vss sg13_lv_nmos w=800u l=4u ng=80           $ 40 pF at 12.6 fF/um2 in inversion; 4 um fingers keep the channel's RC near 60 ps
+
+* the ACG cascodes' gates: the rail again, filtered at 320 kHz. On the rail itself, d1 followed
+* its ripple and M1's output conductance turned it into current, made differential by M1's
+* mismatch (0.013 V/V of supply gain in the worst samples)
+XRCS vda vcas vss rppd w=0.5u l=192u                         $ 100 kohm; the gates draw no current
+XCCS vss vcas vss vss sg13_lv_nmos w=100u l=4u ng=10          $ 5 pF of gate
 .ends bias

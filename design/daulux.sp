@@ -1,11 +1,11 @@
 * daulux: the chain of the five leaves, with estimated wire loads
 .subckt daulux IN IDUM OUTP OUTN RANGE IBIAS VDD VSS
-xacg IN IDUM xp xn sgp sgn vbg vx vdump vdn vda VSS acg
+xacg IN IDUM xp xn sgp sgn vbg vx vdump vdn vcas vda VSS acg
 xcore xp xn yp yn RANGE vbc VDD VSS tia_core
 xbuf yp yn OUTP OUTN vbb VDD VSS cml_buffer
 xdc OUTP OUTN sgp sgn dp dn RANGE vbd vbp VDD VSS dc_cancel
 xagc sgp sgn dp dn vx vdump vdn vda vbp vbd VDD VSS agc
-xbias IBIAS vbc vbb vbd vbg vbp vda VDD VSS bias
+xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD VSS bias
 
 * wire loads
 xwin IN VSS cparasitic c=20f

@@ -22,7 +22,7 @@ set size {
 # trunk slots (p side, n mirrored), metal4 and metal5 by turns; metal3 track pitch. vx on the
 # p side only, outermost, so that its n twin's gate track, which runs on to vss, passes nothing
 # more; vdump and the dummy dump's gate vdn mirror each other
-set slot {sg 1 g1 1 in 2 sn 3 out 3 bg 4 d1 4 vdd 5 vx 6 vdump 6 vdn 6}
+set slot {sg 1 g1 1 in 2 sn 3 out 3 bg 4 d1 4 vdd 5 vx 6 vdump 6 vdn 6 vcas 7}
 set single {vx vdump vdn}
 set nside {vdn}
 # far stubs of row b's gates (p right, n left): half slots, layer clear of the neighbours
@@ -32,7 +32,7 @@ set tp 1.0
 # pitch of a row's two crossing tracks
 set tw 1.0
 set bottom_ports {inp inn sgp sgn vbg vss vx}
-set top_ports {outp outn vdd vdump vdn}
+set top_ports {outp outn vdd vdump vdn vcas}
 
 file delete -force acg.mag
 load acg
@@ -341,7 +341,7 @@ lassign [mosrow MB $y {g1p g1n} {bgp bgn} {vss vss}] y ybg ; set y [expr {$y + 0
 lassign [resarray RB $y {vdd vdd} {g1p g1n}] y yin ; set y [expr {$y + 0.6}]
 lassign [mosrow M1 $y {d1p d1n} {g1p g1n} {inp inn}] y ; set y [expr {$y + 0.6}]
 lassign [mosrow MD $y {vdd vdd} {vdump vdn} {d1p d1n}] y ; set y [expr {$y + 0.6}]
-lassign [mosrow MC $y {outp outn} {vdd vdd} {d1p d1n}] y ; set y [expr {$y + 0.6}]
+lassign [mosrow MC $y {outp outn} {vcas vcas} {d1p d1n}] y ; set y [expr {$y + 0.6}]
 lassign [resarray RD $y {vdd vdd} {outp outn}] y
 
 # substrate trunks
