@@ -292,3 +292,17 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   warning was already there before the overload mode, which adds up to 2 mA of dump current.
 - Cause: 10 um of rsil carried 1.2 mA dark at ff_cold; the model's limit is 0.1 mA/um.
 - Fix: XRA 40 um wide at the same 1.4 squares (10 ohm); the warning is gone.
+
+## Supply gain 0.061 V/V through the cascodes' gates
+- Seen: with the overload mode's devices in, the worst of 48 fixed-seed samples of supply_gain
+  read 0.0607 V/V (ff_cold, sample 3; 0.045 before the mode), over the 0.05 V/V that the margin
+  work aims at.
+- Cause: split by supply (each block's supply pin fed from its own AC source, sample 3's deck,
+  slow range, 690 MHz), the ACG's rail carried 0.057 of it. With the cascodes' gates on a quiet
+  source it fell to 0.0475: on the rail, d1 followed the ripple and M1, at 0.2 to 0.4 V of VDS,
+  turned it into current through its output conductance, which M1's mismatch made differential.
+  RB at 1.5 times MB's current was not the cause (0.0597 with the old RB and MB current).
+- Fix: the cascodes' gates on their own copy of the rail, 100 kohm and 5 pF of nMOS gate in the
+  bias block (320 kHz), a new acg port vcas. Worst sample 0.0494 V/V (ff_cold sample 6,
+  `signoff sim signoff/daulux.toml psrr --corner tt,ss_hot,ss_cold,ff_cold`); the stretch goal of
+  0.03 V/V is still missed, and this counts as one more recorded attempt at it.
