@@ -34,9 +34,10 @@ XQPX st vpt vdd vdd sg13_lv_pmos w=16u l=2u ng=4
 XQNX st vdd vss vss sg13_lv_nmos w=0.3u l=50u                $ under 1 uA
 XQPK vcq st vdd vdd sg13_lv_pmos w=1u l=1u
 
-* core tails: 32 copies, about 140 uA at tt into the tails' diode
-XPC vbc vpt vdd vdd sg13_lv_pmos w=128u l=2u ng=32
-XDC vbc vbc vss vss sg13_lv_nmos w=20u l=0.5u ng=2          $ 7 uA/um at tt in 10 um fingers, as the core tails
+* core tails: 28 copies, about 120 uA at tt into the tails' diode; 32 put the buffer tail 3 mV inside
+* triode at ss_cold, where the core's larger drop lowers Y
+XPC vbc vpt vdd vdd sg13_lv_pmos w=112u l=2u ng=28
+XDC vbc vbc vss vss sg13_lv_nmos w=20u l=0.5u ng=2          $ 6 uA/um at tt in 10 um fingers, as the core tails
 XCC vbc vss cap_cmim w=20u l=20u
 
 * buffer tail
