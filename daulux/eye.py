@@ -100,7 +100,7 @@ def main(argv=None):
         epilog="eye:   --file eye.txt --rate 2.5e9 [--name opening_mv] prints NAME, delay_ps, "
                "errors.  chain: --errors --file fast.txt --rate 2.5e9 --file slow.txt --rate 1.25e9 "
                "(fast first) prints errors_fast, errors_slow, errors, eye_fast_mv, eye_slow_mv, "
-               "delay_fast_ps, delay_slow_ps.")
+               "delay_fast_ps, delay_slow_ps, eye_mv (the lesser opening).")
     parser.add_argument("--file", action="append", required=True, help="wrdata file")
     parser.add_argument("--rate", action="append", type=float, required=True, help="bit rate, b/s")
     parser.add_argument("--name", default="opening_mv", help="name of the opening line")
@@ -131,7 +131,8 @@ def main(argv=None):
                  ("eye_fast_mv", f"{fast.opening * 1e3:.3f}"),
                  ("eye_slow_mv", f"{slow.opening * 1e3:.3f}"),
                  ("delay_fast_ps", f"{fast.delay * 1e12:.2f}"),
-                 ("delay_slow_ps", f"{slow.delay * 1e12:.2f}")]
+                 ("delay_slow_ps", f"{slow.delay * 1e12:.2f}"),
+                 ("eye_mv", f"{min(fast.opening, slow.opening) * 1e3:.3f}")]
     else:
         eye, = eyes
         lines = [(args.name, f"{eye.opening * 1e3:.3f}"), ("delay_ps", f"{eye.delay * 1e12:.2f}"),

@@ -298,6 +298,19 @@ def test_cli_chain(runs):
     assert found["eye_slow_mv"] == pytest.approx(2e3 * worst_level(SLOW, 200e-12), abs=2e-3)
 
 
+@pytest.mark.parametrize("fast_file, slow_file, worse", [
+    ("chain_fast.txt", "flipped_slow.txt", "eye_slow_mv"),
+    ("flipped.txt", "chain_slow.txt", "eye_fast_mv")])
+def test_cli_chain_lesser_eye(runs, fast_file, slow_file, worse):
+    code, lines = run("--errors", "--file", fast_file, "--rate", "2.5e9",
+                      "--file", slow_file, "--rate", "1.25e9", folder=runs)
+    assert code == 0
+    found = values(lines)
+    assert list(found)[-1] == "eye_mv"
+    assert found["eye_mv"] == found[worse] < 0
+    assert found["eye_fast_mv"] != found["eye_slow_mv"]
+
+
 @pytest.mark.parametrize("args", [
     ["--file", "absent.txt", "--rate", "2.5e9"],
     ["--file", "eye_text.txt", "--rate", "2.5e9"],
