@@ -9,7 +9,8 @@
 # make review-op                  design review R6: the chain's .op at ss_cold and ff_cold
 # make review-rb                  design review R8: psrr at tt with one half's RB 5% high
 # make records                    the model's long records into doc/records.md (estimates)
-# make overload                   the largest error-free PRBS7 amplitude into doc/overload.md
+# make overload                   PRBS7 from 0.2 to 2.5 mA pp, errors and the input's state, into
+#                                 doc/overload.md (OVERLOAD_FLAGS=--schematic: every block's schematic)
 # make datasheet-plots            doc/datasheet_*.png from the make signoff run's data
 
 PYTHON ?= python3
@@ -90,9 +91,10 @@ records: build
 	signoff sim signoff/daulux.toml model chain --out build/signoff/records
 	python3 -m daulux.records build/signoff/records/spec doc/records.md
 
-# input overload: the largest PRBS7 amplitude with no bit error, in each range, at every corner
+# input overload: PRBS7 from the specified 0.2 to 2.5 mA pp in each range at every corner, on 3 cores
+OVERLOAD_FLAGS ?=
 overload: build
-	python3 -m daulux.overload doc/overload.md
+	python3 -m daulux.overload doc/overload.md -j 3 $(OVERLOAD_FLAGS)
 
 # the datasheet's curves from the make signoff run's data (build/signoff/daulux/spec)
 datasheet-plots:
