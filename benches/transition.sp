@@ -1,0 +1,121 @@
+daulux overload mode's attack and release, PRBS7 after each step, both ranges
+* Three runs a range. up: from the settled point at ilow (0.1 mA of DC photocurrent) the DC
+* photocurrent steps to ihigh (80 ps edge) with no data, and t_settle later PRBS7 swings from
+* 0 to 2 ihigh. release: from the settled point at ihigh, the step back to ilow, and t_hold
+* later, while the gain is still reduced, the specified PRBS7 of 200 uA pp (average ilow).
+* fall: the same step down with no data, until vagc has fallen. python3 -m daulux.transition
+* counts the errors and reads the attack and the release from vagc against its operating
+* points at ilow and ihigh.
+* M1's current comes from a replica: an sg13_lv_nmos of M1's size whose gate, drain and source
+* are driven by sources copying v(xdut.xacg.g1p), v(xdut.xacg.d1p) and v(in), read through
+* its source (a device probe fails on the extracted acg); M1 cut off reads below zero, by the
+* charging of its source's capacitance.
+.include world.inc
+.include ../design/daulux.sp
+.param ilow=100u ihigh=0.5m
+.param t_step=1u t_settle=20u t_hold=15u t_fall=200u
+* the pattern files last 62.4 ns (fast) and 122.8 ns (slow)
+.param t_file={62.4n + range*60.4n}
+* down: 0 for the step up, 1 for the step down; data: 1 with the run's pattern
+.param down=0 data=1
+.param t_data={t_step + (1-down)*t_settle + down*t_hold}
+.csparam t_step={t_step} t_settle={t_settle} t_hold={t_hold} t_file={t_file} t_fall={t_fall}
+xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
+
+* DC photocurrent, ilow to ihigh or back; the pattern's source holds its average before its
+* timeoffset, and the DC source carries the rest
+.param i_from={ilow + down*(ihigh - ilow)} i_to={ihigh - down*(ihigh - ilow)}
+.param i_data={data*i_to}
+idc pdk IN dc {i_from - i_data} pwl(0 {i_from - i_data} {t_step} {i_from - i_data} {t_step+80p} {i_to - i_data})
+* 0 to 2 i_data at the range's rate. Past its file's last point a filesource's value is not
+* defined (it grew from 0 to 8 uA in 4 us at a scale of 0): no run reaches the point. The idle
+* fast pattern is stretched twice in the slow runs, and with no data it starts after the run
+.param t_start={t_data + (1-data)}
+apattern_fast [%id(pdk IN)] pattern_fast
+.model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[0] amplscale=[{(1-range)*i_data/100u}] timeoffset={t_start} timescale={1+range})
+apattern_slow [%id(pdk IN)] pattern_slow
+.model pattern_slow filesource (file="$ROOT/benches/prbs7_1g25.pwl" amploffset=[0] amplscale=[{range*i_data/100u}] timeoffset={t_start})
+* corners every 20 ps (fast) or 40 ps (slow) while the pattern runs: with the filesource alone
+* the steps grew past a whole bit between its edges
+vclock clock 0 pulse(0 1 {t_start} {20p*(1+range)} {20p*(1+range)} {20p*(1+range)} {80p*(1+range)} {ceil(t_file/(80p*(1+range)))})
+rclock clock 0 1k
+
+* M1's replica
+em1g m1g 0 xdut.xacg.g1p 0 1
+em1d m1d 0 xdut.xacg.d1p 0 1
+em1s m1s_drive 0 IN 0 1
+vm1s m1s m1s_drive dc 0
+xm1copy m1d m1g m1s 0 sg13_lv_nmos w=40u l=0.13u ng=8
+
+.control
+set wr_singlescale
+set wr_vecnames
+* 15 digits: at 21 us, 10 digits printed the steps after a breakpoint as equal times
+set numdgt=15
+* fast range: vagc at the mode's operating point (ihigh) and idle (ilow), the runs' ends
+alterparam range=0
+alterparam down=1
+alterparam data=0
+reset
+op
+let level = v(xdut.xagc.vagc)
+set vagc_high = "$&level"
+let level = t_step + t_settle + t_file - 0.4n
+set up_stop = "$&level"
+let level = t_step + t_hold + t_file - 0.4n
+set release_stop = "$&level"
+let level = t_step + t_fall
+set fall_stop = "$&level"
+alterparam down=0
+reset
+op
+let vagc_low = v(xdut.xagc.vagc)
+let vagc_high = $vagc_high
+print t_step t_settle t_hold t_file t_fall vagc_low vagc_high > transition_fast.txt
+alterparam data=1
+reset
+tran 10n $up_stop 0 20n
+wrdata transition_up_fast.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+alterparam down=1
+reset
+tran 10n $release_stop 0 20n
+wrdata transition_release_fast.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+alterparam data=0
+reset
+tran 10n $fall_stop 0 50n
+wrdata transition_fall_fast.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+
+* slow range: vagc at the mode's operating point (ihigh) and idle (ilow), the runs' ends
+alterparam range=1
+alterparam down=1
+alterparam data=0
+reset
+op
+let level = v(xdut.xagc.vagc)
+set vagc_high = "$&level"
+let level = t_step + t_settle + t_file - 0.4n
+set up_stop = "$&level"
+let level = t_step + t_hold + t_file - 0.4n
+set release_stop = "$&level"
+let level = t_step + t_fall
+set fall_stop = "$&level"
+alterparam down=0
+reset
+op
+let vagc_low = v(xdut.xagc.vagc)
+let vagc_high = $vagc_high
+print t_step t_settle t_hold t_file t_fall vagc_low vagc_high > transition_slow.txt
+alterparam data=1
+reset
+tran 10n $up_stop 0 20n
+wrdata transition_up_slow.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+alterparam down=1
+reset
+tran 10n $release_stop 0 20n
+wrdata transition_release_slow.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+alterparam data=0
+reset
+tran 10n $fall_stop 0 50n
+wrdata transition_fall_slow.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+.endc
+.end
