@@ -15,7 +15,14 @@ FIGURES = {
     "startup": set(),
     "eye": {"tail_vds_min_mv"},
     "chain": {"mean_fast_mv", "mean_slow_mv"},
-    "overload": {"mean_fast_mv", "mean_slow_mv"},
+    "overload": {"mean_fast_mv", "mean_slow_mv", "vin_shift_mv", "m1_min_ua"} | {
+        f"{figure}_{name}_{unit}" for name in ("fast", "slow")
+        for figure, unit in (("vin_dark", "mv"), ("vin_min", "mv"), ("vin_max", "mv"),
+                             ("vin_shift", "mv"), ("xcm_dark", "mv"), ("xcm", "mv"),
+                             ("xcm_shift", "mv"), ("m1_min", "ua"))},
+    "startup_bright": set(),
+    "transition": set(),
+    "idle": {"ix_ua", "idump_ua", "mode_ua", "vx_mv", "vagc_mv"},
     "acg_input": {"rd_ohm", "ird_ua", "gin_ms", "f1_ghz", "gmb_rb_30m"},
 }
 
@@ -27,7 +34,8 @@ def text(name):
 
 @pytest.mark.parametrize("name", FIGURES)
 def test_deck_prints_its_figures_once(name):
-    printed = re.findall(r"(?m)^print (.+)$", text(name))
+    # a print into a file (transition's timeline) is data for the post, not a figure
+    printed = [line for line in re.findall(r"(?m)^print (.+)$", text(name)) if ">" not in line]
     names = [word for line in printed for word in line.split()]
     assert sorted(names) == sorted(FIGURES[name])
 

@@ -1,0 +1,35 @@
+daulux overload mode idle at the specified average input, 100 uA DC, one range (param range)
+* The mode's two devices on the signal half, the extra sink on IN (gate vx) and the dump
+* behind M1 (gate vdump), read from replicas of their sizes whose terminals are driven by
+* sources copying the chain's nodes, each read through its source (a device probe fails on
+* the extracted acg). Under mismatch a replica draws its own threshold, which moves an off
+* device's current by a factor, not by microamps.
+* One operating point a run, in the range that the rows set (at = {range = [0, 1]}).
+* mode_ua: the two currents' sum.
+.include world.inc
+.include ../design/daulux.sp
+.param iin=100u
+xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
+
+* extra sink: drain IN, gate vx, source ground
+exg exg 0 xdut.vx 0 1
+exd exd 0 IN 0 1
+vxs xs 0 dc 0
+xxcopy exd exg xs 0 sg13_lv_nmos w=50u l=0.13u ng=10
+* dump: drain the ACG's rail, gate vdump, source M1's drain
+edg edg 0 xdut.vdump 0 1
+edd edd 0 xdut.vda 0 1
+eds ds_drive 0 xdut.xacg.d1p 0 1
+vds ds ds_drive dc 0
+xdcopy edd edg ds 0 sg13_lv_nmos w=180u l=0.13u ng=36
+
+.control
+op
+let ix_ua = 1e6*abs(i(vxs))
+let idump_ua = 1e6*abs(i(vds))
+let mode_ua = ix_ua + idump_ua
+let vx_mv = 1e3*v(xdut.vx)
+let vagc_mv = 1e3*v(xdut.xagc.vagc)
+print ix_ua idump_ua mode_ua vx_mv vagc_mv
+.endc
+.end
