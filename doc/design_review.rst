@@ -253,4 +253,7 @@ wire loads; R11 to R13 give the model bench's figures of that run and the long r
        at 0.2 mA, 30 mV at 0.5, 77 mV at 1); the DC loop must take amplitude / 2 through the
        signal half's sink, whose margin over VDSAT is 60 mV at ss_cold.
      - ``make overload`` (doc/overload.md), four corners, nine amplitudes.
-     - Reported in the datasheet; no row.
+     - Reported in the datasheet; no row. With the overload mode (design/agc.sp), schematic:
+       no error from 0.2 to 2.5 mA pp at any corner (``make overload
+       OVERLOAD_FLAGS=--schematic``); the mode's rows and open items are in the README
+       ("Overload mode").

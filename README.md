@@ -75,9 +75,56 @@ The operating-point review (`make review-op`, schematic) finds no MOS below its 
 or ff_cold; the four that stay short of a 50 mV margin are listed with their reasons in
 doc/design_review.rst (R6), with the other review findings and the extracted wiring against
 the schematic's estimates (C3). The design failures met so far are in doc/failures.md. The
-input overload (`make overload`, doc/overload.md) is 0.40 mA pp in the fast range and 0.45 mA
-pp in the slow range at the worst corner, 2 to 2.5 times the specified 200 uA pp; no row bounds
-it, and its cause is not analysed yet (design review C5).
+input overload, 0.40 to 0.50 mA pp before the overload mode (design review C5), is now past
+2.5 mA pp on the schematic: see "Overload mode" below.
+
+## Overload mode
+
+Beyond the specification, the agc block holds the DC loop's sink difference near 150 uA of
+average photocurrent: above it, an integrator (vagc) turns on an extra sink on IN and a dump
+behind M1, and a pump acts at once when the DC loop runs out. Its rows are the project's own,
+in signoff/daulux.toml, each at every corner. All figures below are **schematic** runs
+(`signoff sim signoff/daulux.toml BENCH --schematic`, acg and tia_core included), since the
+ACG's layout does not yet hold the mode's devices; the rows have not run on extracted layouts.
+
+| row | figure | limit | worst (schematic) | where |
+|---|---|---|---|---|
+| agc_errors | overload.errors at 1.0 mA pp | 0 | 0 | every corner |
+| agc_eye | overload.eye_mv at 1.0 mA pp | >= 100 mV | 279.0 | ss_hot |
+| agc_in_shift | overload.vin_shift_mv at 1.0 mA pp | <= 150 mV | 104.6 | ss_hot |
+| agc_pm | stab_agc.pm_deg, 0.25 and 0.5 mA DC | >= 45 deg | 56.1 | ss_cold |
+| agc_step_errors | transition.errors_up, step 0.1 to 0.5 mA | 0 | 0 | every corner |
+| agc_release_errors | transition.errors_release, 200 uA pp | 0 | 0 | every corner |
+| agc_attack | transition.attack_us, 0.1 to 0.5 mA | <= 1 us | 5.74, missed | ss_hot |
+| agc_startup | startup_bright.settle_us, 0.5 mA DC | <= 50 us | 14.4 | ff_cold |
+| agc_idle | idle.mode_ua, 100 uA DC, 16 samples | <= 1 uA | 929, missed | tt sample 15 |
+| agc_aim_errors | overload.errors at 2.0 mA pp | 0 | 0 | every corner |
+| agc_aim_eye | overload.eye_mv at 2.0 mA pp | >= 100 mV | 286.5 | ss_hot |
+| agc_aim_pm | stab_agc_aim.pm_deg, 1 mA DC | >= 45 deg | 56.6 | ff_cold |
+| agc_aim_loop_fast, _slow | stab_agc_aim.l0, 1 mA DC | >= 5 | 0.006, missed | ss_hot |
+| agc_aim_step_errors | transition.errors_up, step 0.1 to 1 mA | 0 | 0 | every corner |
+| agc_aim_release_errors | transition.errors_release after 1 mA | 0 | 128, missed | tt, ss_hot, ss_cold |
+| agc_aim_attack | transition.attack_us, 0.1 to 1 mA | <= 1 us | 20, missed | ss_cold |
+
+The missed rows stand in signoff/pending; their causes are in doc/failures.md ("Overload mode:
+..."). `make overload` (doc/overload.md, schematic) finds no bit error from 0.2 to 2.5 mA pp at
+any corner; IN's shift passes 150 mV at 1.5 mA pp at ss_hot (153.9) and at 2.0 mA pp at tt
+(162.8), and at 2.5 mA pp M1 turns off at the '1' bits at ss_hot and ss_cold. Bench notes:
+
+- overload: M1's current comes from a replica (M1's size, terminals copying the chain's), read
+  through its source, since a device probe fails on the extracted ACG. Against M1's own channel
+  current on the schematic: 247.4 against 247.9 uA (tt, 1 mA pp); -2.0 against 0.02 uA where
+  M1 is off (ss_hot, 2.5 mA pp), the replica's source charging.
+- transition: three runs a range (step up with PRBS7 20 us later, step down with the
+  specified PRBS7 15 us later, step down with no data until vagc falls), 20 ns steps outside
+  the patterns; daulux/transition.py reads the attack, the release (42 to 147 us) and the errors.
+- stab_agc: the loop is cut at vagc's one gate, XMV; the integrator's 10 pF stays on the return
+  side, and the attack path returns to vagc inside the cut. Holding XMV's gate at its operating
+  point and moving it 1 mV moves vagc by 21.5 mV the other way at 0.5 mA, tt, fast: the tool's
+  low-frequency T of 21.50, positive for negative feedback.
+- Wall time a corner on one thread: transition 130 to 151 s for each high level (two rows'
+  levels: about 5 min), overload 1 min an amplitude, idle 1.3 s a run (32 a corner),
+  startup_bright 26 s, stab_agc 9 s, stab_agc_aim 5 s (ss_cold).
 
 ## Model and long records
 
@@ -139,7 +186,8 @@ records, doc/records.md), `make overload` (the input overload, doc/overload.md) 
   daulux.sp, the top, which wires them with estimated wire loads between the blocks.
 - layout/: acg.tcl and tia_core.tcl, one Magic script a drawn block.
 - benches/: one ngspice deck per bench (ac, noise, psrr, eye, offset, power, chain, startup,
-  stab_core, stab_dc, stab_acg with acg_input, review_op, overload), the block benches
+  stab_core, stab_dc, stab_acg with acg_input, review_op, overload; for the overload mode
+  transition, stab_agc, startup_bright and idle), the block benches
   acg_block and tia_core_block, the model's four block runs (model_acg, model_core,
   model_buffer, model_dc), world.inc (photodiode, supply, load), and the PRBS7 pattern files with their
   generator benches/prbs.py.
@@ -147,7 +195,8 @@ records, doc/records.md), `make overload` (the input overload, doc/overload.md) 
   referred noise integral (noise.py), settling (settle.py), operating-point checks (opcheck.py,
   opreview.py), loop gain by double injection (loopgain.py), the crossings table
   (crossings.py), the model bench (modelbench.py) and its long records (records.py), the input
-  overload sweep (overload.py), and the ngspice runner, parsing and report they share (deck.py).
+  overload sweep (overload.py), the overload mode's steps (transition.py), and the ngspice
+  runner, parsing and report they share (deck.py).
 - model/: the Python model of errors and noise: the two-pole transimpedance and the DC loop's
   high-pass (response.py), the buffer's tanh limiting (limiter.py), noise densities
   (noise.py), mismatch sigmas (mismatch.py), and the PRBS records and sensitivity (records.py).

@@ -226,3 +226,73 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: in the slow run the idle fast pattern is stretched twice (timescale), so that its last
   point falls after the run; benches/overload.sp and benches/chain.sp both. The chain's figures
   at tt are unchanged (eye 236.13 and 378.31 mV, mean 8.30 and 4.30 mV).
+
+## A pattern bit skipped in a long transient
+- Seen: the first transition bench (one 240 us run, 20 ns steps outside the patterns) lost
+  the '1' bit at 10.8 ns of the release pattern, in two runs that differed only in an idle
+  source; one of them read an eye of -9.8 mV with one error where the other read 122.8 mV.
+- Cause: the filesource does not hold the step at its points: with nothing else moving, ngspice
+  stepped from 10.68 to 11.34 ns past the pattern's start, over the whole 400 ps bit.
+- Fix: a pulse source on a resistor gives corners every 20 ps (fast) or 40 ps (slow) while a
+  pattern runs, which keeps the steps there near 10 ps. Against the chain's 5 ps limit on the
+  overload bench at 1 mA pp, tt: eyes 314.339 and 367.519 mV against 314.336 and 367.515.
+
+## A filesource's value past its last point
+- Seen: in the transition bench's run with no data, vagc rose to the rail 15 us after the step
+  down and stayed there, the mode falsely latched; the same step in a fresh deck released.
+- Cause: the pattern source, scaled to nothing, reached its file's last point inside the run;
+  after the runs before it in the same deck its value then grew from 0 to 8 uA within 4 us.
+  Earlier, in another deck, it held 34 uA after the point.
+- Fix: no run reaches a pattern file's last point: a run with data ends 0.4 ns before it, the
+  idle fast pattern is stretched twice in the slow runs, and a run with no data starts its
+  pattern 1 s after the step.
+
+## Equal times in the transition bench's waveforms
+- Seen: the transition post refused the slow runs at ss_hot (0.5 mA) and ss_cold (1 mA): "time
+  must increase".
+- Cause: wrdata printed 10 digits, and near 21 us the steps that follow a breakpoint (under
+  1e-15 s) printed as equal times.
+- Fix: the bench prints 15 digits (set numdgt=15).
+
+## Overload mode: attack
+- Seen: benches/transition.sp (schematic, `signoff sim ... transition --schematic`): after a
+  step of DC photocurrent from 0.1 to 0.5 mA, vagc comes within 10% of its swing in 2.2 to
+  5.7 us (row agc_attack, limit 1 us); from 0.1 to 1 mA in 3.5 to 16 us, and at ss_cold not
+  within the 20 us before the pattern. V(IN) peaks at 3.2 to 5.0 V (0.5 mA) and up to 6.0 V
+  (1 mA) with the bench's ideal photodiode; V(IN) stays above the rail for 0.9 us (tt, 0.5
+  mA), M1 is off meanwhile (its replica reads below zero) and the output is at its limit. The data that follow 20 us later
+  are error-free at every corner.
+- Cause: idle, vagc sits near 30 mV; the pump lifts it at about 0.24 V/us (tt), and the
+  extra sink conducts only once vagc passes XMV's threshold, 0.7 us after the step. The DC
+  loop's sinks, behind their 25 us pole, cannot take the step meanwhile. The last 10% of the
+  swing is the level integrator's, at its 10 kHz crossover.
+- Fix: none yet; agc_attack and agc_aim_attack stand in signoff/pending.
+
+## Overload mode: release at 1 mA
+- Seen: 15 us after the step from 1 to 0.1 mA, the specified PRBS7 gives 64 errors a range
+  (every bit of one value) at tt, ss_hot and ss_cold, with the eye still open (31 to 59 mV);
+  from 0.5 mA it is error-free. At tt the output sits 73 mV (fast) and 163 mV (slow) below its
+  level; in the run with no data the fast output comes back through zero about 23 us after the step.
+- Cause: the extra sink, set for 1 mA, outlasts the light by more than the DC loop's sinks can
+  take back, and it falls only as fast as vagc releases (51 to 147 us for 90% of the way).
+  The attack acts on the DC loop running out upwards only.
+- Fix: none yet; agc_aim_release_errors stands in signoff/pending.
+
+## Overload mode: out of range at 1 mA, slow corners
+- Seen: stab_agc_aim at 1 mA DC reads no crossing (pm 180) at ss_hot and ss_cold, with a loop
+  gain of 0.006 to 0.024 at 0.1 Hz, where tt and ff_cold read 20 to 33; vagc sits at 1.03 to
+  1.06 V on the 1.08 V supply. The PRBS7 at 2 mA pp is still error-free there (doc/overload.md).
+- Cause: at those corners the extra sink and the dump need more than vagc's full scale at
+  1 mA; the integrator's output is at its rail.
+- Fix: none yet; agc_aim_loop_fast and agc_aim_loop_slow stand in signoff/pending.
+
+## Overload mode: idle across mismatch
+- Seen: benches/idle.sp at 100 uA DC on the offset row's 16 samples: at sample 15 the extra
+  sink and the dump carry 460 to 929 uA at every corner, at sample 5 27 to 41 uA, at sample 13
+  6 to 10 uA (row agc_idle, limit 1 uA); the other samples stay under 0.002 uA. A start-up
+  transient of sample 15 at ss_hot ends in the same state. At sample 15 (tt) the mode engages
+  between 40 and 60 uA of photocurrent.
+- Cause: the level reads the DC loop's sink difference, which in the dark is not zero under
+  mismatch (46 mV between the sink gates at sample 15, tt), and takes it for light. Apart from
+  that, the slow range's operating point at 100 uA needs source stepping at 5 of 64 draws.
+- Fix: none yet; agc_idle stands in signoff/pending.
