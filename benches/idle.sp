@@ -15,13 +15,13 @@ xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 exg exg 0 xdut.vx 0 1
 exd exd 0 IN 0 1
 vxs xs 0 dc 0
-xxcopy exd exg xs 0 sg13_lv_nmos w=50u l=0.13u ng=10
+xxcopy exd exg xs 0 sg13_lv_nmos w=40u l=0.13u ng=8
 * dump: drain the ACG's rail, gate vdump, source M1's drain
 edg edg 0 xdut.vdump 0 1
 edd edd 0 xdut.vda 0 1
 eds ds_drive 0 xdut.xacg.d1p 0 1
 vds ds ds_drive dc 0
-xdcopy edd edg ds 0 sg13_lv_nmos w=180u l=0.13u ng=36
+xdcopy edd edg ds 0 sg13_lv_nmos w=120u l=0.13u ng=24
 
 .control
 op

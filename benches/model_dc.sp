@@ -14,7 +14,7 @@ vrange RANGE 0 dc {range*vdd}
 
 vsenp senp 0 dc {vop} ac {iac/2}
 vsenn senn 0 dc {von} ac {-iac/2}
-xdc senp senn sgp sgn dp dn RANGE vbd vbp VDD 0 dc_cancel
+xdc senp senn sgp sgn fp fn RANGE vbd vbp VDD 0 dc_cancel
 csgp sgp 0 0.2p
 csgn sgn 0 0.2p
 xwsp sgp 0 cparasitic c=10f

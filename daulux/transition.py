@@ -8,9 +8,12 @@ v(outp), v(outn), v(in), i(vm1s), v(xdut.xagc.vagc)).
 - errors_up, eye_up_mv: the PRBS7 about ihigh, t_settle after the step up; errors_release,
   eye_release_mv: the specified PRBS7 about ilow, t_hold after the step down. Both as
   python3 -m daulux.eye counts them, on the time of the pattern's file.
-- attack_us: from the step up until vagc stays within 10% of its swing (ihigh's operating
-  point less ilow's) of ihigh's operating point, up to the pattern; still outside the band
+- attack_us: from the step up until V(IN) stays within 0.15 V of its value at the step (ilow's
+  settled point), up to the pattern: the time that the input stays overloaded. Still outside
   there, it reads t_settle, with a note.
+- settle_us: from the step up until vagc stays within 10% of its swing (ihigh's operating
+  point less ilow's) of ihigh's operating point, up to the pattern; t_settle, with a note, if
+  never: the level integrator's slow trim after the attack.
 - release_us: from the step down (the run with no data) until vagc has fallen 90% of the way
   from its value at the step to ilow's operating point; the whole run, with a note, if never.
 - vin_min_mv, vin_max_mv, m1_min_ua over each pattern's counted bits as they reach the input;
@@ -32,8 +35,9 @@ from daulux.settle import SettleError, column, read_columns
 
 RATES = {"fast": 2.5e9, "slow": 1.25e9}
 TIMELINE = ("t_step", "t_settle", "t_hold", "t_file", "t_fall", "vagc_low", "vagc_high")
-# the attack's band and the release's share, of vagc's swing
+# the settling band and the release's share, of vagc's swing; the input's band for the attack
 BAND = 0.1
+IN_BAND = 0.15
 # a swing under this is no mode to time
 LEAST_SWING = 10e-3
 VAGC = "v(xdut.xagc.vagc)"
@@ -64,8 +68,8 @@ def read_timeline(path):
 
 
 def attack_time(time, vagc, step, end, final, swing, band=BAND):
-    """Seconds from step until vagc stays within band x swing of final, up to end. A run still
-    outside the band at end reads end - step."""
+    """Seconds from step until the wave (vagc or V(IN)) stays within band x swing of final, up
+    to end. A run still outside the band at end reads end - step."""
     time, vagc = _checked(time, vagc)
     inside = (time >= step) & (time < end)
     if not inside.any():
@@ -149,10 +153,15 @@ def measure_range(folder, name):
     before = (time >= step) & (time < data)
     figures["vin_peak_mv"] = column(up, "v(in)", path)[before].max() * 1e3
     figures["m1_least_ua"] = column(up, "i(vm1s)", path)[before].min() * 1e6
-    figures["attack_us"] = attack_time(time, column(up, VAGC, path), step, data,
-                                       timeline["vagc_high"], swing) * 1e6
+    vin = column(up, "v(in)", path)
+    figures["attack_us"] = attack_time(time, vin, step, data, float(np.interp(step, time, vin)),
+                                       IN_BAND, band=1.0) * 1e6
     if figures["attack_us"] >= timeline["t_settle"] * 1e6:
-        print(f"attack {name}: vagc still outside the band when the pattern starts")
+        print(f"attack {name}: IN still outside its band when the pattern starts")
+    figures["settle_us"] = attack_time(time, column(up, VAGC, path), step, data,
+                                       timeline["vagc_high"], swing) * 1e6
+    if figures["settle_us"] >= timeline["t_settle"] * 1e6:
+        print(f"settle {name}: vagc still outside the band when the pattern starts")
     release, path = runs["release"]
     for key, value in burst(release, path, step + timeline["t_hold"], RATES[name]).items():
         figures[f"{key}_release"] = value
@@ -174,7 +183,7 @@ def name_of(key, name):
 
 
 ORDER = ("errors_up", "errors_release", "eye_mv_up", "eye_mv_release", "attack_us",
-         "release_us", "vin_min_mv_up", "vin_max_mv_up", "m1_min_ua_up", "vin_min_mv_release",
+         "settle_us", "release_us", "vin_min_mv_up", "vin_max_mv_up", "m1_min_ua_up", "vin_min_mv_release",
          "vin_max_mv_release", "m1_min_ua_release", "vin_peak_mv", "m1_least_ua")
 
 

@@ -2,9 +2,10 @@
 * the specified average and turns the excess into the extra sink on IN and the dump behind M1.
 * Level: replicas of the input sinks read at their gates (the difference is the average
 * photocurrent the DC loop carries), against 25 uA (about 150 uA of average at 1/6 scale). A low-gm
-* integrator drives vagc. Attack: replicas of the DC loop's masters, which move within the
-* pre-filter's 100 ns, pump vagc up when the loop runs out. Release: the integrator's slew.
-.subckt agc sgp sgn dp dn vx vdump vdn vda vbp vbn vdd vss
+* integrator drives vagc. Attack: the DC loop's pre-filtered output, where the loop runs out,
+* pumps vagc up within 1 us. Release: the integrator's slew, or a pump down where the loop runs
+* out the other way.
+.subckt agc sgp sgn fp fn vx vdump vdn vda vbp vbn vdd vss
 
 * level replicas, one 5 um finger of the sinks with 6 x their degeneration: (0.3 mA + or - d)/6
 XLP err sgp slp vss sg13_lv_nmos w=5u l=0.5u
@@ -46,24 +47,34 @@ XHN hb hc vss vss sg13_lv_nmos w=1u l=0.5u
 XHP hb hc vdd vdd sg13_lv_pmos w=1u l=0.5u
 XHK vagc hb vss vss sg13_lv_nmos w=2u l=0.13u
 
-* attack: master replicas (2 um, as dc_cancel's); dp above dn by 30 uA (450 uA of sink
-* difference, where the DC loop runs out; three times the level's steady 150) drops att and
-* turns the pump on. Below that att sits at the rail, so that the pump does not leak into the
-* integrator's 12 nA
-XAP att dp sap vss sg13_lv_nmos w=2u l=0.5u
-XRAP sap vss vss rppd w=0.5u l=2.5u
-XAN an dn san vss sg13_lv_nmos w=2u l=0.5u
-XRAN san vss vss rppd w=0.5u l=2.5u
-XPA1 an an vdd vdd sg13_lv_pmos w=4u l=0.5u
-XPA2 att an vdd vdd sg13_lv_pmos w=4u l=0.5u
-XPAT att vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                 $ 20 uA
-XRAT vdd att vss rppd w=0.5u l=86u                           $ 45 kohm: att falls 0.45 V, the pump's threshold, 10 uA past the 20 uA; a soft comparator
-XAI ai att vss vss sg13_lv_nmos w=0.5u l=0.5u                 $ two inverters: the pump's gate at the rail exactly, since
-XAJ ai att vdd vdd sg13_lv_pmos w=1u l=0.5u                   $ att stays 0.1 V under it while the replica draws current,
-XAK ak ai vss vss sg13_lv_nmos w=0.5u l=0.5u                  $ and a pmos there leaks more than the integrator's 12 nA
-XAL ak ai vdd vdd sg13_lv_pmos w=1u l=0.5u
-XPK vagc ak pk vdd sg13_lv_pmos w=2u l=1u                     $ pump switch
-XPKS pk vbp vdd vdd sg13_lv_pmos w=0.8u l=1u                   $ 5 uA: 0.5 V/us into 10 pF, the attack within 1 us without overshooting the DC loop
+* attack and fast release on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the
+* mode it holds the loop's residue, 10 to 25 mV; where the loop runs out, 0.1 to 0.2 V. Each
+* comparator is a pair of 1 and 3 units in weak inversion, 31 to 45 mV of built-in offset
+* (n UT ln 3, cold to hot): fp high
+* pumps vagc up (a step up of light), fn high pulls it down (the extra sink outlasting a step
+* down, past what the DC loop can take back). Outputs to the rails by inverters, since a pump
+* half on leaks more than the integrator's 12 nA
+XUA uo fp ut vss sg13_lv_nmos w=4u l=1u
+XUB ub fn ut vss sg13_lv_nmos w=12u l=1u ng=3
+XUT ut vbn vss vss sg13_lv_nmos w=1u l=1u                    $ about 3 uA
+XUL1 ub ub vdd vdd sg13_lv_pmos w=2u l=1u
+XUL2 uo ub vdd vdd sg13_lv_pmos w=2u l=1u
+XUI ui uo vss vss sg13_lv_nmos w=0.5u l=0.5u
+XUJ ui uo vdd vdd sg13_lv_pmos w=1u l=0.5u
+XUK uk ui vss vss sg13_lv_nmos w=0.5u l=0.5u
+XUM uk ui vdd vdd sg13_lv_pmos w=1u l=0.5u
+XPK vagc uk pk vdd sg13_lv_pmos w=4u l=1u                     $ up pump: uo low, uk low
+XPKS pk vbp vdd vdd sg13_lv_pmos w=6.4u l=1u ng=2              $ 40 uA: 4 V/us into 10 pF; IN back in range within 0.8 us of a step; the down pump catches the overshoot
+
+XDA do fn dt vss sg13_lv_nmos w=4u l=1u
+XDB db fp dt vss sg13_lv_nmos w=12u l=1u ng=3
+XDT dt vbn vss vss sg13_lv_nmos w=1u l=1u
+XDL1 db db vdd vdd sg13_lv_pmos w=2u l=1u
+XDL2 do db vdd vdd sg13_lv_pmos w=2u l=1u
+XDI di do vss vss sg13_lv_nmos w=0.5u l=0.5u
+XDJ di do vdd vdd sg13_lv_pmos w=1u l=0.5u
+XNK vagc di nk vss sg13_lv_nmos w=2u l=0.5u                   $ down pump: do low, di high
+XNKS nk vbn vss vss sg13_lv_nmos w=1.6u l=0.5u                 $ 10 uA
 
 * vagc to current: 9 kohm under the source, 50 uA at full scale
 XMV iv vagc sv vss sg13_lv_nmos w=10u l=0.5u ng=2

@@ -3,8 +3,8 @@
 xacg IN IDUM xp xn sgp sgn vbg vx vdump vdn vcas vda VSS acg
 xcore xp xn yp yn RANGE vbc VDD VSS tia_core
 xbuf yp yn OUTP OUTN vbb VDD VSS cml_buffer
-xdc OUTP OUTN sgp sgn dp dn RANGE vbd vbp VDD VSS dc_cancel
-xagc sgp sgn dp dn vx vdump vdn vda vbp vbd VDD VSS agc
+xdc OUTP OUTN sgp sgn fp fn RANGE vbd vbp VDD VSS dc_cancel
+xagc sgp sgn fp fn vx vdump vdn vda vbp vbd VDD VSS agc
 xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD VSS bias
 
 * wire loads
@@ -21,6 +21,6 @@ xwsn sgn VSS cparasitic c=10f
 xwvx vx VSS cparasitic c=15f
 xwvd vdump VSS cparasitic c=15f
 xwvn vdn VSS cparasitic c=15f
-xwdp dp VSS cparasitic c=5f
-xwdn dn VSS cparasitic c=5f
+xwfp fp VSS cparasitic c=5f
+xwfn fn VSS cparasitic c=5f
 .ends daulux

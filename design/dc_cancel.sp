@@ -4,7 +4,7 @@
 * The pair's whole signal current lands in the masters, whose conductance is a small part
 * of the pair's gm, so the gain to the sink gates is high: L0 near 16 fast and 39 slow at
 * tt. The slow range's higher L0 is taken by the dominant pole, so range is not used.
-.subckt dc_cancel senp senn sgp sgn dp dn range vbn vbp vdd vss
+.subckt dc_cancel senp senn sgp sgn fp fn range vbn vbp vdd vss
 
 * pre-filter, 1.6 MHz: keeps the data swing off the pair, a decade above the loop's crossing
 XRFP senp fp vss rppd w=0.5u l=96u                         $ 50 kohm

@@ -152,7 +152,7 @@ wire loads; R11 to R13 give the model bench's figures of that run and the long r
        zt_slow 53.9 to 57.2; the faults check passes. The model's buffer, fitted from its
        block runs at ss_cold: gain 0.90 to 0.10, limited swing 162 to 8.0 mV, zt_fast 64.5 to
        46.6 dBohm. At tt, ss_hot and ff_cold the DC loop's gain under the fault stays below 1
-       (1.7 fast at ss_cold) and the model bench stops: "the model cannot be composed: |loop|
+       (1.7 fast at ss_cold) and the model bench stops: "the model cannot be composed: \|loop\|
        never falls through 1", so the faulty chain has no high-pass corner to fit.
    * - R12
      - A two-pole Zt(s) alone settles in a few bits, so a PRBS 2^15-1 eye from it misses the DC

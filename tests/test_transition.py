@@ -2,8 +2,9 @@
 
 Each range's runs are written as benches/transition.sp writes them: the timeline as ngspice
 prints it (tests/cases/transition_timeline.txt is one), and wrdata files of time, v(outp),
-v(outn), v(in), i(vm1s) and vagc. vagc moves as an exponential of known time constant, so the
-attack (10% band) reads tau ln 10 and the release (90% of the way) tau ln 10 too.
+v(outn), v(in), i(vm1s) and vagc. vagc moves as an exponential of known time constant, so its
+settling (10% band) reads tau ln 10 and the release (90% of the way) tau ln 10 too; V(IN) leaves
+its band at a known time after the step, so the attack reads that time and one 20 ns sample.
 """
 import math
 import pathlib
@@ -47,7 +48,8 @@ def grid(stop, data_start, data_stop, rate):
 
 
 def write_range(folder, name, tau_attack=1e-6, tau_release=30e-6, amplitude=0.1,
-                polarity=1, vin_peak=3.7, vin_dip=0.25, m1_dip=40e-6):
+                polarity=1, vin_peak=3.7, vin_dip=0.25, m1_dip=40e-6, vin_spike=0.5e-6,
+                vin_held=0.0):
     rate = RATES[name]
     (folder / f"transition_{name}.txt").write_text(
         f"const.t_step = {STEP}\nconst.t_settle = {SETTLE}\nconst.t_hold = {HOLD}\n"
@@ -68,8 +70,11 @@ def write_range(folder, name, tau_attack=1e-6, tau_release=30e-6, amplitude=0.1,
         if run == "up":
             after = np.clip(time - STEP, 0, None)
             vagc = np.where(time < STEP, LOW, HIGH - (HIGH - LOW) * np.exp(-after / tau_attack))
-            # the step's spike on IN and M1's cut-off, before the data
-            vin[np.searchsorted(time, STEP + 0.5e-6)] = vin_peak
+            # the step's spike on IN (held from vin_spike to vin_held after the step, on the
+            # 20 ns grid) and M1's cut-off, before the data
+            held = (time >= STEP + vin_spike) & (time <= STEP + max(vin_spike, vin_held))
+            held[np.searchsorted(time, STEP + vin_spike)] = True
+            vin[held] = vin_peak
             m1[np.searchsorted(time, STEP + 0.5e-6)] = -13e-6
         else:
             vagc = np.full(time.size, HIGH)
@@ -159,14 +164,17 @@ def test_timeline_missing_a_value(tmp_path):
 
 def test_post_figures(tmp_path):
     write_runs(tmp_path, fast={"tau_attack": 1e-6, "tau_release": 30e-6},
-               slow={"tau_attack": 0.5e-6, "tau_release": 50e-6, "amplitude": 0.05})
+               slow={"tau_attack": 0.5e-6, "tau_release": 50e-6, "amplitude": 0.05,
+                     "vin_spike": 0.3e-6, "vin_held": 2.31e-6})
     done, found = post(tmp_path)
     assert done.returncode == 0, done.stdout
     assert found["errors_up_fast"] == found["errors_release_fast"] == found["errors"] == 0
     assert found["eye_up_fast_mv"] == pytest.approx(200, abs=1e-3)
     assert found["eye_release_slow_mv"] == pytest.approx(100, abs=1e-3)
-    assert found["attack_fast_us"] == pytest.approx(math.log(10), abs=0.03)
-    assert found["attack_slow_us"] == pytest.approx(0.5 * math.log(10), abs=0.03)
+    assert found["attack_fast_us"] == pytest.approx(0.52, abs=1e-6)
+    assert found["attack_slow_us"] == pytest.approx(2.32, abs=1e-6)
+    assert found["settle_fast_us"] == pytest.approx(math.log(10), abs=0.03)
+    assert found["settle_slow_us"] == pytest.approx(0.5 * math.log(10), abs=0.03)
     assert found["release_fast_us"] == pytest.approx(30 * math.log(10), abs=0.05)
     assert found["release_slow_us"] == pytest.approx(50 * math.log(10), abs=0.05)
     # the dip inside the counted bits, not the larger one after them
@@ -179,11 +187,12 @@ def test_post_figures(tmp_path):
 
 @pytest.mark.parametrize("fast, slow", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
 def test_worst_range_in_either_order(tmp_path, fast, slow):
-    write_runs(tmp_path, fast={"tau_attack": fast, "tau_release": 60e-6 * fast / 1e-6},
-               slow={"tau_attack": slow, "tau_release": 60e-6 * slow / 1e-6})
+    write_runs(tmp_path, fast={"tau_attack": fast, "tau_release": 60e-6 * fast / 1e-6,
+                               "vin_held": 2 * fast + 10e-9},
+               slow={"tau_attack": slow, "tau_release": 60e-6 * slow / 1e-6, "vin_held": 2 * slow + 10e-9})
     done, found = post(tmp_path)
     assert done.returncode == 0, done.stdout
-    assert found["attack_us"] == pytest.approx(math.log(10), abs=0.03)
+    assert found["attack_us"] == pytest.approx(2.02, abs=1e-6)
     assert found["release_us"] == pytest.approx(60 * math.log(10), abs=0.05)
 
 
@@ -240,8 +249,18 @@ def test_unsettled_attack_and_release_read_their_spans_with_a_note(tmp_path):
     write_runs(tmp_path, slow={"tau_attack": 30e-6, "tau_release": 500e-6})
     done, found = post(tmp_path)
     assert done.returncode == 0, done.stdout
-    assert found["attack_slow_us"] == pytest.approx(20)
+    assert found["settle_slow_us"] == pytest.approx(20)
     assert found["release_slow_us"] == pytest.approx(200, abs=0.06)
-    assert "attack slow: vagc still outside the band" in done.stdout
+    assert "settle slow: vagc still outside the band" in done.stdout
     assert "release slow: vagc has not fallen 90% of the way" in done.stdout
-    assert "attack fast" not in done.stdout and "release fast" not in done.stdout
+    assert "settle fast" not in done.stdout and "release fast" not in done.stdout
+    assert "attack fast:" not in done.stdout and "attack slow:" not in done.stdout
+
+
+def test_input_overloaded_to_the_pattern_reads_the_span_with_a_note(tmp_path):
+    write_runs(tmp_path, fast={"vin_held": 30e-6})
+    done, found = post(tmp_path)
+    assert done.returncode == 0, done.stdout
+    assert found["attack_fast_us"] == pytest.approx(20)
+    assert found["attack_slow_us"] == pytest.approx(0.52, abs=1e-6)
+    assert "attack fast: IN still outside its band" in done.stdout
