@@ -6,15 +6,19 @@ xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 * photocurrent peak to peak; make overload sweeps it (signoff sim --at amp=...); light=0 for
 * the dark operating point
 .param amp=200u light=1
+* the average from the photodiode's DC source, the pattern less its average from the files:
+* with the mode engaged, ngspice finds no operating point through the files' sources
+.param iin={light*amp/2}
 
-* the chain's patterns (0 to 200 uA, from 100 uA) scaled to 0 to amp, from amp/2, so the
-* DC loop starts settled on the average; the other range's pattern is scaled to nothing.
+* the chain's patterns (0 to 200 uA, from 100 uA) scaled to 0 to amp and less amp/2, so that
+* with the DC source the DC loop starts settled on the average; the other range's pattern is
+* scaled to nothing.
 * In the slow run the idle fast pattern is stretched twice, so that its last point (62.4 ns)
 * does not fall inside the run: there the slow run stalled (timestep too small) at tt
 apattern_fast [%id(pdk IN)] pattern_fast
-.model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[0] amplscale=[{light*(1-range)*amp/200u}] timescale={1+range})
+.model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[{-light*(1-range)*amp/2}] amplscale=[{light*(1-range)*amp/200u}] timescale={1+range})
 apattern_slow [%id(pdk IN)] pattern_slow
-.model pattern_slow filesource (file="$ROOT/benches/prbs7_1g25.pwl" amploffset=[0] amplscale=[{light*range*amp/200u}])
+.model pattern_slow filesource (file="$ROOT/benches/prbs7_1g25.pwl" amploffset=[{-light*range*amp/2}] amplscale=[{light*range*amp/200u}])
 
 * M1's current from a replica: an sg13_lv_nmos of M1's size whose gate, drain and source are
 * driven by sources copying v(xdut.xacg.g1p), v(xdut.xacg.d1p) and v(in), read through its

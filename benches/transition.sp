@@ -22,19 +22,20 @@ daulux overload mode's attack and release, PRBS7 after each step, both ranges
 .csparam t_step={t_step} t_settle={t_settle} t_hold={t_hold} t_file={t_file} t_fall={t_fall}
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 
-* DC photocurrent, ilow to ihigh or back; the pattern's source holds its average before its
-* timeoffset, and the DC source carries the rest
+* DC photocurrent, ilow to ihigh or back, all of it from the DC source; the pattern's source
+* holds its first point, the average, before its timeoffset, less that average: with the mode
+* engaged, ngspice finds no operating point through the files' sources
 .param i_from={ilow + down*(ihigh - ilow)} i_to={ihigh - down*(ihigh - ilow)}
 .param i_data={data*i_to}
-idc pdk IN dc {i_from - i_data} pwl(0 {i_from - i_data} {t_step} {i_from - i_data} {t_step+80p} {i_to - i_data})
+idc pdk IN dc {i_from} pwl(0 {i_from} {t_step} {i_from} {t_step+80p} {i_to})
 * 0 to 2 i_data at the range's rate. Past its file's last point a filesource's value is not
 * defined (it grew from 0 to 8 uA in 4 us at a scale of 0): no run reaches the point. The idle
 * fast pattern is stretched twice in the slow runs, and with no data it starts after the run
 .param t_start={t_data + (1-data)}
 apattern_fast [%id(pdk IN)] pattern_fast
-.model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[0] amplscale=[{(1-range)*i_data/100u}] timeoffset={t_start} timescale={1+range})
+.model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[{-(1-range)*i_data}] amplscale=[{(1-range)*i_data/100u}] timeoffset={t_start} timescale={1+range})
 apattern_slow [%id(pdk IN)] pattern_slow
-.model pattern_slow filesource (file="$ROOT/benches/prbs7_1g25.pwl" amploffset=[0] amplscale=[{range*i_data/100u}] timeoffset={t_start})
+.model pattern_slow filesource (file="$ROOT/benches/prbs7_1g25.pwl" amploffset=[{-range*i_data}] amplscale=[{range*i_data/100u}] timeoffset={t_start})
 * corners every 20 ps (fast) or 40 ps (slow) while the pattern runs: with the filesource alone
 * the steps grew past a whole bit between its edges
 vclock clock 0 pulse(0 1 {t_start} {20p*(1+range)} {20p*(1+range)} {20p*(1+range)} {80p*(1+range)} {ceil(t_file/(80p*(1+range)))})

@@ -8,9 +8,10 @@ v(outp), v(outn), v(in), i(vm1s), v(xdut.xagc.vagc)).
 - errors_up, eye_up_mv: the PRBS7 about ihigh, t_settle after the step up; errors_release,
   eye_release_mv: the specified PRBS7 about ilow, t_hold after the step down. Both as
   python3 -m daulux.eye counts them, on the time of the pattern's file.
-- attack_us: from the step up until V(IN) stays within 0.15 V of its value at the step (ilow's
-  settled point), up to the pattern: the time that the input stays overloaded. Still outside
-  there, it reads t_settle, with a note.
+- attack_us: from the step up until V(IN) stays under its value at the step (ilow's settled
+  point) plus 0.15 V, up to the pattern: the time that the input stays overloaded, M1 starved
+  and IN charged by the photocurrent. Still above there, it reads t_settle, with a note.
+  vin_dip_mv: V(IN)'s least value over the same span, where an attack's overshoot shows.
 - settle_us: from the step up until vagc stays within 10% of its swing (ihigh's operating
   point less ilow's) of ihigh's operating point, up to the pattern; t_settle, with a note, if
   never: the level integrator's slow trim after the attack.
@@ -67,15 +68,17 @@ def read_timeline(path):
     return values
 
 
-def attack_time(time, vagc, step, end, final, swing, band=BAND):
-    """Seconds from step until the wave (vagc or V(IN)) stays within band x swing of final, up
-    to end. A run still outside the band at end reads end - step."""
+def attack_time(time, vagc, step, end, final, swing, band=BAND, above_only=False):
+    """Seconds from step until the wave (vagc or V(IN)) stays within band x swing of final, or
+    with above_only under final + band x swing, up to end. A run still outside at end reads
+    end - step."""
     time, vagc = _checked(time, vagc)
     inside = (time >= step) & (time < end)
     if not inside.any():
         raise TransitionError(f"no sample from the step at {step:g} s to {end:g} s")
     span_time, span = time[inside], vagc[inside]
-    outside = np.flatnonzero(np.abs(span - final) > band * abs(swing))
+    excess = span - final if above_only else np.abs(span - final)
+    outside = np.flatnonzero(excess > band * abs(swing))
     if not outside.size:
         return 0.0
     if outside[-1] == span.size - 1:
@@ -155,9 +158,10 @@ def measure_range(folder, name):
     figures["m1_least_ua"] = column(up, "i(vm1s)", path)[before].min() * 1e6
     vin = column(up, "v(in)", path)
     figures["attack_us"] = attack_time(time, vin, step, data, float(np.interp(step, time, vin)),
-                                       IN_BAND, band=1.0) * 1e6
+                                       IN_BAND, band=1.0, above_only=True) * 1e6
+    figures["vin_dip_mv"] = vin[before].min() * 1e3
     if figures["attack_us"] >= timeline["t_settle"] * 1e6:
-        print(f"attack {name}: IN still outside its band when the pattern starts")
+        print(f"attack {name}: IN still above its band when the pattern starts")
     figures["settle_us"] = attack_time(time, column(up, VAGC, path), step, data,
                                        timeline["vagc_high"], swing) * 1e6
     if figures["settle_us"] >= timeline["t_settle"] * 1e6:
@@ -184,7 +188,7 @@ def name_of(key, name):
 
 ORDER = ("errors_up", "errors_release", "eye_mv_up", "eye_mv_release", "attack_us",
          "settle_us", "release_us", "vin_min_mv_up", "vin_max_mv_up", "m1_min_ua_up", "vin_min_mv_release",
-         "vin_max_mv_release", "m1_min_ua_release", "vin_peak_mv", "m1_least_ua")
+         "vin_max_mv_release", "m1_min_ua_release", "vin_peak_mv", "vin_dip_mv", "m1_least_ua")
 
 
 def lines(results):

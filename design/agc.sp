@@ -52,19 +52,17 @@ XHK vagc hb vss vss sg13_lv_nmos w=2u l=0.13u
 * comparator is a pair of 1 and 3 units in weak inversion, 31 to 45 mV of built-in offset
 * (n UT ln 3, cold to hot): fp high
 * pumps vagc up (a step up of light), fn high pulls it down (the extra sink outlasting a step
-* down, past what the DC loop can take back). Outputs to the rails by inverters, since a pump
-* half on leaks more than the integrator's 12 nA
+* down, past what the DC loop can take back). The up pump's gate is the comparator's own
+* output: through a pair of inverters the pump switched hard, and ngspice's gmin stepping then
+* found no operating point with the mode engaged; soft, it leaks under 1 nA of the integrator's
+* 12 nA
 XUA uo fp ut vss sg13_lv_nmos w=4u l=1u
 XUB ub fn ut vss sg13_lv_nmos w=12u l=1u ng=3
 XUT ut vbn vss vss sg13_lv_nmos w=1u l=1u                    $ about 3 uA
 XUL1 ub ub vdd vdd sg13_lv_pmos w=2u l=1u
 XUL2 uo ub vdd vdd sg13_lv_pmos w=2u l=1u
-XUI ui uo vss vss sg13_lv_nmos w=0.5u l=0.5u
-XUJ ui uo vdd vdd sg13_lv_pmos w=1u l=0.5u
-XUK uk ui vss vss sg13_lv_nmos w=0.5u l=0.5u
-XUM uk ui vdd vdd sg13_lv_pmos w=1u l=0.5u
-XPK vagc uk pk vdd sg13_lv_pmos w=4u l=1u                     $ up pump: uo low, uk low
-XPKS pk vbp vdd vdd sg13_lv_pmos w=6.4u l=1u ng=2              $ 40 uA: 4 V/us into 10 pF; IN back in range within 0.8 us of a step; the down pump catches the overshoot
+XPK vagc uo pk vdd sg13_lv_pmos w=8u l=1u ng=2                $ up pump: uo low
+XPKS pk vbp vdd vdd sg13_lv_pmos w=9.6u l=1u ng=3              $ 60 uA: 6 V/us into 10 pF at full drive; IN back in range within 1 us of a step; the down pump catches the overshoot
 
 XDA do fn dt vss sg13_lv_nmos w=4u l=1u
 XDB db fp dt vss sg13_lv_nmos w=12u l=1u ng=3

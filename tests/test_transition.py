@@ -182,6 +182,7 @@ def test_post_figures(tmp_path):
     assert found["vin_max_release_slow_mv"] == pytest.approx(300, abs=1e-6)
     assert found["m1_min_release_fast_ua"] == pytest.approx(260, abs=1e-6)
     assert found["vin_peak_fast_mv"] == pytest.approx(3700, abs=1e-6)
+    assert found["vin_dip_fast_mv"] == pytest.approx(300, abs=1e-6)
     assert found["m1_least_slow_ua"] == pytest.approx(-13, abs=1e-6)
 
 
@@ -257,10 +258,22 @@ def test_unsettled_attack_and_release_read_their_spans_with_a_note(tmp_path):
     assert "attack fast:" not in done.stdout and "attack slow:" not in done.stdout
 
 
+def test_attack_counts_the_input_above_its_band_only():
+    time = np.linspace(0, 20e-6, 20001)
+    vin = np.full(time.size, 0.3)
+    vin[(time > 1.5e-6) & (time < 2e-6)] = 3.0
+    vin[(time > 5e-6) & (time < 9e-6)] = 0.1
+    assert transition.attack_time(time, vin, 1e-6, 20e-6, 0.3, 0.15, band=1.0,
+                                  above_only=True) == pytest.approx(1e-6, abs=2e-9)
+    # both ways, the dip after the attack counts
+    assert transition.attack_time(time, vin, 1e-6, 20e-6, 0.3, 0.15, band=1.0) == pytest.approx(
+        8e-6, abs=2e-9)
+
+
 def test_input_overloaded_to_the_pattern_reads_the_span_with_a_note(tmp_path):
     write_runs(tmp_path, fast={"vin_held": 30e-6})
     done, found = post(tmp_path)
     assert done.returncode == 0, done.stdout
     assert found["attack_fast_us"] == pytest.approx(20)
     assert found["attack_slow_us"] == pytest.approx(0.52, abs=1e-6)
-    assert "attack fast: IN still outside its band" in done.stdout
+    assert "attack fast: IN still above its band" in done.stdout
