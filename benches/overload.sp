@@ -55,6 +55,7 @@ meas tran vin_min min v(in) from=8.4n to=59.2n > /dev/null
 meas tran vin_max max v(in) from=8.4n to=59.2n > /dev/null
 meas tran xcm_avg avg xcm from=8.4n to=59.2n > /dev/null
 meas tran m1_min min i(vm1s) from=8.4n to=59.2n > /dev/null
+meas tran idd avg i(vsupply) from=8.4n to=59.2n > /dev/null
 let mean_fast_mv = 1e3*mean_fast
 let vin_dark_fast_mv = 1e3*$vin_dark
 let vin_min_fast_mv = 1e3*vin_min
@@ -66,9 +67,10 @@ let xcm_dark_fast_mv = 1e3*$xcm_dark
 let xcm_fast_mv = 1e3*xcm_avg
 let xcm_shift_fast_mv = 1e3*abs(xcm_avg - $xcm_dark)
 let m1_min_fast_ua = 1e6*m1_min
+let idd_fast_ma = -1e3*idd
 print mean_fast_mv
 print vin_dark_fast_mv vin_min_fast_mv vin_max_fast_mv vin_shift_fast_mv
-print xcm_dark_fast_mv xcm_fast_mv xcm_shift_fast_mv m1_min_fast_ua
+print xcm_dark_fast_mv xcm_fast_mv xcm_shift_fast_mv m1_min_fast_ua idd_fast_ma
 set vin_shift_fast = "$&vin_shift_fast_mv"
 set m1_min_fast = "$&m1_min_fast_ua"
 
@@ -91,6 +93,7 @@ meas tran vin_min min v(in) from=14.8n to=116.4n > /dev/null
 meas tran vin_max max v(in) from=14.8n to=116.4n > /dev/null
 meas tran xcm_avg avg xcm from=14.8n to=116.4n > /dev/null
 meas tran m1_min min i(vm1s) from=14.8n to=116.4n > /dev/null
+meas tran idd avg i(vsupply) from=14.8n to=116.4n > /dev/null
 let mean_slow_mv = 1e3*mean_slow
 let vin_dark_slow_mv = 1e3*$vin_dark
 let vin_min_slow_mv = 1e3*vin_min
@@ -102,9 +105,10 @@ let xcm_dark_slow_mv = 1e3*$xcm_dark
 let xcm_slow_mv = 1e3*xcm_avg
 let xcm_shift_slow_mv = 1e3*abs(xcm_avg - $xcm_dark)
 let m1_min_slow_ua = 1e6*m1_min
+let idd_slow_ma = -1e3*idd
 print mean_slow_mv
 print vin_dark_slow_mv vin_min_slow_mv vin_max_slow_mv vin_shift_slow_mv
-print xcm_dark_slow_mv xcm_slow_mv xcm_shift_slow_mv m1_min_slow_ua
+print xcm_dark_slow_mv xcm_slow_mv xcm_shift_slow_mv m1_min_slow_ua idd_slow_ma
 
 * the worse of the two ranges
 let vin_shift_mv = ($vin_shift_fast + vin_shift_slow_mv + abs($vin_shift_fast - vin_shift_slow_mv))/2

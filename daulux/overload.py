@@ -26,9 +26,9 @@ AMPLITUDES = ("200u", "400u", "600u", "800u", "1m", "1.25m", "1.5m", "2m", "2.5m
 RANGES = ("fast", "slow")
 # each range's figures, as the bench and daulux.eye print them with the range in the name.
 # signoff sim lists 30 figures of a run and words the rest as 'and N more'; the bench and its
-# post print 28
-FIGURES = ("eye", "vin_dark", "vin_min", "vin_max", "vin_shift", "xcm_dark", "xcm", "m1_min")
-UNITS = {"m1_min": "ua"}
+# post print 30
+FIGURES = ("eye", "vin_dark", "vin_min", "vin_max", "vin_shift", "xcm_dark", "xcm", "m1_min", "idd")
+UNITS = {"m1_min": "ua", "idd": "ma"}
 OUT_DIR = "build/signoff/overload"
 GENERATOR = "make overload (python3 -m daulux.overload)"
 SCALE = {"u": 1e-3, "m": 1.0}
@@ -184,6 +184,8 @@ def document(runs, netlists, command, minutes, schematic, corners=CORNERS,
          lambda r: f"{r['m1_min']:.0f}"),
         ("X's common mode", "(V(xp) + V(xn))/2 averaged over the counted bits, mV, and its "
          "change from dark.", lambda r: f"{r['xcm']:.0f} ({r['xcm'] - r['xcm_dark']:+.0f})"),
+        ("Supply current", "The supply's current averaged over the counted bits, mA.",
+         lambda r: f"{r['idd']:.2f}"),
     ]
     for title, words, cell in tables:
         lines += table(title, words, runs, cell, corners, amplitudes)

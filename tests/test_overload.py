@@ -9,10 +9,10 @@ AMPS = ("200u", "400u", "500u", "1m")
 # as signoff sim words a run of the bench and its post: the input's figures, then daulux.eye's
 FIGURES = ("mean_fast_mv=8.2952, vin_dark_fast_mv=378.07, vin_min_fast_mv={vin_min}, "
            "vin_max_fast_mv=348.3, vin_shift_fast_mv=89.555, xcm_dark_fast_mv=833.49, "
-           "xcm_fast_mv={xcm}, xcm_shift_fast_mv=64.013, m1_min_fast_ua={m1}, "
+           "xcm_fast_mv={xcm}, xcm_shift_fast_mv=64.013, m1_min_fast_ua={m1}, idd_fast_ma=13.21, "
            "mean_slow_mv=4.3037, vin_dark_slow_mv=378.29, vin_min_slow_mv=287.73, "
            "vin_max_slow_mv=345.89, vin_shift_slow_mv=90.558, xcm_dark_slow_mv=842.59, "
-           "xcm_slow_mv=829.29, xcm_shift_slow_mv=12.5, m1_min_slow_ua=274.32, "
+           "xcm_slow_mv=829.29, xcm_shift_slow_mv=12.5, m1_min_slow_ua=274.32, idd_slow_ma=12.87, "
            "vin_shift_mv=90.558, m1_min_ua=247.44, errors_fast={fast}, errors_slow={slow}, "
            "errors={total}, eye_fast_mv=236.13, eye_slow_mv=-12.5, delay_fast_ps=500, "
            "delay_slow_ps=612.5, eye_mv=-12.5")
@@ -59,6 +59,7 @@ def test_parse_reads_each_range_its_own_figures():
     assert (fast["vin_min"], fast["vin_max"], fast["vin_shift"]) == (288.52, 348.3, 89.555)
     assert (slow["vin_min"], slow["vin_max"], slow["vin_shift"]) == (287.73, 345.89, 90.558)
     assert (fast["m1_min"], slow["m1_min"]) == (247.44, 274.32)
+    assert (fast["idd"], slow["idd"]) == (13.21, 12.87)
     assert (fast["xcm"], fast["xcm_dark"], slow["xcm"], slow["xcm_dark"]) == (897.5, 833.49, 829.29, 842.59)
     assert (fast["eye"], slow["eye"]) == (236.13, -12.5)
 
@@ -119,6 +120,7 @@ def test_failures_without_recovery_are_worded_so():
     (run(COUNTS, vin_min="nan"), "no number vin_min_fast_mv"),
     (run(COUNTS, m1="12..5"), "no number m1_min_fast_ua"),
     (run(COUNTS).replace("xcm_dark_slow_mv=842.59, ", ""), "no number xcm_dark_slow_mv"),
+    (run(COUNTS).replace("idd_slow_ma=12.87", "idd_slow_ma=x"), "no number idd_slow_ma"),
     (run(COUNTS).replace(", eye_slow_mv=-12.5, delay_fast_ps=500, delay_slow_ps=612.5, eye_mv=-12.5",
                           " and 4 more"), "no number eye_fast_mv"),
 ])
