@@ -3,8 +3,7 @@
 * Level: replicas of the input sinks read at their gates (the difference is the average
 * photocurrent the DC loop carries), against 25 uA (about 150 uA of average at 1/6 scale). A low-gm
 * integrator drives vagc. Attack: the DC loop's pre-filtered output, where the loop runs out,
-* pumps vagc up within 1 us. Release: the integrator's slew, or a pump down where the loop runs
-* out the other way.
+* pumps charge into vagc within 1 us. Release: the integrator's slew.
 .subckt agc sgp sgn fp fn vx vdump vdn vda vbp vbn vdd vss
 
 * level replicas, one 5 um finger of the sinks with 6 x their degeneration: (0.3 mA + or - d)/6
@@ -46,33 +45,25 @@ XHC hc vss cap_cmim w=40u l=40u                              $ 2.4 pF: 0.04 V/us
 XHN hb hc vss vss sg13_lv_nmos w=1u l=0.5u
 XHP hb hc vdd vdd sg13_lv_pmos w=1u l=0.5u
 XHK vagc hb vss vss sg13_lv_nmos w=2u l=0.13u
+XHU pu hb vss vss sg13_lv_nmos w=2u l=0.13u                   $ and pu, so that the attack still fires at the release
 
-* attack and fast release on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the
-* mode it holds the loop's residue, 10 to 25 mV; where the loop runs out, 0.1 to 0.2 V. Each
-* comparator is a pair of 1 and 3 units in weak inversion, 31 to 45 mV of built-in offset
-* (n UT ln 3, cold to hot): fp high
-* pumps vagc up (a step up of light), fn high pulls it down (the extra sink outlasting a step
-* down, past what the DC loop can take back). The up pump's gate is the comparator's own
-* output: through a pair of inverters the pump switched hard, and ngspice's gmin stepping then
-* found no operating point with the mode engaged; soft, it leaks under 1 nA of the integrator's
-* 12 nA
+* attack on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the mode it holds the
+* loop's residue, 10 to 25 mV; where the loop runs out, 0.1 to 0.2 V. The comparator is a pair of
+* 1 and 3 units in weak inversion, 31 to 45 mV of built-in offset (n UT ln 3, cold to hot). Its
+* pump charges pu, which couples into vagc through 20 pF (two thirds of a swing of pu), and a
+* few nA bring pu back over hundreds of us while the level integrator takes over. Coupled, the
+* pump is no part of vagc's operating point: driven into vagc, it switched inside the level
+* loop, and ngspice found no operating point with the mode engaged
 XUA uo fp ut vss sg13_lv_nmos w=4u l=1u
 XUB ub fn ut vss sg13_lv_nmos w=12u l=1u ng=3
 XUT ut vbn vss vss sg13_lv_nmos w=1u l=1u                    $ about 3 uA
 XUL1 ub ub vdd vdd sg13_lv_pmos w=2u l=1u
 XUL2 uo ub vdd vdd sg13_lv_pmos w=2u l=1u
-XPK vagc uo pk vdd sg13_lv_pmos w=8u l=1u ng=2                $ up pump: uo low
-XPKS pk vbp vdd vdd sg13_lv_pmos w=9.6u l=1u ng=3              $ 60 uA: 6 V/us into 10 pF at full drive; IN back in range within 1 us of a step; the down pump catches the overshoot
-
-XDA do fn dt vss sg13_lv_nmos w=4u l=1u
-XDB db fp dt vss sg13_lv_nmos w=12u l=1u ng=3
-XDT dt vbn vss vss sg13_lv_nmos w=1u l=1u
-XDL1 db db vdd vdd sg13_lv_pmos w=2u l=1u
-XDL2 do db vdd vdd sg13_lv_pmos w=2u l=1u
-XDI di do vss vss sg13_lv_nmos w=0.5u l=0.5u
-XDJ di do vdd vdd sg13_lv_pmos w=1u l=0.5u
-XNK vagc di nk vss sg13_lv_nmos w=2u l=0.5u                   $ down pump: do low, di high
-XNKS nk vbn vss vss sg13_lv_nmos w=1.6u l=0.5u                 $ 10 uA
+XPK pu uo pk vdd sg13_lv_pmos w=8u l=1u ng=2                  $ pump: uo low
+XPKS pk vbp vdd vdd sg13_lv_pmos w=9.6u l=1u ng=3              $ 60 uA: pu and vagc up in 0.2 us at full drive
+XPL pu vbn vss vss sg13_lv_nmos w=0.15u l=80u                  $ a few nA: pu back to ground
+XCU pu vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
+XCU2 pu vagc cap_cmim w=82u l=82u
 
 * vagc to current: 9 kohm under the source, 50 uA at full scale
 XMV iv vagc sv vss sg13_lv_nmos w=10u l=0.5u ng=2
