@@ -11,7 +11,7 @@
 # make records                    the model's long records into doc/records.md (estimates)
 # make overload                   PRBS7 from 0.2 to 2.5 mA pp, errors and the input's state, into
 #                                 doc/overload.md (OVERLOAD_FLAGS=--schematic: every block's schematic)
-# make datasheet-plots            doc/datasheet_*.png from the make signoff run's data
+# make datasheet-plots            doc/datasheet_*.png from the make signoff and make overload runs
 
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -96,9 +96,11 @@ OVERLOAD_FLAGS ?=
 overload: build
 	python3 -m daulux.overload doc/overload.md -j 3 $(OVERLOAD_FLAGS)
 
-# the datasheet's curves from the make signoff run's data (build/signoff/daulux/spec)
+# the datasheet's curves from the make signoff run's data (build/signoff/daulux/spec) and the
+# make overload run's saved output; a missing one fails the target and draws nothing
 datasheet-plots:
-	python3 doc/datasheet_plots.py build/signoff/daulux/spec doc
+	python3 doc/datasheet_plots.py build/signoff/daulux/spec doc \
+	  --overload build/signoff/overload/sim.log
 
 clean:
 	rm -rf build

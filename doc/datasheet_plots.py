@@ -1,12 +1,18 @@
-"""Draw the datasheet's main curves from a signoff run: python3 doc/datasheet_plots.py SPEC OUT.
+"""Draw the datasheet's main curves: python3 doc/datasheet_plots.py SPEC OUT [--overload LOG].
 
-SPEC is the run's spec folder (make signoff writes build/signoff/daulux/spec), OUT the folder
-that gets datasheet_zt.png, datasheet_noise.png, datasheet_supply.png and datasheet_eyes.png.
-Run by make datasheet-plots; the pictures in doc/ are its output and are not edited by hand.
-The corners, sample count and limits come from signoff/daulux.limits.toml; the curves from the
-ngspice wrdata tables the benches write (header of names, scale first). Every input must be
-there and readable, or nothing is drawn and the exit status is 1.
+SPEC is a signoff run's spec folder (make signoff writes build/signoff/daulux/spec), OUT the
+folder that gets datasheet_zt.png, datasheet_noise.png, datasheet_supply.png and
+datasheet_eyes.png. With --overload, LOG is the output of signoff sim that make overload keeps
+(build/signoff/overload/sim.log), read by daulux.overload.parse, and OUT gets
+datasheet_overload.png too: the eye against the photocurrent's amplitude. Run by make
+datasheet-plots; the pictures in doc/ are its output and are not edited by hand. The corners,
+sample count and limits come from signoff/daulux.limits.toml, the overload mode's eye limit and
+the drawn blocks from signoff/daulux.toml; the curves from the ngspice wrdata tables the
+benches write (header of names, scale first). Every input must be there and readable, or
+nothing is drawn and the exit status is 1.
 """
+import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,15 +26,19 @@ from matplotlib.collections import LineCollection  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from daulux import eye, prbs  # noqa: E402
+from daulux import eye, overload, prbs  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "daulux.limits.toml"
+CONFIG = ROOT / "signoff" / "daulux.toml"
 RANGES = ("fast", "slow")
 RATES = {"fast": 2.5e9, "slow": 1.25e9}
 SIZE, DPI = (6.4, 3.6), 100
 LIMIT = dict(color="black", linestyle="--", linewidth=1)
 SOURCE = ("signoff run signoff/daulux.toml, {} bench{}, extracted ACG and TIA core, "
           "schematic DC loop, buffer and bias")
+SIGNED = "make signoff (signoff/daulux.toml)"
+OVERLOAD_RUN = "make overload"
+OVERLOAD_FIGURE = "overload.eye_mv"
 ZT_BAND = (1e6, 20e9)
 SUPPLY_BAND = (1e6, 1e9)
 ZT_AT = 10e6       # the ac bench reads Zt here and the -3 dB point from it
@@ -152,19 +162,18 @@ def eye_traces(path, bit):
     return found, (window + bit) * 1e12, traces, np.interp(instants, time, v) * 1e3
 
 
-def figure(title, bench, panels=1):
+def figure(title, bench, panels=1, caption=None):
     fig, axes = plt.subplots(1, panels, figsize=SIZE, squeeze=False)
     fig.suptitle(title, fontsize=9)
-    fig.text(0.5, 0.015, SOURCE.format(*bench), ha="center", va="bottom", fontsize=6.5,
-             color="0.3")
+    fig.text(0.5, 0.015, caption or SOURCE.format(*bench), ha="center", va="bottom",
+             fontsize=6.5, color="0.3")
     return fig, list(axes[0])
 
 
-def save(fig, out, name):
+def save(fig, out, name, source=SIGNED):
     path = out / name
     fig.tight_layout(rect=(0, 0.04, 1, 1), pad=0.6)
-    fig.savefig(path, metadata={"Software": "doc/datasheet_plots.py",
-                                "Source": "make signoff (signoff/daulux.toml)"})
+    fig.savefig(path, metadata={"Software": "doc/datasheet_plots.py", "Source": source})
     plt.close(fig)
     return path
 
@@ -295,12 +304,136 @@ def draw_eyes(data, corners, out):
     return path, chosen
 
 
+# signoff sim names the first five cells that ran on their schematic
+NAMED = re.compile(r"Schematic of (.+?)(?: and (\d+) more)?")
+
+
+def read_overload(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read: {error.strerror} (make overload writes it)") \
+            from None
+    except UnicodeDecodeError:
+        raise InputError(f"{path}: not a text log") from None
+    try:
+        return overload.parse(text)
+    except overload.OverloadError as error:
+        raise InputError(f"{path}: {error}") from None
+
+
+# the rows on the overload eye as (name, least mV, amplitude mA pp); the blocks with a layout
+def read_overload_config(path=CONFIG):
+    try:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+        rows = [(spec["name"], float(spec["min"]), overload.milliamps(spec["at"]["amp"]))
+                for spec in table["spec"] if spec.get("figure") == OVERLOAD_FIGURE]
+        drawn = [cell["name"] for cell in table.get("cell", []) if "layout" in cell]
+    except OSError as error:
+        raise InputError(f"{path}: cannot read: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise InputError(f"{path}: no limit or amplitude on the rows of {OVERLOAD_FIGURE} "
+                         f"({error!r})") from None
+    if not rows:
+        raise InputError(f"{path}: no row on {OVERLOAD_FIGURE}")
+    return rows, drawn
+
+
+def netlist_source(words, drawn):
+    if words == "Extracted netlists":
+        return f"on the extracted layout of {' and '.join(drawn)}"
+    found = NAMED.fullmatch(words)
+    if not found:
+        raise InputError(f"netlists {words!r}: neither a schematic nor an extracted run")
+    named = found[1].split(", ")
+    extracted = [cell for cell in drawn if cell not in named]
+    if extracted and found[2]:
+        raise InputError(f"netlists {words!r}: cannot tell whether {' and '.join(extracted)} "
+                         "ran extracted")
+    if extracted:
+        return (f"on the extracted layout of {' and '.join(extracted)}, the schematic of "
+                + words.removeprefix("Schematic of "))
+    return "on the schematic" + f", {' and '.join(drawn)} included" * bool(drawn)
+
+
+def overload_caption(words, drawn):
+    return (f"{OVERLOAD_RUN} (signoff sim {overload.CONFIG} {overload.BENCH}), "
+            + netlist_source(words, drawn))
+
+
+# per (corner, range): amplitudes (mA pp), eyes (mV) and bit errors
+def overload_series(runs, corners=overload.CORNERS, amplitudes=overload.AMPLITUDES):
+    amps = np.array([overload.milliamps(amp) for amp in amplitudes])
+    return {(corner, rng): (amps,
+                            np.array([runs[corner, amp][rng]["eye"] for amp in amplitudes]),
+                            np.array([runs[corner, amp][rng]["errors"] for amp in amplitudes]))
+            for corner in corners for rng in RANGES}
+
+
+# on a tie, the smaller amplitude and the first curve
+def least_eyes(series):
+    least = {key: (float(eyes.min()), float(amps[np.argmin(eyes)]))
+             for key, (amps, eyes, _) in series.items()}
+    return least, min(least, key=lambda key: least[key][0])
+
+
+# also returns the curves, error marks and limits as plotted
+def draw_overload(series, rows, caption, out):
+    corners = list(dict.fromkeys(corner for corner, _ in series))
+    least, worst = least_eyes(series)
+    fig, (ax,) = figure(f"Eye opening against photocurrent amplitude, PRBS7, corners "
+                        f"{', '.join(corners)}", None, caption=caption)
+    plotted = {"curves": {}, "errors": {}, "limits": {}}
+    for (corner, rng), (amps, eyes, errors) in series.items():
+        colour = f"C{corners.index(corner)}"
+        line, = ax.plot(amps, eyes, color=colour, linestyle="-" if rng == "fast" else "--",
+                        linewidth=1, marker="o", markersize=2.5, label=f"{corner} {rng}")
+        plotted["curves"][corner, rng] = line.get_xydata()
+        bad = errors > 0
+        if bad.any():
+            mark, = ax.plot(amps[bad], eyes[bad], "x", color=colour, markersize=7,
+                            markeredgewidth=1.5)
+            plotted["errors"][corner, rng] = mark.get_xydata()
+    amps = next(iter(series.values()))[0]
+    for value in sorted({value for _, value, _ in rows}):
+        names = ", ".join(f"{name} ({amp:g} mA pp)" for name, limit, amp in rows
+                          if limit == value)
+        line = ax.axhline(value, **LIMIT)
+        ax.text(amps[0], value, f"{names}: at least {value:g} mV", va="bottom", fontsize=7)
+        plotted["limits"][value] = line.get_ydata()[0]
+    every = np.concatenate([eyes for _, eyes, _ in series.values()] + [list(plotted["limits"])])
+    low, high = min(0.0, every.min()), every.max()
+    ax.set_ylim(low - 0.08 * (high - low), high + 0.08 * (high - low))
+    ax.set_xlim(0, amps[-1] * 1.04)
+    ax.set_xticks(amps, [f"{amp:g}" for amp in amps])
+    corner, rng = worst
+    ax.set_title(f"fast {RATES['fast'] / 1e9:g} Gb/s solid, slow {RATES['slow'] / 1e9:g} Gb/s "
+                 "dashed, 127 bits a run; "
+                 + ("x: bit errors" if plotted["errors"] else "no bit error in any run")
+                 + f"\nleast eye {least[worst][0]:.1f} mV ({corner} {rng}, "
+                 f"{least[worst][1]:g} mA pp)")
+    ax.set_xlabel("photocurrent amplitude (mA peak to peak)")
+    ax.set_ylabel("inner eye opening (mV)")
+    ax.legend(loc="best", ncol=len(corners), fontsize=6.5)
+    path = save(fig, out, "datasheet_overload.png", source=OVERLOAD_RUN)
+    errors = [f"{corner} {rng} at {amp:g} ({count})" for (corner, rng), (amps, _, counts)
+              in series.items() for amp, count in zip(amps, counts) if count]
+    summary = (f"least eye {corner} {rng} {least[worst][0]:.1f} mV at {least[worst][1]:g} mA pp; "
+               f"bit errors: {', '.join(errors) or 'none'}")
+    return path, summary, plotted
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 doc/datasheet_plots.py SPEC_FOLDER OUT_FOLDER", file=sys.stderr)
-        return 2
-    spec, out = Path(argv[0]), Path(argv[1])
+    parser = argparse.ArgumentParser(prog="python3 doc/datasheet_plots.py",
+                                     description=__doc__.splitlines()[0])
+    parser.add_argument("spec", type=Path, metavar="SPEC_FOLDER")
+    parser.add_argument("out", type=Path, metavar="OUT_FOLDER")
+    parser.add_argument("--overload", type=Path, metavar="LOG",
+                        help="make overload's saved output (build/signoff/overload/sim.log), "
+                             "for datasheet_overload.png")
+    options = parser.parse_args(argv)
+    spec, out = options.spec, options.out
     try:
         if not spec.is_dir():
             raise InputError(f"{spec}: no such run folder")
@@ -308,6 +441,14 @@ def main(argv=None):
             raise InputError(f"{out}: no such output folder")
         corners, limits, samples = read_limits()
         data = load(spec, corners, samples)
+        if options.overload:
+            runs, words = read_overload(options.overload)
+            rows, drawn = read_overload_config()
+            try:
+                caption = overload_caption(words, drawn)
+            except InputError as error:
+                raise InputError(f"{options.overload}: {error}") from None
+            series = overload_series(runs)
     except InputError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -316,6 +457,9 @@ def main(argv=None):
     print(f"wrote {draw_supply(data, corners, limits, samples, out)}")
     path, chosen = draw_eyes(data, corners, out)
     print(f"wrote {path} (worst: {chosen})")
+    if options.overload:
+        path, summary, _ = draw_overload(series, rows, caption, out)
+        print(f"wrote {path} ({caption}; {summary})")
     return 0
 
 

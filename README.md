@@ -178,7 +178,9 @@ writes doc/crossings.md; `make review-op` and `make review-rb` are design-review
 `make layout-png` redraws the layout pictures in doc/ from the GDS (doc/layout_png.py).
 Longer runs whose results are kept in doc/, failures too: `make records` (the model's long
 records, doc/records.md), `make overload` (the input overload, doc/overload.md) and, after
-`make signoff`, `make datasheet-plots` (the datasheet's curves from that run's data).
+`make signoff` and `make overload`, `make datasheet-plots` (the datasheet's curves from those
+runs' data; the eye against the photocurrent's amplitude, doc/datasheet_overload.png, from
+build/signoff/overload/sim.log).
 
 ## Layout of the project
 
