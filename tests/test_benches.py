@@ -19,7 +19,7 @@ FIGURES = {
         f"{figure}_{name}_{unit}" for name in ("fast", "slow")
         for figure, unit in (("vin_dark", "mv"), ("vin_min", "mv"), ("vin_max", "mv"),
                              ("vin_shift", "mv"), ("xcm_dark", "mv"), ("xcm", "mv"),
-                             ("xcm_shift", "mv"), ("m1_min", "ua"))},
+                             ("xcm_shift", "mv"), ("m1_min", "ua"), ("idd", "ma"))},
     "startup_bright": set(),
     "transition": set(),
     "idle": {"ix_ua", "idump_ua", "mode_ua", "vx_mv", "vagc_mv"},
