@@ -3,7 +3,8 @@
 * Level: replicas of the input sinks read at their gates (the difference is the average
 * photocurrent the DC loop carries), against 25 uA (about 150 uA of average at 1/6 scale). A low-gm
 * integrator drives vagc. Attack: the DC loop's pre-filtered output, where the loop runs out,
-* pumps charge into vagc within 1 us. Release: the integrator's slew.
+* pumps charge into vagc within 1 us. Release: the integrator's slew, and a pump down where the
+* loop runs out the other way.
 .subckt agc sgp sgn fp fn vx vdump vdn vda vbp vbn vdd vss
 
 * level replicas, one 5 um finger of the sinks with 6 x their degeneration: (0.3 mA + or - d)/6
@@ -45,13 +46,14 @@ XHC hc vss cap_cmim w=40u l=40u                              $ 2.4 pF: 0.04 V/us
 XHN hb hc vss vss sg13_lv_nmos w=1u l=0.5u
 XHP hb hc vdd vdd sg13_lv_pmos w=1u l=0.5u
 XHK vagc hb vss vss sg13_lv_nmos w=2u l=0.13u
-XHU pu hb vss vss sg13_lv_nmos w=2u l=0.13u                   $ and pu, so that the attack still fires at the release
+XHU pu hb vss vss sg13_lv_nmos w=2u l=0.13u                   $ and pu and pd, so that the pumps still act at the release
+XHD pd hc vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * attack on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the mode it holds the
 * loop's residue, 10 to 25 mV; where the loop runs out, 0.1 to 0.2 V. The comparator is a pair of
 * 1 and 3 units in weak inversion, 31 to 45 mV of built-in offset (n UT ln 3, cold to hot). Its
 * pump charges pu, which couples into vagc through 20 pF (two thirds of a swing of pu), and a
-* few nA bring pu back over hundreds of us while the level integrator takes over. Coupled, the
+* diode at nA brings pu back over hundreds of us while the level integrator takes over. Coupled, the
 * pump is no part of vagc's operating point: driven into vagc, it switched inside the level
 * loop, and ngspice found no operating point with the mode engaged
 XUA uo fp ut vss sg13_lv_nmos w=4u l=1u
@@ -59,11 +61,27 @@ XUB ub fn ut vss sg13_lv_nmos w=12u l=1u ng=3
 XUT ut vbn vss vss sg13_lv_nmos w=1u l=1u                    $ about 3 uA
 XUL1 ub ub vdd vdd sg13_lv_pmos w=2u l=1u
 XUL2 uo ub vdd vdd sg13_lv_pmos w=2u l=1u
-XPK pu uo pk vdd sg13_lv_pmos w=8u l=1u ng=2                  $ pump: uo low
-XPKS pk vbp vdd vdd sg13_lv_pmos w=9.6u l=1u ng=3              $ 60 uA: pu and vagc up in 0.2 us at full drive
-XPL pu vbn vss vss sg13_lv_nmos w=0.15u l=80u                  $ a few nA: pu back to ground
+XPK pu uo pk vdd sg13_lv_pmos w=12u l=1u ng=3                 $ pump: uo low
+XPKS pk vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=5               $ 100 uA: pu and vagc up in 0.1 us at full drive
+XPL pu pu vss vss sg13_lv_nmos w=0.15u l=80u                   $ diode: pu back to a threshold over ground at nA, free to swing
+*                                                              past it either way while vagc moves
 XCU pu vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
 XCU2 pu vagc cap_cmim w=82u l=82u
+
+* fast release, the mirror image: fn high (the extra sink outlasting a step down of light, past
+* what the DC loop can take back) discharges pd, which rests at the rail and couples into vagc
+XDA do fn dt vss sg13_lv_nmos w=4u l=1u
+XDB db fp dt vss sg13_lv_nmos w=12u l=1u ng=3
+XDT dt vbn vss vss sg13_lv_nmos w=1u l=1u                    $ about 3 uA
+XDL1 db db vdd vdd sg13_lv_pmos w=2u l=1u
+XDL2 do db vdd vdd sg13_lv_pmos w=2u l=1u
+XDI di do vss vss sg13_lv_nmos w=0.5u l=0.5u
+XDJ di do vdd vdd sg13_lv_pmos w=1u l=0.5u
+XNK pd di nk vss sg13_lv_nmos w=2u l=0.5u                     $ pump: do low, di high
+XNKS nk vbn vss vss sg13_lv_nmos w=6.4u l=0.5u ng=2            $ 40 uA
+XPDL pd pd vdd vdd sg13_lv_pmos w=0.15u l=80u                  $ diode: pd back to a threshold under the rail, the same
+XCD pd vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
+XCD2 pd vagc cap_cmim w=82u l=82u
 
 * vagc to current: 9 kohm under the source, 50 uA at full scale
 XMV iv vagc sv vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -83,13 +101,16 @@ XCX vx vss cap_cmim w=26u l=26u                              $ 1 pF: idle, vx st
 * so that M1's current at a '1' stays near the cascode's in the mode.
 XNR dr sgn snr vss sg13_lv_nmos w=5u l=0.5u                  $ one finger of the dummy sink: / 6
 XRNR snr vss vss rppd w=1.25u l=2.5u                         $ 0.6 kohm, the sink's x 6
-XNV dr vx vss vss sg13_lv_nmos w=2.8u l=0.13u                $ 0.07 of the extra sink: IN sits lower than dr, so the sink carries less a um
-XMCR vda vda dr vss sg13_lv_nmos w=5u l=0.13u                $ one cascode finger
+XNV dr vx vss vss sg13_lv_nmos w=4.5u l=0.13u                $ 0.11 of the extra sink: with the 10 uA below, the dump takes near 0.58 of it at 1 mA pp
+XMCR xr vda dr vss sg13_lv_nmos w=5u l=0.13u                 $ one cascode finger, its drain at X's level
+XRXR vda xr vss rppd w=0.5u l=11.55u                         $ 6 kohm, RD x 6: the cascode's drain sits at X, and at ff its short channel
+*                                                              otherwise moves M1's drain 45 mV off the replica's source
 XMDR vda vdump dr vss sg13_lv_nmos w=20u l=0.13u ng=4         $ the dump / 6
 XPB dr vbp vdd vdd sg13_lv_pmos w=1.6u l=1u                  $ 10 uA into dr: idle, the servo drives vdump hard to ground; the dump starts past 0.15 mA of extra sink
 XNR2 dq sgn snq vss sg13_lv_nmos w=5u l=0.5u
 XRNR2 snq vss vss rppd w=1.25u l=2.5u
-XMCQ vda vda dq vss sg13_lv_nmos w=5u l=0.13u
+XMCQ xq vda dq vss sg13_lv_nmos w=5u l=0.13u
+XRXQ vda xq vss rppd w=0.5u l=11.55u
 
 * servo, two stages: dr above dq lifts so, which lets vdump fall. The output is a pmos common
 * source, so that vdump reaches within a few mV of the rail, where the dump must sit at 2 mA pp.

@@ -69,5 +69,5 @@ XCA vss vda vss vss sg13_lv_nmos w=800u l=4u ng=80           $ 40 pF at 12.6 fF/
 * its ripple and M1's output conductance turned it into current, made differential by M1's
 * mismatch (0.013 V/V of supply gain in the worst samples)
 XRCS vda vcas vss rppd w=0.5u l=192u                         $ 100 kohm; the gates draw no current
-XCCS vss vcas vss vss sg13_lv_nmos w=100u l=4u ng=10          $ 5 pF of gate
+XCCS vcas vss cap_cmim w=58u l=58u                           $ 5 pF; a mos gate's leakage, 0.4 uA at ff_cold, dropped 44 mV across the 100 kohm
 .ends bias
