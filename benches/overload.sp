@@ -84,7 +84,9 @@ let dark = (v(xdut.xp) + v(xdut.xn))/2
 set xcm_dark = "$&dark"
 alterparam light=1
 reset
-tran 1p 122n 0 5p
+* 10 ps steps at most in the slow range, half its points: against 5 ps at 1 mA pp, tt, an eye of
+* 381.127 mV against 381.123
+tran 1p 122n 0 10p
 wrdata overload_slow.txt v(outp) v(outn)
 let diff = v(outp)-v(outn)
 meas tran mean_slow avg diff from=20.4n to=122n > /dev/null

@@ -1,4 +1,4 @@
-daulux overload mode's attack and release, PRBS7 after each step, both ranges
+daulux overload mode's attack and release, PRBS7 after each step, one range (param range)
 * Three runs a range. up: from the settled point at ilow (0.1 mA of DC photocurrent) the DC
 * photocurrent steps to ihigh (80 ps edge) with no data, and t_settle later PRBS7 swings from
 * 0 to 2 ihigh. release: from the settled point at ihigh, the step back to ilow, and t_hold
@@ -19,7 +19,7 @@ daulux overload mode's attack and release, PRBS7 after each step, both ranges
 * down: 0 for the step up, 1 for the step down; data: 1 with the run's pattern
 .param down=0 data=1
 .param t_data={t_step + (1-down)*t_settle + down*t_hold}
-.csparam t_step={t_step} t_settle={t_settle} t_hold={t_hold} t_file={t_file} t_fall={t_fall}
+.csparam t_step={t_step} t_settle={t_settle} t_hold={t_hold} t_file={t_file} t_fall={t_fall} range={range}
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 
 * DC photocurrent, ilow to ihigh or back, all of it from the DC source; the pattern's source
@@ -36,9 +36,10 @@ apattern_fast [%id(pdk IN)] pattern_fast
 .model pattern_fast filesource (file="$ROOT/benches/prbs7_2g5.pwl" amploffset=[{-(1-range)*i_data}] amplscale=[{(1-range)*i_data/100u}] timeoffset={t_start} timescale={1+range})
 apattern_slow [%id(pdk IN)] pattern_slow
 .model pattern_slow filesource (file="$ROOT/benches/prbs7_1g25.pwl" amploffset=[{-range*i_data}] amplscale=[{range*i_data/100u}] timeoffset={t_start})
-* corners every 20 ps (fast) or 40 ps (slow) while the pattern runs: with the filesource alone
-* the steps grew past a whole bit between its edges
-vclock clock 0 pulse(0 1 {t_start} {20p*(1+range)} {20p*(1+range)} {20p*(1+range)} {80p*(1+range)} {ceil(t_file/(80p*(1+range)))})
+* corners every 50 ps (fast) or 100 ps (slow), eight a bit, while the pattern runs: with the
+* filesource alone the steps grew past a whole bit between its edges. Corners every 20 ps gave
+* the same eye within 0.4 mV at 1.7 times the steps (tt, fast, the step up to 0.5 mA)
+vclock clock 0 pulse(0 1 {t_start} {50p*(1+range)} {50p*(1+range)} {50p*(1+range)} {200p*(1+range)} {ceil(t_file/(200p*(1+range)))})
 rclock clock 0 1k
 
 * M1's replica
@@ -53,8 +54,14 @@ set wr_singlescale
 set wr_vecnames
 * 15 digits: at 21 us, 10 digits printed the steps after a breakpoint as equal times
 set numdgt=15
-* fast range: vagc at the mode's operating point (ihigh) and idle (ilow), the runs' ends
-alterparam range=0
+* one range a run, as the rows set it (at = {range = [0, 1]}), so that the two ranges run
+* side by side
+if range = 0
+  set rname = fast
+else
+  set rname = slow
+end
+* vagc at the mode's operating point (ihigh) and idle (ilow), the runs' ends
 alterparam down=1
 alterparam data=0
 reset
@@ -72,51 +79,18 @@ reset
 op
 let vagc_low = v(xdut.xagc.vagc)
 let vagc_high = $vagc_high
-print t_step t_settle t_hold t_file t_fall vagc_low vagc_high > transition_fast.txt
+print t_step t_settle t_hold t_file t_fall vagc_low vagc_high > transition_{$rname}.txt
 alterparam data=1
 reset
 tran 10n $up_stop 0 20n
-wrdata transition_up_fast.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+wrdata transition_up_{$rname}.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
 alterparam down=1
 reset
 tran 10n $release_stop 0 20n
-wrdata transition_release_fast.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+wrdata transition_release_{$rname}.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
 alterparam data=0
 reset
 tran 10n $fall_stop 0 50n
-wrdata transition_fall_fast.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
-
-* slow range: vagc at the mode's operating point (ihigh) and idle (ilow), the runs' ends
-alterparam range=1
-alterparam down=1
-alterparam data=0
-reset
-op
-let level = v(xdut.xagc.vagc)
-set vagc_high = "$&level"
-let level = t_step + t_settle + t_file - 0.4n
-set up_stop = "$&level"
-let level = t_step + t_hold + t_file - 0.4n
-set release_stop = "$&level"
-let level = t_step + t_fall
-set fall_stop = "$&level"
-alterparam down=0
-reset
-op
-let vagc_low = v(xdut.xagc.vagc)
-let vagc_high = $vagc_high
-print t_step t_settle t_hold t_file t_fall vagc_low vagc_high > transition_slow.txt
-alterparam data=1
-reset
-tran 10n $up_stop 0 20n
-wrdata transition_up_slow.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
-alterparam down=1
-reset
-tran 10n $release_stop 0 20n
-wrdata transition_release_slow.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
-alterparam data=0
-reset
-tran 10n $fall_stop 0 50n
-wrdata transition_fall_slow.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
+wrdata transition_fall_{$rname}.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
 .endc
 .end

@@ -19,7 +19,9 @@ v(outp), v(outn), v(in), i(vm1s), v(xdut.xagc.vagc)).
   from its value at the step to ilow's operating point; the whole run, with a note, if never.
 - vin_min_mv, vin_max_mv, m1_min_ua over each pattern's counted bits as they reach the input;
   vin_peak_mv and m1_least_ua from the step up until the pattern.
-Each figure per range; errors_up, errors_release, attack_us and release_us also over both.
+Each figure per range; errors_up, errors_release, attack_us and release_us also over the ranges
+read. --range (default: the run's SIGNOFF_RANGE, 0 fast and 1 slow, as the rows' at sets it;
+both where it is not set) names the range that the run simulated.
 A missing or garbled file, or a failed operating point in run.log, exits 1 with 'Error: ...'.
 """
 import argparse
@@ -35,6 +37,8 @@ from daulux.opcheck import OperatingPointError, check_log
 from daulux.settle import SettleError, column, read_columns
 
 RATES = {"fast": 2.5e9, "slow": 1.25e9}
+# SIGNOFF_RANGE as the rows' at = {range = [0, 1]} sets it
+RANGE_OF = {"0": "fast", "1": "slow"}
 TIMELINE = ("t_step", "t_settle", "t_hold", "t_file", "t_fall", "vagc_low", "vagc_high")
 # the settling band and the release's share, of vagc's swing; the input's band for the attack
 BAND = 0.1
@@ -212,11 +216,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m daulux.transition", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    parser.add_argument("--range", choices=("fast", "slow", "both"),
+                        default=RANGE_OF.get(os.environ.get("SIGNOFF_RANGE", ""), "both"),
+                        help="the range that the run simulated")
     options = parser.parse_args(argv)
     folder = Path(options.dir)
+    names = list(RATES) if options.range == "both" else [options.range]
     try:
         check_log(folder / "run.log")
-        results = {name: measure_range(folder, name) for name in RATES}
+        results = {name: measure_range(folder, name) for name in names}
     except (OperatingPointError, SettleError, TransitionError) as error:
         print(f"Error: {error}")
         return 1

@@ -46,8 +46,10 @@ XHC hc vss cap_cmim w=40u l=40u                              $ 2.4 pF: 0.04 V/us
 XHN hb hc vss vss sg13_lv_nmos w=1u l=0.5u
 XHP hb hc vdd vdd sg13_lv_pmos w=1u l=0.5u
 XHK vagc hb vss vss sg13_lv_nmos w=2u l=0.13u
-XHU pu hb vss vss sg13_lv_nmos w=2u l=0.13u                   $ and pu and pd, so that the pumps still act at the release
-XHD pd hc vdd vdd sg13_lv_pmos w=2u l=0.13u
+XHU pu hb vss vss sg13_lv_nmos w=2u l=0.13u                   $ and pu to ground, so that the attack's pump has its whole range
+XHD vdd hb pd vss sg13_lv_nmos w=2u l=0.13u                   $ and pd a threshold under the rail, its rest, so that it still
+*                                                              floats up while vagc rises: a pmos to the rail held pd at the
+*                                                              rail and clamped it there, and its 20 pF then loaded vagc
 
 * attack on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the mode it holds the
 * loop's residue, 10 to 25 mV; where the loop runs out, 0.1 to 0.2 V. The comparator is a pair of
@@ -63,8 +65,10 @@ XUL1 ub ub vdd vdd sg13_lv_pmos w=2u l=1u
 XUL2 uo ub vdd vdd sg13_lv_pmos w=2u l=1u
 XPK pu uo pk vdd sg13_lv_pmos w=12u l=1u ng=3                 $ pump: uo low
 XPKS pk vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=5               $ 100 uA: pu and vagc up in 0.1 us at full drive
-XPL pu pu vss vss sg13_lv_nmos w=0.15u l=80u                   $ diode: pu back to a threshold over ground at nA, free to swing
-*                                                              past it either way while vagc moves
+XPL pu pu pl1 vss sg13_lv_nmos w=0.15u l=80u                  $ diode, four in series (320 um long): pu back to a threshold
+XPLA pl1 pu pl2 vss sg13_lv_nmos w=0.15u l=80u                $ over ground at a few nA, free to swing past it either way
+XPLB pl2 pu pl3 vss sg13_lv_nmos w=0.15u l=80u                $ while vagc moves; one device drew 10 to 70 nA from a pumped
+XPLC pl3 pu vss vss sg13_lv_nmos w=0.15u l=80u                $ pu, through the 20 pF out of vagc, against the integrator's 12 nA
 XCU pu vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
 XCU2 pu vagc cap_cmim w=82u l=82u
 

@@ -7,6 +7,7 @@ settling (10% band) reads tau ln 10 and the release (90% of the way) tau ln 10 t
 its band at a known time after the step, so the attack reads that time and one 20 ns sample.
 """
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -92,9 +93,12 @@ def write_runs(folder, fast=None, slow=None):
     write_range(folder, "slow", **(slow or {}))
 
 
-def post(folder):
+def post(folder, signoff_range=None):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_RANGE"}
+    if signoff_range is not None:
+        env["SIGNOFF_RANGE"] = signoff_range
     done = subprocess.run([sys.executable, "-m", "daulux.transition", "--dir", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True)
+                          cwd=ROOT, capture_output=True, text=True, env=env)
     figures = {}
     for line in done.stdout.splitlines():
         if " = " in line:
@@ -205,6 +209,18 @@ def test_inverted_data_are_all_errors_and_add_up(tmp_path):
     assert found["errors_up"] == 127 and found["errors_release"] == 127
     assert found["errors"] == 254
     assert found["eye_up_slow_mv"] == pytest.approx(-200, abs=1e-3)
+
+
+def test_one_range_a_run_as_the_rows_set_it(tmp_path):
+    (tmp_path / "run.log").write_bytes((CASES / "opcheck_good_tran.log").read_bytes())
+    write_range(tmp_path, "slow", polarity=-1)
+    done, found = post(tmp_path, "1")
+    assert done.returncode == 0, done.stdout
+    assert found["errors_up_slow"] == found["errors_up"] == 127
+    assert not any(name.endswith("_fast") or "_fast_" in name for name in found)
+    # the fast range's run left no files: read as a failure, not as no errors
+    done, found = post(tmp_path, "0")
+    assert done.returncode == 1 and "cannot read" in done.stdout
 
 
 @pytest.mark.parametrize("damage, words", [

@@ -316,6 +316,9 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: a pulse source on a resistor gives corners every 20 ps (fast) or 40 ps (slow) while a
   pattern runs, which keeps the steps there near 10 ps. Against the chain's 5 ps limit on the
   overload bench at 1 mA pp, tt: eyes 314.339 and 367.519 mV against 314.336 and 367.515.
+  Later, for the sign-off's time (below, "A sign-off over its 30 minutes"), corners every 50
+  ps (fast) or 100 ps (slow): the step up to 0.5 mA at tt, fast range, read an eye of 291.405
+  mV against 291.817 with 9838 time points against 16540, in 103 s against 146 s.
 
 ## A filesource's value past its last point
 - Seen: in the transition bench's run with no data, vagc rose to the rail 15 us after the step
