@@ -23,6 +23,14 @@ eds ds_drive 0 xdut.xacg.d1p 0 1
 vds ds ds_drive dc 0
 xdcopy edd edg ds 0 sg13_lv_nmos w=120u l=0.13u ng=24
 
+* the extra sink's drain capacitance as IN sees it, idle: a third replica, its drain at V(IN)
+* with 1 V of AC at 1 GHz in series, its gate at vx's copy (an AC ground, as vx's 1 pF holds
+* it). c_extra_ff is its drain current's imaginary part over 2 pi f; the dummy's twin on IDUM
+* has the same size. The extracted acg adds the wiring, which this replica leaves out
+vcx cxd exd dc 0 ac 1
+vcs cxs 0 dc 0
+xccopy cxd exg cxs 0 sg13_lv_nmos w=40u l=0.13u ng=8
+
 .control
 op
 let ix_ua = 1e6*abs(i(vxs))
@@ -31,5 +39,8 @@ let mode_ua = ix_ua + idump_ua
 let vx_mv = 1e3*v(xdut.vx)
 let vagc_mv = 1e3*v(xdut.xagc.vagc)
 print ix_ua idump_ua mode_ua vx_mv vagc_mv
+ac lin 1 1g 1g
+let c_extra_ff = 1e15*abs(imag(i(vcx)))/(2*pi*1e9)
+print c_extra_ff
 .endc
 .end

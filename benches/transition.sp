@@ -3,9 +3,9 @@ daulux overload mode's attack and release, PRBS7 after each step, one range (par
 * photocurrent steps to ihigh (80 ps edge) with no data, and t_settle later PRBS7 swings from
 * 0 to 2 ihigh. release: from the settled point at ihigh, the step back to ilow, and t_hold
 * later, while the gain is still reduced, the specified PRBS7 of 200 uA pp (average ilow).
-* fall: the same step down with no data, until vagc has fallen. python3 -m daulux.transition
-* counts the errors and reads the attack and the release from vagc against its operating
-* points at ilow and ihigh.
+* fall: the same step down with no data, 120 us long (100 ns steps at most), for the release.
+* python3 -m daulux.transition counts the errors and reads the attack and the release from vagc
+* against its operating points at ilow and ihigh.
 * M1's current comes from a replica: an sg13_lv_nmos of M1's size whose gate, drain and source
 * are driven by sources copying v(xdut.xacg.g1p), v(xdut.xacg.d1p) and v(in), read through
 * its source (a device probe fails on the extracted acg); M1 cut off reads below zero, by the
@@ -13,7 +13,7 @@ daulux overload mode's attack and release, PRBS7 after each step, one range (par
 .include world.inc
 .include ../design/daulux.sp
 .param ilow=100u ihigh=0.5m
-.param t_step=1u t_settle=20u t_hold=15u t_fall=200u
+.param t_step=1u t_settle=20u t_hold=15u t_fall=120u
 * the pattern files last 62.4 ns (fast) and 122.8 ns (slow)
 .param t_file={62.4n + range*60.4n}
 * down: 0 for the step up, 1 for the step down; data: 1 with the run's pattern
@@ -90,7 +90,7 @@ tran 10n $release_stop 0 20n
 wrdata transition_release_{$rname}.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
 alterparam data=0
 reset
-tran 10n $fall_stop 0 50n
+tran 10n $fall_stop 0 100n
 wrdata transition_fall_{$rname}.txt v(outp) v(outn) v(in) i(vm1s) v(xdut.xagc.vagc)
 .endc
 .end

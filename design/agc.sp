@@ -24,13 +24,15 @@ XRA err vref vss rppd w=0.5u l=5.2u                          $ 2.7 kohm: 4.5 mV 
 XPR vref vref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 XDR vref vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2            $ 50 uA
 
-* integrator: weak-inversion pair at about 0.1 uA, mirrored up and down at 1/10 into 10 pF, so
+* integrator: weak-inversion pair at about 0.5 uA, mirrored up and down at 1/10 into 10 pF, so
 * that vagc swings to either rail. Level above the threshold pulls err below vref and vagc
-* rises. The release slews near 1.2 mV/us, 6 uA/us of extra sink, slower than the DC loop's
-* sink gates can take the current back; crossover near 1 kHz
+* rises. It slews near 5 mV/us: after an attack, whose pump stops where IN is back in range and
+* the DC loop still carries 0.1 to 0.3 mA above the threshold, vagc trims that within 20 us (at
+* 1.2 mV/us, from a tail of 0.12 uA, a start-up under light was still 16 mV off after 100 us
+* at ss_hot). The down pump below takes a fast release where the DC loop runs out
 XIA1 ia err it vss sg13_lv_nmos w=10u l=1.5u ng=2            $ large for a low offset: 3 mV is 7 uA of average
 XIA2 ib vref it vss sg13_lv_nmos w=10u l=1.5u ng=2
-XIT it vbn vss vss sg13_lv_nmos w=0.3u l=20u                 $ tail near 0.12 uA
+XIT it vbn vss vss sg13_lv_nmos w=1.2u l=20u                 $ tail near 0.5 uA
 XIL1 ia ia vdd vdd sg13_lv_pmos w=10u l=20u ng=10             $ every mirror device here in 1 um by 20 um fingers: the 1/10 outputs exact
 XIL2 ib ib vdd vdd sg13_lv_pmos w=10u l=20u ng=10
 XIL3 vagc ib vdd vdd sg13_lv_pmos w=1u l=20u                 $ 1/10
@@ -87,11 +89,13 @@ XPDL pd pd vdd vdd sg13_lv_pmos w=0.15u l=80u                  $ diode: pd back 
 XCD pd vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
 XCD2 pd vagc cap_cmim w=82u l=82u
 
-* vagc to current: 9 kohm under the source, 50 uA at full scale
-XMV iv vagc sv vss sg13_lv_nmos w=10u l=0.5u ng=2
-XRV sv vss vss rppd w=0.5u l=17.3u                           $ 9 kohm
-XPV1 iv iv vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XPV2 vx iv vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* vagc to current: 6 kohm under the source, 50 uA by vagc 0.8 to 1.0 V. With 9 kohm and half the
+* widths, vagc reached the rail at 0.5 mA of average at ss_cold (slow range), where XMV's drain,
+* a pmos threshold under the rail, left it in triode
+XMV iv vagc sv vss sg13_lv_nmos w=20u l=0.5u ng=4
+XRV sv vss vss rppd w=0.5u l=11.5u                           $ 6 kohm
+XPV1 iv iv vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+XPV2 vx iv vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * extra sink's diode: one 1 um finger against the sink's 40 um
 XND vx vx vss vss sg13_lv_nmos w=1u l=0.13u
@@ -105,12 +109,19 @@ XCX vx vss cap_cmim w=26u l=26u                              $ 1 pF: idle, vx st
 * so that M1's current at a '1' stays near the cascode's in the mode.
 XNR dr sgn snr vss sg13_lv_nmos w=5u l=0.5u                  $ one finger of the dummy sink: / 6
 XRNR snr vss vss rppd w=1.25u l=2.5u                         $ 0.6 kohm, the sink's x 6
-XNV dr vx vss vss sg13_lv_nmos w=4.5u l=0.13u                $ 0.11 of the extra sink: with the 10 uA below, the dump takes near 0.58 of it at 1 mA pp
+XNV dr vx vss vss sg13_lv_nmos w=4.3u l=0.13u                $ 0.11 of the extra sink: with the 10 uA below, the dump takes 0.5
+*                                                              to 0.6 of it at 0.5 mA of average. Over 0.5, since M1's least
+*                                                              current is I0 - 1.5 d + (2k - 1)(I_avg - d) / (1 - k); near
+*                                                              0.55, since the extra sink grows as 1 / (1 - k): at 0.58 the
+*                                                              extra sink, in triode on IN at ss_cold, drifted k to 0.68 and
+*                                                              itself to 1.26 mA at 0.5 mA, and vagc to its rail
 XMCR xr vda dr vss sg13_lv_nmos w=5u l=0.13u                 $ one cascode finger, its drain at X's level
 XRXR vda xr vss rppd w=0.5u l=11.55u                         $ 6 kohm, RD x 6: the cascode's drain sits at X, and at ff its short channel
 *                                                              otherwise moves M1's drain 45 mV off the replica's source
 XMDR vda vdump dr vss sg13_lv_nmos w=20u l=0.13u ng=4         $ the dump / 6
-XPB dr vbp vdd vdd sg13_lv_pmos w=1.6u l=1u                  $ 10 uA into dr: idle, the servo drives vdump hard to ground; the dump starts past 0.15 mA of extra sink
+XPB dr vbp vdd vdd sg13_lv_pmos w=1.6u l=1u                  $ 10 uA into dr: idle, the servo drives vdump hard to ground past the
+*                                                              replicas' mismatch (at 5 uA, 16 of 128 samples had 8 to 25 uA of
+*                                                              dump); the dump starts past 0.14 mA of extra sink
 XNR2 dq sgn snq vss sg13_lv_nmos w=5u l=0.5u
 XRNR2 snq vss vss rppd w=1.25u l=2.5u
 XMCQ xq vda dq vss sg13_lv_nmos w=5u l=0.13u

@@ -22,7 +22,7 @@ FIGURES = {
                              ("xcm_shift", "mv"), ("m1_min", "ua"), ("idd", "ma"))},
     "startup_bright": set(),
     "transition": set(),
-    "idle": {"ix_ua", "idump_ua", "mode_ua", "vx_mv", "vagc_mv"},
+    "idle": {"ix_ua", "idump_ua", "mode_ua", "vx_mv", "vagc_mv", "c_extra_ff"},
     "acg_input": {"rd_ohm", "ird_ua", "gin_ms", "f1_ghz", "gmb_rb_30m"},
 }
 

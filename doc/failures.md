@@ -379,3 +379,17 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   mismatch (46 mV between the sink gates at sample 15, tt), and takes it for light. Apart from
   that, the slow range's operating point at 100 uA needs source stepping at 5 of 64 draws.
 - Fix: none yet; agc_idle stands in signoff/pending.
+
+## A sign-off over its 30 minutes
+- Seen: with the overload mode's rows in, CI ran 1918 s, 1825 s of it in the spec check of
+  signoff/daulux.toml, over the 30 minutes that CI is given.
+- Cause: the transition bench ran both ranges, three transients each, in one run a corner
+  and level: eight runs of 10 to 15 min, which signoff queues after the locked rows' benches,
+  so that the last ended near 25 min in. Its patterns, with pulse corners every 20 ps, took
+  most of the time points (14.6k of 16.5k in a step-up run at tt).
+- Fix: one range a run (the rows' at = {range = [0, 1]}, so that the two ranges run side by
+  side), pulse corners every 50 ps (fast) or 100 ps (slow), and the run with no data 120 us
+  long at 100 ns steps at most (200 us at 50 ns); the overload bench's slow range at 10 ps
+  steps at most (5 ps). `signoff run signoff/daulux.toml` on this machine (8 threads, while
+  other runs shared it): the spec check in 1282 s, before the last two cuts; the transition
+  runs 130 to 430 s each, 3417 s of the 7700 s that the runs took together.
