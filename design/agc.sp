@@ -84,7 +84,9 @@ XDL2 do db vdd vdd sg13_lv_pmos w=2u l=1u
 XDI di do vss vss sg13_lv_nmos w=0.5u l=0.5u
 XDJ di do vdd vdd sg13_lv_pmos w=1u l=0.5u
 XNK pd di nk vss sg13_lv_nmos w=2u l=0.5u                     $ pump: do low, di high
-XNKS nk vbn vss vss sg13_lv_nmos w=6.4u l=0.5u ng=2            $ 40 uA
+XNKS nk vbn vss vss sg13_lv_nmos w=1.6u l=0.5u                 $ 10 uA: at 40 uA it answered the attack's own overshoot,
+*                                                              IN rang between the two pumps and the attack took 1.1 to 1.2 us
+*                                                              at ss (0.21 to 0.23 us at 10 uA)
 XPDL pd pd vdd vdd sg13_lv_pmos w=0.15u l=80u                  $ diode: pd back to a threshold under the rail, the same
 XCD pd vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
 XCD2 pd vagc cap_cmim w=82u l=82u

@@ -3,12 +3,17 @@ Design review of the Daulux plan
 
 The plan (Daulux architecture, revisions 2 and 3) answers the faults that the reviews of
 revisions 1 and 3 found by reading and arithmetic (R1 to R13 here; R11 to R13 concern the model
-and its fault), and the corner work on the first chain added its own findings (C1 to C5). This table keeps, for each, the failing case, its severity, the fix, the run that covers
-it, and what that run gave. Unless a row says otherwise the results come from ``signoff run
-signoff/daulux.toml`` on this commit, with the ACG and the TIA core on their extracted layouts
-(capacitance only) and the DC loop, the buffer and the bias on the schematic with estimated
-wire loads; R11 to R13 give the model bench's figures of that run and the long records of
-``make records`` (estimates from the model, doc/records.md).
+and its fault), and the corner work on the first chain added its own findings (C1 to C5). The
+review of revision 4 (margin and the overload mode) found R14 to R18, in the second table. Each
+row keeps the failing case, its severity, the fix, the run that covers it, and what that run
+gave. The results of R1 to R13 and C1 to C4 are those of ``signoff run signoff/daulux.toml`` on
+the revision 3 chain, when each was closed, with the ACG and the TIA core on their extracted
+layouts (capacitance only) and the DC loop, the buffer and the bias on the schematic with
+estimated wire loads; R11 to R13 give the model bench's figures of that run and the long
+records of ``make records`` (estimates from the model, doc/records.md). The margin step and
+the overload mode changed the ACG, the core's feedback and tails and the bias since; the
+second table gives the figures of this commit's ``make signoff``, and where an earlier row's
+figure moved, R18 says so.
 
 .. list-table::
    :header-rows: 1
@@ -165,16 +170,17 @@ wire loads; R11 to R13 give the model bench's figures of that run and the long r
        cml_buffer; the model's PRBS7 eye and mean against the chain's.
      - model bench (eye_prbs7_*, mean_prbs7_*, l0_*, f_hp_*); pytest (tests/test_model.py,
        tests/test_modelbench.py); ``make records`` (doc/records.md).
-     - ``signoff sim signoff/daulux.toml model chain`` at tt, then at ss_hot, ss_cold and
-       ff_cold: the model against the chain, with the ACG and the TIA core extracted
-       (capacitance only) and the other blocks schematic. model_bw 0.20, 1.01, 1.03, 0.30%.
-       f_hp as in the CI run, within 5% of stab_dc's corners; L0 fast 10.4 to 16.5, slow 25.6
-       to 47.2. PRBS7 eye, model against chain: fast 230.7 / 236.1 mV (tt) to 255.1 / 263.8
-       (ff_cold), slow 322.2 / 320.8 (ss_cold) to 424.8 / 428.2 (ff_cold), within 4%. Mean
-       output, model / chain at tt, ss_hot, ss_cold, ff_cold: fast 6.98 / 8.30, 7.92 / 9.11,
-       5.11 / 6.37, 6.67 / 7.91 mV (0.80 to 0.87); slow 3.34 / 4.30, 3.59 / 4.84, 2.39 / 4.02,
-       3.45 / 4.13 (0.59 to 0.83): **the slow range misses 20% at tt, ss_hot and ss_cold**,
-       and not through the floor. The floor 100 uA Zt0 / (1 + L0) is 8.6 to 13.2 mV against
+     - This commit's ``make signoff`` (the model bench and the chain bench, ACG and core
+       extracted, the other blocks schematic): model_bw 0.86, 1.20, 1.58, 0.02% at tt, ss_hot,
+       ss_cold, ff_cold; L0 fast 10.2 to 15.6, slow 27.2 to 49.2; f_hp fast 53.5 to 123.7 kHz
+       against stab_dc's closed-loop corners 52.1 to 128.7. PRBS7 eye, model against chain:
+       fast 228.1 / 230.0 mV (ss_hot) to 250.9 / 259.4 (ff_cold), slow 322.0 / 320.8 (ss_cold)
+       to 424.6 / 426.4 (ff_cold), within 4%. Mean output, model / chain at tt, ss_hot,
+       ss_cold, ff_cold: fast 7.05 / 8.40, 7.91 / 9.71, 5.60 / 6.95, 6.90 / 8.07 mV (0.80 to
+       0.86); slow 3.03 / 4.26, 3.16 / 5.44, 2.48 / 4.11, 3.32 / 4.07 (0.58 to 0.82): **the
+       slow range misses 20% at tt, ss_hot and ss_cold**, and the analysis that follows (from
+       ``signoff sim signoff/daulux.toml model chain`` on the chain before the margin step)
+       finds the cause, not the floor. The floor 100 uA Zt0 / (1 + L0) is 8.6 to 13.2 mV against
        8.3 to 13.0 in an .op of the chain bench's deck at 100 uA. The loop (corner 55 to 369
        kHz) does not move within the counted period, so the mean is that floor and the 0.79 uA
        by which the period's average exceeds its starting 100 uA, through the limiting. Less
@@ -249,11 +255,114 @@ wire loads; R11 to R13 give the model bench's figures of that run and the long r
        0.45 to 0.50 (slow), 2 to 2.5 times the specified 200 uA pp; the specification sets no
        limit on it.
      - minor
-     - **Open**: not analysed. The chain's mean output grows with the amplitude (fast, tt: 8 mV
-       at 0.2 mA, 30 mV at 0.5, 77 mV at 1); the DC loop must take amplitude / 2 through the
-       signal half's sink, whose margin over VDSAT is 60 mV at ss_cold.
-     - ``make overload`` (doc/overload.md), four corners, nine amplitudes.
-     - Reported in the datasheet; no row. With the overload mode (design/agc.sp), schematic:
-       no error from 0.2 to 2.5 mA pp at any corner (``make overload
-       OVERLOAD_FLAGS=--schematic``); the mode's rows and open items are in the README
-       ("Overload mode").
+     - **Closed** by analysis and the overload mode (R14 to R17). At IN, I_M1 + I_pd = I_sink;
+       the DC loop steers the two sinks symmetrically about I0 = 0.3 mA, so the signal sink
+       carries I0 + I_avg / 2 and M1 I0 + Ipp / 4 - i_pd(t), whose least value I0 - 3 Ipp / 4
+       reaches zero at Ipp = 4 I0 / 3 = 0.4 mA, the recorded 0.40 to 0.50 mA pp. Past it M1 is
+       off at the '1' bits and the photocurrent charges C_IN; the DC loop itself runs out near
+       0.45 mA of average. The mode takes the average single-sided in an extra sink and raises
+       M1's standing current behind it, so that M1's least current is I0 - 1.5 d + (2k - 1)
+       (I_avg - d) / (1 - k) (R14).
+     - ``make overload`` (doc/overload.md), four corners, 0.2 to 2.5 mA pp, both ranges.
+     - RESULT_C5
+
+Revision 4: margin and the overload mode
+----------------------------------------
+
+The review of revision 4 (the margin step and an automatic gain control for 2 mA pp) found
+R14 to R18. The rows below give the fix as built, the hand analysis where it departs from the
+plan, and the figures of ``make signoff`` on this commit (ACG and core extracted, capacitance
+only; dc_cancel, cml_buffer, bias and agc schematic with estimated wire loads) unless a row
+names another run. The mode's rows are the project's own, in signoff/daulux.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
+
+   * - #
+     - failing case (revision 4)
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R14
+     - A second, unboosted common-gate device on IN shares the AC by gm1b / (g_in + gm1b) with
+       the boosted g_in (12.5 to 21 mS): 270 um takes only half, and three quarters needs
+       720 um at 2.2 mA a half.
+     - blocker
+     - No second device on IN. Behind M1 a cascode (30 um) takes RD's current and a dump (120
+       um, 24 fingers) sends the rest of M1's current to the ACG's rail; on IN an extra sink
+       (40 um) takes the average single-sided. agc sets the dump at a share k of the extra
+       sink through a replica servo. Hand analysis, KCL at IN with the DC loop balanced
+       (cascode = dummy sink = I0 - d/2, signal sink I0 + d/2, d the average the DC loop
+       carries, held at the threshold): I_x - I_dump = I_avg - d, so I_x = (I_avg - d) / (1 -
+       k), and M1's least current, at a '1' of a pattern averaging I_avg, is I0 - 1.5 d +
+       (2k - 1)(I_avg - d) / (1 - k). With I0 0.3 mA and d 0.15 mA: 0.075 mA at k = 0.5 at any
+       amplitude; at k = 0.55, 0.15 mA at 1 mA pp and 0.26 mA at 2 mA pp, I_x 0.78 and 1.9 mA.
+       k is set near 0.55 (design/agc.sp, XNV), above 0.5 for M1 and below 0.6 since I_x grows
+       as 1 / (1 - k) (doc/failures.md, "Overload mode: the dump's share drifting at
+       ss_cold").
+     - overload bench at 1 and 2 mA pp (agc_errors, agc_eye, agc_in_shift; m1_min_ua and
+       V(IN)'s range printed); make overload (doc/overload.md).
+     - overload bench (``make signoff``): no bit error at 1 and 2 mA pp in either range at
+       any corner; eye 258.9 mV worst at 1 mA pp and 252.1 mV at 2 mA pp (ss_hot, fast). M1's
+       least current 121 to 238 uA at 1 mA pp (fast 121 to 149, against 0.15 mA from the hand
+       figure at k 0.55) and 272 to 421 uA at 2 mA pp; V(IN) within 67.6 to 100.5 mV of its dark
+       value at 1 mA pp (agc_in_shift, at most 150), 138 to 171 mV at 2 mA pp.
+   * - R15
+     - Off, the candidate devices put 160 to 560 fF on IN against a 25 fF budget; bw_fast
+       falls under its limit with the mode idle.
+     - blocker
+     - Only the extra sink's drain on IN (and its twin's on IDUM): 40 um, 8 fingers, l 0.13 um,
+       sized for 2 mA pp (the budget's 80 fF where bw_fast meets its margin row). Idle, its
+       gate is held at ground (bleed and 1 pF) and the dump's gate at ground, so neither
+       carries current and neither adds channel noise; the cascode's noise is degenerated by
+       M1 (not separated by a run).
+     - idle bench: c_extra_ff (agc_idle_cap) and mode_ua (agc_idle) on the offset row's 16
+       samples; ac, noise at every corner with the mode's devices in the extracted ACG.
+     - The replica's drain capacitance 23.1 to 24.9 fF over the 128 runs (agc_idle_cap, at
+       most 80; under the 40 fF of a 1 mA pp sizing too); the mode's current at 100 uA at most
+       0.0011 uA (agc_idle, at most 1). With the mode's devices in the extracted ACG: bw_fast
+       1.942 GHz at ss_hot (bw_fast_margin, at least 1.84), noise 17.15 pA/rtHz at ss_hot
+       (noise_margin, at most 17.5).
+   * - R16
+     - The DC loop runs out near 0.45 mA of average; a gain control 10 times below the DC
+       loop's corner takes about 120 us, so steps of light and a start-up in light leave IN
+       volts above VDD; on a step down the extra sink outlasts the light.
+     - major
+     - Attack: a 1 : 3 weak-inversion pair on the DC loop's pre-filtered output (31 to 45 mV of
+       built-in offset, above the loop's 10 to 25 mV residue in the mode) pumps 100 uA into a
+       node coupled into vagc by 20 pF, so that vagc's operating point is the level
+       integrator's alone. Release: the level integrator (0.5 uA tail, 5 mV/us, crossover
+       1.7 to 25.6 kHz against the DC loop's closed-loop corners of 52 to 404 kHz: 10 times
+       below them or more except at ff_cold, fast range, 0.25 mA, 5.3 times, where agc_pm
+       reads 69.5 deg), and a down pump, its mirror image, where the DC loop runs out the other
+       way. Start-up: vagc, pu and pd held for about 10 us while the DC loop settles, pd at a
+       threshold under the rail so that it floats up with vagc.
+     - transition bench (agc_step_errors, agc_release_errors, agc_attack, each range; the
+       aim's at 1 mA); startup_bright (agc_startup); stab_agc (agc_pm).
+     - RESULT_R16
+   * - R17
+     - Nothing sets M1's common-mode current in the mode; a VSS-referenced control against a
+       rail-referenced G1 moves M1's share 11% per 10 mV.
+     - major
+     - The dump's servo holds the replica cascode's current at a copy of the dummy sink's,
+       referred to the ACG's rail (the replica cascodes drain through RD x 6 to vda), so the
+       cascode keeps the dummy's current and RD's drop follows the DC loop, not vagc. In
+       place of a servo on X (the plan), X's common mode is then set by the DC loop: in the
+       mode RD carries I0 - d/2, so X rises by d/2 RD = 75 uA x 1 kohm = 75 mV, above the
+       core's input, by design.
+     - overload bench: xcm_shift_*_mv and m1_min_ua at 1 and 2 mA pp; psrr with the mode's
+       devices in (supply_gain, supply_gain_margin).
+     - X's common mode rises 67.6 to 72.9 mV (fast) and 81.2 to 84.4 mV (slow) at 1 mA pp,
+       61.8 to 113.2 mV at 2 mA pp, against the 75 mV of the hand figure; supply gain 0.0442
+       V/V worst of 48 samples (ff_cold sample 6; supply_gain_margin, at most 0.05).
+   * - R18
+     - The plan's margin recipe (M1 and MB +10%, bandwidth as sqrt(f1 f_core)) contradicts the
+       record: the chain is limited by the core (f1 4.23 GHz against a core pole near 2 GHz).
+     - major
+     - RESULT_FIX_R18
+     - ac at every corner (bw_fast_margin, bw_fast_aim, peaking_fast_aim), make crossings
+       (doc/crossings.md), make review-op at ss_cold and ff_cold, noise_margin,
+       supply_gain_margin, power_margin.
+     - RESULT_R18

@@ -28,55 +28,59 @@ adds no device at the input and cancels the photodiode's average current.
 
 All figures below come from `make signoff` on this commit (the run that CI makes), at the
 corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20
-C), ff_cold (1.32 V, -20 C). The ACG and the TIA core run on their **extracted layouts**
-(capacitance only, every finger its own instance and mismatch draw); the DC loop, the buffer
-and the bias run on the **schematic** with estimated wire loads, and so do the wires between
-the blocks (signoff labels such a mixed run "schematic"). Worst is the worst over the corners
-and over the fixed-seed samples where the row has them. The one model figure, model_bw, compares
-the model's fast-range bandwidth (fitted from block runs of the same cells) with the chain's.
-The datasheet (doc/datasheet.md) gives these figures with min, typ and max, and its curves.
+C), ff_cold (1.32 V, -20 C). The ACG (with the overload mode's devices) and the TIA core run on
+their **extracted layouts** (capacitance only, every finger its own instance and mismatch
+draw); the DC loop, the buffer, the bias and the overload mode's control (agc) run on the
+**schematic** with estimated wire loads, and so do the wires between the blocks (signoff
+labels such a mixed run "schematic"). Worst is the worst over the corners and over the
+fixed-seed samples where the row has them. The one model figure, model_bw, compares the
+model's fast-range bandwidth (fitted from block runs of the same cells) with the chain's. The
+datasheet (doc/datasheet.md) gives these figures with min, typ and max, and its curves.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| zt_fast, dBohm | >= 60 | 63.13 | ss_hot | extracted acg and tia_core |
-| bw_fast, GHz | >= 1.75 | 1.785 | ss_hot | extracted acg and tia_core |
-| zt_slow, dBohm | >= 66 | 70.95 | ss_hot | extracted acg and tia_core |
-| bw_slow, GHz | >= 0.9 | 0.990 | ss_hot | extracted acg and tia_core |
-| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.19 | ss_hot | extracted acg and tia_core |
-| noise_stretch (goal, gates nothing) | <= 15 | 17.19, missed | ss_hot | extracted acg and tia_core |
-| supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.0452 | ff_cold sample 10 | extracted acg and tia_core |
-| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.0452, missed | ff_cold sample 10 | extracted acg and tia_core |
-| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 223.0 | ss_hot | extracted acg and tia_core |
-| offset, mV (16 samples a corner) | <= 15 | 2.72 | ss_cold sample 5 | extracted acg and tia_core |
-| power, mW | <= 24 | 10.48 | tt | extracted acg and tia_core |
+| zt_fast, dBohm | >= 60 | 63.22 | ff_cold | extracted acg and tia_core |
+| bw_fast, GHz | >= 1.75 | 1.942 | ss_hot | extracted acg and tia_core |
+| zt_slow, dBohm | >= 66 | 71.90 | ss_hot | extracted acg and tia_core |
+| bw_slow, GHz | >= 0.9 | 1.001 | ss_hot | extracted acg and tia_core |
+| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.15 | ss_hot | extracted acg and tia_core |
+| noise_stretch (goal, gates nothing) | <= 15 | 17.15, missed | ss_hot | extracted acg and tia_core |
+| supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.0442 | ff_cold sample 6 | extracted acg and tia_core |
+| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.0442, missed | ff_cold sample 6 | extracted acg and tia_core |
+| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 220.6 | ss_hot | extracted acg and tia_core |
+| offset, mV (16 samples a corner) | <= 15 | 3.80 | ff_cold sample 3 | extracted acg and tia_core |
+| power, mW | <= 24 | 11.64 | tt | extracted acg and tia_core |
 | function_tt, bit errors | 0 | 0 | tt | extracted acg and tia_core |
 | function, bit errors | 0 | 0 | every corner | extracted acg and tia_core |
-| pm_fast, deg | >= 45 | 64.96 | ff_cold | extracted acg and tia_core |
-| pm_slow, deg | >= 45 | 123.94 | tt | extracted acg and tia_core |
-| pm_dc, deg | >= 45 | 78.43 | ff_cold | extracted acg and tia_core |
-| pm_acg, deg | >= 45 | 78.91 | ff_cold | extracted acg and tia_core |
-| startup, us | <= 20 | 12.09 | ss_cold | extracted acg and tia_core |
-| model_bw, % | <= 10 | 1.03 | ss_cold | model bench: the model against the chain, both on extracted acg and tia_core |
+| pm_fast, deg | >= 45 | 61.09 | ff_cold | extracted acg and tia_core |
+| pm_slow, deg | >= 45 | 129.19 | ss_cold | extracted acg and tia_core |
+| pm_dc, deg | >= 45 | 77.46 | ff_cold | extracted acg and tia_core |
+| pm_acg, deg | >= 45 | 89.35 | ss_cold | extracted acg and tia_core |
+| startup, us | <= 20 | 12.65 | ss_cold | extracted acg and tia_core |
+| model_bw, % | <= 10 | 1.58 | ss_cold | model bench: the model against the chain, both on extracted acg and tia_core |
 
-The verdict of that run is SIGNOFF PASS, with both planted circuit faults caught (the DC
-loop's polarity fails pm_dc; a dropped digit in the buffer tail's width fails zt_fast at every
-corner). supply_gain is met since the ACG's supply pin (RB and RD) moved to a rail of its own in
-the bias block, 10 ohm and 40 pF of nMOS gate capacitance (doc/failures.md, "Supply gain
-against mismatch"). The two stretch goals, noise 15 pA/rtHz and supply gain 0.03 V/V, are
-missed and gate nothing; their attempts are in doc/failures.md. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF PASS:
-zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole, 4.11
-GHz worst against 3.5; the core's forward gain, 9.40 worst against 6), with a planted crossed
-gate in the core that LVS catches.
+Margin, rows of the project's own in signoff/daulux.toml (the musts gate, the aims are stretch
+rows and gate nothing; design review R18):
 
-Fast-range peaking is at most 2.7 dB at the corners. At the crossings of the specification's
-ranges (doc/crossings.md, from `make crossings`) every row is met; zt_fast has 0.35 dB of margin
-at ss, 85 C with bcs passives, and peaking reaches 3.3 dB at the cold, high-supply crossings.
-The operating-point review (`make review-op`, schematic) finds no MOS below its VDSAT at ss_cold
-or ff_cold; the four that stay short of a 50 mV margin are listed with their reasons in
-doc/design_review.rst (R6), with the other review findings and the extracted wiring against
-the schematic's estimates (C3). The design failures met so far are in doc/failures.md. The
-input overload, 0.40 to 0.50 mA pp before the overload mode (design review C5), is now past
-2.5 mA pp on the schematic: see "Overload mode" below.
+| row | limit | worst | where |
+|---|---|---|---|
+| bw_fast_margin, GHz | >= 1.84 (5% over 1.75) | 1.942 | ss_hot |
+| bw_fast_aim, GHz (aim) | >= 1.93 | 1.942, met | ss_hot |
+| peaking_fast_aim, dB (aim) | <= 3 | 1.85, met | ff_cold |
+| zt_fast_aim, zt_slow_aim, dBohm (aims) | >= 61, >= 67 | 63.22, 71.90, met | ff_cold, ss_hot |
+| noise_margin, pA/rtHz | <= 17.5 | 17.15 | ss_hot |
+| supply_gain_margin, V/V | <= 0.05 | 0.0442 | ff_cold sample 6 |
+| power_margin, mW (the overload mode idle) | <= 16 | 11.64 | tt |
+
+The verdict of that run is given below under "Sign-off"; both planted circuit faults are caught
+(the DC loop's polarity fails pm_dc; a dropped digit in the buffer tail's width fails zt_fast).
+The two stretch goals, noise 15 pA/rtHz and supply gain 0.03 V/V, are missed and gate nothing;
+their attempts are in doc/failures.md. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF
+PASS: zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole,
+3.65 GHz worst against 3.5; the core's forward gain at 10 MHz, 9.33 worst against 6), with a
+planted crossed gate in the core that LVS catches.
+
+CROSSINGS_PARAGRAPH
 
 ## Overload mode
 
