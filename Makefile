@@ -91,10 +91,10 @@ records: build
 	signoff sim signoff/daulux.toml model chain --out build/signoff/records
 	python3 -m daulux.records build/signoff/records/spec doc/records.md
 
-# input overload: PRBS7 from the specified 0.2 to 2.5 mA pp in each range at every corner, on 3 cores
+# input overload: PRBS7 from the specified 0.2 to 2.5 mA pp in each range at every corner, on 7 cores
 OVERLOAD_FLAGS ?=
 overload: build
-	python3 -m daulux.overload doc/overload.md -j 3 $(OVERLOAD_FLAGS)
+	python3 -m daulux.overload doc/overload.md -j 7 $(OVERLOAD_FLAGS)
 
 # the datasheet's curves from the make signoff run's data (build/signoff/daulux/spec) and the
 # make overload run's saved output; a missing one fails the target and draws nothing

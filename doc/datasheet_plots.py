@@ -14,6 +14,7 @@ nothing is drawn and the exit status is 1.
 import argparse
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -165,14 +166,15 @@ def eye_traces(path, bit):
 def figure(title, bench, panels=1, caption=None):
     fig, axes = plt.subplots(1, panels, figsize=SIZE, squeeze=False)
     fig.suptitle(title, fontsize=9)
-    fig.text(0.5, 0.015, caption or SOURCE.format(*bench), ha="center", va="bottom",
-             fontsize=6.5, color="0.3")
+    # a long caption (the overload run's netlists) wraps onto a second line
+    fig.text(0.5, 0.008, textwrap.fill(caption or SOURCE.format(*bench), 125), ha="center",
+             va="bottom", fontsize=6.5, color="0.3")
     return fig, list(axes[0])
 
 
 def save(fig, out, name, source=SIGNED):
     path = out / name
-    fig.tight_layout(rect=(0, 0.04, 1, 1), pad=0.6)
+    fig.tight_layout(rect=(0, 0.06, 1, 1), pad=0.6)
     fig.savefig(path, metadata={"Software": "doc/datasheet_plots.py", "Source": source})
     plt.close(fig)
     return path

@@ -205,9 +205,14 @@ figure moved, R18 says so.
        corner. Supply gain (mismatch-free plus 2 sigma): 0.032, 0.023, 0.039, 0.043 V/V at tt,
        ss_hot, ss_cold, ff_cold against the worst of 12 samples 0.034, 0.025, 0.040, 0.045:
        **3 to 7% low**, the common-mode current that the ACG feeds the core, made differential
-       by the core's mismatch, being left out. Sensitivity at a BER of 1e-12 (doc/records.md):
-       fast 19.4 uA pp (-18.6 dBm) worst (ff_cold, tt), slow 8.8 uA pp (-22.0 dBm), the 2
-       sigma offset's term 4.2 uA pp of the fast range's 19.4 at tt.
+       by the core's mismatch, being left out (the revision 3 chain). On this commit's ``make
+       signoff``, with the overload mode's devices in: offset 2 sigma 3.04 to 3.21 mV against
+       a worst sample of 3.63 to 3.80 mV, **15 to 20% low** (the model's pairs leave out the
+       mode's cascode and dump; the difference was not split by a run); supply gain 0.032,
+       0.026, 0.036, 0.043 V/V against 0.034, 0.027, 0.031, 0.044. Sensitivity at a BER of
+       1e-12 (doc/records.md, this commit's ``make records``): fast 19.5 uA pp (-18.6 dBm)
+       worst (ff_cold), slow 8.6 uA pp (-22.1 dBm), the 2 sigma offset's term 4.2 uA pp of the
+       fast range's 19.2 at tt.
    * - C1
      - Crossings of the specification's ranges: transimpedance margin near 1 dB at ss, 85 C,
        bcs passives; fast-range peaking near 5 dB at the cold, high-supply crossings.
@@ -264,7 +269,12 @@ figure moved, R18 says so.
        M1's standing current behind it, so that M1's least current is I0 - 1.5 d + (2k - 1)
        (I_avg - d) / (1 - k) (R14).
      - ``make overload`` (doc/overload.md), four corners, 0.2 to 2.5 mA pp, both ranges.
-     - RESULT_C5
+     - ``make overload`` on this commit (extracted ACG and core): no bit error from 0.2 to 2.5
+       mA pp at any corner in either range, against 0.40 to 0.50 mA pp before the mode; the
+       least eye 207.4 mV (ss_cold, fast, 1.25 mA pp). M1's least current falls to 6 to 12 uA
+       at 0.4 to 0.6 mA pp at ss_hot and ss_cold, where the mode is just engaging: the bits
+       are received (eye 284 mV or more there), but this is the margin that a lower threshold
+       or a faster level would widen.
 
 Revision 4: margin and the overload mode
 ----------------------------------------
@@ -336,12 +346,19 @@ names another run. The mode's rows are the project's own, in signoff/daulux.toml
        integrator's alone. Release: the level integrator (0.5 uA tail, 5 mV/us, crossover
        1.7 to 25.6 kHz against the DC loop's closed-loop corners of 52 to 404 kHz: 10 times
        below them or more except at ff_cold, fast range, 0.25 mA, 5.3 times, where agc_pm
-       reads 69.5 deg), and a down pump, its mirror image, where the DC loop runs out the other
-       way. Start-up: vagc, pu and pd held for about 10 us while the DC loop settles, pd at a
-       threshold under the rail so that it floats up with vagc.
+       reads 69.5 deg), and a down pump, its mirror image at 10 uA, where the DC loop runs out
+       the other way. Start-up: vagc, pu and pd held for about 10 us while the DC loop
+       settles, pd at a threshold under the rail so that it floats up with vagc.
      - transition bench (agc_step_errors, agc_release_errors, agc_attack, each range; the
        aim's at 1 mA); startup_bright (agc_startup); stab_agc (agc_pm).
-     - RESULT_R16
+     - No bit error 20 us after the step to 0.5 mA, nor 15 us after the step back with the
+       specified 200 uA pp, in either range at any corner; attack 0.10 to 0.23 us (agc_attack,
+       at most 1), V(IN) peaking at 1.1 to 2.4 V with the bench's ideal photodiode before the
+       pump acts; 0.11 to 0.74 us after a step to 1 mA. Start-up under 0.5 mA: 10.7 to 13.7 us
+       (agc_startup, at most 50). agc_pm 69.5 deg worst (ff_cold), the loop's gain 19 to 138
+       at 0.1 Hz. Not met, the aim: after the step back from 1 mA the specified pattern errs at
+       ss_hot and ss_cold, and at 1 mA the loop has no gain there (signoff/pending; failure
+       notes "Overload mode: release at 1 mA" and "Overload mode's aim at the slow corners").
    * - R17
      - Nothing sets M1's common-mode current in the mode; a VSS-referenced control against a
        rail-referenced G1 moves M1's share 11% per 10 mV.
@@ -361,8 +378,36 @@ names another run. The mode's rows are the project's own, in signoff/daulux.toml
      - The plan's margin recipe (M1 and MB +10%, bandwidth as sqrt(f1 f_core)) contradicts the
        record: the chain is limited by the core (f1 4.23 GHz against a core pole near 2 GHz).
      - major
-     - RESULT_FIX_R18
+     - M1's current stays at 0.3 mA. Hand analysis, the plan's cascade estimate at T 2.15: A
+       +10% gives about 6.8% of the core's closed-loop pole and f1 +10% 1.6%, so the 5% must
+       (1.84 GHz) takes A about +8% and the 10% aim (1.93 GHz) about +12%, with C_X as it
+       was. Built: the core's tails from a PTAT reference (n UT ln 4 over 9.4 kohm of rppd, 28
+       copies), 1.4 times the cold corners' current at hot, so that A rises at ss_hot without
+       raising the cold corners' peaking; the fast Rf 9 um (about 2.0 kohm with the slow Rf,
+       from 2.2), transimpedance margin traded for bandwidth, and the fast feedback cap 7 fF
+       (from 10 fF; its zero from 7 to 11 GHz) for the peaking. MB's current rises 1.5 times
+       (0.25 to 0.375 mA) with RB at two thirds, so that RB's drop stays near 0.19 V: a
+       departure from "MB stays", whose 19 mV cost came from more current through the same
+       RB; the reason is noise (MB, the sinks and RD carry the largest shares of the input
+       noise, doc/failures.md, "Noise stretch goal missed", and MB's falls as gm_B rises).
      - ac at every corner (bw_fast_margin, bw_fast_aim, peaking_fast_aim), make crossings
        (doc/crossings.md), make review-op at ss_cold and ff_cold, noise_margin,
        supply_gain_margin, power_margin.
-     - RESULT_R18
+     - bw_fast 1.942 GHz at ss_hot (1.785 before), 2.03 to 2.60 at the other corners and 2.06
+       to 2.33 at the crossings (bw_fast_margin 1.84 and the aim 1.93 met); A at 10 MHz 9.98 at
+       ss_hot (7.4 before), 9.37 to 10.48 over the corners; T fast at 10 MHz 2.83 to 3.42 (2.15
+       to 2.93 before); f1 3.94 GHz at ss_hot (4.23 before, the extra sink's drain now on IN).
+       Fast peaking 1.08 to 1.85 dB at the corners and at most 2.31 dB at the crossings (3.3
+       before; aim 3 met); zt_fast 61.18 and zt_slow 69.66 dBohm at the worst crossing (ss,
+       85 C, bcs; aims 61 and 67 met). noise 17.15 pA/rtHz at ss_hot, supply gain 0.0442 V/V,
+       power 11.64 mW at tt with the mode idle (margin rows met; the stretch goals 15 and 0.03
+       missed, their attempts in doc/failures.md). ``make review-op`` (schematic) at ss_cold:
+       M1 279 uA dark, V(IN) 0.218 V (0.256 before: M1's VDS is now 0.198 V behind the mode's
+       cascode, and MB runs 5% over its 0.375 mA ratio; the drop was not split between the
+       two), the input sinks 20 to 23 mV above VDSAT, the core's stage-1 tail 35 to 43 mV, the
+       buffer tail 17 to 24 mV, the DC loop's tail 21 mV; no device of the signal path below
+       VDSAT at ss_cold or ff_cold. Below it are only agc devices idle at a rail by design (the
+       integrator's output with vagc at ground, the comparators' outputs, the servo's tail and
+       load driven hard, vx's bleed with vx at ground, the start-up hold's source once hc has
+       reached the rail, and the integrator's tail at 100 uA at ss_cold, 22 to 24 mV under,
+       its pair driven to one side) and the bias reference's start-up copy.

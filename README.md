@@ -20,9 +20,11 @@ capacitors.
 ```
 
 The ACG's boost (MB and RB per half, MB's gate AC-coupled to the input) multiplies the input
-stage's transconductance by 1 + gm_B R_B, with gm_B R_B from 2.9 (ss_hot) to 3.8 (ff_cold),
+stage's transconductance by 1 + gm_B R_B, with gm_B R_B from 2.6 (ss_hot) to 3.4 (ff_cold),
 which keeps the input pole of the 0.5 pF photodiode far above the band. The DC loop steers the two input sinks differentially, so it
-adds no device at the input and cancels the photodiode's average current.
+adds no device at the input and cancels the photodiode's average current. Beyond the
+specification, an overload mode (the agc block; "Overload mode" below) receives up to 2 mA pp
+with no new pin: an extra sink on IN and a dump behind M1, idle at the specified input.
 
 ## Results
 
@@ -72,7 +74,9 @@ rows and gate nothing; design review R18):
 | supply_gain_margin, V/V | <= 0.05 | 0.0442 | ff_cold sample 6 |
 | power_margin, mW (the overload mode idle) | <= 16 | 11.64 | tt |
 
-The verdict of that run is given below under "Sign-off"; both planted circuit faults are caught
+The verdict of that run for signoff/daulux.toml is SIGNOFF OPEN, not signed off: every locked
+row and every row of the mode's range is met, and what fails, three rows of the overload mode's
+aim, stands in signoff/pending (see "Overload mode"). Both planted circuit faults are caught
 (the DC loop's polarity fails pm_dc; a dropped digit in the buffer tail's width fails zt_fast).
 The two stretch goals, noise 15 pA/rtHz and supply gain 0.03 V/V, are missed and gate nothing;
 their attempts are in doc/failures.md. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF
@@ -80,78 +84,106 @@ PASS: zero DRC errors in the kit's deck, an LVS match, and their own rows (the A
 3.65 GHz worst against 3.5; the core's forward gain at 10 MHz, 9.33 worst against 6), with a
 planted crossed gate in the core that LVS catches.
 
-CROSSINGS_PARAGRAPH
+At the crossings of the specification's ranges (doc/crossings.md, from `make crossings`) every
+row is met, and so is every aim of the margin step: bw_fast 2.06 to 2.33 GHz, zt_fast 61.18
+dBohm and zt_slow 69.66 dBohm at worst (ss, 85 C, bcs passives), fast-range peaking at most 2.31
+dB (ff, -20 C, 1.32 V, wcs passives); the corners' peaking is at most 1.85 dB. The
+operating-point review (`make review-op`, schematic) finds every device of the signal path in
+saturation at ss_cold and ff_cold; the input sinks keep 20 to 23 mV above VDSAT at ss_cold, and
+the agc devices below it are the idle ones held at a rail by design (design review R18). The
+design failures met so far are in doc/failures.md. The input overload, 0.40 to 0.50 mA pp
+before the overload mode (design review C5), is now past 2.5 mA pp: see "Overload mode" below.
 
 ## Overload mode
 
-Beyond the specification, the agc block holds the DC loop's sink difference near 150 uA of
-average photocurrent: above it, an integrator (vagc) turns on an extra sink on IN and a dump
-behind M1, and a pump acts at once when the DC loop runs out. Its rows are the project's own,
-in signoff/daulux.toml, each at every corner. All figures below are **schematic** runs
-(`signoff sim signoff/daulux.toml BENCH --schematic`, acg and tia_core included), since the
-ACG's layout does not yet hold the mode's devices; the rows have not run on extracted layouts.
+Beyond the specification, the agc block (design/agc.sp) receives strong light with no new pin:
+it holds the average photocurrent that the DC loop carries near 150 uA, and turns the excess
+into an extra sink on IN, which takes the average single-sided, and a dump behind M1, which
+raises M1's standing current and sends the part above its dark 0.3 mA to the ACG's rail, so
+that RD's current and X's level stay near their dark values (design review R14 to R17). A level
+integrator sets both; an attack pump acts within a quarter of a microsecond where the DC loop
+runs out, a weaker down pump where it runs out the other way. 1.0 mA pp (0.5 mA of average) is
+the mode's range and 2.0 mA pp its aim. Its rows are the project's own, in
+signoff/daulux.toml, each at every corner; the figures below come from the same `make signoff`
+run as the table above (ACG and core extracted, agc schematic with estimated wire loads).
 
-| row | figure | limit | worst (schematic) | where |
+| row | figure | limit | worst | where |
 |---|---|---|---|---|
-| agc_errors | overload.errors at 1.0 mA pp | 0 | 0 | every corner |
-| agc_eye | overload.eye_mv at 1.0 mA pp | >= 100 mV | 279.0 | ss_hot |
-| agc_in_shift | overload.vin_shift_mv at 1.0 mA pp | <= 150 mV | 104.6 | ss_hot |
-| agc_pm | stab_agc.pm_deg, 0.25 and 0.5 mA DC | >= 45 deg | 56.1 | ss_cold |
-| agc_step_errors | transition.errors_up, step 0.1 to 0.5 mA | 0 | 0 | every corner |
-| agc_release_errors | transition.errors_release, 200 uA pp | 0 | 0 | every corner |
-| agc_attack | transition.attack_us, 0.1 to 0.5 mA | <= 1 us | 5.74, missed | ss_hot |
-| agc_startup | startup_bright.settle_us, 0.5 mA DC | <= 50 us | 14.4 | ff_cold |
-| agc_idle | idle.mode_ua, 100 uA DC, 16 samples | <= 1 uA | 929, missed | tt sample 15 |
-| agc_aim_errors | overload.errors at 2.0 mA pp | 0 | 0 | every corner |
-| agc_aim_eye | overload.eye_mv at 2.0 mA pp | >= 100 mV | 286.5 | ss_hot |
-| agc_aim_pm | stab_agc_aim.pm_deg, 1 mA DC | >= 45 deg | 56.6 | ff_cold |
-| agc_aim_loop_fast, _slow | stab_agc_aim.l0, 1 mA DC | >= 5 | 0.006, missed | ss_hot |
-| agc_aim_step_errors | transition.errors_up, step 0.1 to 1 mA | 0 | 0 | every corner |
-| agc_aim_release_errors | transition.errors_release after 1 mA | 0 | 128, missed | tt, ss_hot, ss_cold |
-| agc_aim_attack | transition.attack_us, 0.1 to 1 mA | <= 1 us | 20, missed | ss_cold |
+| agc_errors | overload.errors, PRBS7 at 1.0 mA pp from the settled point | 0 | 0 | every corner, both ranges |
+| agc_eye | overload.eye_mv at 1.0 mA pp | >= 100 mV | 258.9 | ss_hot |
+| agc_in_shift | overload.vin_shift_mv at 1.0 mA pp | <= 150 mV | 100.5 | ss_hot |
+| agc_pm | stab_agc.pm_deg, 0.25 and 0.5 mA DC | >= 45 deg | 69.5 | ff_cold |
+| agc_step_errors | transition.errors_up, step 0.1 to 0.5 mA, PRBS7 20 us later | 0 | 0 | every corner, each range |
+| agc_release_errors | transition.errors_release, 200 uA pp 15 us after the step back | 0 | 0 | every corner, each range |
+| agc_attack | transition.attack_us, 0.1 to 0.5 mA | <= 1 us | 0.226 | ss_hot |
+| agc_startup | startup_bright.settle_us, 0.5 mA DC | <= 50 us | 13.7 | ss_cold |
+| agc_idle | idle.mode_ua, 100 uA DC, 16 samples | <= 1 uA | 0.0011 | ss_hot sample 13 |
+| agc_idle_cap | idle.c_extra_ff, the extra sink's drain on IN | <= 80 fF | 24.9 | ss_cold |
+| agc_aim_errors | overload.errors at 2.0 mA pp | 0 | 0 | every corner, both ranges |
+| agc_aim_eye | overload.eye_mv at 2.0 mA pp | >= 100 mV | 252.1 | ss_hot |
+| agc_aim_pm | stab_agc_aim.pm_deg, 1 mA DC | >= 45 deg | 73.3 (180, no crossing, at ss_hot and ss_cold) | ff_cold |
+| agc_aim_step_errors | transition.errors_up, step 0.1 to 1 mA | 0 | 0 | every corner, each range |
+| agc_aim_attack | transition.attack_us, 0.1 to 1 mA | <= 1 us | 0.744 | ss_cold |
+| agc_aim_release_errors | transition.errors_release after 1 mA | 0 | 64, missed | ss_hot, ss_cold |
+| agc_aim_loop_fast, _slow | stab_agc_aim.l0, 1 mA DC | >= 5 | 0.014, missed | ss_cold |
 
-The missed rows stand in signoff/pending; their causes are in doc/failures.md ("Overload mode:
-..."). `make overload` (doc/overload.md, schematic) finds no bit error from 0.2 to 2.5 mA pp at
-any corner; IN's shift passes 150 mV at 1.5 mA pp at ss_hot (153.9) and at 2.0 mA pp at tt
-(162.8), and at 2.5 mA pp M1 turns off at the '1' bits at ss_hot and ss_cold. Bench notes:
+Every row of the mode's range (1.0 mA pp) is met. The aim's release and loop rows stand in
+signoff/pending, with three recorded attempts each in doc/failures.md: at ss_hot and ss_cold
+the dump's gate reaches the rail at 1 mA of average, vagc follows it and the mode stops
+regulating, and after the step back the extra sink outlasts the light. The 2 mA pp pattern
+itself is error-free at every corner, from a settled point and 20 us after the step.
+`make overload` (doc/overload.md, same extraction) finds no bit error from 0.2 to 2.5 mA pp at
+any corner in either range, the least eye 207.4 mV (ss_cold, fast, 1.25 mA pp); IN's shift
+from dark passes 150 mV from 1.25 mA pp at ss_hot and at 2.0 mA pp at tt, outside the mode's
+range and its row.
+
+Supply current (overload bench, VDD's average over the counted bits, fast range): 8.2 to 11.5
+mA at 1.0 mA pp and 8.9 to 12.5 mA at 2.0 mA pp over the corners; at tt 10.20 and 11.22 mA
+against 9.70 mA dark (the power row's 11.64 mW), so the mode adds 0.5 and 1.5 mA there. M1's
+least current is 121 to 238 uA at 1.0 mA pp and 272 to 421 uA at 2.0 mA pp; X's common mode
+rises 62 to 113 mV, the DC loop's 75 uA of share through RD (design review R17).
+
+Bench notes:
 
 - overload: M1's current comes from a replica (M1's size, terminals copying the chain's), read
-  through its source, since a device probe fails on the extracted ACG. Against M1's own channel
-  current on the schematic: 247.4 against 247.9 uA (tt, 1 mA pp); -2.0 against 0.02 uA where
-  M1 is off (ss_hot, 2.5 mA pp), the replica's source charging.
-- transition: three runs a range (step up with PRBS7 20 us later, step down with the
-  specified PRBS7 15 us later, step down with no data until vagc falls), 20 ns steps outside
-  the patterns; daulux/transition.py reads the attack, the release (42 to 147 us) and the errors.
+  through its source, since a device probe fails on the extracted ACG; cut off, it reads a few
+  uA below zero, the replica's source charging.
+- transition: one range a run (the rows' at), three transients a run (step up with PRBS7 20 us
+  later, step down with the specified PRBS7 15 us later, step down with no data for 120 us);
+  daulux/transition.py reads the attack (until V(IN) stays within 0.15 V of its value before
+  the step), the release (vagc 90% of the way down; it reads 120, the whole run, at most
+  corners, where the release is slower) and the errors.
 - stab_agc: the loop is cut at vagc's one gate, XMV; the integrator's 10 pF stays on the return
-  side, and the attack path returns to vagc inside the cut. Holding XMV's gate at its operating
-  point and moving it 1 mV moves vagc by 21.5 mV the other way at 0.5 mA, tt, fast: the tool's
-  low-frequency T of 21.50, positive for negative feedback.
-- Wall time a corner on one thread: transition 130 to 151 s for each high level (two rows'
-  levels: about 5 min), overload 1 min an amplitude, idle 1.3 s a run (32 a corner),
-  startup_bright 26 s, stab_agc 9 s, stab_agc_aim 5 s (ss_cold).
+  side, and the pumps return to vagc inside the cut.
+- idle: the extra sink's and the dump's currents from replicas driven by the chain's node
+  voltages, and the extra sink's drain capacitance from a third replica at 1 GHz.
+- Time: `make signoff`'s spec check took 948 s on this machine's 8 threads (doc/failures.md,
+  "A sign-off over its 30 minutes").
 
 ## Model and long records
 
 model/ is a Python model of errors and noise: each range's Zt(s) as a two-pole response
-(Zt0, f0, Q) times the DC loop's high-pass, the buffer's tanh limiting, the input-referred
+(Zt0, f0, Q) times the DC loop's return 1 / (1 + L(s)), whose floor 1 / (1 + L0) leaves that
+share of the average at the output, the buffer's tanh limiting, the input-referred
 noise spectrum, and offset and supply gain as sigmas from each matched pair's sensitivity times
 the kit's mismatch coefficients. The model bench (daulux/modelbench.py, bench "model") fits
 it at each corner from four block runs on the same cells as the chain (benches/model_*.sp: the
 ACG with the photodiode into the core, the core in each range, the buffer into its load, the DC
-loop's path) and compares its fast-range bandwidth with the chain's ac deck: within 1.03% at
-every corner in the run above (model_bw), with Zt within 0.11 dB; its averaged input noise
-reads 13.8 to 16.8 pA/rtHz against the noise bench's 14.0 to 17.2. Its 2 sigma offset is 3.0 to
-3.2 mV against a worst sample of 2.7 mV; its supply gain (2 sigma) 0.023 to 0.043 V/V against
-0.025 to 0.045 V/V (design review R13). `make records` writes the model's PRBS 2^15-1 eyes,
+loop's path) and compares its fast-range bandwidth with the chain's ac deck: within 1.58% at
+every corner in the run above (model_bw), with Zt within 0.08 dB; its averaged input noise
+reads 13.9 to 16.8 pA/rtHz against the noise bench's 14.1 to 17.1. Its 2 sigma offset is 3.0 to
+3.2 mV against a worst sample of 3.8 mV, 15 to 20% low since the overload mode's devices went
+in (design review R13); its supply gain (2 sigma) 0.026 to 0.043 V/V against 0.027 to 0.044
+V/V. `make records` writes the model's PRBS 2^15-1 eyes,
 the droop, the PRBS7 eye against the chain's and the sensitivity at a BER of 1e-12 into
-doc/records.md, all estimates: 19.4 uA pp (-18.6 dBm at 0.7 A/W) in the fast range and 8.8 uA
-pp (-22.0 dBm) in the slow range, worst corner.
+doc/records.md, all estimates: 19.5 uA pp (-18.6 dBm at 0.7 A/W) in the fast range and 8.6 uA
+pp (-22.1 dBm) in the slow range, worst corner.
 
 ## Layout
 
 | block | drawn by | area, um2 | layout |
 |---|---|---|---|
-| acg | layout/acg.tcl | 7790 | doc/acg_layout.png |
+| acg | layout/acg.tcl | 10533 | doc/acg_layout.png |
 | tia_core | layout/tia_core.tcl | 3712 | doc/tia_core_layout.png |
 
 Both are drawn from the kit's device generators: the matched pairs as cross-quads (p n over n p)
@@ -188,7 +220,7 @@ build/signoff/overload/sim.log).
 
 ## Layout of the project
 
-- design/: acg.sp, tia_core.sp, dc_cancel.sp, cml_buffer.sp, bias.sp (one block a file) and
+- design/: acg.sp, tia_core.sp, dc_cancel.sp, cml_buffer.sp, bias.sp, agc.sp (one block a file) and
   daulux.sp, the top, which wires them with estimated wire loads between the blocks.
 - layout/: acg.tcl and tia_core.tcl, one Magic script a drawn block.
 - benches/: one ngspice deck per bench (ac, noise, psrr, eye, offset, power, chain, startup,

@@ -5,97 +5,117 @@ Each bench ran once at each crossing; rows are judged by signoff sim, figures ar
 
 | crossing | bench | row | value | limit | status | netlist |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | ac | zt_fast | 65.49822 dBohm | at least 60 | met | schematic |
-| ss_cold_hv | ac | bw_fast | 2.306683 GHz | at least 1.75 | met | schematic |
-| ss_cold_hv | ac | zt_slow | 74.93726 dBohm | at least 66 | met | schematic |
-| ss_cold_hv | ac | bw_slow | 1.200961 GHz | at least 0.9 | met | schematic |
-| ff_hot_lv | ac | zt_fast | 61.06488 dBohm | at least 60 | met | schematic |
-| ff_hot_lv | ac | bw_fast | 1.967847 GHz | at least 1.75 | met | schematic |
-| ff_hot_lv | ac | zt_slow | 69.00918 dBohm | at least 66 | met | schematic |
-| ff_hot_lv | ac | bw_slow | 1.084033 GHz | at least 0.9 | met | schematic |
-| ss_hot_bcs | ac | zt_fast | 60.35438 dBohm | at least 60 | met | schematic |
-| ss_hot_bcs | ac | bw_fast | 1.847711 GHz | at least 1.75 | met | schematic |
-| ss_hot_bcs | ac | zt_slow | 67.6403 dBohm | at least 66 | met | schematic |
-| ss_hot_bcs | ac | bw_slow | 1.059906 GHz | at least 0.9 | met | schematic |
-| ff_cold_wcs | ac | zt_fast | 65.92778 dBohm | at least 60 | met | schematic |
-| ff_cold_wcs | ac | bw_fast | 2.363208 GHz | at least 1.75 | met | schematic |
-| ff_cold_wcs | ac | zt_slow | 75.72228 dBohm | at least 66 | met | schematic |
-| ff_cold_wcs | ac | bw_slow | 1.201064 GHz | at least 0.9 | met | schematic |
-| ss_cold_hv | offset | offset | 2.684225 mV | at most 15 | met | schematic |
-| ff_hot_lv | offset | offset | 2.645645 mV | at most 15 | met | schematic |
-| ss_hot_bcs | offset | offset | 2.647768 mV | at most 15 | met | schematic |
-| ff_cold_wcs | offset | offset | 2.699226 mV | at most 15 | met | schematic |
-| ss_cold_hv | stab_core | pm_fast | 57.4033 deg | at least 45 | met | schematic |
-| ss_cold_hv | stab_core | pm_slow | 134.506 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_core | pm_fast | 88.6222 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_core | pm_slow | 118.487 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_core | pm_fast | 98.2113 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_core | pm_slow | 117.228 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_core | pm_fast | 55.9859 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_core | pm_slow | 128.219 deg | at least 45 | met | schematic |
-| ss_cold_hv | stab_dc | pm_dc | 76.2991 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_dc | pm_dc | 86.6701 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_dc | pm_dc | 88.4678 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_dc | pm_dc | 74.4196 deg | at least 45 | met | schematic |
-| ss_cold_hv | stab_acg | pm_acg | 73.5298 deg | at least 45 | met | schematic |
-| ff_hot_lv | stab_acg | pm_acg | 96.1247 deg | at least 45 | met | schematic |
-| ss_hot_bcs | stab_acg | pm_acg | 99.6017 deg | at least 45 | met | schematic |
-| ff_cold_wcs | stab_acg | pm_acg | 73.4908 deg | at least 45 | met | schematic |
-| ss_cold_hv | startup | startup | 8.2459 us | at most 20 | met | schematic |
-| ff_hot_lv | startup | startup | 6.1655 us | at most 20 | met | schematic |
-| ss_hot_bcs | startup | startup | 4.9722 us | at most 20 | met | schematic |
-| ff_cold_wcs | startup | startup | 7.8668 us | at most 20 | met | schematic |
+| ss_cold_hv | ac | zt_fast | 64.85874 dBohm | at least 60 | met | schematic |
+| ss_cold_hv | ac | bw_fast | 2.294605 GHz | at least 1.75 | met | schematic |
+| ss_cold_hv | ac | zt_slow | 74.69662 dBohm | at least 66 | met | schematic |
+| ss_cold_hv | ac | bw_slow | 1.08392 GHz | at least 0.9 | met | schematic |
+| ss_cold_hv | ac | bw_fast_margin | 2.294605 GHz | at least 1.84 | met | schematic |
+| ss_cold_hv | ac | bw_fast_aim | 2.294605 GHz | at least 1.93 | met | schematic |
+| ss_cold_hv | ac | peaking_fast_aim | 2.25542 dB | at most 3 | met | schematic |
+| ss_cold_hv | ac | zt_fast_aim | 64.85874 dBohm | at least 61 | met | schematic |
+| ss_cold_hv | ac | zt_slow_aim | 74.69662 dBohm | at least 67 | met | schematic |
+| ff_hot_lv | ac | zt_fast | 61.60195 dBohm | at least 60 | met | schematic |
+| ff_hot_lv | ac | bw_fast | 2.180809 GHz | at least 1.75 | met | schematic |
+| ff_hot_lv | ac | zt_slow | 70.75285 dBohm | at least 66 | met | schematic |
+| ff_hot_lv | ac | bw_slow | 1.113409 GHz | at least 0.9 | met | schematic |
+| ff_hot_lv | ac | bw_fast_margin | 2.180809 GHz | at least 1.84 | met | schematic |
+| ff_hot_lv | ac | bw_fast_aim | 2.180809 GHz | at least 1.93 | met | schematic |
+| ff_hot_lv | ac | peaking_fast_aim | 0.56821 dB | at most 3 | met | schematic |
+| ff_hot_lv | ac | zt_fast_aim | 61.60195 dBohm | at least 61 | met | schematic |
+| ff_hot_lv | ac | zt_slow_aim | 70.75285 dBohm | at least 67 | met | schematic |
+| ss_hot_bcs | ac | zt_fast | 61.18206 dBohm | at least 60 | met | schematic |
+| ss_hot_bcs | ac | bw_fast | 2.057392 GHz | at least 1.75 | met | schematic |
+| ss_hot_bcs | ac | zt_slow | 69.66341 dBohm | at least 66 | met | schematic |
+| ss_hot_bcs | ac | bw_slow | 1.091218 GHz | at least 0.9 | met | schematic |
+| ss_hot_bcs | ac | bw_fast_margin | 2.057392 GHz | at least 1.84 | met | schematic |
+| ss_hot_bcs | ac | bw_fast_aim | 2.057392 GHz | at least 1.93 | met | schematic |
+| ss_hot_bcs | ac | peaking_fast_aim | 0.35762 dB | at most 3 | met | schematic |
+| ss_hot_bcs | ac | zt_fast_aim | 61.18206 dBohm | at least 61 | met | schematic |
+| ss_hot_bcs | ac | zt_slow_aim | 69.66341 dBohm | at least 67 | met | schematic |
+| ff_cold_wcs | ac | zt_fast | 65.21954 dBohm | at least 60 | met | schematic |
+| ff_cold_wcs | ac | bw_fast | 2.325811 GHz | at least 1.75 | met | schematic |
+| ff_cold_wcs | ac | zt_slow | 75.39358 dBohm | at least 66 | met | schematic |
+| ff_cold_wcs | ac | bw_slow | 1.071512 GHz | at least 0.9 | met | schematic |
+| ff_cold_wcs | ac | bw_fast_margin | 2.325811 GHz | at least 1.84 | met | schematic |
+| ff_cold_wcs | ac | bw_fast_aim | 2.325811 GHz | at least 1.93 | met | schematic |
+| ff_cold_wcs | ac | peaking_fast_aim | 2.30535 dB | at most 3 | met | schematic |
+| ff_cold_wcs | ac | zt_fast_aim | 65.21954 dBohm | at least 61 | met | schematic |
+| ff_cold_wcs | ac | zt_slow_aim | 75.39358 dBohm | at least 67 | met | schematic |
+| ss_cold_hv | offset | offset | 3.627679 mV | at most 15 | met | schematic |
+| ff_hot_lv | offset | offset | 3.670978 mV | at most 15 | met | schematic |
+| ss_hot_bcs | offset | offset | 3.599732 mV | at most 15 | met | schematic |
+| ff_cold_wcs | offset | offset | 3.653721 mV | at most 15 | met | schematic |
+| ss_cold_hv | stab_core | pm_fast | 60.0816 deg | at least 45 | met | schematic |
+| ss_cold_hv | stab_core | pm_slow | 132.767 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_core | pm_fast | 68.7128 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_core | pm_slow | 136.663 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_core | pm_fast | 71.9249 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_core | pm_slow | 136.824 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_core | pm_fast | 59.0921 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_core | pm_slow | 132.177 deg | at least 45 | met | schematic |
+| ss_cold_hv | stab_dc | pm_dc | 76.4091 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_dc | pm_dc | 84.8915 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_dc | pm_dc | 86.6423 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_dc | pm_dc | 74.6078 deg | at least 45 | met | schematic |
+| ss_cold_hv | stab_acg | pm_acg | 82.3238 deg | at least 45 | met | schematic |
+| ff_hot_lv | stab_acg | pm_acg | 111.986 deg | at least 45 | met | schematic |
+| ss_hot_bcs | stab_acg | pm_acg | 116.489 deg | at least 45 | met | schematic |
+| ff_cold_wcs | stab_acg | pm_acg | 81.2758 deg | at least 45 | met | schematic |
+| ss_cold_hv | startup | startup | 8.6372 us | at most 20 | met | schematic |
+| ff_hot_lv | startup | startup | 6.8835 us | at most 20 | met | schematic |
+| ss_hot_bcs | startup | startup | 6.4339 us | at most 20 | met | schematic |
+| ff_cold_wcs | startup | startup | 8.0633 us | at most 20 | met | schematic |
 
 ## ac
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | zt_fast_dbohm 65.498, bw_fast_ghz 2.3067, peaking_fast_db 3.3367, zt_slow_dbohm 74.937, bw_slow_ghz 1.201, peaking_slow_db 0.00908 |
-| ff_hot_lv | zt_fast_dbohm 61.065, bw_fast_ghz 1.9678, peaking_fast_db 1.1563, zt_slow_dbohm 69.009, bw_slow_ghz 1.084, peaking_slow_db -3e-05 |
-| ss_hot_bcs | zt_fast_dbohm 60.354, bw_fast_ghz 1.8477, peaking_fast_db 0.91485, zt_slow_dbohm 67.64, bw_slow_ghz 1.0599, peaking_slow_db -3e-05 |
-| ff_cold_wcs | zt_fast_dbohm 65.928, bw_fast_ghz 2.3632, peaking_fast_db 3.3297, zt_slow_dbohm 75.722, bw_slow_ghz 1.2011, peaking_slow_db 0.01594 |
+| ss_cold_hv | zt_fast_dbohm 64.859, bw_fast_ghz 2.2946, peaking_fast_db 2.2554, zt_slow_dbohm 74.697, bw_slow_ghz 1.0839, peaking_slow_db -4e-05 |
+| ff_hot_lv | zt_fast_dbohm 61.602, bw_fast_ghz 2.1808, peaking_fast_db 0.56821, zt_slow_dbohm 70.753, bw_slow_ghz 1.1134, peaking_slow_db -4e-05 |
+| ss_hot_bcs | zt_fast_dbohm 61.182, bw_fast_ghz 2.0574, peaking_fast_db 0.35762, zt_slow_dbohm 69.663, bw_slow_ghz 1.0912, peaking_slow_db -3e-05 |
+| ff_cold_wcs | zt_fast_dbohm 65.22, bw_fast_ghz 2.3258, peaking_fast_db 2.3053, zt_slow_dbohm 75.394, bw_slow_ghz 1.0715, peaking_slow_db -4e-05 |
 
 ## offset
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | vos_fast_mv 0.044163..2.5068, vos_slow_mv 0.0020978..2.6842, vos_mv 0.044163..2.6842 |
-| ff_hot_lv | vos_fast_mv 0.18704..2.6456, vos_slow_mv 0.084121..2.5237, vos_mv 0.18704..2.6456 |
-| ss_hot_bcs | vos_fast_mv 0.096383..2.6478, vos_slow_mv 0.10132..2.5466, vos_mv 0.18189..2.6478 |
-| ff_cold_wcs | vos_fast_mv 0.072251..2.5281, vos_slow_mv 0.016874..2.6992, vos_mv 0.092558..2.6992 |
+| ss_cold_hv | vos_fast_mv 0.22345..3.6119, vos_slow_mv 0.117..3.6277, vos_mv 0.22345..3.6277 |
+| ff_hot_lv | vos_fast_mv 0.0067464..3.626, vos_slow_mv 0.067743..3.671, vos_mv 0.067743..3.671 |
+| ss_hot_bcs | vos_fast_mv 0.017765..3.5436, vos_slow_mv 0.054094..3.5997, vos_mv 0.15139..3.5997 |
+| ff_cold_wcs | vos_fast_mv 0.11425..3.6491, vos_slow_mv 0.011026..3.6537, vos_mv 0.11425..3.6537 |
 
 ## stab_core
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | l0_fast 6.0125, pm_fast_deg 57.403, ugf_fast_mhz 1280.4, corner_fast_khz 1070, t10m_fast 3.5778, t10m_fast_deg -1.561, a_t10m_fast 11.705, l0_slow 6.9745, pm_slow_deg 134.51, ugf_slow_mhz 280.19, corner_slow_khz 986.68, t10m_slow 1.1749, t10m_slow_deg -1.7523, a_t10m_slow 12.561, pm_deg 57.403, l0_cm_fast 0.0090687, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.6585e+05, t10m_cm_fast 0.0090499, t10m_cm_fast_deg -197.15, l0_cm_slow 0.0029092, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 46124, t10m_cm_slow 0.0029114, t10m_cm_slow_deg -197.94, pm_cm_deg 180 |
-| ff_hot_lv | l0_fast 2.8695, pm_fast_deg 88.622, ugf_fast_mhz 934.46, corner_fast_khz 630.17, t10m_fast 1.8747, t10m_fast_deg -1.2227, a_t10m_fast 6.2227, l0_slow 3.0345, pm_slow_deg 118.49, ugf_slow_mhz 0.33016, corner_slow_khz 433.96, t10m_slow 0.62289, t10m_slow_deg -1.376, a_t10m_slow 6.662, pm_deg 88.622, l0_cm_fast 0.0051016, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.3128e+05, t10m_cm_fast 0.0052923, t10m_cm_fast_deg -209.25, l0_cm_slow 0.0016163, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 43271, t10m_cm_slow 0.0016936, t10m_cm_slow_deg -211.44, pm_cm_deg 180 |
-| ss_hot_bcs | l0_fast 2.3734, pm_fast_deg 98.211, ugf_fast_mhz 798, corner_fast_khz 600.34, t10m_fast 1.617, t10m_fast_deg -1.2111, a_t10m_fast 5.5956, l0_slow 2.3849, pm_slow_deg 117.23, ugf_slow_mhz 0.25782, corner_slow_khz 343.04, t10m_slow 0.55988, t10m_slow_deg -1.3379, a_t10m_slow 5.9818, pm_deg 98.211, l0_cm_fast 0.0048811, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.0803e+05, t10m_cm_fast 0.0050079, t10m_cm_fast_deg -207.96, l0_cm_slow 0.0016188, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 45017, t10m_cm_slow 0.0016685, t10m_cm_slow_deg -209.93, pm_cm_deg 180 |
-| ff_cold_wcs | l0_fast 6.7141, pm_fast_deg 55.986, ugf_fast_mhz 1330.4, corner_fast_khz 1155.9, t10m_fast 3.8561, t10m_fast_deg -1.5759, a_t10m_fast 12.356, l0_slow 8.0069, pm_slow_deg 128.22, ugf_slow_mhz 320.17, corner_slow_khz 1131.2, t10m_slow 1.2387, t10m_slow_deg -1.7873, a_t10m_slow 13.253, pm_deg 55.986, l0_cm_fast 0.0098767, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.8845e+05, t10m_cm_fast 0.0098617, t10m_cm_fast_deg -196.95, l0_cm_slow 0.003107, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 41887, t10m_cm_slow 0.003113, t10m_cm_slow_deg -197.79, pm_cm_deg 180 |
+| ss_cold_hv | l0_fast 5.6116, pm_fast_deg 60.082, ugf_fast_mhz 1297.5, corner_fast_khz 1051.2, t10m_fast 3.5049, t10m_fast_deg -1.5235, a_t10m_fast 10.9, l0_slow 6.5167, pm_slow_deg 132.77, ugf_slow_mhz 0.66716, corner_slow_khz 920.89, t10m_slow 1.1011, t10m_slow_deg -1.6973, a_t10m_slow 11.753, pm_deg 60.082, l0_cm_fast 0.0085802, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.4388e+05, t10m_cm_fast 0.0086033, t10m_cm_fast_deg -199.46, l0_cm_slow 0.002635, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 44738, t10m_cm_slow 0.0026563, t10m_cm_slow_deg -200.22, pm_cm_deg 180 |
+| ff_hot_lv | l0_fast 4.2039, pm_fast_deg 68.713, ugf_fast_mhz 1390.1, corner_fast_khz 1127, t10m_fast 2.908, t10m_fast_deg -1.2308, a_t10m_fast 9.4567, l0_slow 4.3213, pm_slow_deg 136.66, ugf_slow_mhz 0.55984, corner_slow_khz 618.87, t10m_slow 0.94685, t10m_slow_deg -1.3761, a_t10m_slow 10.095, pm_deg 68.713, l0_cm_fast 0.024397, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 4022.5, t10m_cm_fast 0.024296, t10m_cm_fast_deg -182.82, l0_cm_slow 0.0078019, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 1128, t10m_cm_slow 0.0078363, t10m_cm_slow_deg -182.87, pm_cm_deg 180 |
+| ss_hot_bcs | l0_fast 3.6637, pm_fast_deg 71.925, ugf_fast_mhz 1302.3, corner_fast_khz 1311.1, t10m_fast 2.629, t10m_fast_deg -1.2188, a_t10m_fast 9.0644, l0_slow 3.5754, pm_slow_deg 136.82, ugf_slow_mhz 0.47565, corner_slow_khz 516.05, t10m_slow 0.90771, t10m_slow_deg -1.3407, a_t10m_slow 9.6678, pm_deg 71.925, l0_cm_fast 0.062324, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.8598e+05, t10m_cm_fast 0.062573, t10m_cm_fast_deg -180.31, l0_cm_slow 0.020416, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 62023, t10m_cm_slow 0.020732, t10m_cm_slow_deg -180.38, pm_cm_deg 180 |
+| ff_cold_wcs | l0_fast 6.1242, pm_fast_deg 59.092, ugf_fast_mhz 1323.4, corner_fast_khz 1098.4, t10m_fast 3.6962, t10m_fast_deg -1.5437, a_t10m_fast 11.24, l0_slow 7.3431, pm_slow_deg 132.18, ugf_slow_mhz 0.71357, corner_slow_khz 1036.1, t10m_slow 1.1343, t10m_slow_deg -1.7408, a_t10m_slow 12.115, pm_deg 59.092, l0_cm_fast 0.0089805, pm_cm_fast_deg 180, no_crossing_cm_fast 1, corner_cm_fast_khz 1.5335e+05, t10m_cm_fast 0.0090376, t10m_cm_fast_deg -200.41, l0_cm_slow 0.0027015, pm_cm_slow_deg 180, no_crossing_cm_slow 1, corner_cm_slow_khz 40769, t10m_cm_slow 0.0027359, t10m_cm_slow_deg -201.27, pm_cm_deg 180 |
 
 ## stab_dc
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | l0_fast 20.14, pm_fast_deg 87.98, ugf_fast_mhz 0.10694, corner_fast_khz 106.91, l0_slow 59.513, pm_slow_deg 76.299, ugf_slow_mhz 0.30957, corner_slow_khz 315.91, pm_deg 76.299 |
-| ff_hot_lv | l0_fast 9.3999, pm_fast_deg 93.825, ugf_fast_mhz 0.072499, corner_fast_khz 72.881, l0_slow 23.385, pm_slow_deg 86.67, ugf_slow_mhz 0.18109, corner_slow_khz 181.31, pm_deg 86.67 |
-| ss_hot_bcs | l0_fast 8.2223, pm_fast_deg 95.041, ugf_fast_mhz 0.063265, corner_fast_khz 63.707, l0_slow 18.971, pm_slow_deg 88.468, ugf_slow_mhz 0.14685, corner_slow_khz 146.99, pm_deg 88.468 |
-| ff_cold_wcs | l0_fast 21.613, pm_fast_deg 87.322, ugf_fast_mhz 0.11482, corner_fast_khz 114.78, l0_slow 66.495, pm_slow_deg 74.42, ugf_slow_mhz 0.34321, corner_slow_khz 353.13, pm_deg 74.42 |
+| ss_cold_hv | l0_fast 18.616, pm_fast_deg 88.456, ugf_fast_mhz 0.098557, corner_fast_khz 98.623, l0_slow 57.682, pm_slow_deg 76.409, ugf_slow_mhz 0.29912, corner_slow_khz 305.58, pm_deg 76.409 |
+| ff_hot_lv | l0_fast 9.707, pm_fast_deg 93.445, ugf_fast_mhz 0.074782, corner_fast_khz 75.206, l0_slow 27.673, pm_slow_deg 84.891, ugf_slow_mhz 0.21391, corner_slow_khz 215.03, pm_deg 84.891 |
+| ss_hot_bcs | l0_fast 8.7658, pm_fast_deg 94.397, ugf_fast_mhz 0.067329, corner_fast_khz 67.748, l0_slow 23.222, pm_slow_deg 86.642, ugf_slow_mhz 0.17913, corner_slow_khz 179.47, pm_deg 86.642 |
+| ff_cold_wcs | l0_fast 19.907, pm_fast_deg 87.837, ugf_fast_mhz 0.10545, corner_fast_khz 105.52, l0_slow 64.095, pm_slow_deg 74.608, ugf_slow_mhz 0.3299, corner_slow_khz 339.75, pm_deg 74.608 |
 
 ## stab_acg
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | l0 0.0054476, pm_deg 73.53, ugf_mhz 1719.6, rd_ohm 1123.3, ird_ua 329.64, gin_ms 20.218, f1_ghz 6.8602, gmb_rb_30m 4.1029 |
-| ff_hot_lv | l0 0.0023823, pm_deg 96.125, ugf_mhz 1160.1, rd_ohm 938.64, ird_ua 327.83, gin_ms 12.569, f1_ghz 4.2645, gmb_rb_30m 2.7142 |
-| ss_hot_bcs | l0 0.0022087, pm_deg 99.602, ugf_mhz 1047.3, rd_ohm 938.64, ird_ua 291.55, gin_ms 11.512, f1_ghz 3.9169, gmb_rb_30m 2.4735 |
-| ff_cold_wcs | l0 0.0057716, pm_deg 73.491, ugf_mhz 1797.7, rd_ohm 1123.3, ird_ua 361.38, gin_ms 21.261, f1_ghz 7.1852, gmb_rb_30m 4.4184 |
+| ss_cold_hv | l0 0.0048632, pm_deg 82.324, ugf_mhz 1935.5, rd_ohm 1123.3, ird_ua 309.65, gin_ms 20.158, f1_ghz 6.5763, gmb_rb_30m 3.728 |
+| ff_hot_lv | l0 0.002062, pm_deg 111.99, ugf_mhz 1049, rd_ohm 938.64, ird_ua 340.79, gin_ms 12.14, f1_ghz 3.7549, gmb_rb_30m 2.4515 |
+| ss_hot_bcs | l0 0.0019151, pm_deg 116.49, ugf_mhz 914.25, rd_ohm 938.64, ird_ua 299.5, gin_ms 11.132, f1_ghz 3.4074, gmb_rb_30m 2.2539 |
+| ff_cold_wcs | l0 0.0051355, pm_deg 81.276, ugf_mhz 2043.3, rd_ohm 1123.3, ird_ua 338.81, gin_ms 21.354, f1_ghz 6.9443, gmb_rb_30m 3.9756 |
 
 ## startup
 
 | crossing | figures |
 |---|---|
-| ss_cold_hv | settle_fast_us 5.9721, settle_slow_us 8.2459, settle_us 8.2459 |
-| ff_hot_lv | settle_fast_us 6.1655, settle_slow_us 5.9719, settle_us 6.1655 |
-| ss_hot_bcs | settle_fast_us 4.8427, settle_slow_us 4.9722, settle_us 4.9722 |
-| ff_cold_wcs | settle_fast_us 7.2662, settle_slow_us 7.8668, settle_us 7.8668 |
+| ss_cold_hv | settle_fast_us 6.0713, settle_slow_us 8.6372, settle_us 8.6372 |
+| ff_hot_lv | settle_fast_us 6.8835, settle_slow_us 6.5177, settle_us 6.8835 |
+| ss_hot_bcs | settle_fast_us 5.2633, settle_slow_us 6.4339, settle_us 6.4339 |
+| ff_cold_wcs | settle_fast_us 7.2567, settle_slow_us 8.0633, settle_us 8.0633 |

@@ -189,6 +189,9 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   masters' degeneration doubled to 60 mV: 15.11 pA/rtHz, bw_fast 1.83 GHz, and the sinks below
   their saturation margin at ss_cold. Neither reaches 15, both cost bandwidth that extraction
   needs, so neither is adopted.
+- Attempt with the margin step (design review R18): MB at 1.5 times its current with RB at two
+  thirds, adopted: 17.15 pA/rtHz at ss_hot on the extracted core with the overload mode's
+  devices in (`make signoff`), against 17.19 before; the goal of 15 is still missed.
 
 ## RD's current read against the wrong rail
 - Seen: after the ACG's supply pin moved to its filtered rail, stab_acg's RD current (ird_ua)
