@@ -342,27 +342,27 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 
 ## Overload mode: attack
 - Seen: benches/transition.sp, first cut (schematic, `signoff sim ... transition --schematic`):
-  after a step of DC photocurrent from 0.1 to 0.5 mA, IN stayed above its band for 2.2 to 5.7
-  us (row agc_attack, limit 1 us), and 3.5 to 16 us after a step to 1 mA. V(IN) peaks at 3.2 to
-  5.0 V with the bench's ideal photodiode while M1 is off; the DC loop's sinks, behind their 25
-  us pole, cannot take the step meanwhile.
+  after a step of DC photocurrent from 0.1 to 0.5 mA, IN stayed above its band for 2.2 to 5.7 us
+  (row agc_attack, limit 1 us), and 3.5 to 16 us after a step to 1 mA. V(IN) peaks at 3.2 to 5.0
+  V with the bench's ideal photodiode while M1 is off; the DC loop's sinks, behind their 25 us
+  pole, cannot take the step meanwhile.
 - Attempts: (1) a pump of 100 uA on the DC loop's pre-filtered output, coupled into vagc by 20
   pF (`signoff run signoff/daulux.toml` before the changes below): 0.11 to 1.20 us, over the
-  limit at ss_cold in both ranges; (2) the attack comparator at 1 : 2 in place of 1 : 3 (a lower built-in
-  offset), tried on copies of the start-up run at four corners: no change, since the pump had
-  run out of range; (3) the causes below removed: 0.10 to 0.94 us at 0.5 mA (`signoff sim
-  signoff/daulux.toml transition ...`, four corners, with the dump replica's offset at 5 uA);
-  with the offset back at 10 uA (`make signoff`), 0.10 to 1.22 us, IN ringing between the
+  limit at ss_cold in both ranges; (2) the attack comparator at 1 : 2 in place of 1 : 3 (a lower
+  built-in offset), tried on copies of the start-up run at four corners: no change, since the
+  pump had run out of range; (3) the causes below removed: 0.10 to 0.94 us at 0.5 mA (`signoff
+  sim signoff/daulux.toml transition ...`, four corners, with the dump replica's offset at 5
+  uA); with the offset back at 10 uA (`make signoff`), 0.10 to 1.22 us, IN ringing between the
   attack's pump and the down pump; (4) the down pump at 10 uA in place of 40: 0.10 to 0.23 us
   (`signoff sim signoff/daulux.toml transition ...`, four corners).
-- Cause: at ss_cold vagc had to reach 0.74 V (fast) and 1.0 V (slow) at 0.5 mA, since the
-  dump's share had drifted to 0.61 to 0.68 ("Overload mode: the dump's share drifting at
-  ss_cold"), while the pump's coupling gives about two thirds of pu's swing; and the start-up
-  hold's pMOS on pd clamped pd at the rail, so that once vagc rose a few hundred mV pd's 20 pF
-  loaded it too.
+- Cause: at ss_cold vagc had to reach 0.74 V (fast) and 1.0 V (slow) at 0.5 mA, since the dump's
+  share had drifted to 0.61 to 0.68 ("Overload mode: the dump's share drifting at ss_cold"),
+  while the pump's coupling gives about two thirds of pu's swing; and the start-up hold's pMOS
+  on pd clamped pd at the rail, so that once vagc rose a few hundred mV pd's 20 pF loaded it
+  too.
 - Cause, last: the pump overshoots vagc (0.65 V against 0.47 V at ss_cold), IN dips, the DC
-  loop's output swings the other way and the down pump, at 40 uA, took vagc back to 0.29 V:
-  two or three cycles before IN stayed in its band.
+  loop's output swings the other way and the down pump, at 40 uA, took vagc back to 0.29 V: two
+  or three cycles before IN stayed in its band.
 - Fix: the dump's share near 0.55 and vagc-to-current at 6 kohm with wider devices, so that vagc
   needs 0.55 to 0.59 V at 0.5 mA at ss_cold; the hold charges pd through an nMOS to a threshold
   under the rail, so that pd floats up with vagc; the down pump at 10 uA, a quarter of the
@@ -375,37 +375,39 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Cause: after the attack, whose pump stops once IN is back in range, the DC loop still carries
   0.1 to 0.3 mA above the level's threshold; the integrator then trims vagc at its slew, 1.2
   mV/us from a 0.12 uA tail, while the pump node's rest diode (10 to 70 nA from a pumped pu,
-  through the 20 pF) pulled vagc back down: at ss_hot vagc stayed near 0.4 V for 100 us
-  against 0.63 V at the operating point. At ss_cold the pump had also run out of range (the
-  attack's note).
+  through the 20 pF) pulled vagc back down: at ss_hot vagc stayed near 0.4 V for 100 us against
+  0.63 V at the operating point. At ss_cold the pump had also run out of range (the attack's
+  note).
 - Attempts (copies of the start-up run with the change in the netlist, then the bench): (1) a
   boost comparator on the level (1 : 2 pair, 0.2 to 0.4 uA into vagc beyond 20 to 28 mV of
-  error): vagc cycled between the boost and the slow integrator (the differential output
-  between 4 and 27 mV from 30 to 99 us at ss_cold) and the operating point at ss_cold fell
-  into a second state (vagc 0.13 V at 0.5 mA); not adopted; (2) the attack comparator at 1 : 2: no change; (3) pd held by an nMOS and pu's
-  rest diode four in series (adopted): 15 to 36 us at tt, ss_cold and ff_cold, ss_hot still
-  ending 16 mV from the operating point; (4) the integrator's tail at 0.5 uA, 5 mV/us
-  (adopted): 13 to 17 us at every corner (`signoff sim signoff/daulux.toml startup_bright`).
+  error): vagc cycled between the boost and the slow integrator (the differential output between
+  4 and 27 mV from 30 to 99 us at ss_cold) and the operating point at ss_cold fell into a second
+  state (vagc 0.13 V at 0.5 mA); not adopted; (2) the attack comparator at 1 : 2: no change; (3)
+  pd held by an nMOS and pu's rest diode four in series (adopted): 15 to 36 us at tt, ss_cold
+  and ff_cold, ss_hot still ending 16 mV from the operating point; (4) the integrator's tail at
+  0.5 uA, 5 mV/us (adopted): 13 to 17 us at every corner (`signoff sim signoff/daulux.toml
+  startup_bright`).
 - Fix: (3) and (4). The integrator's crossover rises with its tail; the loop's phase margin
   stays 69 deg or more (agc_pm). With the dump replica's offset back at 10 uA, ff_cold took 37
   us, through the attack's ringing (the attack's note); with the down pump at 10 uA, 10.7 to
   13.7 us at every corner (`signoff sim signoff/daulux.toml startup_bright`, four corners).
 
 ## Overload mode: the dump's share drifting at ss_cold
-- Seen: at 0.5 mA of DC on IN, slow range, ss_cold, stab_agc read a loop gain of 0.005 at 0.1
-  Hz and no crossing (180 deg, which passes agc_pm for want of a crossing): vagc sat at 1.0 V.
-  An operating point read the extra sink at 1.26 mA and the dump at 0.86 mA, where 0.5 mA of
+- Seen: at 0.5 mA of DC on IN, slow range, ss_cold, stab_agc read a loop gain of 0.005 at 0.1 Hz
+  and no crossing (180 deg, which passes agc_pm for want of a crossing): vagc sat at 1.0 V. An
+  operating point read the extra sink at 1.26 mA and the dump at 0.86 mA, where 0.5 mA of
   average needs about 0.8 mA of extra sink.
-- Cause: KCL at IN with the DC loop balanced gives I_x - I_dump = I_avg - d, so with the dump
-  a share k of the extra sink, I_x = (I_avg - d) / (1 - k). The dump's replica copies the
-  extra sink's gate, not its drain: at ss_cold V(IN) falls to 0.12 V and the extra sink enters
-  triode, so the replica overstates it, the dump grows, M1 carries more, IN falls further.
-  Designed at 0.58, k reached 0.68 (1 / (1 - k) from 2.4 to 3.1), and vagc's range ended at the
-  V-to-I's drain, a pmos threshold under the rail.
-- Fix: k near 0.55 (XNV 4.3 um with 10 uA of offset), which keeps M1's least current
-  I0 - 1.5 d + (2k - 1)(I_avg - d) / (1 - k) near 0.1 mA at 1 mA pp and less sensitive to the
-  drift; vagc-to-current at 6 kohm with twice the widths. With 5 uA of offset the idle dump
-  turned on at 16 of 128 mismatch samples (8 to 25 uA), so the offset stays at 10 uA.
+- Cause: KCL at IN with the DC loop balanced gives I_x - I_dump = I_avg - d, so with the dump a
+  share k of the extra sink, I_x = (I_avg - d) / (1 - k). The dump's replica copies the extra
+  sink's gate, not its drain: at ss_cold V(IN) falls to 0.12 V and the extra sink enters triode,
+  so the replica overstates it, the dump grows, M1 carries more, IN falls further. Designed at
+  0.58, k reached 0.68 (1 / (1 - k) from 2.4 to 3.1), and vagc's range ended at the V-to-I's
+  drain, a pmos threshold under the rail.
+- Fix: k near 0.55 (XNV 4.3 um with 10 uA of offset), which keeps M1's least current I0 - 1.5 d
+  + (2k - 1)(I_avg - d) / (1 - k) at 0.12 to 0.24 mA at 1 mA pp (`make signoff`) and less
+  sensitive to the drift; vagc-to-current at 6 kohm with twice the widths. With 5 uA of offset
+  the idle dump turned on at 16 of 128 mismatch samples (8 to 25 uA), so the offset stays at 10
+  uA.
 
 ## Overload mode: release at 1 mA
 - Seen: 15 us after the step from 1 to 0.1 mA the specified PRBS7 gave 64 errors a range (every
@@ -418,8 +420,8 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   down pump at 10 uA: error-free at tt and ff_cold, 64 a range at ss_hot, 32 (fast) and 64
   (slow) at ss_cold, where vagc starts from its rail (`signoff sim signoff/daulux.toml
   transition ...`, four corners).
-- Fix: none yet at the slow corners; agc_aim_release_errors stands in signoff/pending. At 0.5
-  mA (the mode's range) the release is error-free at every corner.
+- Fix: none yet at the slow corners; agc_aim_release_errors stands in signoff/pending. At 0.5 mA
+  (the mode's range) the release is error-free at every corner.
 
 ## Overload mode's aim at the slow corners
 - Seen: stab_agc_aim at 1 mA DC reads no crossing (pm 180) at ss_hot and ss_cold, with a loop
@@ -429,38 +431,38 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   ss_cold its gate, driven by the servo's pmos, reaches the rail (1.067 V on 1.08 V), and at a
   VGS of 0.62 V the 120 um dump carries 0.84 mA. The servo then saturates and vagc follows the
   integrator to its rail.
-- Attempts: (1) first cut: vagc 1.03 to 1.06 V; (2) vagc-to-current 6 kohm and the share
-  lowered to 0.43 to 0.52 (operating points at 1 mA): vagc still 1.03 to 1.06 V at ss_hot and
-  ss_cold; (3) 6 kohm with twice the V-to-I's widths and the share near 0.55 (`signoff sim
+- Attempts: (1) first cut: vagc 1.03 to 1.06 V; (2) vagc-to-current 6 kohm and the share lowered
+  to 0.43 to 0.52 (operating points at 1 mA): vagc still 1.03 to 1.06 V at ss_hot and ss_cold;
+  (3) 6 kohm with twice the V-to-I's widths and the share near 0.55 (`signoff sim
   signoff/daulux.toml stab_agc_aim`, four corners): vagc 1.01 to 1.04 V, loop gain 0.014 to
   0.019. The dump, not vagc's range, is the limit.
-- Fix: none yet: the dump needs about 1.5 times its width (the ACG's layout) or a gate above
-  the rail. agc_aim_loop_fast and agc_aim_loop_slow stand in signoff/pending; the 2 mA pp
-  pattern is error-free at every corner, from a settled point and 20 us after the step to 1 mA
-  (once the attack was fixed).
+- Fix: none yet: the dump needs about 1.5 times its width (the ACG's layout) or a gate above the
+  rail. agc_aim_loop_fast and agc_aim_loop_slow stand in signoff/pending; the 2 mA pp pattern is
+  error-free at every corner, from a settled point and 20 us after the step to 1 mA (once the
+  attack was fixed).
 
 ## Overload mode: idle across mismatch
-- Seen: benches/idle.sp at 100 uA DC on the offset row's 16 samples, first cut: at sample 15
-  the extra sink and the dump carried 460 to 929 uA at every corner, at samples 5 and 13 6 to
-  41 uA (row agc_idle, limit 1 uA).
+- Seen: benches/idle.sp at 100 uA DC on the offset row's 16 samples, first cut: at sample 15 the
+  extra sink and the dump carried 460 to 929 uA at every corner, at samples 5 and 13 6 to 41 uA
+  (row agc_idle, limit 1 uA).
 - Cause: that cut's attack compared the two sink gates, 46 mV apart in the dark at sample 15,
   tt, and its pump drove vagc directly, so the mode took the mismatch for light.
 - Fix: the attack moved onto the DC loop's pre-filtered output through a 1 : 3 pair with its
   pump only coupled into vagc (attack note above), after which no sample engages; which of the
-  changes made between the two runs removed it was not isolated. Later, with the dump
-  replica's offset halved to 5 uA, 16 of 128 runs had 8 to 25 uA of idle dump (the share's
-  note), so the offset stays at 10 uA.
+  changes made between the two runs removed it was not isolated. Later, with the dump replica's
+  offset halved to 5 uA, 16 of 128 runs had 8 to 25 uA of idle dump (the share's note), so the
+  offset stays at 10 uA.
 
 ## A sign-off over its 30 minutes
 - Seen: with the overload mode's rows in, CI ran 1918 s, 1825 s of it in the spec check of
   signoff/daulux.toml, over the 30 minutes that CI is given.
-- Cause: the transition bench ran both ranges, three transients each, in one run a corner
-  and level: eight runs of 10 to 15 min, which signoff queues after the locked rows' benches,
-  so that the last ended near 25 min in. Its patterns, with pulse corners every 20 ps, took
-  most of the time points (14.6k of 16.5k in a step-up run at tt).
+- Cause: the transition bench ran both ranges, three transients each, in one run a corner and
+  level: eight runs of 10 to 15 min, which signoff queues after the locked rows' benches, so
+  that the last ended near 25 min in. Its patterns, with pulse corners every 20 ps, took most of
+  the time points (14.6k of 16.5k in a step-up run at tt).
 - Fix: one range a run (the rows' at = {range = [0, 1]}, so that the two ranges run side by
-  side), pulse corners every 50 ps (fast) or 100 ps (slow), and the run with no data 120 us
-  long at 100 ns steps at most (200 us at 50 ns); the overload bench's slow range at 10 ps
-  steps at most (5 ps). `signoff run signoff/daulux.toml` on this machine (8 threads, while
-  other runs shared it): the spec check in 1282 s, before the last two cuts; the transition
-  runs 130 to 430 s each, 3417 s of the 7700 s that the runs took together.
+  side), pulse corners every 50 ps (fast) or 100 ps (slow), and the run with no data 120 us long
+  at 100 ns steps at most (200 us at 50 ns); the overload bench's slow range at 10 ps steps at
+  most (5 ps). `signoff run signoff/daulux.toml` on this machine (8 threads, while other runs
+  shared it): the spec check in 1282 s, before the last two cuts; the transition runs 130 to 430
+  s each, 3417 s of the 7700 s that the runs took together.
