@@ -57,9 +57,9 @@ XHD vdd hb pd vss sg13_lv_nmos w=2u l=0.13u                   $ and pd a thresho
 * loop's residue, 10 to 25 mV; where the loop runs out, 0.1 to 0.2 V. The comparator is a pair of
 * 1 and 3 units in weak inversion, 31 to 45 mV of built-in offset (n UT ln 3, cold to hot). Its
 * pump charges pu, which couples into vagc through 20 pF (two thirds of a swing of pu), and a
-* diode at a few nA brings pu back over milliseconds while the level integrator takes over. Coupled, the
-* pump is no part of vagc's operating point: driven into vagc, it switched inside the level
-* loop, and ngspice found no operating point with the mode engaged
+* diode at a few nA brings pu back over milliseconds while the level integrator takes over.
+* Coupled, the pump is no part of vagc's operating point: driven into vagc, it switched inside
+* the level loop, and ngspice found no operating point with the mode engaged
 XUA uo fp ut vss sg13_lv_nmos w=4u l=1u
 XUB ub fn ut vss sg13_lv_nmos w=12u l=1u ng=3
 XUT ut vbn vss vss sg13_lv_nmos w=1u l=1u                    $ about 3 uA
