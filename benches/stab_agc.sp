@@ -9,6 +9,18 @@ daulux overload mode's loop gain, both ranges, with the photodiode's DC current 
 .include world.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
+
+* the dump's share k of the extra sink, from replicas of the two devices driven by copies of
+* the chain's nodes (device probes fail on the extracted acg), read through their sources
+exg exg 0 xdut.vx 0 1
+exd exd 0 IN 0 1
+vxs xs 0 dc 0
+xxcopy exd exg xs 0 sg13_lv_nmos w=40u l=0.13u ng=8
+edg edg 0 xdut.vdump 0 1
+edd edd 0 xdut.vda 0 1
+eds ds_drive 0 xdut.xacg.d1p 0 1
+vds ds ds_drive dc 0
+xdcopy edd edg ds 0 sg13_lv_nmos w=120u l=0.13u ng=24
 .op
 .ac dec 40 0.1 10g
 .end

@@ -2,7 +2,7 @@ daulux start-up from a 1 us supply ramp under strong light, both ranges
 * As benches/startup.sp, with 0.5 mA of DC photocurrent on IN from the ramp on: the overload
 * mode must engage during start-up. python3 -m daulux.settle reads the settling time within
 * 15 mV of the final value; the runs last 100 us, so that a start-up slower than the row's
-* 50 us still reads its own time.
+* 50 us still reads its own time. V(IN)'s peak is printed for each range.
 .include world.inc
 .include ../design/daulux.sp
 .param supply_from=0 iin=500u
@@ -15,6 +15,9 @@ op
 wrdata startup_op_fast.txt v(outp) v(outn)
 tran 10n 100u 0 10n uic
 wrdata startup_fast.txt v(outp) v(outn)
+meas tran vin_peak max v(in)
+let vin_peak_fast_mv = 1e3*vin_peak
+print vin_peak_fast_mv
 
 alterparam range=1
 reset
@@ -22,5 +25,8 @@ op
 wrdata startup_op_slow.txt v(outp) v(outn)
 tran 10n 100u 0 10n uic
 wrdata startup_slow.txt v(outp) v(outn)
+meas tran vin_peak max v(in)
+let vin_peak_slow_mv = 1e3*vin_peak
+print vin_peak_slow_mv
 .endc
 .end

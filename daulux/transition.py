@@ -19,8 +19,8 @@ v(outp), v(outn), v(in), i(vm1s), v(xdut.xagc.vagc)).
   from its value at the step to ilow's operating point; the whole run, with a note, if never.
 - vin_min_mv, vin_max_mv, m1_min_ua over each pattern's counted bits as they reach the input;
   vin_peak_mv and m1_least_ua from the step up until the pattern.
-Each figure per range; errors_up, errors_release, attack_us and release_us also over the ranges
-read. --range (default: the run's SIGNOFF_RANGE, 0 fast and 1 slow, as the rows' at sets it;
+Each figure per range; errors_up, errors_release, attack_us, release_us and vin_peak_mv also over
+the ranges read. --range (default: the run's SIGNOFF_RANGE, 0 fast and 1 slow, as the rows' at sets it;
 both where it is not set) names the range that the run simulated.
 A missing or garbled file, or a failed operating point in run.log, exits 1 with 'Error: ...'.
 """
@@ -209,6 +209,7 @@ def lines(results):
                                   for key in ("errors_up", "errors_release")))))
     for key in ("attack_us", "release_us"):
         out.append((key, f"{max(figures[key] for figures in results.values()):.4f}"))
+    out.append(("vin_peak_mv", f"{max(figures['vin_peak_mv'] for figures in results.values()):.3f}"))
     return out
 
 

@@ -2,10 +2,11 @@
 * the specified average and turns the excess into the extra sink on IN and the dump behind M1.
 * Level: replicas of the input sinks read at their gates (the difference is the average
 * photocurrent the DC loop carries), against 25 uA (about 150 uA of average at 1/6 scale). A low-gm
-* integrator drives vagc. Attack: the DC loop's pre-filtered output, where the loop runs out,
+* integrator drives vagc. Attack, in two steps: a comparator of IN against the dummy input drives the
+* extra sink's gate within a few ns, and the DC loop's pre-filtered output, where the loop runs out,
 * pumps charge into vagc within 1 us. Release: the integrator's slew, and a pump down where the
 * loop runs out the other way.
-.subckt agc sgp sgn fp fn vx vdump vdn vda vbp vbn vdd vss
+.subckt agc in idum sgp sgn fp fn vx vdump vdn vda vbg vbp vbn vdd vss
 
 * level replicas, one 5 um finger of the sinks with 6 x their degeneration: (0.3 mA + or - d)/6
 XLP err sgp slp vss sg13_lv_nmos w=5u l=0.5u
@@ -102,8 +103,34 @@ XPV2 vx iv vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * extra sink's diode: one 1 um finger against the sink's 40 um
 XND vx vx vss vss sg13_lv_nmos w=1u l=0.13u
-XBX vx vbn vss vss sg13_lv_nmos w=1u l=2u                    $ bleed, about 3 uA: vx held at ground when idle
-XCX vx vss cap_cmim w=26u l=26u                              $ 1 pF: idle, vx stays as quiet as the dummy's grounded gate
+XBX vx vbn vss vss sg13_lv_nmos w=2u l=2u                    $ bleed, about 6 uA: vx held at ground when idle, past the fast attack's leakage
+
+* boost's current eased in the mode: half of vx's diode current out of the 25 uA boost bias line.
+* M1 takes Ipp / 2 + 0.1 mA in the mode, and its VGS rose by 0.1 V at 1 mA of average, so that IN
+* fell to 0.12 V at ss_cold, where the extra sink and the DC loop's sinks went into triode and the
+* replicas that read their gates overstated them: the dump's servo and the level loop then ran
+* vdump and vagc to the rail. With MB's current down, G1 and IN rise together
+XGV vbg vx vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 1/80 of the extra sink: 9 uA of 25 at 0.5 mA of average
+
+* fast attack on IN itself. A step of light lifts IN at 0.2 to 0.7 V/ns once M1 is cut off, and
+* the pump below acts only after 0.2 us, by which time IN had reached 2.4 V (0.5 mA) on the
+* bench's ideal photodiode. A pmos pair compares IN with the dummy input; the dummy side's drain
+* meets a sink of 0.88 of the tail, so fb rises only once that side takes nearly all of it, IN
+* about 0.1 V over IDUM (in the mode IN sits under IDUM, since XGV lifts IDUM with G1n). fb then
+* opens XFN, and XFP drives vx within a ns or two. Idle, fb rests at ground and fq at the rail:
+* with the comparator's output node resting high, or fq left floating, ngspice's gmin stepping
+* failed. vx carries no capacitor of its own: with 1 pF there it
+* rose at 0.1 V/ns. The pair's gates put 5 fF on IN and on IDUM alike. Engaged, the loop through
+* IN cycles at a few ns until the pump and the integrator take the extra sink over, 0.2 to 0.3 us
+* later
+XFT fs vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                   $ pmos unit / 5: 20 uA
+XFA vss in fs vdd sg13_lv_pmos w=4u l=0.26u ng=2              $ 5 uA/um at full: fs stays under the rail at ss_cold
+XFB fb idum fs vdd sg13_lv_pmos w=4u l=0.26u ng=2
+XFK fb vbn vss vss sg13_lv_nmos w=2.8u l=0.5u                 $ 17.5 uA: 0.88 of the tail, about 2.2 n UT of IN over IDUM
+XFN fq fb vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+XFQ fq fq vdd vdd sg13_lv_pmos w=2u l=0.26u
+XFU fq vbp vdd vdd sg13_lv_pmos w=0.5u l=1u                   $ 3 uA: fq at the rail and XFP shut while XFN is off
+XFP vx fq vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2              $ x 4: up to 0.2 mA into vx
 
 * dump: a 1/6 replica of the cascode pair (one cascode finger, a sixth of the dump) carries a
 * copy of the dummy sink (the cascode's current once the DC loop has balanced X) and a copy of

@@ -4,7 +4,7 @@ xacg IN IDUM xp xn sgp sgn vbg vx vdump vdn vcas vda VSS acg
 xcore xp xn yp yn RANGE vbc VDD VSS tia_core
 xbuf yp yn OUTP OUTN vbb VDD VSS cml_buffer
 xdc OUTP OUTN sgp sgn fp fn RANGE vbd vbp VDD VSS dc_cancel
-xagc sgp sgn fp fn vx vdump vdn vda vbp vbd VDD VSS agc
+xagc IN IDUM sgp sgn fp fn vx vdump vdn vda vbg vbp vbd VDD VSS agc
 xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD VSS bias
 
 * wire loads

@@ -193,12 +193,14 @@ def test_post_figures(tmp_path):
 @pytest.mark.parametrize("fast, slow", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
 def test_worst_range_in_either_order(tmp_path, fast, slow):
     write_runs(tmp_path, fast={"tau_attack": fast, "tau_release": 60e-6 * fast / 1e-6,
-                               "vin_held": 2 * fast + 10e-9},
-               slow={"tau_attack": slow, "tau_release": 60e-6 * slow / 1e-6, "vin_held": 2 * slow + 10e-9})
+                               "vin_held": 2 * fast + 10e-9, "vin_peak": 1 + fast / 1e-6},
+               slow={"tau_attack": slow, "tau_release": 60e-6 * slow / 1e-6, "vin_held": 2 * slow + 10e-9,
+                     "vin_peak": 1 + slow / 1e-6})
     done, found = post(tmp_path)
     assert done.returncode == 0, done.stdout
     assert found["attack_us"] == pytest.approx(2.02, abs=1e-6)
     assert found["release_us"] == pytest.approx(60 * math.log(10), abs=0.05)
+    assert found["vin_peak_mv"] == pytest.approx(2000, abs=1e-6)
 
 
 def test_inverted_data_are_all_errors_and_add_up(tmp_path):
