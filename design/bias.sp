@@ -62,12 +62,18 @@ XCG vbg vss cap_cmim w=20u l=20u
 * photodiode and dummy capacitances, which rises with frequency; a mismatch of the halves makes
 * it differential (design review C5). 1.1 mA through 10 ohm costs X and G1 11 mV; in the
 * overload mode the dump's current flows here too.
-XRA vdd vda vss rsil w=40u l=56u                             $ 10 ohm in 1.4 squares of rsil, 40 um wide for the dump's 2 mA (0.1 mA/um)
+XRA1 vdd vda vss rsil w=10u l=56u                            $ 10 ohm in four strips of 5.6 squares, 40 um wide in all for the dump's 2 mA (0.1 mA/um)
+XRA2 vdd vda vss rsil w=10u l=56u
+XRA3 vdd vda vss rsil w=10u l=56u
+XRA4 vdd vda vss rsil w=10u l=56u
 XCA vss vda vss vss sg13_lv_nmos w=800u l=4u ng=80           $ 40 pF at 12.6 fF/um2 in inversion; 4 um fingers keep the channel's RC near 60 ps
 
 * the ACG cascodes' gates: the rail again, filtered at 320 kHz. On the rail itself, d1 followed
 * its ripple and M1's output conductance turned it into current, made differential by M1's
 * mismatch (0.013 V/V of supply gain in the worst samples)
 XRCS vda vcas vss rppd w=0.5u l=192u                         $ 100 kohm; the gates draw no current
-XCCS vcas vss cap_cmim w=58u l=58u                           $ 5 pF; a mos gate's leakage, 0.4 uA at ff_cold, dropped 44 mV across the 100 kohm
+XCCS1 vcas vss cap_cmim w=29u l=29u                          $ 5 pF in four units, at most 30 um a unit; a mos gate's leakage,
+XCCS2 vcas vss cap_cmim w=29u l=29u                          $ 0.4 uA at ff_cold, dropped 44 mV across the 100 kohm
+XCCS3 vcas vss cap_cmim w=29u l=29u
+XCCS4 vcas vss cap_cmim w=29u l=29u
 .ends bias
