@@ -466,3 +466,42 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   most (5 ps). `signoff run signoff/daulux.toml` on this machine (8 threads, while other runs
   shared it): the spec check in 1282 s, before the last two cuts; the transition runs 130 to 430
   s each, 3417 s of the 7700 s that the runs took together.
+
+## Bias drawn: the rsil's own ring too close to its EXTBlock
+- Seen: the kit's deck found EXTB.c (EXTBlock 0.31 from pSD) on all four sides of the rail's
+  rsil, drawn by the generator with its guard ring.
+- Cause: the generator's ring lies 0.23 um from the EXTBlock that it draws around the body.
+- Fix: the rsil drawn without a ring, and a ring of the script's own 0.31 um clear of the
+  EXTBlock.
+
+## Bias drawn: generator cells that fail the deck at small widths
+- Seen: M1.b and M2.b at both ends of the start-up's 0.3 x 50 um pull-down, M2.b in the 1 um
+  start-up kick, M2.d on the heads of the rppd bars.
+- Cause: at w = 0.3 um the generator draws full-length gate contacts and their via strip 0.16
+  and 0.08 um from the drain's and source's contacts; on a 1 um finger full via strips come 0.1
+  um from the gate strips; a 0.5 um rppd head has 0.133 um2 of metal2.
+- Fix: the pull-down with gate contacts over 80% of its length and no via strip on them, the
+  kick with 60% via strips, metal pads of the script's own on the small heads and terminals.
+
+## Bias drawn: vpt shorted to vbp, cascode sources open
+- Seen: the first LVS of bias found one net too few and 34 pmos gates of the core line on vbp.
+- Cause: the first pmos row's gate track ran to column 28 of a 14-finger group, into the second
+  row's; and the cascodes' sources had no via onto the pair's md and vn tracks that pass over them.
+- Fix: the track ends at the group's last column; vias at the cascodes' source columns.
+
+## Bias drawn: 2.7 ohm of metal in the ACG's rail
+- Seen: with wire resistance extracted, the rail from the vdd port to the vda port read 2.6 to
+  2.7 ohm above its rsil's 10 (the plan allows 1), with 2.8 um metal plates along each head.
+- Cause: Magic's resistance extraction ties the rsil's terminal to one end of its 40 um head,
+  0.92 ohm from the head's middle, so the current ran the head's length in the narrow plates.
+- Fix: plates of metal2 to metal4 16 and 20 um wide over the body (1.9 ohm), and the rsil drawn
+  as four 10 um strips in parallel, as the schematic now has it: 0.59 to 0.67 ohm.
+
+## Bias drawn: line currents 3 to 6% high with wire resistance
+- Seen: in bias_block on the extraction with wire resistance, the buffer line carried 4.74 mA
+  at tt against 4.46 on the schematic, the core and DC loop lines 3% more.
+- Cause: single vias (9 ohm each) between each diode's source and the vss strap, and between
+  the pmos rows' sources and the supply, put the diodes' sources mV from the tails'.
+- Fix: via arrays along the diodes' source columns and into the straps, the pmos rows' vdd
+  track 0.8 um wide, a 2 um metal5 riser at the east edge, 4 um straps: 4.62 mA (3.5% high),
+  the core and DC loop lines within 1.1%. What is left is the straps' own drop to the ports.
