@@ -2,7 +2,7 @@
 # - north, where the ACG's rail leaves: the rail's rsil (four 10 um strips turned on their side,
 #   vdd head west, vda head east) and the 40 pF gate cap (four rows of 20 fingers, gates on the
 #   vda head's plate). Each head lies under a plate of metal2 to metal4 that reaches 16 to 20 um
-#   over the body with vias all over, so that the rail's metal adds well under 1 ohm. The rail
+#   over the body with vias all over, so that the rail's metal adds under 1 ohm. The rail
 #   carries up to 3.5 mA (the ACG's 1.1 mA and the dump's 2.5 mA); at the kit's densities for 11
 #   years at 105 C (2 mA/um of metal2 to metal5, 0.4 mA a via, 0.3 mA a contact) it needs 1.75
 #   um of metal, 9 vias and 12 contacts: the plates are 16 and 20 um wide, the heads have 116
