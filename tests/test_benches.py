@@ -20,7 +20,7 @@ FIGURES = {
         for figure, unit in (("vin_dark", "mv"), ("vin_min", "mv"), ("vin_max", "mv"),
                              ("vin_shift", "mv"), ("xcm_dark", "mv"), ("xcm", "mv"),
                              ("xcm_shift", "mv"), ("m1_min", "ua"), ("idd", "ma"))},
-    "startup_bright": set(),
+    "startup_bright": {"vin_peak_fast_mv", "vin_peak_slow_mv"},
     "transition": set(),
     "idle": {"ix_ua", "idump_ua", "mode_ua", "vx_mv", "vagc_mv", "c_extra_ff"},
     "acg_input": {"rd_ohm", "ird_ua", "gin_ms", "f1_ghz", "gmb_rb_30m"},
