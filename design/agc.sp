@@ -104,6 +104,9 @@ XPV2 vx iv vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 * extra sink's diode: one 1 um finger against the sink's 40 um
 XND vx vx vss vss sg13_lv_nmos w=1u l=0.13u
 XBX vx vbn vss vss sg13_lv_nmos w=2u l=2u                    $ bleed, about 6 uA: vx held at ground when idle, past the fast attack's leakage
+XCX vx vss cap_cmim w=13u l=13u                              $ 0.25 pF: with none, the rail reached vx through the pmos drains on it, and
+*                                                              the extra sink's overlap put it on IN, 0.05 V/V of supply gain; 1 pF slowed
+*                                                              the fast attack to 0.1 V/ns
 
 * boost's current eased in the mode: half of vx's diode current out of the 25 uA boost bias line.
 * M1 takes Ipp / 2 + 0.1 mA in the mode, and its VGS rose by 0.1 V at 1 mA of average, so that IN
@@ -119,18 +122,16 @@ XGV vbg vx vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 1/80 of the extr
 * about 0.1 V over IDUM (in the mode IN sits under IDUM, since XGV lifts IDUM with G1n). fb then
 * opens XFN, and XFP drives vx within a ns or two. Idle, fb rests at ground and fq at the rail:
 * with the comparator's output node resting high, or fq left floating, ngspice's gmin stepping
-* failed. vx carries no capacitor of its own: with 1 pF there it
-* rose at 0.1 V/ns. The pair's gates put 5 fF on IN and on IDUM alike. Engaged, the loop through
-* IN cycles at a few ns until the pump and the integrator take the extra sink over, 0.2 to 0.3 us
-* later
+* failed. The pair's gates put 5 fF on IN and on IDUM alike. Engaged, the loop through IN cycles
+* at a few ns until the pump and the integrator take the extra sink over, 0.2 to 0.3 us later
 XFT fs vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                   $ pmos unit / 5: 20 uA
 XFA vss in fs vdd sg13_lv_pmos w=4u l=0.26u ng=2              $ 5 uA/um at full: fs stays under the rail at ss_cold
 XFB fb idum fs vdd sg13_lv_pmos w=4u l=0.26u ng=2
 XFK fb vbn vss vss sg13_lv_nmos w=2.8u l=0.5u                 $ 17.5 uA: 0.88 of the tail, about 2.2 n UT of IN over IDUM
-XFN fq fb vss vss sg13_lv_nmos w=4u l=0.26u ng=2
+XFN fq fb vss vss sg13_lv_nmos w=8u l=0.26u ng=2
 XFQ fq fq vdd vdd sg13_lv_pmos w=2u l=0.26u
 XFU fq vbp vdd vdd sg13_lv_pmos w=0.5u l=1u                   $ 3 uA: fq at the rail and XFP shut while XFN is off
-XFP vx fq vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2              $ x 4: up to 0.2 mA into vx
+XFP vx fq vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4             $ x 8: a few hundred uA into vx
 
 * dump: a 1/6 replica of the cascode pair (one cascode finger, a sixth of the dump) carries a
 * copy of the dummy sink (the cascode's current once the DC loop has balanced X) and a copy of
