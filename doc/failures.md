@@ -466,3 +466,47 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   most (5 ps). `signoff run signoff/daulux.toml` on this machine (8 threads, while other runs
   shared it): the spec check in 1282 s, before the last two cuts; the transition runs 130 to 430
   s each, 3417 s of the 7700 s that the runs took together.
+
+## Buffer loads' heads at their contacts' current
+- Seen: drawing the buffer for a long run of equal bits at ff_cold, where one load carries
+  3.3 mA with the specified 100 ohm across the outputs (5.4 mA with none): the kit's generator
+  puts 11 contacts on a 4 um rppd head, 3.3 mA at the process specification's 0.3 mA a contact.
+- Cause: the loads, rppd 4 um by 3 um, were sized for their resistance alone.
+- Fix: 6 um by 4.63 um, the same resistance within 0.5% at every corner; 17 contacts a head,
+  5.1 mA, and 14 vias a level above it.
+
+## Buffer layout: metal 2 notches at the input climbs
+- Seen: signoff's drc on the first drawing: M2.b at the metal 2 climbs from the pair's gate rows
+  to the input lines, then again when the lines moved out to -+0.42 um.
+- Cause: a climb beside a gate contact leaves a notch under 0.21 um against that contact's
+  metal 2 cap; the far climbs' via pads came within 0.21 um of the other row's caps.
+- Fix: each climb lands on a gate contact, which its 0.3 um metal 2 covers; the climbs' via
+  pads 0.2 um tall, which the via's enclosure allows.
+
+## Buffer tail rows that took one finger width only
+- Seen: the planted fault drops a digit from the tail's width in the layout too (0.71 um
+  fingers); the first drawing's drain and source straps, both inside an 8 um finger, found no
+  via strips there.
+- Cause: drain and source straps shared the finger's height, which a short finger lacks.
+- Fix: drains on a metal 3 strap over the row's strips, sources down by metal 1 to a bus under
+  the row, tied to metal 4 vss bars; the vss strap moved under the ring. The fault's copy now
+  passes LVS (its generator's 0.71 um strips break M2 area rules, which no fault run checks).
+
+## Buffer tail: a metal 1 bus over its current
+- Seen: in the tail's second drawing, from its bars' places: vss bars every 3.5 um but none
+  within 2.6 um of the tail-node bars, which left 17.5 um of a 0.8 um metal 1 bus between two
+  bars, 1.15 mA in it at ff_cold against 0.8 mA.
+- Cause: bars placed on a fixed pitch and dropped where they met the tail-node bars' pads.
+- Fix: bars placed greedily at least 3.5 um apart and clear of those pads, at most 7.7 um
+  apart: 0.5 mA at most in a bus.
+
+## Buffer drawn: the chain's fast bandwidth below its aim
+- Seen: `signoff sim signoff/daulux.toml ac --corner ss_hot` with the buffer extracted:
+  bw_fast 1.904 GHz against 1.942 with its schematic (aim 1.93, margin row 1.84).
+- Cause: the buffer's input capacitance at 1.75 GHz rose from 175 to 199 fF at ss_hot (block
+  bench): the extracted devices, finger by finger, give 14 MHz of the loss (1.928 GHz with the
+  wiring removed from the extraction), the wiring on the inputs 24 MHz (12.5 fF a side, 3 fF of
+  it to the other input, which counts twice, and 3 fF to the own drain, which counts 1.9 times).
+- Fix: partial: the two input lines 0.64 um apart instead of 0.4 and ended past the last
+  climb, 3.15 to 2.09 fF between them; bw_fast 1.907 GHz. The aim stays missed while the
+  buffer is drawn; the margin row holds.
