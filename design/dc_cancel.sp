@@ -9,8 +9,10 @@
 * pre-filter, 1.6 MHz: keeps the data swing off the pair, a decade above the loop's crossing
 XRFP senp fp vss rppd w=0.5u l=96u                         $ 50 kohm
 XRFN senn fn vss rppd w=0.5u l=96u
-XCFP fp vss cap_cmim w=36u l=36u                           $ 2 pF
-XCFN fn vss cap_cmim w=36u l=36u
+XCFP1 fp vss cap_cmim w=25.46u l=25.46u                    $ 2 pF in two units, a 36 um square's area
+XCFP2 fp vss cap_cmim w=25.46u l=25.46u
+XCFN1 fn vss cap_cmim w=25.46u l=25.46u
+XCFN2 fn vss cap_cmim w=25.46u l=25.46u
 
 * pair; OUTP high draws more from dsn and less from dsp, so the p-side master and sink
 * carry more, M1 on the signal half takes more through RD, X falls and OUTP falls back
@@ -52,9 +54,14 @@ XCC vg vdd cap_cmim w=26u l=26u                            $ 1 pF: the common-mo
 * wiring, so it settles fast at power-up.
 XRP dp sgp vss rppd w=0.5u l=2400u                         $ 1.25 Mohm
 XRN dn sgn vss rppd w=0.5u l=2400u
-XCF sgp sgn cap_cmim w=82u l=82u                           $ 10 pF floating
-
-* wire loads inside the block, estimated until it is drawn
-XWDP dp vss cparasitic c=5f
-XWDN dn vss cparasitic c=5f
+* 10 pF floating in eight 29 um units, two anti-parallel halves: sgp and sgn each carry four
+* bottom plates, so that both see the same plate capacitance to the substrate
+XCFA1 sgp sgn cap_cmim w=29u l=29u
+XCFA2 sgp sgn cap_cmim w=29u l=29u
+XCFA3 sgp sgn cap_cmim w=29u l=29u
+XCFA4 sgp sgn cap_cmim w=29u l=29u
+XCFB1 sgn sgp cap_cmim w=29u l=29u
+XCFB2 sgn sgp cap_cmim w=29u l=29u
+XCFB3 sgn sgp cap_cmim w=29u l=29u
+XCFB4 sgn sgp cap_cmim w=29u l=29u
 .ends dc_cancel
