@@ -7,8 +7,12 @@
 .subckt dc_cancel senp senn sgp sgn fp fn range vbn vbp vdd vss
 
 * pre-filter, 1.6 MHz: keeps the data swing off the pair, a decade above the loop's crossing
-XRFP senp fp vss rppd w=0.5u l=96u                         $ 50 kohm
-XRFN senn fn vss rppd w=0.5u l=96u
+XRFP1 senp rfp1 vss rppd w=0.5u l=32u                      $ 50 kohm in three strips, as drawn
+XRFP2 rfp1 rfp2 vss rppd w=0.5u l=32u
+XRFP3 rfp2 fp vss rppd w=0.5u l=32u
+XRFN1 senn rfn1 vss rppd w=0.5u l=32u
+XRFN2 rfn1 rfn2 vss rppd w=0.5u l=32u
+XRFN3 rfn2 fn vss rppd w=0.5u l=32u
 XCFP1 fp vss cap_cmim w=25.46u l=25.46u                    $ 2 pF in two units, a 36 um square's area
 XCFP2 fp vss cap_cmim w=25.46u l=25.46u
 XCFN1 fn vss cap_cmim w=25.46u l=25.46u
@@ -52,8 +56,50 @@ XCC vg vdd cap_cmim w=26u l=26u                            $ 1 pF: the common-mo
 * differential a side): 25 us, 6.4 kHz; closed-loop corner L0 x 6.4 kHz, 400 kHz at the
 * highest L0 (slow range, ff_cold). The common mode sees only the sinks' gates and
 * wiring, so it settles fast at power-up.
-XRP dp sgp vss rppd w=0.5u l=2400u                         $ 1.25 Mohm
-XRN dn sgn vss rppd w=0.5u l=2400u
+* each 1.25 Mohm bar in twenty 120 um strips, as drawn: the rppd model puts a strip's body
+* capacitance at its ends, so the strips spread the bar's 0.2 pF along it, which delays the
+* loop by about 6 deg near its 0.4 MHz crossing (slow range, ff_cold); one 2400 um device
+* would put it all at dp and sgp
+XRP1 dp rp1 vss rppd w=0.5u l=120u                         $ 62.4 kohm a strip
+XRP2 rp1 rp2 vss rppd w=0.5u l=120u
+XRP3 rp2 rp3 vss rppd w=0.5u l=120u
+XRP4 rp3 rp4 vss rppd w=0.5u l=120u
+XRP5 rp4 rp5 vss rppd w=0.5u l=120u
+XRP6 rp5 rp6 vss rppd w=0.5u l=120u
+XRP7 rp6 rp7 vss rppd w=0.5u l=120u
+XRP8 rp7 rp8 vss rppd w=0.5u l=120u
+XRP9 rp8 rp9 vss rppd w=0.5u l=120u
+XRP10 rp9 rp10 vss rppd w=0.5u l=120u
+XRP11 rp10 rp11 vss rppd w=0.5u l=120u
+XRP12 rp11 rp12 vss rppd w=0.5u l=120u
+XRP13 rp12 rp13 vss rppd w=0.5u l=120u
+XRP14 rp13 rp14 vss rppd w=0.5u l=120u
+XRP15 rp14 rp15 vss rppd w=0.5u l=120u
+XRP16 rp15 rp16 vss rppd w=0.5u l=120u
+XRP17 rp16 rp17 vss rppd w=0.5u l=120u
+XRP18 rp17 rp18 vss rppd w=0.5u l=120u
+XRP19 rp18 rp19 vss rppd w=0.5u l=120u
+XRP20 rp19 sgp vss rppd w=0.5u l=120u
+XRN1 dn rn1 vss rppd w=0.5u l=120u
+XRN2 rn1 rn2 vss rppd w=0.5u l=120u
+XRN3 rn2 rn3 vss rppd w=0.5u l=120u
+XRN4 rn3 rn4 vss rppd w=0.5u l=120u
+XRN5 rn4 rn5 vss rppd w=0.5u l=120u
+XRN6 rn5 rn6 vss rppd w=0.5u l=120u
+XRN7 rn6 rn7 vss rppd w=0.5u l=120u
+XRN8 rn7 rn8 vss rppd w=0.5u l=120u
+XRN9 rn8 rn9 vss rppd w=0.5u l=120u
+XRN10 rn9 rn10 vss rppd w=0.5u l=120u
+XRN11 rn10 rn11 vss rppd w=0.5u l=120u
+XRN12 rn11 rn12 vss rppd w=0.5u l=120u
+XRN13 rn12 rn13 vss rppd w=0.5u l=120u
+XRN14 rn13 rn14 vss rppd w=0.5u l=120u
+XRN15 rn14 rn15 vss rppd w=0.5u l=120u
+XRN16 rn15 rn16 vss rppd w=0.5u l=120u
+XRN17 rn16 rn17 vss rppd w=0.5u l=120u
+XRN18 rn17 rn18 vss rppd w=0.5u l=120u
+XRN19 rn18 rn19 vss rppd w=0.5u l=120u
+XRN20 rn19 sgn vss rppd w=0.5u l=120u
 * 10 pF floating in eight 29 um units, two anti-parallel halves: sgp and sgn each carry four
 * bottom plates, so that both see the same plate capacitance to the substrate
 XCFA1 sgp sgn cap_cmim w=29u l=29u

@@ -1,10 +1,10 @@
-# dc_cancel: the DC loop's block, drawn from the kit's device generators. West, the 10 pF
-# floating cap in two anti-parallel columns of four 29 um units, with the two 1.25 Mohm bars
-# under it as interleaved serpentines (p on the even strips, n on the odd). East, the pre-filter
-# caps with their bars under them, and below them three bands: pmos loads and the cm mirror,
-# the pair with its tail, and the cm loop's pair, the masters and the level shift. Matched mos
-# share their guard rings in rows; the pair and the pmos loads are cross-quads with dummies.
-# Wiring: metal3 tracks across, metal4 trunks down, metal5 supply straps north and south.
+# dc_cancel (design/dc_cancel.sp) from the kit's device generators. west, the 10 pF floating
+# cap in two anti-parallel columns of four 29 um units, over the two 1.25 Mohm bars as
+# interleaved serpentines (p on the even strips, n on the odd); east, the pre-filter caps over
+# their bars, and under them three bands: pmos loads with the cm mirror and replica source, the
+# pair with its tail between its rows, then the cm pair, the masters and the level shift.
+# matched mos share guard rings along a row; pair and loads are cross-quads with dummies.
+# metal3 tracks across, metal4 trunks down, metal5 supply straps north and south.
 
 # sizes: mos w is one finger, nf the fingers of one group; rppd strips of w 0.5 um
 set size {
@@ -48,11 +48,12 @@ proc tvia {x y} {
     rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
-# metal3 track at y from x1 to x2, with via2 down at xs
+# metal3 track at y from x1 to x2, with via2 down at xs; a bridge takes both ends down
 proc track {y x1 x2 {xs {}}} {
     hw m3 $y $x1 $x2
     foreach x $xs { via 2 3 $x $y }
 }
+proc bridge {y x1 x2} { track $y $x1 $x2 [list $x1 $x2] }
 # gate stub: metal2 from a gate contact row at yb to a track at yt, on a finger's via, so that
 # it leaves no notch beside the gate row's vias
 proc stub {x yb yt {w 0.4}} { vw m2 $x $yb $yt $w; via 2 3 $x $yt }
@@ -92,9 +93,9 @@ proc row {xc y names} {
     }
     return $xs
 }
-# columns of a group at x: drains (even), sources (odd)
 # the finger next to a group's centre, towards dir
 proc finger {name x dir} { expr {[d $name nf] % 2 ? $x : $x + $dir * [d $name p] / 2.0} }
+# columns of a group at x: drains (even), sources (odd)
 proc cols {name x kind} {
     set out {}
     for {set j [expr {$kind eq "d" ? 0 : 1}]} {$j <= [d $name nf]} {incr j 2} {
@@ -137,7 +138,7 @@ rect m5 0 0 $W 2.0
 rect m5 0 [expr {$H - 2.0}] $W $H
 set ysouth {vbp 3.0 vbn 4.0 dn 5.0 dp 6.0}
 
-# --- west: the floating cap over the bars
+# west: the floating cap over the bars
 set xF 31.5
 set yF 70.0
 put cf $xF $yF
@@ -146,15 +147,12 @@ set ht [head 120 $yF 1]
 set hb [head 120 $yF -1]
 proc rs {i} { strip 40 $i $::xF }
 # joins: p at the heads, n one level further out on metal2 risers
-for {set k 0} {$k < 10} {incr k} {
-    track $ht [rs [expr {4 * $k}]] [rs [expr {4 * $k + 2}]] [list [rs [expr {4 * $k}]] [rs [expr {4 * $k + 2}]]]
-    foreach i [list [expr {4 * $k + 1}] [expr {4 * $k + 3}]] { vw m2 [rs $i] $ht [expr {$ht + 1.0}] 0.3 }
-    track [expr {$ht + 1.0}] [rs [expr {4 * $k + 1}]] [rs [expr {4 * $k + 3}]] [list [rs [expr {4 * $k + 1}]] [rs [expr {4 * $k + 3}]]]
-}
-for {set k 0} {$k < 9} {incr k} {
-    track $hb [rs [expr {4 * $k + 2}]] [rs [expr {4 * $k + 4}]] [list [rs [expr {4 * $k + 2}]] [rs [expr {4 * $k + 4}]]]
-    foreach i [list [expr {4 * $k + 3}] [expr {4 * $k + 5}]] { vw m2 [rs $i] $hb [expr {$hb - 1.0}] 0.3 }
-    track [expr {$hb - 1.0}] [rs [expr {4 * $k + 3}]] [rs [expr {4 * $k + 5}]] [list [rs [expr {4 * $k + 3}]] [rs [expr {4 * $k + 5}]]]
+foreach y [list $ht $hb] side {1 -1} p {0 2} n {1 3} count {10 9} {
+    for {set i 0} {$i < 4 * $count} {incr i 4} {
+        bridge $y [rs [expr {$i + $p}]] [rs [expr {$i + $p + 2}]]
+        foreach j [list [expr {$i + $n}] [expr {$i + $n + 2}]] { vw m2 [rs $j] $y [expr {$y + $side}] 0.3 }
+        bridge [expr {$y + $side}] [rs [expr {$i + $n}]] [rs [expr {$i + $n + 2}]]
+    }
 }
 # ends: dp and dn down to the south channel, sgp and sgn up on metal4 trunks to the north edge
 # and into the bottom plates above them (column 1 is sgp's, column 0 sgn's)
@@ -163,14 +161,14 @@ via 2 3 [rs 0] [dict get $ysouth dp]
 vw m2 [rs 39] $hb [dict get $ysouth dn] 0.3
 via 2 3 [rs 39] [dict get $ysouth dn]
 set ybp [expr {$yF - 15.4}]
-foreach net {sgp sgn} i {38 1} {
+foreach i {38 1} {
     via 2 4 [rs $i] $hb
     vw m4 [rs $i] $hb [expr {$H - 0.2}]
     via 4 5 [rs $i] $ybp
 }
 # top plates: column 0 (sgp) from its north tab down to metal4 and east to sgp's trunk, column 1
 # (sgn) one level higher and west to sgn's
-foreach net {sgp sgn} x [list [expr {$xF - 15.4}] [expr {$xF + 15.4}]] y [list [expr {$H - 5.9}] [expr {$H - 3.9}]] i {38 1} {
+foreach x [list [expr {$xF - 15.4}] [expr {$xF + 15.4}]] y [list [expr {$H - 5.9}] [expr {$H - 3.9}]] i {38 1} {
     rect m6 [expr {$x - 0.82}] [expr {$yF + 61.0}] [expr {$x + 0.82}] $y
     tvia $x $y
     via 4 5 $x $y
@@ -181,7 +179,7 @@ via 1 4 [expr {$xF - 20.38 + 0.34}] 20.0
 vw m4 [expr {$xF - 20.38 + 0.34}] 20.0 1.0
 via 4 5 [expr {$xF - 20.38 + 0.34}] 1.0
 
-# --- east: pre-filter caps (bottom plates vss), their bars under them
+# east: pre-filter caps (bottom plates vss), their bars under them
 set xE 91.0
 set yC [expr {$yF + 61.6 - 27.26}]
 put cfp [expr {$xE - 14}] $yC
@@ -197,10 +195,10 @@ put rf $xE $yR
 proc rf {i} { strip 6 $i $::xE }
 set rt [head 32 $yR 1]
 set rb [head 32 $yR -1]
-track $rb [rf 0] [rf 1] [list [rf 0] [rf 1]]
-track $rb [rf 4] [rf 5] [list [rf 4] [rf 5]]
-track $rt [rf 1] [rf 2] [list [rf 1] [rf 2]]
-track $rt [rf 3] [rf 4] [list [rf 3] [rf 4]]
+bridge $rb [rf 0] [rf 1]
+bridge $rb [rf 4] [rf 5]
+bridge $rt [rf 1] [rf 2]
+bridge $rt [rf 3] [rf 4]
 foreach i {0 5} {
     via 2 4 [rf $i] $rt
     vw m4 [rf $i] $rt [expr {$H - 0.2}]
@@ -226,7 +224,7 @@ foreach i {2 3} y [list $yfp $yfn] x [list [expr {$xE - 14}] [expr {$xE + 14}]] 
 set xt {vdd 62.8 vg 92.2 fp 93.0 fn 93.8 dsn 94.6 dsp 95.4 vbn 96.2 ca 115.2 vref 116.0 vdde 116.8 vbp 118.0}
 proc xt {net} { dict get $::xt $net }
 
-# --- band 1: pmos loads (cross-quad, shared ring line carries vg), cm mirror and replica source
+# band 1: pmos loads (cross-quad, shared ring line carries vg), cm mirror and replica source
 set xP 77.5
 set y1 67.6
 set y2 [expr {$y1 - 2 * 3.05 + 0.92}]
@@ -282,7 +280,7 @@ stub $xr [expr {$yc - [d pr bar]}] [expr {$yc - 3.2}]
 track [expr {$yc - 3.2}] $xr [xt vbp]
 via 3 4 [xt vbp] [expr {$yc - 3.2}]
 
-# --- band 2: the cm cap (vg over vdd), the pair with its tail between its rows
+# band 2: the cm cap (vg over vdd), the pair with its tail between its rows
 set xcc 77.2
 set ycc 42.5
 put cc $xcc $ycc
@@ -335,7 +333,7 @@ foreach x [list $xg0 $xg1] dir {1 -1} { stub [finger ta $x $dir] [expr {$yt - [d
 track $yvb [xt vbn] [finger ta $xg1 -1]
 via 3 4 [xt vbn] $yvb
 
-# --- band 3: cm pair (dp dn against the replica twice, abba) and its tail; masters (diodes)
+# band 3: cm pair (dp dn against the replica twice, abba) and its tail; masters (diodes)
 # with the replica between them over their degeneration; the level shift bars
 set ycm 20.0
 lassign [row 103.51 $ycm {cmd cm cm cm cm cmd}] xd0 xa1 xb1 xb2 xa2 xd1
@@ -433,8 +431,7 @@ via 4 5 [xt vdd] [expr {$H - 1.0}]
 vw m4 [xt vdde] [expr {$yc + 1.0}] [expr {$H - 1.0}] 1.0
 via 4 5 [xt vdde] [expr {$H - 1.0}]
 vw m4 [xt vg] [expr {$ycm + $sc - 0.8}] $yvg
-vw m4 [xt fp] [expr {$yb - [d pa hh] + 0.46 - 1.0}] $yfp
-vw m4 [xt fn] [expr {$yb - [d pa hh] + 0.46}] $yfn
+foreach net {fp fn} y [list $yfp $yfn] { vw m4 [xt $net] [expr {$yb - [d pa hh] + 0.46 - 1.0}] $y }
 vw m4 [xt dsn] [ch dsn] [expr {$y1 - $s2}]
 vw m4 [xt dsp] [ch dsp] [expr {$y1 - $s}]
 vw m4 [xt vbn] [dict get $ysouth vbn] $yvb

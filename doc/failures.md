@@ -466,3 +466,39 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   most (5 ps). `signoff run signoff/daulux.toml` on this machine (8 threads, while other runs
   shared it): the spec check in 1282 s, before the last two cuts; the transition runs 130 to 430
   s each, 3417 s of the 7700 s that the runs took together.
+
+## dc_cancel's drawing: notches beside the gate rows
+- Seen: signoff/dc_cancel.toml's drc on the first cut of layout/dc_cancel.tcl: 72 M2.b (metal2
+  space or notch, 0.21 um) at the gate stubs and the diode jogs, V1.a and V1.b at the dummies'
+  ties, 26 Cnt.b where the cm pair's tail and the replica source shared a guard-ring side with a
+  cell of another height; after the first fix, 4 more M2.b where a gate track's via sat on the
+  ring's line, 0.07 um off the gate row.
+- Cause: a stub on a group's centre column falls between two of the gate row's via1 pads
+  (0.28 um wide, 0.045 um proud of the row), 0.15 um from each. The dummies' columns already
+  carry the generator's via1 strips, and a second via1 overlapped them. A guard ring places its
+  contacts by its cell's own height, so two rings of different heights that share a side put
+  contacts over each other.
+- Fix: gate stubs 0.4 um wide on the via of the finger next to the centre (towards the
+  structure's axis), diode jogs widened over their via; dummies tied from metal2 up; the cm
+  pair's tail and the replica source in rings of their own, each tied on its own supply track.
+
+## dc_cancel's drawing: one finger left open
+- Seen: lvs after the first clean DRC: 11 sg13_lv_nmos in the layout against 10 (parallel ones
+  as one), ct with five channel terminals, and a net with one.
+- Cause: the vg track over the cm loop's replica half ended at XCB2's centre, short of its
+  second drain column; the two fingers of an nf = 2 group have separate drains, so one finger of
+  XCB2 hung on a net of its own.
+- Fix: every drain track runs to its group's last column.
+
+## The 1.25 Mohm bars' own capacitance
+- Seen: stab_dc with the drawn dc_cancel extracted: pm_dc 70.2 deg at ff_cold (slow range)
+  against 77.5 deg with its schematic, 82.4 against 85.7 at ss_hot; L0 and the crossing
+  unchanged (51.2 and 0.39 MHz at ff_cold).
+- Cause: the kit's rppd model puts a bar's body capacitance, about 0.23 pF for 2400 um by
+  0.5 um, at its two ends, where one device has it at dp and sgp and it costs nothing. Drawn as
+  twenty 120 um strips, the same capacitance spreads along the bar; at the 0.4 MHz crossing
+  w R C is 0.7, and the bar's current lags by about 7 deg, the phase of theta / sinh(theta)
+  with theta^2 = j w R C.
+- Fix: the schematic repeats the drawing's strips (and the pre-filter bars' three), so that
+  schematic runs show it: pm_dc 71.5 deg at ff_cold on the schematic. pm_dc keeps 25 deg over
+  its limit; nothing else changed.
