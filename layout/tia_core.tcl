@@ -425,6 +425,22 @@ via 4 5 $xvss $ybot
 vw m4 $xvdd $ytie $ytop
 via 4 5 $xvdd $ytop
 
+# ports at the edges for the macro, on metal 4 beside the axis crossings: the inputs down to
+# the bottom edge from y1 (inp left), the outputs up to the top edge from yo1 (outp right, by
+# the crossing), so that each p port lies on the side opposite its p input; the tails' gate
+# lane (left) and range up to the top edge
+set xport 1.02
+set yedge0 [expr {$ybot - 0.4}]
+set yedge1 [expr {$ytop + 0.4}]
+rect m4 [expr {$xport - 0.1}] $yedge0 [expr {$xport + 0.1}] [expr {$y1 + 0.15}]
+via 3 4 $xport $y1
+rect m4 [expr {$xport - 0.1}] [expr {$yo1 - 0.15}] [expr {$xport + 0.1}] $yedge1
+via 3 4 $xport $yo1
+set both 0
+rect m4 [expr {$xvbn - 0.1}] [expr {$yT2 + ${T2.bar}}] [expr {$xvbn + 0.1}] $yedge1
+rect m4 [expr {$xI - 0.1}] [expr {max($ya, $yb)}] [expr {$xI + 0.1}] $yedge1
+set both 1
+
 # ports and probed nets, labelled on metal
 tag inp m3 $x1 $y1
 tag inn m3 [expr {-$x1}] $y1
