@@ -32,7 +32,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: build test
 
-build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds)
+build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds) build/gds/daulux.gds
 	$(PYTHON) benches/prbs.py build/pwl
 	cmp build/pwl/prbs7_2g5.pwl benches/prbs7_2g5.pwl
 	cmp build/pwl/prbs7_1g25.pwl benches/prbs7_1g25.pwl
@@ -48,6 +48,9 @@ build/gds/%.gds: layout/%.tcl
 	  marker = layout.layer(128, 0); block = layout.layer(111, 0); \
 	  [cell.shapes(block).insert(cell.shapes(marker)) for cell in layout.each_cell()]; layout.write(sys.argv[2])' \
 	  build/layout/$*/$*.gds $@
+
+# the macro reads the leaves' GDS
+build/gds/daulux.gds: $(DRAWN:%=build/gds/%.gds)
 
 # the Python packages that the project imports, in a venv of its own, built when missing
 $(VENV)/stamp: requirements.txt
