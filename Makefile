@@ -1,8 +1,9 @@
 # Daulux: dual-rate ACG transimpedance front end on IHP SG13G2.
 # make signoff  signoff run on each configuration in signoff/ (the main job)
 # make test     the measurement code's tests (pytest)
-# make build    the venv, the PRBS7 pattern files checked against the committed ones, and the
-#               layouts of the drawn blocks in build/gds
+# make build    the venv, the PRBS7 pattern files checked against the committed ones, the
+#               layouts of the drawn blocks and of the macro in build/gds, the macro's two top
+#               netlists' instance lines compared and each leaf's devices counted in the macro
 # make sim BENCH=ac CORNER=tt     one bench at one corner, while designing
 # make crossings                  the shortest benches at the crossings, into doc/crossings.md
 # make layout-png                 doc/acg_layout.png and doc/tia_core_layout.png from the GDS
@@ -36,6 +37,8 @@ build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds) build/gds/daulux.gds
 	$(PYTHON) benches/prbs.py build/pwl
 	cmp build/pwl/prbs7_2g5.pwl benches/prbs7_2g5.pwl
 	cmp build/pwl/prbs7_1g25.pwl benches/prbs7_1g25.pwl
+	$(PYTHON) -m daulux.toplines design/daulux.sp design/daulux_macro.sp
+	$(PYTHON) -m daulux.leafcheck build/gds/daulux.gds $(DRAWN)
 
 # Magic draws each block from the kit's device generators in a fresh folder; its GDS has no
 # EXTBlock on rppd, so the rppd marker (128/0) is copied onto 111/0 for the kit's LVS

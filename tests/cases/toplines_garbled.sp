@@ -1,0 +1,3 @@
+* a top cut short
+.subckt top A B VSS
+xa A n1 VSS blk
