@@ -33,12 +33,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: build test
 
-build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds) build/gds/daulux.gds
+build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds) build/gds/daulux.gds build/lef/daulux.lef
 	$(PYTHON) benches/prbs.py build/pwl
 	cmp build/pwl/prbs7_2g5.pwl benches/prbs7_2g5.pwl
 	cmp build/pwl/prbs7_1g25.pwl benches/prbs7_1g25.pwl
 	$(PYTHON) -m daulux.toplines design/daulux.sp design/daulux_macro.sp
 	$(PYTHON) -m daulux.leafcheck build/gds/daulux.gds $(DRAWN)
+	cmp build/lef/daulux.lef lef/daulux.lef || { echo "lef/daulux.lef differs from the one built"; exit 1; }
 
 # Magic draws each block from the kit's device generators in a fresh folder; its GDS has no
 # EXTBlock on rppd, so the rppd marker (128/0) is copied onto 111/0 for the kit's LVS
@@ -52,8 +53,13 @@ build/gds/%.gds: layout/%.tcl
 	  [cell.shapes(block).insert(cell.shapes(marker)) for cell in layout.each_cell()]; layout.write(sys.argv[2])' \
 	  build/layout/$*/$*.gds $@
 
-# the macro reads the leaves' GDS
+# the macro reads the leaves' GDS; its script writes the LEF too, which must equal the
+# committed lef/daulux.lef
 build/gds/daulux.gds: $(DRAWN:%=build/gds/%.gds)
+
+build/lef/daulux.lef: build/gds/daulux.gds
+	mkdir -p build/lef
+	cp build/layout/daulux/daulux.lef $@
 
 # the Python packages that the project imports, in a venv of its own, built when missing
 $(VENV)/stamp: requirements.txt

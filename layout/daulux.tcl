@@ -337,4 +337,6 @@ foreach name {IN IDUM OUTP OUTN RANGE IBIAS VDD VSS} {
 select top cell
 puts "daulux: [box values]"
 gds write daulux
+# the abstract: each pin on its own metal, the rest of the cell an obstruction on every layer
+lef write daulux -hide
 quit -noprompt
