@@ -11,8 +11,8 @@
 # Every cell a leaf's GDS brings gets its block's name as a prefix, since GDS cell names are
 # global. Wires: horizontal metal3, vertical metal4, but where a leaf's stubs set the layer.
 set A 190.0
-set W 334.0
-set H 409.0
+set W 330.0
+set H 410.0
 set leaves {dc_cancel bias acg tia_core cml_buffer}
 if {[file exists ../../../layout/agc.tcl]} { lappend leaves agc }
 
@@ -68,11 +68,11 @@ load daulux
 # (x, y) of a leaf's own drawing lands at [at LEAF x y]
 set place {
     dc_cancel  {{}                     12.0   6.0}
-    bias       {{}                    140.0  61.0}
-    acg        {{clockwise upsidedown} 26.0 155.9}
-    tia_core   {{clockwise upsidedown} 200.2 161.22}
-    cml_buffer {{upsidedown}          274.5 179.76}
-    agc        {{upsidedown}            4.0 244.0}
+    bias       {{}                    144.0  61.0}
+    acg        {{clockwise upsidedown} 30.0 155.9}
+    tia_core   {{clockwise upsidedown} 204.2 161.22}
+    cml_buffer {{upsidedown}          278.5 179.76}
+    agc        {{upsidedown}            0.0 244.0}
 }
 foreach leaf $leaves {
     lassign [dict get $place $leaf] turn x y
@@ -115,46 +115,48 @@ set xs1 2.0
 set xs2 14.0
 lassign [at acg -12.9 -0.3] - ysa
 lassign [at acg 12.9 -0.3] - ysb
-rect m4 $xs1 [expr {$ysa - 1.0}] 26.0 [expr {$ysa + 1.0}]
+lassign [at acg 0 -0.3] xw
+rect m4 $xs1 [expr {$ysa - 1.0}] $xw [expr {$ysa + 1.0}]
 vias 4 5 [expr {$xs1 + 0.5}] [expr {$ysa - 0.9}] [expr {$xs2 - 0.5}] [expr {$ysa + 0.9}]
-rect m4 24.0 [expr {$ysb - 0.5}] 26.0 [expr {$ysb + 0.5}]
-vias 4 5 24.0 [expr {$ysb - 0.5}] 25.4 [expr {$ysb + 0.5}]
-rect m5 $xs1 [expr {$ysb - 1.0}] 25.4 [expr {$ysb + 1.0}]
+rect m4 [expr {$xw - 2.0}] [expr {$ysb - 0.5}] $xw [expr {$ysb + 0.5}]
+vias 4 5 [expr {$xw - 2.0}] [expr {$ysb - 0.5}] [expr {$xw - 0.6}] [expr {$ysb + 0.5}]
+rect m5 $xs1 [expr {$ysb - 1.0}] [expr {$xw - 0.6}] [expr {$ysb + 1.0}]
 rect m7 $xs1 0 $xs2 [expr {$ysb + 1.5}]
 topstack [expr {$xs1 + 0.5}] [expr {$ysa - 0.9}] [expr {$xs2 - 0.5}] [expr {$ysa + 0.9}]
 topstack [expr {$xs1 + 0.5}] [expr {$ysb - 0.9}] [expr {$xs2 - 0.5}] [expr {$ysb + 0.9}]
 # bias's strap down to the south strap
-foreach x {146.0 180.0 230.0 286.0} { rect m5 $x 8.0 [expr {$x + 4.0}] 61.5 }
+foreach x {150.0 184.0 234.0 290.0} { rect m5 $x 8.0 [expr {$x + 4.0}] 61.5 }
 # the core's ground: its west bar down to a topmetal2 spine over the bias
-set xc1 200.2
-set xc2 208.2
-rect m5 $xc1 152.0 201.0 161.5
+set xc1 204.2
+set xc2 212.2
+rect m5 $xc1 152.0 [expr {$xc1 + 0.8}] 161.5
 rect m5 $xc1 152.0 $xc2 157.0
 topstack [expr {$xc1 + 0.4}] 152.4 [expr {$xc2 - 0.4}] 156.6
 rect m7 $xc1 0 $xc2 157.0
 topstack [expr {$xc1 + 0.4}] 1.0 [expr {$xc2 - 0.4}] 4.6
 # the buffer's ground: its strap (north, the buffer turned) on a spine down the east side
 lassign [at cml_buffer 0 -42.44] - ybv
-set xb1 296.0
-set xb2 304.0
+set xb1 300.0
+set xb2 308.0
 rect m7 $xb1 0 $xb2 $ybv
 topstack [expr {$xb1 + 0.4}] [expr {$ybv - 3.6}] [expr {$xb2 - 0.4}] [expr {$ybv - 0.4}]
 topstack [expr {$xb1 + 0.4}] 1.0 [expr {$xb2 - 0.4}] 4.6
 rect m7 $xc2 0 $xb1 6.0
 rect m7 $xvss 0 $xc1 6.0
-foreach x {150.0 240.0 270.0} { topstack $x 1.0 [expr {$x + 12.0}] 4.6 }
+foreach x {154.0 244.0 262.0} { topstack $x 1.0 [expr {$x + 12.0}] 4.6 }
 
 # VDD: from the east edge along the buffer's strap (south, the buffer turned), the core's
 # east bar joined to it; the south row's straps joined and taken up the east side
 lassign [at cml_buffer 0 10.24] - yvd1
 set yvd2 [expr {$yvd1 + 4.0}]
-rect m5 264.0 $yvd1 $W $yvd2
-rect m5 132.0 140.6 140.5 144.6
-rect m5 292.0 138.6 316.0 142.6
-rect m5 312.0 138.6 316.0 $yvd2
+lassign [at tia_core 0 56.74] xcv
+rect m5 $xcv $yvd1 $W $yvd2
+rect m5 132.0 140.6 144.5 144.6
+rect m5 296.0 138.6 320.0 142.6
+rect m5 316.0 138.6 320.0 $yvd2
 
 # --- the acg's west end: inputs, sink gates, vbg --------------------------------------------
-lassign [at acg -3.2 -0.3] xw yin
+lassign [at acg -3.2 -0.3] - yin
 lassign [at acg 3.2 -0.3] - ydm
 hw m5 $yin 0 $xw
 hw m5 $ydm 0 $xw
@@ -169,7 +171,7 @@ via 3 4 $xdsgn $ysgn
 vw m3 $xdsgn [expr {$ydtop + 0.6}] $ysgn 0.3
 via 3 4 $xdsgn [expr {$ydtop + 0.6}]
 vw m4 $xdsgn [expr {$ydtop - 0.2}] [expr {$ydtop + 0.8}] 0.3
-set xsgp 24.6
+set xsgp 28.5
 hw m4 $ysgp $xsgp $xw
 via 3 4 $xsgp $ysgp
 vw m3 $xsgp $ysg $ysgp 0.3
@@ -179,7 +181,7 @@ vw m4 $xdsgp [expr {$ydtop - 0.2}] $ysg 0.3
 # vbg: down to channel south and east to bias's port
 lassign [at acg 0 -0.3] - yvbg
 lassign [at bias 18.0 81.6] xbvbg ybtop
-set xvbg 23.7
+set xvbg 27.0
 set yvbgh 152.0
 hw m5 $yvbg $xvbg $xw
 via 3 5 $xvbg $yvbg
@@ -194,8 +196,8 @@ lassign [at acg -8.0 154.15] - yvdp
 lassign [at acg 8.0 154.15] - yvdn
 # the rail vda: bias's plate (metal3 and metal4 to its north edge) on into a metal5 plate up
 # the gap between the acg and the core, onto both of the acg's rail trunks
-set xr1 182.0
-set xr2 198.0
+set xr1 [expr {$xe + 1.55}]
+set xr2 [expr {$xr1 + 16.0}]
 rect m4 $xr1 [expr {$ybtop - 0.5}] $xr2 [expr {$ybtop + 4.4}]
 vias 4 5 [expr {$xr1 + 0.2}] [expr {$ybtop + 0.8}] [expr {$xr2 - 0.2}] [expr {$ybtop + 4.2}]
 rect m5 $xr1 [expr {$ybtop + 0.8}] $xr2 [expr {$yvdn + 1.0}]
@@ -206,7 +208,7 @@ foreach y [list $yvdp $yvdn] {
 # vcas from bias's port to the acg's south trunk
 lassign [at acg -11.2 154.15] - yvcas
 lassign [at bias 32.3 81.6] xbvcas
-set xvcas 181.0
+set xvcas [expr {$xe + 0.55}]
 set yvcash 147.0
 vw m4 $xbvcas [expr {$ybtop - 0.2}] $yvcash 0.3
 via 3 4 $xbvcas $yvcash
@@ -272,8 +274,8 @@ lassign [at dc_cancel 88.55 139.0] xsenp
 lassign [at dc_cancel 93.45 139.0] xsenn
 hw m3 $youtp $xbe $W 0.6
 hw m3 $youtn $xbe $W 0.6
-set xon 308.0
-set xop 309.5
+set xon [expr {$xbe + 1.75}]
+set xop [expr {$xbe + 3.25}]
 set yon 150.0
 set yop 151.2
 foreach x [list $xop $xon] y [list $youtp $youtn] yh [list $yop $yon] xs [list $xsenp $xsenn] {
@@ -289,7 +291,7 @@ foreach x [list $xop $xon] y [list $youtp $youtn] yh [list $yop $yon] xs [list $
 lassign [at dc_cancel 60.0 0.3] xdr ydr
 lassign [at tia_core -17.215 57.54] - yrange
 set yrh 4.2
-set xrv 136.0
+set xrv 138.0
 set yru 148.0
 set xru [expr {$xce + 2.3}]
 vw m4 $xdr 0 [expr {$ydr + 0.4}] 0.3
@@ -307,7 +309,7 @@ lassign [at bias 152.5 18.0] xbe2 ybvbd
 lassign [at bias 152.5 28.125] - ybvbp
 lassign [at dc_cancel 0 4.0] xdw ydvbn
 lassign [at dc_cancel 0 3.0] - ydvbp
-foreach yb [list $ybvbd $ybvbp] xv {296.5 298.0} yh {1.5 2.6} xw2 {8.0 9.4} yd [list $ydvbn $ydvbp] {
+foreach yb [list $ybvbd $ybvbp] xv [list [expr {$xbe2 + 4.0}] [expr {$xbe2 + 5.5}]] yh {1.5 2.6} xw2 {8.0 9.4} yd [list $ydvbn $ydvbp] {
     hw m3 $yb $xbe2 $xv 0.3
     via 3 4 $xv $yb
     vw m4 $xv $yh $yb 0.3
@@ -317,6 +319,118 @@ foreach yb [list $ybvbd $ybvbp] xv {296.5 298.0} yh {1.5 2.6} xw2 {8.0 9.4} yd [
     vw m4 $xw2 $yh $yd 0.3
     via 3 4 $xw2 $yd
     hw m3 $yd $xw2 $xdw 0.3
+}
+
+# --- agc, north of the chain, upside down: its ports on its south edge (metal4) face the chain,
+# those on its east edge (metal3) the east channel
+proc aport {lab} {
+    findlabel xagc/$lab
+    lassign [box values] x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+if {"agc" in $leaves} {
+    set ya [lindex [aport in] 1]
+    set yat [expr {$ya + 0.3}]
+    # IN and IDUM: each tap crosses the other input's line once and runs as far, so that the
+    # two see the same wiring
+    foreach lab {in idum} y [list $yin $ydm] {
+        lassign [aport $lab] x
+        vw m4 $x [expr {$yin - 0.2}] $yat 0.3
+        via 4 5 $x $y
+    }
+    # vx: the acg's extra sink gate (p side), west and up the west channel, east on metal5
+    lassign [at acg -9.6 -0.3] - yvx
+    set xvx 17.0
+    set yvxh 238.0
+    lassign [aport vx] xavx
+    hw m5 $yvx $xvx $xw
+    via 3 5 $xvx $yvx
+    vw m3 $xvx $yvx $yvxh 0.3
+    via 3 5 $xvx $yvxh
+    hw m5 $yvxh $xvx $xavx
+    via 4 5 $xavx $yvxh
+    vw m4 $xavx $yvxh $yat 0.3
+    # vbg: the west channel's line on up
+    set yvbga 240.0
+    lassign [aport vbg] xavbg
+    vw m3 $xvbg $yvbg $yvbga 0.3
+    via 3 5 $xvbg $yvbga
+    hw m5 $yvbga $xvbg $xavbg
+    via 4 5 $xavbg $yvbga
+    vw m4 $xavbg $yvbga $yat 0.3
+    # sink gates: on up the west channel, east along the channel north, up the east channel
+    # to agc's east edge; sgn (west) takes the upper track
+    set xe1 [expr {[lindex [aport fp] 0] + 1.0}]
+    foreach net {sgp sgn} xv [list $xsgp $xdsgn] yh {241.0 242.0} xr [list [expr {$xe1 + 2.0}] [expr {$xe1 + 3.0}]] y0 [list $ysgp $ysgn] {
+        lassign [aport $net] - yp
+        vw m3 $xv $y0 $yh 0.3
+        hw m3 $yh $xv $xr 0.3
+        via 3 4 $xr $yh
+        vw m4 $xr $yh $yp 0.3
+        via 3 4 $xr $yp
+        hw m3 $yp [expr {$xe1 - 1.1}] $xr 0.3
+    }
+    # vdump (p side) and vdn from the acg's east end up the gap beside the rail plate and west
+    # along the channel north; vdn's line runs on past its riser as far as vdump's is longer
+    lassign [at acg -9.6 154.15] - yvdump
+    lassign [at acg 9.6 154.15] - yvdnn
+    set lens {}
+    foreach net {vdump vdn} y [list $yvdump $yvdnn] xv [list [expr {$xe + 0.55}] [expr {$xe + 1.15}]] yh {236.0 237.0} {
+        lassign [aport $net] xa
+        hw m5 $y $xe [expr {$xv + 0.2}]
+        via 3 5 $xv $y
+        vw m3 $xv $y $yh 0.3
+        set run($net) [list $xa $xv $yh]
+        lappend lens [expr {$yh - $y + $xv - $xa}]
+    }
+    set extra [expr {[lindex $lens 0] - [lindex $lens 1]}]
+    foreach net {vdump vdn} {
+        lassign $run($net) xa xv yh
+        set xend [expr {$net eq "vdn" ? $xa - $extra : $xa}]
+        hw m3 $yh $xend $xv 0.3
+        via 3 4 $xa $yh
+        vw m4 $xa $yh $yat 0.3
+    }
+    # vda to the replica cascodes: on up from the rail plate, west on a metal5 band
+    lassign [aport vda] xavda
+    set xd1 [expr {$xr1 + 4.0}]
+    set xd2 [expr {$xd1 + 6.0}]
+    rect m5 $xd1 [expr {$yvdn + 0.5}] $xd2 243.5
+    rect m5 [expr {$xavda - 2.0}] 237.5 $xd2 243.5
+    vias 4 5 [expr {$xavda - 0.3}] 241.6 [expr {$xavda + 0.3}] 243.3
+    vw m4 $xavda 241.4 $yat 0.3
+    # fp and fn: out of dc_cancel's east edge, down and east under bias, up the east channel
+    lassign [at dc_cancel 120.0 74.5] xdf yfp
+    lassign [at dc_cancel 120.0 73.5] - yfn
+    foreach net {fp fn} y [list $yfp $yfn] xv {134.0 135.2} yh {40.0 38.6} xr [list $xe1 [expr {$xe1 + 1.0}]] {
+        lassign [aport $net] - yp
+        hw m3 $y $xdf $xv 0.3
+        via 3 4 $xv $y
+        vw m4 $xv $yh $y 0.3
+        via 3 4 $xv $yh
+        hw m3 $yh $xv $xr 0.3
+        via 3 4 $xr $yh
+        vw m4 $xr $yh $yp 0.3
+        via 3 4 $xr $yp
+        hw m3 $yp [expr {$xe1 - 1.1}] $xr 0.3
+    }
+    # the DC loop's tail line and vbp on from bias's east edge to agc's
+    foreach net {vbn vbp} yb [list $ybvbd $ybvbp] xv [list [expr {$xbe2 + 4.0}] [expr {$xbe2 + 5.5}]] xr [list [expr {$xe1 + 4.0}] [expr {$xe1 + 5.0}]] {
+        lassign [aport $net] - yp
+        hw m3 $yb $xv $xr 0.3
+        via 3 4 $xr $yb
+        vw m4 $xr $yb $yp 0.3
+        via 3 4 $xr $yp
+        hw m3 $yp [expr {$xe1 - 1.1}] $xr 0.3
+    }
+    # VDD up the east side to agc's strap (south, agc turned); VSS from its strap (north) on
+    # the buffer's spine
+    lassign [aport vdd] - yavdd
+    rect m5 316.0 $yvd2 320.0 [expr {$ya + 0.5}]
+    lassign [aport vss] - yavss
+    rect m5 $xb1 [expr {$H - 5.6}] $xb2 $H
+    topstack [expr {$xb1 + 0.4}] [expr {$H - 4.4}] [expr {$xb2 - 0.4}] [expr {$H - 0.4}]
+    rect m7 $xb1 $ybv $xb2 $H
 }
 
 # --- pins, labels on metal at the edges, in the schematic's order ---------------------------
