@@ -11,7 +11,7 @@
 # Every cell a leaf's GDS brings gets its block's name as a prefix, since GDS cell names are
 # global. Wires: horizontal metal3, vertical metal4, but where a leaf's stubs set the layer.
 set A 190.0
-set W 330.0
+set W 336.0
 set H 410.0
 set leaves {dc_cancel bias acg tia_core cml_buffer}
 if {[file exists ../../../layout/agc.tcl]} { lappend leaves agc }
@@ -41,6 +41,14 @@ proc topstack {x1 y1 x2 y2} {
     rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
     rect via6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
     rect m7 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+}
+# twins' trims, um, from the review of the extraction (make review-macro): OUTN's and vdn's
+# lines lengthened past their ports; for sgp, sgn, fp and fn a dummy riser past the port, on the
+# p net where the trim is negative
+set trim {OUTN 15.0 vdn -10.0 sgn 70.0 fn 45.0}
+proc stub {net} {
+    set t [dict get $::trim [expr {$net in {sgp sgn} ? "sgn" : "fn"}]]
+    expr {($net in {sgn fn}) == ($t > 0) ? abs($t) + 0.15 : 0.15}
 }
 proc pin {name layer x y} {
     box values [g $x] [g $y] [g $x] [g $y]
@@ -129,10 +137,10 @@ foreach x {150.0 184.0 234.0 290.0} { rect m5 $x 8.0 [expr {$x + 4.0}] 61.5 }
 # the core's ground: its west bar down to a topmetal2 spine over the bias
 set xc1 204.2
 set xc2 212.2
-rect m5 $xc1 152.0 [expr {$xc1 + 0.8}] 161.5
-rect m5 $xc1 152.0 $xc2 157.0
-topstack [expr {$xc1 + 0.4}] 152.4 [expr {$xc2 - 0.4}] 156.6
-rect m7 $xc1 0 $xc2 157.0
+rect m5 $xc1 153.5 [expr {$xc1 + 0.8}] 161.5
+rect m5 $xc1 153.5 $xc2 157.5
+topstack [expr {$xc1 + 0.4}] 153.9 [expr {$xc2 - 0.4}] 157.1
+rect m7 $xc1 0 $xc2 157.5
 topstack [expr {$xc1 + 0.4}] 1.0 [expr {$xc2 - 0.4}] 4.6
 # the buffer's ground: its strap (north, the buffer turned) on a spine down the east side
 lassign [at cml_buffer 0 -42.44] - ybv
@@ -152,8 +160,8 @@ set yvd2 [expr {$yvd1 + 4.0}]
 lassign [at tia_core 0 56.74] xcv
 rect m5 $xcv $yvd1 $W $yvd2
 rect m5 132.0 140.6 144.5 144.6
-rect m5 296.0 138.6 320.0 142.6
-rect m5 316.0 138.6 320.0 $yvd2
+rect m5 296.0 138.6 323.0 142.6
+rect m5 320.0 138.6 323.0 $yvd2
 
 # --- the acg's west end: inputs, sink gates, vbg --------------------------------------------
 lassign [at acg -3.2 -0.3] - yin
@@ -182,7 +190,7 @@ vw m4 $xdsgp [expr {$ydtop - 0.2}] $ysg 0.3
 lassign [at acg 0 -0.3] - yvbg
 lassign [at bias 18.0 81.6] xbvbg ybtop
 set xvbg 27.0
-set yvbgh 152.0
+set yvbgh 154.0
 hw m5 $yvbg $xvbg $xw
 via 3 5 $xvbg $yvbg
 vw m3 $xvbg $yvbgh $yvbg 0.3
@@ -209,7 +217,7 @@ foreach y [list $yvdp $yvdn] {
 lassign [at acg -11.2 154.15] - yvcas
 lassign [at bias 32.3 81.6] xbvcas
 set xvcas [expr {$xe + 0.55}]
-set yvcash 147.0
+set yvcash 145.2
 vw m4 $xbvcas [expr {$ybtop - 0.2}] $yvcash 0.3
 via 3 4 $xbvcas $yvcash
 hw m3 $yvcash $xbvcas $xvcas 0.3
@@ -274,15 +282,17 @@ lassign [at dc_cancel 88.55 139.0] xsenp
 lassign [at dc_cancel 93.45 139.0] xsenn
 hw m3 $youtp $xbe $W 0.6
 hw m3 $youtn $xbe $W 0.6
-set xon [expr {$xbe + 1.75}]
-set xop [expr {$xbe + 3.25}]
-set yon 150.0
-set yop 151.2
+# equal lengths: OUTN's riser 6 um east of OUTP's, as far as its port lies east of OUTP's
+# (4.9 um) and its line starts lower (1.1 um); OUTN's line runs on past its port by its trim
+set xop [expr {$xbe + 0.75}]
+set xon [expr {$xop + 6.0}]
+set yon 149.6
+set yop 150.8
 foreach x [list $xop $xon] y [list $youtp $youtn] yh [list $yop $yon] xs [list $xsenp $xsenn] {
     via 3 4 $x $y
     vw m4 $x $yh $y
     via 3 4 $x $yh
-    hw m3 $yh $xs $x
+    hw m3 $yh [expr {$xs - ($x == $xon ? [dict get $trim OUTN] : 0.0)}] $x
     via 3 4 $xs $yh
     vw m4 $xs [expr {$ydtop - 0.2}] $yh 0.3
 }
@@ -292,7 +302,7 @@ lassign [at dc_cancel 60.0 0.3] xdr ydr
 lassign [at tia_core -17.215 57.54] - yrange
 set yrh 4.2
 set xrv 138.0
-set yru 148.0
+set yru 146.6
 set xru [expr {$xce + 2.3}]
 vw m4 $xdr 0 [expr {$ydr + 0.4}] 0.3
 hw m4 $yrh $xdr $xrv 0.3
@@ -360,15 +370,17 @@ if {"agc" in $leaves} {
     vw m4 $xavbg $yvbga $yat 0.3
     # sink gates: on up the west channel, east along the channel north, up the east channel
     # to agc's east edge; sgn (west) takes the upper track
-    set xe1 [expr {[lindex [aport fp] 0] + 1.0}]
-    foreach net {sgp sgn} xv [list $xsgp $xdsgn] yh {241.0 242.0} xr [list [expr {$xe1 + 2.0}] [expr {$xe1 + 3.0}]] y0 [list $ysgp $ysgn] {
+    # the east channel's risers, 2 um apart: fp fn sgp sgn vbn vbp
+    set xe0 [expr {[lindex [aport fp] 0] - 0.1}]
+    proc riser {k} { expr {$::xe0 + 1.6 + 2.0 * $k} }
+    foreach net {sgp sgn} xv [list $xsgp $xdsgn] yh {241.0 242.0} xr [list [riser 2] [riser 3]] y0 [list $ysgp $ysgn] {
         lassign [aport $net] - yp
         vw m3 $xv $y0 $yh 0.3
         hw m3 $yh $xv $xr 0.3
         via 3 4 $xr $yh
-        vw m4 $xr $yh $yp 0.3
+        vw m4 $xr $yh [expr {$yp + [stub $net]}] 0.3
         via 3 4 $xr $yp
-        hw m3 $yp [expr {$xe1 - 1.1}] $xr 0.3
+        hw m3 $yp $xe0 $xr 0.3
     }
     # vdump (p side) and vdn from the acg's east end up the gap beside the rail plate and west
     # along the channel north; vdn's line runs on past its riser as far as vdump's is longer
@@ -383,7 +395,7 @@ if {"agc" in $leaves} {
         set run($net) [list $xa $xv $yh]
         lappend lens [expr {$yh - $y + $xv - $xa}]
     }
-    set extra [expr {[lindex $lens 0] - [lindex $lens 1]}]
+    set extra [expr {[lindex $lens 0] - [lindex $lens 1] + [dict get $trim vdn]}]
     foreach net {vdump vdn} {
         lassign $run($net) xa xv yh
         set xend [expr {$net eq "vdn" ? $xa - $extra : $xa}]
@@ -402,7 +414,7 @@ if {"agc" in $leaves} {
     # fp and fn: out of dc_cancel's east edge, down and east under bias, up the east channel
     lassign [at dc_cancel 120.0 74.5] xdf yfp
     lassign [at dc_cancel 120.0 73.5] - yfn
-    foreach net {fp fn} y [list $yfp $yfn] xv {134.0 135.2} yh {40.0 38.6} xr [list $xe1 [expr {$xe1 + 1.0}]] {
+    foreach net {fp fn} y [list $yfp $yfn] xv {134.0 135.2} yh {40.0 38.6} xr [list [riser 0] [riser 1]] {
         lassign [aport $net] - yp
         hw m3 $y $xdf $xv 0.3
         via 3 4 $xv $y
@@ -410,23 +422,23 @@ if {"agc" in $leaves} {
         via 3 4 $xv $yh
         hw m3 $yh $xv $xr 0.3
         via 3 4 $xr $yh
-        vw m4 $xr $yh $yp 0.3
+        vw m4 $xr $yh [expr {$yp + [stub $net]}] 0.3
         via 3 4 $xr $yp
-        hw m3 $yp [expr {$xe1 - 1.1}] $xr 0.3
+        hw m3 $yp $xe0 $xr 0.3
     }
     # the DC loop's tail line and vbp on from bias's east edge to agc's
-    foreach net {vbn vbp} yb [list $ybvbd $ybvbp] xv [list [expr {$xbe2 + 4.0}] [expr {$xbe2 + 5.5}]] xr [list [expr {$xe1 + 4.0}] [expr {$xe1 + 5.0}]] {
+    foreach net {vbn vbp} yb [list $ybvbd $ybvbp] xv [list [expr {$xbe2 + 4.0}] [expr {$xbe2 + 5.5}]] xr [list [riser 4] [riser 5]] {
         lassign [aport $net] - yp
         hw m3 $yb $xv $xr 0.3
         via 3 4 $xr $yb
         vw m4 $xr $yb $yp 0.3
         via 3 4 $xr $yp
-        hw m3 $yp [expr {$xe1 - 1.1}] $xr 0.3
+        hw m3 $yp $xe0 $xr 0.3
     }
     # VDD up the east side to agc's strap (south, agc turned); VSS from its strap (north) on
     # the buffer's spine
     lassign [aport vdd] - yavdd
-    rect m5 316.0 $yvd2 320.0 [expr {$ya + 0.5}]
+    rect m5 320.0 $yvd2 323.0 [expr {$ya + 0.5}]
     lassign [aport vss] - yavss
     rect m5 $xb1 [expr {$H - 5.6}] $xb2 $H
     topstack [expr {$xb1 + 0.4}] [expr {$H - 4.4}] [expr {$xb2 - 0.4}] [expr {$H - 0.4}]
