@@ -6,7 +6,9 @@
 #               netlists' instance lines compared and each leaf's devices counted in the macro
 # make sim BENCH=ac CORNER=tt     one bench at one corner, while designing
 # make crossings                  the shortest benches at the crossings, into doc/crossings.md
-# make layout-png                 doc/acg_layout.png and doc/tia_core_layout.png from the GDS
+# make layout-png                 doc/BLOCK_layout.png of each drawn block and the macro from the GDS
+# make review-macro               the macro's inter-block wires against their estimates, and its
+#                                 grounds, supply and rail with wire resistance
 # make review-op                  design review R6: the chain's .op at ss_cold and ff_cold
 # make review-rb                  design review R8: psrr at tt with one half's RB 5% high
 # make records                    the model's long records into doc/records.md (estimates)
@@ -29,7 +31,7 @@ VENV := build/venv
 # the benches' scripts run python3 -m daulux... and need the venv's packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build test signoff sim crossings layout-png review-op review-rb records overload datasheet-plots clean
+.PHONY: all build test signoff sim crossings layout-png review-op review-rb review-macro records overload datasheet-plots clean
 
 all: build test
 
@@ -80,8 +82,8 @@ crossings: build
 	python3 -m daulux.crossings signoff/crossings/daulux.toml doc/crossings.md \
 	  $(CROSSING_BENCHES:%=--bench %) $(CROSSINGS:%=--corner %)
 
-layout-png: $(DRAWN:%=build/gds/%.gds)
-	for cell in $(DRAWN); do $(PYTHON_EXE) doc/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+layout-png: $(DRAWN:%=build/gds/%.gds) build/gds/daulux.gds
+	for cell in $(DRAWN) daulux; do $(PYTHON_EXE) doc/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # M1's current is a device probe, which an extracted acg renumbers: the review reads the schematic
 review-op: build
@@ -89,6 +91,15 @@ review-op: build
 	  signoff sim signoff/daulux.toml review_op --corner $$corner --schematic || exit 1; \
 	  grep -h "^short at" build/signoff/daulux.sim.review_op/spec/review_op/$$corner/command.log || true; \
 	done
+
+# the macro's review: each inter-block net's wire (the macro's extraction less the leaves' own)
+# against its estimate in design/daulux.sp, then one .op of the macro extracted with wire
+# resistance at each corner (the grounds of the masters and the sinks, VDD at the buffer, the rail)
+review-macro: build
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/daulux_macro.toml daulux
+	python3 -m daulux.wirecap build/extracted/daulux.spice design/daulux_macro.sp design/daulux.sp
+	signoff sim signoff/review/daulux_macro_rc.toml macro_op -j 2
 
 # a copy of the project with tests/cases/review_rb_high.patch applied; the product is not touched
 review-rb: build

@@ -112,28 +112,47 @@ foreach {leaf lab x y} {acg inp -3.2 0.1 tia_core vdd 0.0 57.14 cml_buffer inp -
 }
 
 # --- supplies ---------------------------------------------------------------------------
-# VSS: the south strap, metal5, with topmetal2 over it from the west edge to the pin
-rect m5 0 0 $W 8.0
-set xvss 134.0
-rect m7 0 0 $xvss 6.0
-foreach x {4.0 40.0 76.0 112.0} { topstack $x 1.0 [expr {$x + 16.0}] 4.6 }
-# the input sinks' ground: the acg's vss trunks west on metal4 (south) and metal5 (north) to a
-# topmetal2 spine down the west edge
+# VSS in two parts that meet only at the acg's vss trunks, where the input sinks are (a star):
+# - inner: dc_cancel's strap under metal5 and topmetal2 along the south edge west of x 133, and
+#   a topmetal2 spine up the west edge to the acg's trunks; only dc_cancel's own current runs in
+#   it, so that the masters' ground follows the sinks'
+# - outer: from the acg's trunks a topmetal2 link along the channel north to the east spine,
+#   which takes the buffer's and agc's grounds down to the south strap east of x 136, with bias's
+#   and the core's; the pin is on that strap
+set xi2 133.0
+set xo1 136.0
+set xvss 140.0
+rect m5 2.0 0 $xi2 8.0
+rect m7 2.0 0 $xi2 8.0
+foreach x {16.0 40.0 64.0 88.0 112.0} { topstack $x 0.6 [expr {$x + 16.0}] 7.4 }
+rect m5 $xo1 0 $W 8.0
+rect m7 $xo1 0 308.0 6.0
 set xs1 2.0
 set xs2 14.0
 lassign [at acg -12.9 -0.3] - ysa
 lassign [at acg 12.9 -0.3] - ysb
 lassign [at acg 0 -0.3] xw
-rect m4 $xs1 [expr {$ysa - 1.0}] $xw [expr {$ysa + 1.0}]
-vias 4 5 [expr {$xs1 + 0.5}] [expr {$ysa - 0.9}] [expr {$xs2 - 0.5}] [expr {$ysa + 0.9}]
+set yl1 226.0
+set yl2 232.0
+# the trunks' ends: metal4 and metal5 bands west to the spine, topmetal2 over them
+set ysa1 [expr {$ysa - 2.6}]
+set ysa2 [expr {$ysa + 2.6}]
+rect m4 $xs1 $ysa1 $xw $ysa2
+vias 4 5 [expr {$xs1 + 0.5}] [expr {$ysa1 + 0.2}] [expr {$xw - 0.5}] [expr {$ysa2 - 0.2}]
+set ysb1 [expr {$ysb - 3.4}]
+set ysb2 [expr {$ysb + 3.4}]
 rect m4 [expr {$xw - 2.0}] [expr {$ysb - 0.5}] $xw [expr {$ysb + 0.5}]
 vias 4 5 [expr {$xw - 2.0}] [expr {$ysb - 0.5}] [expr {$xw - 0.6}] [expr {$ysb + 0.5}]
-rect m5 $xs1 [expr {$ysb - 1.0}] [expr {$xw - 0.6}] [expr {$ysb + 1.0}]
-rect m7 $xs1 0 $xs2 [expr {$ysb + 1.5}]
-topstack [expr {$xs1 + 0.5}] [expr {$ysa - 0.9}] [expr {$xs2 - 0.5}] [expr {$ysa + 0.9}]
-topstack [expr {$xs1 + 0.5}] [expr {$ysb - 0.9}] [expr {$xs2 - 0.5}] [expr {$ysb + 0.9}]
+rect m5 $xs1 $ysb1 [expr {$xw - 0.6}] $ysb2
+foreach y1 [list $ysa1 $ysb1] y2 [list $ysa2 $ysb2] {
+    rect m7 $xs1 $y1 [expr {$xw - 0.6}] $y2
+    topstack [expr {$xs1 + 0.5}] [expr {$y1 + 0.3}] [expr {$xs2 - 0.5}] [expr {$y2 - 0.3}]
+    topstack [expr {$xw - 5.0}] [expr {$y1 + 0.3}] [expr {$xw - 1.4}] [expr {$y2 - 0.3}]
+}
+rect m7 $xs1 0 $xs2 $yl2
+rect m7 $xs1 $yl1 308.0 $yl2
 # bias's strap down to the south strap
-foreach x {150.0 184.0 234.0 290.0} { rect m5 $x 8.0 [expr {$x + 4.0}] 61.5 }
+foreach x {150.0 184.0 234.0 290.0} { rect m5 $x 4.0 [expr {$x + 4.0}] 61.5 }
 # the core's ground: its west bar down to a topmetal2 spine over the bias
 set xc1 204.2
 set xc2 212.2
@@ -149,16 +168,17 @@ set xb2 308.0
 rect m7 $xb1 0 $xb2 $ybv
 topstack [expr {$xb1 + 0.4}] [expr {$ybv - 3.6}] [expr {$xb2 - 0.4}] [expr {$ybv - 0.4}]
 topstack [expr {$xb1 + 0.4}] 1.0 [expr {$xb2 - 0.4}] 4.6
-rect m7 $xc2 0 $xb1 6.0
-rect m7 $xvss 0 $xc1 6.0
-foreach x {154.0 244.0 262.0} { topstack $x 1.0 [expr {$x + 12.0}] 4.6 }
+foreach x {144.0 160.0 244.0 262.0} { topstack $x 1.0 [expr {$x + 12.0}] 4.6 }
 
-# VDD: from the east edge along the buffer's strap (south, the buffer turned), the core's
-# east bar joined to it; the south row's straps joined and taken up the east side
+# VDD: from the east edge to the buffer's strap (south, the buffer turned) and, under the
+# buffer, to the core's east bar, so that the core's current stays out of the buffer's strap;
+# the south row's straps joined and taken up the east side
 lassign [at cml_buffer 0 10.24] - yvd1
 set yvd2 [expr {$yvd1 + 4.0}]
 lassign [at tia_core 0 56.74] xcv
-rect m5 $xcv $yvd1 $W $yvd2
+lassign [at cml_buffer 19.89 0] xbe0
+rect m5 $xbe0 [expr {$yvd1 - 9.8}] $W [expr {$yvd2 + 2.5}]
+rect m5 $xcv [expr {$yvd1 - 9.8}] $xbe0 [expr {$yvd1 - 1.8}]
 rect m5 132.0 140.6 144.5 144.6
 rect m5 296.0 138.6 323.0 142.6
 rect m5 320.0 138.6 323.0 $yvd2
