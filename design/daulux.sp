@@ -7,7 +7,8 @@ xdc OUTP OUTN sgp sgn fp fn RANGE vbd vbp VDD VSS dc_cancel
 xagc IN IDUM sgp sgn fp fn vx vdump vdn vda vbg vbp vbd VDD VSS agc
 xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD VSS bias
 
-* wire loads
+* wire loads; the sink gates', vdump's, vdn's, fp's and fn's raised to the drawn macro's wires
+* (make review-macro), which the floorplan makes longer
 xwin IN VSS cparasitic c=20f
 xwid IDUM VSS cparasitic c=20f
 xwxp xp VSS cparasitic c=15f
@@ -16,11 +17,11 @@ xwyp yp VSS cparasitic c=15f
 xwyn yn VSS cparasitic c=15f
 xwop OUTP VSS cparasitic c=30f
 xwon OUTN VSS cparasitic c=30f
-xwsp sgp VSS cparasitic c=10f
-xwsn sgn VSS cparasitic c=10f
+xwsp sgp VSS cparasitic c=55f
+xwsn sgn VSS cparasitic c=55f
 xwvx vx VSS cparasitic c=15f
-xwvd vdump VSS cparasitic c=15f
-xwvn vdn VSS cparasitic c=15f
-xwfp fp VSS cparasitic c=5f
-xwfn fn VSS cparasitic c=5f
+xwvd vdump VSS cparasitic c=22f
+xwvn vdn VSS cparasitic c=22f
+xwfp fp VSS cparasitic c=43f
+xwfn fn VSS cparasitic c=43f
 .ends daulux

@@ -585,3 +585,69 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: the schematic repeats the drawing's strips (and the pre-filter bars' three), so that
   schematic runs show it: pm_dc 71.5 deg at ff_cold on the schematic. pm_dc keeps 25 deg over
   its limit; nothing else changed.
+
+## Macro: metal 3 too narrow at the Y jog
+- Seen: signoff's drc on the first assembly: four M3.a (metal 3 width, 0.2 um) where the
+  0.2 um jogs between the core's outputs and the buffer's inputs met the input lines.
+- Cause: a 0.2 um vertical ending in the middle of a 0.2 um horizontal leaves a step that the
+  deck measures as narrower than 0.2 um.
+- Fix: the jogs 0.3 um wide and run 0.1 um past the line's centre, the line started at the
+  jog's far side.
+
+## Macro: the Magic command that the script shadowed
+- Seen: the first run with agc's wiring stopped at the pins: "wrong # args: should be port lab".
+- Cause: a helper of the script named port replaced Magic's own port command, which the pins
+  need (port make).
+- Fix: the helper renamed aport.
+
+## Macro: twins of unequal capacitance
+- Seen: the first review of the macro's extraction (daulux/wirecap.py, agc from its drawing in
+  progress): the wire of OUTP 2.09 fF over OUTN's, sgp 5.40 fF over sgn's, fp 2.34 fF under
+  fn's, vdump 0.63 fF under vdn's (the plan allows 0.5 fF between twins).
+- Cause: lines of unequal length (OUTP's riser and its port on dc_cancel both further west than
+  OUTN's; sgp's extra run to its port on dc_cancel; vdump's start further south), OUTP's line
+  0.8 um under vbg's metal 4 for 60 um, the east channel's risers 1 um apart.
+- Fix: OUTN's riser 6 um east of OUTP's, the channel's tracks 2 um or more from other nets,
+  the risers 2 um apart, and a dummy run past the port on the lighter twin, its length trimmed
+  from the extraction (OUTN 15 um, sgn 70 um, fn 45 um, vdn 10 um less): every pair within
+  0.05 fF.
+
+## Macro: wires between blocks over their estimates
+- Seen: the sink gates' wires 54.5 fF against 10 fF estimated, fp and fn 42.7 against 5, vdump
+  and vdn 21.9 against 15.
+- Cause: agc's ports for the DC loop (sgp, sgn, fp, fn) are on its east edge, 300 um from its
+  inputs, which sit under the acg's west end; every floorplan that keeps IN, X, Y and OUTP
+  short puts dc_cancel and agc's east edge apart by the acg's length. vdump and vdn leave the
+  acg's east end and reach agc's ports near its west end.
+- Fix: none in the drawing; each is a node of 2 pF or more (the sink gates 20 pF a side), so
+  the estimates in design/daulux.sp are raised to the extraction.
+
+## Macro: the masters' and the sinks' grounds apart
+- Seen: make review-macro's .op with wire resistance (agc from its drawing in progress): the
+  input sinks' ground 3.2 mV above the DC loop's masters' at tt with one south strap under
+  both; after the fix 1.56 to 1.68 mV at tt and 1.80 to 1.93 mV at ff_cold (the plan allows
+  0.3 mV, 1% of the sinks' degeneration).
+- Cause: first, the acg's 1.4 mA ran along the strap under dc_cancel's masters to the pin. Then
+  the leaves themselves: the acg's sink resistors reach its vss port through 8.9 and 9.6 ohm of
+  its own metal, dc_cancel's master resistors reach its strap through 52 ohm (its extraction
+  with wire resistance, each alone), about 1.5 and 1 mV at their currents.
+- Fix: partial, in the macro: VSS as a star at the acg's vss trunks, dc_cancel's strap joined to
+  them on a topmetal2 spine that carries dc_cancel's current alone, the rest of the macro on a
+  link of its own. What is left is inside acg and dc_cancel: their sink and master resistors'
+  ground ends want metal to their trunks as wide as the resistors.
+
+## Macro: VDD at the buffer
+- Seen: the same .op: the buffer loads' supply heads 13.1 mV under the VDD pin at tt (plan: 10).
+- Cause: the core's 2.4 mA reached the pin through the buffer's own 4 um strap, and the macro's
+  strap to the pin was 4 um of metal 5 carrying every block's current.
+- Fix: the core fed under the buffer on metal 5 of its own, the strap to the pin 12 um: 8.9 mV
+  at tt, 10.4 mV at ff_cold, still 0.4 mV over there; the rest is the buffer's own strap and
+  trunk to its loads' heads.
+
+## Macro: the ACG rail's metal
+- Seen: the same run: 3.11 ohm from the rail's rsil to the acg's devices (joined), 7.88 ohm to
+  its RD heads, 22.3 ohm to the farthest device (plan: 1 ohm).
+- Cause: the acg's rail runs inside it on two 1 um metal 4 trunks the acg's length and reaches
+  RD's heads on 0.4 um metal 3; the macro's own part, a 16 um metal 5 plate from bias's rail
+  plate to the trunks' ends, is about 0.45 ohm by its geometry.
+- Fix: none in the macro; the acg's trunks and heads want the width of the rail's current.
