@@ -14,6 +14,7 @@ class Eye(NamedTuple):
     opening: float
     delay: float
     errors: int
+    jitter: float
 
 
 def read(path):
@@ -68,7 +69,26 @@ def measure(time, v, bit_time, bits, first, polarity, count=prbs.PERIOD,
     # timing ignores the sign, as clock recovery would
     best = int(np.argmax(np.maximum(openings, _inner(-samples, ones))))
     wrong = np.where(ones, samples[best] <= 0, samples[best] > 0)
-    return Eye(float(openings[best]), float(delays[best]), int(np.count_nonzero(wrong)))
+    jitter = _jitter(time, polarity * v, starts + delays[best], ones, bit_time)
+    return Eye(float(openings[best]), float(delays[best]), int(np.count_nonzero(wrong)), jitter)
+
+
+def _jitter(time, v, instants, ones, bit_time):
+    """Peak-to-peak spread of the zero crossings against the bit grid: each change of value
+    between two counted bits is looked for between their sampling instants, and its crossing
+    nearest the middle taken. A change with no crossing there (a closed eye) reads a whole bit."""
+    phases = []
+    for k in np.flatnonzero(ones[1:] != ones[:-1]) + 1:
+        lo, hi = instants[k - 1], instants[k]
+        inside = (time > lo) & (time < hi)
+        t = np.concatenate([[lo], time[inside], [hi]])
+        x = np.interp(t, time, v)
+        cross = np.flatnonzero(np.signbit(x[:-1]) != np.signbit(x[1:]))
+        if not cross.size:
+            return float(bit_time)
+        at = t[cross] - x[cross] * (t[cross + 1] - t[cross]) / (x[cross + 1] - x[cross])
+        phases.append(at[np.argmin(np.abs(at - (lo + hi) / 2))] - hi)
+    return float(np.ptp(phases))
 
 
 def _inner(samples, ones):
@@ -100,7 +120,9 @@ def main(argv=None):
         epilog="eye:   --file eye.txt --rate 2.5e9 [--name opening_mv] prints NAME, delay_ps, "
                "errors.  chain: --errors --file fast.txt --rate 2.5e9 --file slow.txt --rate 1.25e9 "
                "(fast first) prints errors_fast, errors_slow, errors, eye_fast_mv, eye_slow_mv, "
-               "delay_fast_ps, delay_slow_ps, eye_mv (the lesser opening).")
+               "delay_fast_ps, delay_slow_ps, eye_mv (the lesser opening), dj_fast_ps, dj_slow_ps "
+               "(the zero crossings' peak-to-peak spread against the bit grid, a whole bit where "
+               "the eye is closed).")
     parser.add_argument("--file", action="append", required=True, help="wrdata file")
     parser.add_argument("--rate", action="append", type=float, required=True, help="bit rate, b/s")
     parser.add_argument("--name", default="opening_mv", help="name of the opening line")
@@ -132,11 +154,12 @@ def main(argv=None):
                  ("eye_slow_mv", f"{slow.opening * 1e3:.3f}"),
                  ("delay_fast_ps", f"{fast.delay * 1e12:.2f}"),
                  ("delay_slow_ps", f"{slow.delay * 1e12:.2f}"),
-                 ("eye_mv", f"{min(fast.opening, slow.opening) * 1e3:.3f}")]
+                 ("eye_mv", f"{min(fast.opening, slow.opening) * 1e3:.3f}"),
+                 ("dj_fast_ps", f"{fast.jitter * 1e12:.2f}"), ("dj_slow_ps", f"{slow.jitter * 1e12:.2f}")]
     else:
         eye, = eyes
         lines = [(args.name, f"{eye.opening * 1e3:.3f}"), ("delay_ps", f"{eye.delay * 1e12:.2f}"),
-                 ("errors", eye.errors)]
+                 ("errors", eye.errors), ("dj_ps", f"{eye.jitter * 1e12:.2f}")]
     for name, value in lines:
         print(f"{name} = {value}")
     return 0

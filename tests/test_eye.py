@@ -264,7 +264,7 @@ def test_cli_eye(runs):
     code, lines = run("--file", "chain_fast.txt", "--rate", "2.5e9", "--name", "opening_mv",
                       folder=runs)
     assert code == 0
-    assert [line.split(" = ")[0] for line in lines] == ["opening_mv", "delay_ps", "errors"]
+    assert [line.split(" = ")[0] for line in lines] == ["opening_mv", "delay_ps", "errors", "dj_ps"]
     found = values(lines)
     assert found["opening_mv"] == pytest.approx(2e3 * worst_level(FAST, 100e-12), abs=2e-3)
     assert found["delay_ps"] == 400
@@ -306,9 +306,59 @@ def test_cli_chain_lesser_eye(runs, fast_file, slow_file, worse):
                       "--file", slow_file, "--rate", "1.25e9", folder=runs)
     assert code == 0
     found = values(lines)
-    assert list(found)[-1] == "eye_mv"
+    assert list(found)[7] == "eye_mv"
     assert found["eye_mv"] == found[worse] < 0
     assert found["eye_fast_mv"] != found["eye_slow_mv"]
+
+
+def shifted_edges(bit_time, shifts, edge=20e-12):
+    """+-A NRZ of the pattern whose k-th change of value crosses zero shifts[k % len] late."""
+    time, value, level, changes = [0.0], [-A], -A, 0
+    for k, bit in enumerate(BITS):
+        target = A if bit > 0 else -A
+        if target != level:
+            middle = prbs.LEAD_TIME + k * bit_time + shifts[changes % len(shifts)]
+            time += [middle - edge / 2, middle + edge / 2]
+            value += [level, target]
+            level, changes = target, changes + 1
+    time.append(prbs.LEAD_TIME + BITS.size * bit_time)
+    value.append(level)
+    return np.array(time), np.array(value)
+
+
+@pytest.mark.parametrize("shifts, spread", [((0.0,), 0.0), ((-5e-12, 5e-12), 10e-12),
+                                            ((0.0, 12e-12, 3e-12), 12e-12), ((7e-12, -7e-12), 14e-12)])
+def test_jitter_of_known_edges(shifts, spread):
+    time, v = shifted_edges(FAST, shifts)
+    found = measure(time, v)
+    assert found.errors == 0
+    assert found.jitter == pytest.approx(spread, abs=1e-15)
+    # the same edges the other way up, read with the other polarity
+    assert measure(time, -v, polarity=-1).jitter == pytest.approx(spread, abs=1e-15)
+
+
+def test_jitter_of_intersymbol_interference(fast):
+    time, v = fast
+    found = measure(time, v)
+    # a first-order response crosses later after a long run than after a lone bit
+    assert 1e-12 < found.jitter < 0.25 * FAST
+
+
+def test_jitter_of_a_closed_eye_reads_a_bit(fast):
+    time, v = fast
+    assert measure(time, v * 0 + 1e-3).jitter == FAST
+
+
+@pytest.mark.parametrize("fast_shift, slow_shift", [(4e-12, 9e-12), (9e-12, 4e-12)])
+def test_cli_chain_jitter_each_range(tmp_path, fast_shift, slow_shift):
+    write(tmp_path / "f.txt", *shifted_edges(FAST, (-fast_shift, fast_shift)))
+    write(tmp_path / "s.txt", *shifted_edges(SLOW, (-slow_shift, slow_shift)))
+    code, lines = run("--errors", "--file", "f.txt", "--rate", "2.5e9", "--file", "s.txt",
+                      "--rate", "1.25e9", folder=tmp_path)
+    assert code == 0
+    found = values(lines)
+    assert found["dj_fast_ps"] == pytest.approx(2e12 * fast_shift, abs=0.01)
+    assert found["dj_slow_ps"] == pytest.approx(2e12 * slow_shift, abs=0.01)
 
 
 @pytest.mark.parametrize("args", [
