@@ -585,3 +585,53 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: the schematic repeats the drawing's strips (and the pre-filter bars' three), so that
   schematic runs show it: pm_dc 71.5 deg at ff_cold on the schematic. pm_dc keeps 25 deg over
   its limit; nothing else changed.
+
+## Overload mode: V(IN) past the supply before the attack
+- Seen: the transition bench printed V(IN) peaking at 2.3 to 2.4 V at ss_hot and ss_cold (1.1
+  to 1.6 V at tt and ff_cold) after the step from 0.1 to 0.5 mA, and 3.7 to 4.5 V after the
+  step to 1 mA, for up to 0.2 us, with M1 carrying reverse current.
+- Cause: once M1 is cut off, the step's excess current charges about 0.8 pF at IN at 0.2 to 0.7
+  V/ns, and the attack, on the DC loop's pre-filtered output (1.6 MHz), acts only after 0.2 us.
+- Attempts (step runs of 40 ns on copies of the schematic, four corners): (1) a pmos pair of IN
+  against IDUM whose IN side's drain meets a 6 uA sink and drives XFP's gate: 0.51 to 0.70 V at
+  0.5 mA, but the comparator's output rests high, and ngspice's gmin stepping failed at every
+  corner; (2) the pair's IDUM side against 0.88 of the tail, resting at ground, into a pmos
+  mirror on vx: 0.67 to 0.84 V, gmin stepping failing again where fq floated, and supply gain
+  0.05 V/V (the next note); (3) with fq held at the rail by a 3 uA pull-up and 0.25 pF on vx:
+  0.77 to 1.06 V; (4) the output stage at 8 um and x 8: 0.77 to 0.96 V at 0.5 mA, 1.8 to 2.6 V
+  at 1 mA. A threshold at 0.8 of the tail, 0.1 V faster at ss_hot, failed gmin stepping in four
+  of 32 operating points on the extracted chain, and a sink of 1 um length broke the ratio and
+  never fired.
+- Fix: (4), in design/agc.sp. The transition bench (four corners, ACG, core, bias, buffer and DC
+  loop extracted) then reads 0.75 to 0.90 V at 0.5 mA (agc_vin_peak, at most 1.08 V); the step
+  to 1 mA stays over the lowest supply, an aim that gates nothing.
+
+## Overload mode: supply gain through vx
+- Seen: psrr with 4 samples at ff_cold, 0.037 to 0.052 V/V once the fast attack was in, against
+  0.044 worst of 12 samples before (supply_gain_margin, at most 0.05).
+- Cause: vx's 1 pF had been removed to make the fast attack quick. Idle, vx is held at ground
+  only by its bleed in triode, tens of kohm, and the pmos drains on it (the vagc-to-current
+  mirror's and the attack's) couple the rail into it; the extra sink's overlap then puts vx's
+  ripple on IN alone, differentially.
+- Fix: 0.25 pF on vx (0.013 to 0.020 V/V on the same samples); 1 pF had slowed the attack to
+  0.1 V/ns.
+
+## Operating points that gmin stepping could not find
+- Seen: with the fast attack in agc, runs of ac, noise and psrr failed the operating-point
+  check at some corners ("Dynamic gmin stepping failed", source stepping completing).
+- Cause: a high-gain node that rests high and turns a large current on (the comparator's output,
+  or a mirror's diode left at zero current) starts at ground under gmin stepping, so that the
+  fast attack fires along the way and the stepping folds.
+- Fix: the comparator's output rests at ground, the mirror's diode node is held at the rail by a
+  3 uA pull-up, and the shunt from each node to ground is 10 pS in place of 1 pS
+  (signoff/daulux.toml, [spice]). Disabling gmin stepping was tried: source stepping alone then failed in one of
+  64 operating points of the schematic, and in four of the design before the fast attack.
+
+## Fingers merged into one instance read a third less gate capacitance
+- Seen: design review R22's lever for run time, the extracted netlist with each device's
+  fingers as one ng instance: the buffer's input capacitance at 1.75 GHz read 159 fF against
+  227 fF finger by finger (signoff/cml_buffer.toml's row, tt).
+- Cause: the kit's model divides the outer fringe capacitance (cfrw) by ng and sets the
+  overlap by pre_layout, which signoff gives extracted devices as 0: one instance of 24 fingers
+  at pre_layout 0 has 52 fF from gate to drain where 24 single fingers have 77 fF.
+- Fix: none; the extractions stay finger by finger, and the run time is held otherwise.
