@@ -6,6 +6,7 @@
 * extra sink's gate within a few ns, and the DC loop's pre-filtered output, where the loop runs out,
 * pumps charge into vagc within 1 us. Release: the integrator's slew, and a pump down where the
 * loop runs out the other way.
+* Drawn by layout/agc.tcl; each capacitor is repeated units of at most 30 um, as a cap_cmim unit is.
 .subckt agc in idum sgp sgn fp fn vx vdump vdn vda vbg vbp vbn vdd vss
 
 * level replicas, one 5 um finger of the sinks with 6 x their degeneration: (0.3 mA + or - d)/6
@@ -40,12 +41,20 @@ XIL3 vagc ib vdd vdd sg13_lv_pmos w=1u l=20u                 $ 1/10
 XIL4 im ia vdd vdd sg13_lv_pmos w=10u l=20u ng=10
 XIN1 im im vss vss sg13_lv_nmos w=10u l=20u ng=10
 XIN2 vagc im vss vss sg13_lv_nmos w=1u l=20u                 $ 1/10
-XCI vagc vss cap_cmim w=82u l=82u                            $ 10 pF, linear: a mos gate loses its inversion charge over the lower half of vagc's range
+XCI_1 vagc vss cap_cmim w=29u l=29u                          $ 10 pF in 8 units of 29 um, linear: a mos gate loses its inversion charge over the lower half of vagc's range
+XCI_2 vagc vss cap_cmim w=29u l=29u
+XCI_3 vagc vss cap_cmim w=29u l=29u
+XCI_4 vagc vss cap_cmim w=29u l=29u
+XCI_5 vagc vss cap_cmim w=29u l=29u
+XCI_6 vagc vss cap_cmim w=29u l=29u
+XCI_7 vagc vss cap_cmim w=29u l=29u
+XCI_8 vagc vss cap_cmim w=29u l=29u
 
 * start-up hold: vagc held at ground for about 10 us after power-up, while the DC loop settles;
 * its masters slew to their limit then, as in an overload, and would fire the attack
 XHI hc vbp vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ about 0.1 uA
-XHC hc vss cap_cmim w=40u l=40u                              $ 2.4 pF: 0.04 V/us
+XHC_1 hc vss cap_cmim w=28.28u l=28.28u                      $ 2.4 pF in 2 units: 0.04 V/us
+XHC_2 hc vss cap_cmim w=28.28u l=28.28u
 XHN hb hc vss vss sg13_lv_nmos w=1u l=0.5u
 XHP hb hc vdd vdd sg13_lv_pmos w=1u l=0.5u
 XHK vagc hb vss vss sg13_lv_nmos w=2u l=0.13u
@@ -72,8 +81,22 @@ XPL pu pu pl1 vss sg13_lv_nmos w=0.15u l=80u                  $ diode, four in s
 XPLA pl1 pu pl2 vss sg13_lv_nmos w=0.15u l=80u                $ over ground at a few nA, free to swing past it either way
 XPLB pl2 pu pl3 vss sg13_lv_nmos w=0.15u l=80u                $ while vagc moves; one device drew 10 to 70 nA from a pumped
 XPLC pl3 pu vss vss sg13_lv_nmos w=0.15u l=80u                $ pu, through the 20 pF out of vagc, against the integrator's 12 nA
-XCU pu vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
-XCU2 pu vagc cap_cmim w=82u l=82u
+XCU_1 pu vagc cap_cmim w=29u l=29u                           $ 10 pF, twice, in units of 29 um
+XCU_2 pu vagc cap_cmim w=29u l=29u
+XCU_3 pu vagc cap_cmim w=29u l=29u
+XCU_4 pu vagc cap_cmim w=29u l=29u
+XCU_5 pu vagc cap_cmim w=29u l=29u
+XCU_6 pu vagc cap_cmim w=29u l=29u
+XCU_7 pu vagc cap_cmim w=29u l=29u
+XCU_8 pu vagc cap_cmim w=29u l=29u
+XCU2_1 pu vagc cap_cmim w=29u l=29u
+XCU2_2 pu vagc cap_cmim w=29u l=29u
+XCU2_3 pu vagc cap_cmim w=29u l=29u
+XCU2_4 pu vagc cap_cmim w=29u l=29u
+XCU2_5 pu vagc cap_cmim w=29u l=29u
+XCU2_6 pu vagc cap_cmim w=29u l=29u
+XCU2_7 pu vagc cap_cmim w=29u l=29u
+XCU2_8 pu vagc cap_cmim w=29u l=29u
 
 * fast release, the mirror image: fn high (the extra sink outlasting a step down of light, past
 * what the DC loop can take back) discharges pd, which rests a threshold under the rail and
@@ -90,8 +113,22 @@ XNKS nk vbn vss vss sg13_lv_nmos w=1.6u l=0.5u                 $ 10 uA: at 40 uA
 *                                                              IN rang between the two pumps and the attack took 1.1 to 1.2 us
 *                                                              at ss (0.21 to 0.23 us at 10 uA)
 XPDL pd pd vdd vdd sg13_lv_pmos w=0.15u l=80u                  $ diode: pd back to a threshold under the rail, the same
-XCD pd vagc cap_cmim w=82u l=82u                             $ 10 pF, twice
-XCD2 pd vagc cap_cmim w=82u l=82u
+XCD_1 pd vagc cap_cmim w=29u l=29u                           $ 10 pF, twice, in units of 29 um
+XCD_2 pd vagc cap_cmim w=29u l=29u
+XCD_3 pd vagc cap_cmim w=29u l=29u
+XCD_4 pd vagc cap_cmim w=29u l=29u
+XCD_5 pd vagc cap_cmim w=29u l=29u
+XCD_6 pd vagc cap_cmim w=29u l=29u
+XCD_7 pd vagc cap_cmim w=29u l=29u
+XCD_8 pd vagc cap_cmim w=29u l=29u
+XCD2_1 pd vagc cap_cmim w=29u l=29u
+XCD2_2 pd vagc cap_cmim w=29u l=29u
+XCD2_3 pd vagc cap_cmim w=29u l=29u
+XCD2_4 pd vagc cap_cmim w=29u l=29u
+XCD2_5 pd vagc cap_cmim w=29u l=29u
+XCD2_6 pd vagc cap_cmim w=29u l=29u
+XCD2_7 pd vagc cap_cmim w=29u l=29u
+XCD2_8 pd vagc cap_cmim w=29u l=29u
 
 * vagc to current: 6 kohm under the source, 50 uA by vagc 0.8 to 1.0 V. With 9 kohm and half the
 * widths, vagc reached the rail at 0.5 mA of average at ss_cold (slow range), where XMV's drain,
@@ -169,12 +206,18 @@ XSL2 so sq vdd vdd sg13_lv_pmos w=2u l=1u
 XSP vdump so vdd vdd sg13_lv_pmos w=4u l=0.5u
 XSN vdump vbn vss vss sg13_lv_nmos w=1u l=2u                 $ about 2 uA: vdump at ground when idle
 XSO so vdd cap_cmim w=8u l=8u                                $ 0.1 pF
-XSD vdump vss cap_cmim w=58u l=58u                           $ 5 pF
+XSD_1 vdump vss cap_cmim w=29u l=29u                         $ 5 pF in 4 units of 29 um
+XSD_2 vdump vss cap_cmim w=29u l=29u
+XSD_3 vdump vss cap_cmim w=29u l=29u
+XSD_4 vdump vss cap_cmim w=29u l=29u
 
 * the dummy dump's gate: a twin of vdump's idle network, so that the rail couples into both
 * halves' d1 alike through the dumps' overlaps (5 pF, the pull-down, and the replica dump's
 * 12 fF of overlap to the rail)
 XSN2 vdn vbn vss vss sg13_lv_nmos w=1u l=2u
-XSD2 vdn vss cap_cmim w=58u l=58u
+XSD2_1 vdn vss cap_cmim w=29u l=29u
+XSD2_2 vdn vss cap_cmim w=29u l=29u
+XSD2_3 vdn vss cap_cmim w=29u l=29u
+XSD2_4 vdn vss cap_cmim w=29u l=29u
 XSE2 vdn vda cap_cmim w=2.8u l=2.8u
 .ends agc
