@@ -466,3 +466,43 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   most (5 ps). `signoff run signoff/daulux.toml` on this machine (8 threads, while other runs
   shared it): the spec check in 1282 s, before the last two cuts; the transition runs 130 to 430
   s each, 3417 s of the 7700 s that the runs took together.
+
+## Agc drawn: dummies tied across their rows
+- Seen: the first LVS of agc found vdd, vss, vx and vagc one net, and the rppd ends of the level
+  and dump replicas on vss.
+- Cause: every dummy was tied to its ring by a metal1 strip to the nearer side, and dummies
+  inside a row (after XNR2, XLN, XPL1b) crossed the contacts of the devices beyond them; a test
+  on the item's text, the same for both dummies of a row, also sent the east one west.
+- Fix: only a row's first and last cells tie to the ring by metal1, found by position; a dummy
+  inside a row takes a via down to its supply's track.
+
+## Agc drawn: degeneration resistors under the sinks
+- Seen: the replicas' rppd heads (XRNR, XRNR2 and XRLP, XRLN) under the sinks' source columns:
+  first no track, their metal2 stubs meeting the sources' of the other net; then EXTB.b, the
+  two 1.25 um bars 0.23 um apart (0.31), and Sal.d, XRA's SalBlock 0.15 um from XRLN (0.2).
+- Cause: a head's stub rises into the channel where the row above drops its sources; the bars
+  were pulled together to share those columns.
+- Fix: each bar where no stub of another net drops, 3.2 um apart, XRA between them and XDR, and
+  XDR 0.4 um further east.
+
+## Agc drawn: the generator's narrow and multi-finger cells
+- Seen: M2.b and V1.c on the 0.5 um fingers (XGV, XFU, XST, XDI), M2.b notches of 0.12 um beside
+  the gate stubs of the multi-finger cells (XFN, XFP, XMV, XPV1, XMDR, XDR).
+- Cause: below 1 um the gate strip's metal2 comes 0.15 um from the contacts' strips, and without
+  its via the gate's metal1 is 0.16 um tall; the gate strip's via pads stand 0.045 um proud of it.
+- Fix: below 1 um the script draws the contacts' vias at their far ends and the gate's via 0.05
+  um higher on its own metal1 pad; a multi-finger gate strip is filled out to its pads' height.
+
+## Agc drawn: the fast attack slowed by its wiring
+- Seen: agc_block's fa_ramp_mv, the threshold on a 20 mV/ns ramp, 238.5 mV at tt and 300 at
+  ss_hot (the ramp's end: vx never reached 0.2 V) on the first extraction against 188 and 255
+  on the schematic; the step's delay 4.9 ns against 2.2 at tt.
+- Cause: fb 20 fF, fs 16 and fq 18 fF of wiring: the pair's two rows each drained into its own
+  channel, the nmos (XFK, XFN) sat in a group below, and the three nets ran on trunks 0.6 um
+  apart over 20 to 30 um. fb has 2.5 uA to slew it (the tail's 20 uA less XFK's 17.5).
+- Fix: the pair's lower row upside down, so that the drains and sources of the pair, the tail and
+  the output stage all face the channel between the rows, with XFK and XFN beside the pair and
+  their drains on that channel; the supplies take a track on each side of it, since the
+  cross-quad puts vss under fb on one column and over it on the next. fb 9.8 fF, fs 7.4, fq 13.1;
+  delay 3.6 ns at tt, fa_ramp_mv 175 to 295 over the corners. What is left is mostly the
+  generator's own contact strips and fb's Miller coupling to fq.
