@@ -299,7 +299,9 @@ proc tracks {} {
         if {$net in {vss vdd}} {lappend k $side}
         dict lappend tr $k [list $x $y $cv $side $grp $ch]
     }
-    set keys [concat [lsearch -all -inline -regexp [dict keys $tr] {^vs|^vd}] [lsearch -all -inline -not -regexp [dict keys $tr] {^vs|^vd}]]
+    set all [dict keys $tr]
+    set keys [concat [lsearch -all -inline -regexp $all {^(vss|vdd) }] [lsearch -all -inline -regexp $all {^(fb|fq) }] \
+        [lsearch -all -inline -not -regexp $all {^(vss|vdd|fb|fq) }]]
     foreach key $keys {
         set stubs [dict get $tr $key]
         lassign $key net
@@ -334,6 +336,11 @@ proc tracks {} {
         if {$y eq ""} {error "no track for $net in $grp channel $ch ($side), x [g $x1] to [g $x2], y $lo $hi: $::whys"}
         put m3 $net $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         if {$x2 >= $::W} {set ::eastY($net) $y}
+        # the fast attack's slow nodes keep the tracks beside them free: their neighbours' coupling
+        # counts double as they swing the other way
+        if {$net in {fb fq}} {
+            foreach dy {-0.6 0.6} {lappend ::occ(m3) [list keep $x1 [expr {$y + $dy - 0.15}] $x2 [expr {$y + $dy + 0.15}]]}
+        }
         foreach s $stubs {
             lassign $s sx sy cv
             set e [expr {$cv ? 0.145 : 0.1}]
@@ -363,19 +370,19 @@ set xpair [g [expr {14.0 + max($w1, $w2) + 0.6}]]
 lassign [group fa p 14.0 $yfa [string map [list XPAIR $xpair] {
     2.6
     {flip {XFU p05l1 {fq vbp vdd}} {XFT p32l1 {fs vbp vdd}} {@ XPAIR} {- dp2l26} {XFA1 p2l26 {vss * fs}} {XFB1 p2l26 {fb * fs}} {- dp2l26}}
-    5.2
+    7.6
     {{XFQ p2l26 {fq fq vdd}} {XFP p4l26x2 {vx fq vdd}} {@ XPAIR} {- dp2l26} {XFB2 p2l26 {fb * fs}} {XFA2 p2l26 {vss * fs}} {- dp2l26}}
     3.2
 }]] x y
 lassign $chan(fa,1) lo hi
-lassign [group fk n [expr {$x + 3.2}] $lo [list [expr {$hi - $lo}] {{XFK n28l5 {fb vbn vss}} {XFN n2l26x2 {fq fb vss}}} 1.4]] x y
+lassign [group fk n [expr {$x + 3.2}] $lo [list [expr {$hi - $lo}] {{XFK n28l5 {fb vbn vss}} {XFN n2l26x2 {fq fb vss}}} 2.0]] x y
 set chan(fk,0) $chan(fa,1)
 # the V-to-I: vagc into a current, mirrored into vx
 lassign [group vp p 36.0 149.0 {
     2.0 {{- dp4l5x} {XPV1 p4l5x4 {iv iv vdd}} {XPV2 p4l5x4 {vx iv vdd}} {- dp4l5x}} 0.8
 }] x y
-lassign [group vn n 36.0 128.0 {
-    3.2 {{XMV n5l5x4 {iv vagc sv}} {XRV r05l115 {sv vss}} {XND n1l13 {vx vx vss}} {XBX n2l2 {vx vbn vss}} {XGV n05l13 {vbg vx vss}}} 2.6
+lassign [group vn n 36.0 127.4 {
+    3.2 {{XMV n5l5x4 {iv vagc sv}} {XRV r05l115 {sv vss}} {XND n1l13 {vx vx vss}} {XBX n2l2 {vx vbn vss}} {XGV n05l13 {vbg vx vss}}} 3.2
 }] x y
 # the dump's replicas: sinks XNR, XNR2 under cascodes XMCQ, XMCR (crossed), then the servo's pair
 lassign [group dn n 60.0 106.0 {
@@ -657,7 +664,13 @@ dict for {net xs} $trunk {
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
         put m4 $net [expr {$x - 0.15}] [expr {$y1 - ($y1 > 0.5 ? 0.15 : 0)}] [expr {$x + 0.15}] [expr {$y2 + ($y2 < $H - 0.1 ? 0.15 : 0)}]
-        foreach y $tap($net,$x) {rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]}
+        # two tracks of one net that overlap at the trunk take one via
+        set last -1e9
+        foreach y [lsort -real $tap($net,$x)] {
+            if {$y - $last < 0.45} continue
+            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            set last $y
+        }
         if {$net eq "vss"} {foreach y {1.0 2.0} {lappend vias4 $x $y}}
         if {$net eq "vdd"} {foreach y [list [expr {$H - 2.0}] [expr {$H - 1.0}]] {lappend vias4 $x $y}}
         set span($net,$x) [list $y1 $y2]

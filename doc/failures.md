@@ -503,6 +503,7 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: the pair's lower row upside down, so that the drains and sources of the pair, the tail and
   the output stage all face the channel between the rows, with XFK and XFN beside the pair and
   their drains on that channel; the supplies take a track on each side of it, since the
-  cross-quad puts vss under fb on one column and over it on the next. fb 9.8 fF, fs 7.4, fq 13.1;
-  delay 3.6 ns at tt, fa_ramp_mv 175 to 295 over the corners. What is left is mostly the
-  generator's own contact strips and fb's Miller coupling to fq.
+  cross-quad puts vss under fb on one column and over it on the next; fb and fq keep the
+  tracks beside theirs free. fb 8.3 fF, fs 8.0, fq 12.4; delay 3.2 ns at tt, fa_ramp_mv 169 to
+  285 over the corners. Without fb's wiring the delay would be 2.4 ns: what is left is the
+  stubs across the 7.6 um channel, XFN's gate trunk and the generator's own contact strips.
