@@ -17,11 +17,11 @@ xwyp yp VSS cparasitic c=15f
 xwyn yn VSS cparasitic c=15f
 xwop OUTP VSS cparasitic c=30f
 xwon OUTN VSS cparasitic c=30f
-xwsp sgp VSS cparasitic c=55f
-xwsn sgn VSS cparasitic c=55f
+xwsp sgp VSS cparasitic c=56f
+xwsn sgn VSS cparasitic c=56f
 xwvx vx VSS cparasitic c=15f
-xwvd vdump VSS cparasitic c=22f
-xwvn vdn VSS cparasitic c=22f
-xwfp fp VSS cparasitic c=43f
-xwfn fn VSS cparasitic c=43f
+xwvd vdump VSS cparasitic c=23f
+xwvn vdn VSS cparasitic c=23f
+xwfp fp VSS cparasitic c=44f
+xwfn fn VSS cparasitic c=44f
 .ends daulux

@@ -43,9 +43,9 @@ proc topstack {x1 y1 x2 y2} {
     rect m7 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
 }
 # twins' trims, um, from the review of the extraction (make review-macro): OUTN's and vdn's
-# lines lengthened past their ports; for sgp, sgn, fp and fn a dummy riser past the port, on the
+# lines lengthened past their ports, IN's tap widened under a ground band; for sgp, sgn, fp and fn a dummy riser past the port, on the
 # p net where the trim is negative
-set trim {OUTN 15.0 vdn -10.0 sgn 70.0 fn 45.0}
+set trim {OUTN 15.0 vdn -10.0 sgn 70.0 fn 45.0 IN 3.25}
 proc stub {net} {
     set t [dict get $::trim [expr {$net in {sgp sgn} ? "sgn" : "fn"}]]
     expr {($net in {sgn fn}) == ($t > 0) ? abs($t) + 0.15 : 0.15}
@@ -367,6 +367,12 @@ if {"agc" in $leaves} {
         lassign [aport $lab] x
         vw m4 $x [expr {$yin - 0.2}] $yat 0.3
         via 4 5 $x $y
+    }
+    # IN's trim: metal4 beside its tap under the north vss band, as much as IDUM's wiring
+    # couples to the ground more
+    lassign [aport in] xin
+    if {[dict get $trim IN] > 0} {
+        rect m4 [expr {$xin - 0.15 - [dict get $trim IN]}] [expr {$ysb1 + 0.3}] $xin [expr {$ysb2 - 0.3}]
     }
     # vx: the acg's extra sink gate (p side), west and up the west channel, east on metal5
     lassign [at acg -9.6 -0.3] - yvx
