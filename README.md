@@ -190,6 +190,38 @@ Both are drawn from the kit's device generators: the matched pairs as cross-quad
 with dummy fingers at the row ends, the two halves' wiring mirrored so that each net and its
 twin carry the same capacitance.
 
+### The macro
+
+layout/daulux.tcl assembles the leaves' GDS into one cell, daulux, 336 by 410 um (137,760 um2
+against the plan's 0.15 mm2), doc/daulux_layout.png; every cell a leaf brings is renamed with its
+block's prefix, and make build counts each leaf's devices in the macro against its own GDS.
+Floorplan (x east, y north, um, each block's lower left): the chain on the axis y = 190, its p
+halves south, acg at (30, 155.9) turned so that its inputs face west, tia_core at (204.2, 161.22)
+turned alike, cml_buffer at (278.5, 179.76) upside down; dc_cancel at (12, 6) and bias at (144, 61)
+south of the chain, bias's rail plate under the acg's east end; agc at (0, 244) north of it, upside
+down so that its ports face the chain. VSS is a star at the acg's vss trunks: dc_cancel's strap
+reaches them on a topmetal2 spine of its own, the rest of the macro on a link to the east spine and
+the south strap. Pins, from lef/daulux.lef:
+
+| pin | layer | rectangle, um |
+|---|---|---|
+| IN | Metal5 | 0, 186.6 to 21.47, 187.0 (west edge) |
+| IDUM | Metal5 | 0, 193.0 to 23.87, 193.4 (west edge) |
+| OUTP | Metal3 | 311.11, 190.25 to 336, 190.85 (east edge) |
+| OUTN | Metal3 | 317.11, 189.15 to 336, 189.75 (east edge) |
+| RANGE | Metal4 | 71.85, 0 to 72.15, 8.7 (south edge) |
+| IBIAS | Metal4 | 277.08, 0 to 277.38, 78.875 (south edge) |
+| VDD | Metal5 | 310.26, 169.96 to 336, 186.26 (east edge) |
+| VSS | Metal5 | 136, 0 to 144, 8 (south edge) |
+
+signoff/daulux_macro.toml signs off the macro: DRC, LVS against design/daulux_macro.sp (the
+instance lines of design/daulux.sp without its wire loads, which make build compares), the LEF
+and bw_fast on the whole extraction at every corner, with the DC loop's sense pair crossed in the
+macro's wiring as its LVS fault. `make review-macro` gives each inter-block net's wire against its
+estimate in design/daulux.sp (daulux/wirecap.py) and, on the macro extracted with wire resistance
+(signoff/review/daulux_macro_rc.toml, daulux/macroreview.py), the grounds of the DC loop's
+masters and the input sinks, VDD at the buffer's loads and the ACG rail's metal.
+
 ## Set-up
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice,
@@ -222,7 +254,8 @@ build/signoff/overload/sim.log).
 
 - design/: acg.sp, tia_core.sp, dc_cancel.sp, cml_buffer.sp, bias.sp, agc.sp (one block a file) and
   daulux.sp, the top, which wires them with estimated wire loads between the blocks.
-- layout/: acg.tcl and tia_core.tcl, one Magic script a drawn block.
+- layout/: one Magic script a drawn block (acg, tia_core, bias, cml_buffer, dc_cancel, agc) and
+  daulux.tcl, the macro, which also writes lef/daulux.lef.
 - benches/: one ngspice deck per bench (ac, noise, psrr, eye, offset, power, chain, startup,
   stab_core, stab_dc, stab_acg with acg_input, review_op, overload; for the overload mode
   transition, stab_agc, startup_bright and idle), the block benches
