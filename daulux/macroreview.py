@@ -183,13 +183,18 @@ def figures(v, names):
             ("vdd_drop_mv", drop)]
 
 
+def flat_names(text):
+    """Probes into the leaves (xdut.xagc.fb) as the flat extraction names them (xdut.xagc_fb)."""
+    return re.sub(r"\b(xdut\.x\w+)\.(\w+)", r"\1_\2", text)
+
+
 def run(options):
     deck.require(options, options.template)
     name, lines = netlist_lines(options.netlist)
     names, devs = node_names(lines)
     heads, acg, worst, agc = rail(lines, devs)
     probes = ["vdd"] + [f"xdut.{n.lower()}" for nodes in names.values() for n in nodes]
-    body = deck.included(options.template, options.header, options.netlist)
+    body = [flat_names(line) for line in deck.included(options.template, options.header, options.netlist)]
     control = [".control", "op"] + [f"print v({p})" for p in probes] + [".endc"]
     path = Path(options.dir) / "macro_op.sp"
     path.write_text("\n".join(["deck macro_op", *body, *control, ".end", ""]))

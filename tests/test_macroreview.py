@@ -47,6 +47,11 @@ def test_printed_voltages_read():
     assert macroreview.voltages(text) == {"vdd": 1.2, "xdut.vss__1": 0.001}
 
 
+def test_leaf_probes_flattened():
+    line = ".nodeset v(xdut.xagc.fb)=0 v(xdut.xagc.fq)={vdd} v(vdd)=1"
+    assert macroreview.flat_names(line) == ".nodeset v(xdut.xagc_fb)=0 v(xdut.xagc_fq)={vdd} v(vdd)=1"
+
+
 def test_garbled_fails():
     ls = macroreview.netlist_lines(CASES / "garbled.spice")[1]
     with pytest.raises(DeckError):
