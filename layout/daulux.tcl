@@ -179,6 +179,9 @@ lassign [at tia_core 0 56.74] xcv
 lassign [at cml_buffer 19.89 0] xbe0
 rect m5 $xbe0 [expr {$yvd1 - 9.8}] $W [expr {$yvd2 + 2.5}]
 rect m5 $xcv [expr {$yvd1 - 9.8}] $xbe0 [expr {$yvd1 - 1.8}]
+# topmetal2 over the strap from the buffer's edge to the pin
+rect m7 [expr {$xb2 + 2.0}] [expr {$yvd1 - 9.8}] $W [expr {$yvd2 + 2.5}]
+topstack [expr {$xb2 + 2.6}] [expr {$yvd1 - 9.2}] [expr {$W - 0.6}] [expr {$yvd2 + 1.9}]
 rect m5 132.0 140.6 144.5 144.6
 rect m5 296.0 138.6 323.0 142.6
 rect m5 320.0 138.6 323.0 $yvd2
