@@ -90,6 +90,8 @@ def leaf_share(top, leaves):
         if not path.exists():
             raise CapError(f"no extraction of {cell} in {leaves}")
         leaf_ports, leaf_lines = subckts(path)[cell]
+        if any(t[0][0] in "rR" for t in leaf_lines):
+            raise CapError(f"{path} has wire resistors: a leaf's nets in pieces, not its capacitance-only extraction")
         if len(leaf_ports) != len(nets):
             raise CapError(f"{cell}: {len(leaf_ports)} ports against {len(nets)} nets")
         caps = capacitance(leaf_lines)

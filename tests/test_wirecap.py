@@ -33,3 +33,13 @@ def test_garbled_and_missing_fail(capsys):
     assert run("garbled.spice") == 1
     assert capsys.readouterr().out.startswith("Error:")
     assert run("none.spice") == 1
+
+
+def test_leaf_with_wire_resistance_refused(tmp_path, capsys):
+    for name in ("macro.spice", "top.sp", "est.sp"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    text = (CASES / "blk.spice").read_text().replace(".ends", "Rw0 q q__1 2.5\n.ends")
+    (tmp_path / "blk.spice").write_text(text)
+    assert wirecap.main([str(tmp_path / "macro.spice"), str(tmp_path / "top.sp"),
+                         str(tmp_path / "est.sp"), "--leaves", str(tmp_path)]) == 1
+    assert "wire resistors" in capsys.readouterr().out
