@@ -701,7 +701,9 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: OUTN's riser 6 um east of OUTP's, the channel's tracks 2 um or more from other nets,
   the risers 2 um apart, and a dummy run past the port on the lighter twin, its length trimmed
   from the extraction (OUTN 15 um, sgn 70 um, fn 45 um, vdn 10 um less): every pair within
-  0.05 fF.
+  0.05 fF. With agc's merged drawing and the macro's ground bands, IDUM's wire rose 1.88 fF over
+  IN's, most of it to ground; IN's tap widened by 3.25 um of metal 4 under the north ground band:
+  0.01 fF. The worst pair is now fp and fn, 0.29 fF.
 
 ## Macro: wires between blocks over their estimates
 - Seen: the sink gates' wires 54.5 fF against 10 fF estimated, fp and fn 42.7 against 5, vdump
@@ -731,9 +733,11 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Seen: the same .op: the buffer loads' supply heads 13.1 mV under the VDD pin at tt (plan: 10).
 - Cause: the core's 2.4 mA reached the pin through the buffer's own 4 um strap, and the macro's
   strap to the pin was 4 um of metal 5 carrying every block's current.
-- Fix: the core fed under the buffer on metal 5 of its own, the strap to the pin 12 um: 8.9 mV
-  at tt, 10.4 mV at ff_cold, still 0.4 mV over there; the rest is the buffer's own strap and
-  trunk to its loads' heads.
+- Fix: the core fed under the buffer on metal 5 of its own, the strap to the pin 16 um with
+  topmetal2 over it: 8.9 mV at tt, 10.4 mV at ff_cold, still 0.4 mV over there. What is left is
+  the buffer's own: its loads' supply heads are 3.9 and 4.1 ohm of its metal from its vdd port
+  (its extraction alone, with wire resistance), 10.4 mV at ff_cold's 2.75 mA a load; from the
+  macro's pin they are 3.8 and 4.0 ohm.
 
 ## Macro: the ACG rail's metal
 - Seen: the same run: 3.11 ohm from the rail's rsil to the acg's devices (joined), 7.88 ohm to
@@ -742,3 +746,14 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   RD's heads on 0.4 um metal 3; the macro's own part, a 16 um metal 5 plate from bias's rail
   plate to the trunks' ends, is about 0.45 ohm by its geometry.
 - Fix: none in the macro; the acg's trunks and heads want the width of the rail's current.
+
+## Macro: agc's drawing against its schematic
+- Seen: the macro's LVS once main had agc: one cap_cmim fewer in the layout (vx's 0.25 pF) and
+  xagc/XFN and XFP at half their schematic width; signoff/agc.toml's own LVS fails the same way.
+- Cause: agc was drawn from design/agc.sp as it stood before the change that gave vx its 0.25 pF
+  and the fast attack's output stage 8 um and x 8; the merge kept the newer schematic and the
+  older drawing.
+- Fix: none in the macro, whose wiring does not depend on it: in a copy of the project with agc's
+  schematic from its drawing's own commit, signoff/daulux_macro.toml gives SIGNOFF PASS. agc's
+  drawing wants XCX and the wider XFN and XFP.
+
