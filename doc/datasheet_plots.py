@@ -324,7 +324,8 @@ def read_overload(path):
         raise InputError(f"{path}: {error}") from None
 
 
-# the rows on the overload eye as (name, least mV, amplitude mA pp); the blocks with a layout
+# the rows on the overload eye as (name, least mV, amplitude mA pp); the blocks with a layout;
+# every block of the library
 def read_overload_config(path=CONFIG):
     try:
         with open(path, "rb") as file:
@@ -332,6 +333,7 @@ def read_overload_config(path=CONFIG):
         rows = [(spec["name"], float(spec["min"]), overload.milliamps(spec["at"]["amp"]))
                 for spec in table["spec"] if spec.get("figure") == OVERLOAD_FIGURE]
         drawn = [cell["name"] for cell in table.get("cell", []) if "layout" in cell]
+        cells = list(table["library"]["cells"])
     except OSError as error:
         raise InputError(f"{path}: cannot read: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
@@ -339,29 +341,38 @@ def read_overload_config(path=CONFIG):
                          f"({error!r})") from None
     if not rows:
         raise InputError(f"{path}: no row on {OVERLOAD_FIGURE}")
-    return rows, drawn
+    return rows, drawn, cells
 
 
-def netlist_source(words, drawn):
+def spoken(names):
+    """a; a and b; a, b and c."""
+    return " and ".join(filter(None, [", ".join(names[:-1]), names[-1]])) if names else ""
+
+
+def netlist_source(words, drawn, cells=()):
+    """Which netlists a run simulated, from signoff sim's words on them: the blocks it names
+    (the first five, and how many more) ran on their schematics; where it names all of the
+    library's cells by count, every block did."""
     if words == "Extracted netlists":
-        return f"on the extracted layout of {' and '.join(drawn)}"
+        return f"on the extracted layout of {spoken(drawn)}"
     found = NAMED.fullmatch(words)
     if not found:
         raise InputError(f"netlists {words!r}: neither a schematic nor an extracted run")
     named = found[1].split(", ")
-    extracted = [cell for cell in drawn if cell not in named]
+    everything = bool(cells) and len(named) + int(found[2] or 0) == len(cells)
+    extracted = [] if everything else [cell for cell in drawn if cell not in named]
     if extracted and found[2]:
-        raise InputError(f"netlists {words!r}: cannot tell whether {' and '.join(extracted)} "
+        raise InputError(f"netlists {words!r}: cannot tell whether {spoken(extracted)} "
                          "ran extracted")
     if extracted:
-        return (f"on the extracted layout of {' and '.join(extracted)}, the schematic of "
+        return (f"on the extracted layout of {spoken(extracted)}, the schematic of "
                 + words.removeprefix("Schematic of "))
-    return "on the schematic" + f", {' and '.join(drawn)} included" * bool(drawn)
+    return "on the schematic" + f", {spoken(drawn)} included" * bool(drawn)
 
 
-def overload_caption(words, drawn):
+def overload_caption(words, drawn, cells=()):
     return (f"{OVERLOAD_RUN} (signoff sim {overload.CONFIG} {overload.BENCH}), "
-            + netlist_source(words, drawn))
+            + netlist_source(words, drawn, cells))
 
 
 # per (corner, range): amplitudes (mA pp), eyes (mV) and bit errors
@@ -445,9 +456,9 @@ def main(argv=None):
         data = load(spec, corners, samples)
         if options.overload:
             runs, words = read_overload(options.overload)
-            rows, drawn = read_overload_config()
+            rows, drawn, cells = read_overload_config()
             try:
-                caption = overload_caption(words, drawn)
+                caption = overload_caption(words, drawn, cells)
             except InputError as error:
                 raise InputError(f"{options.overload}: {error}") from None
             series = overload_series(runs)

@@ -169,16 +169,16 @@ def test_overload_png_is_written(run, tmp_path):
     assert len(lines) == len(PNGS) + 1 and lines[-1].startswith(f"wrote {png} (")
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert 10e3 < png.stat().st_size < 120e3
-    assert "(make overload (signoff sim signoff/daulux.toml overload), on the schematic, acg and " \
-           "tia_core included; least eye ss_cold fast -30.0 mV at 2.5 mA pp; bit errors: " \
+    assert "(make overload (signoff sim signoff/daulux.toml overload), on the schematic, acg, " \
+           "tia_core, bias, cml_buffer, dc_cancel and agc included; least eye ss_cold fast -30.0 mV at 2.5 mA pp; bit errors: " \
            "tt slow at 2 (1), ss_cold fast at 2.5 (7))" in lines[-1]
 
 
 def test_overload_curves_are_the_logs_eyes(tmp_path):
     runs, words = plots.read_overload(overload_log(tmp_path))
-    rows, drawn = plots.read_overload_config()
+    rows, drawn, cells = plots.read_overload_config()
     series = plots.overload_series(runs)
-    caption = plots.overload_caption(words, drawn)
+    caption = plots.overload_caption(words, drawn, cells)
     _, _, plotted = plots.draw_overload(series, rows, caption, tmp_path)
     assert list(plotted["curves"]) == [(corner, rng) for corner in overload.CORNERS
                                        for rng in overload.RANGES]
@@ -225,18 +225,22 @@ def test_unequal_limits_each_drawn(rows, tmp_path):
 
 
 def test_overload_rows_and_drawn_blocks(tmp_path):
+    blocks = ["acg", "tia_core", "bias", "cml_buffer", "dc_cancel", "agc"]
     assert plots.read_overload_config() == (
-        [("agc_eye", 100.0, 1.0), ("agc_aim_eye", 100.0, 2.0)], ["acg", "tia_core"])
+        [("agc_eye", 100.0, 1.0), ("agc_aim_eye", 100.0, 2.0)], blocks,
+        ["acg", "tia_core", "dc_cancel", "cml_buffer", "bias", "agc"])
     config = tmp_path / "daulux.toml"
-    config.write_text('[[cell]]\nname = "acg"\nlayout = "a.gds"\n[[cell]]\nname = "bias"\n'
+    config.write_text('[library]\ncells = ["acg", "bias"]\n'
+                      '[[cell]]\nname = "acg"\nlayout = "a.gds"\n[[cell]]\nname = "bias"\n'
                       '[[spec]]\nname = "e"\nfigure = "overload.eye_mv"\nmin = 80\n'
                       'at = {amp = "1.5m"}\n[[spec]]\nname = "x"\nfigure = "overload.errors"\n'
                       'max = 0\nat = {amp = "1m"}\n')
-    assert plots.read_overload_config(config) == ([("e", 80.0, 1.5)], ["acg"])
+    assert plots.read_overload_config(config) == ([("e", 80.0, 1.5)], ["acg"], ["acg", "bias"])
     config.write_text(config.read_text().replace("min = 80\n", ""))
     with pytest.raises(plots.InputError, match="no limit or amplitude"):
         plots.read_overload_config(config)
-    config.write_text('[[spec]]\nname = "x"\nfigure = "overload.errors"\nmax = 0\n')
+    config.write_text('[library]\ncells = ["acg"]\n'
+                      '[[spec]]\nname = "x"\nfigure = "overload.errors"\nmax = 0\n')
     with pytest.raises(plots.InputError, match="no row on overload.eye_mv"):
         plots.read_overload_config(config)
 
@@ -281,7 +285,7 @@ def test_missing_overload_log_is_an_error(run, tmp_path):
     # the bench before it printed the supply current
     (overload_text(figures=[f for f in overload.FIGURES if f != "idd"]), "no number idd_fast_ma"),
     (overload_text(words="Configured netlists"), "neither a schematic nor an extracted run"),
-    (overload_text(words="Schematic of cml_buffer, agc, bias, dc_cancel, x and 1 more"),
+    (overload_text(words="Schematic of cml_buffer, agc, bias, dc_cancel and 1 more"),
      "cannot tell whether acg and tia_core ran extracted"),
     ("", "no result"),
 ])
@@ -316,3 +320,31 @@ def test_make_target_needs_the_overload_log(run, tmp_path):
     assert done.returncode == 0, done.stderr
     assert sorted(path.name for path in (tmp_path / "doc").iterdir()) == sorted(
         PNGS + ("datasheet_overload.png", "datasheet_plots.py"))
+
+
+SIX = ["acg", "tia_core", "bias", "cml_buffer", "dc_cancel", "agc"]
+
+
+@pytest.mark.parametrize("words, cells, source", [
+    # five named and one more of six cells: every block ran on its schematic
+    ("Schematic of acg, tia_core, cml_buffer, dc_cancel, agc and 1 more", SIX,
+     "on the schematic, acg, tia_core, bias, cml_buffer, dc_cancel and agc included"),
+    ("Schematic of agc", SIX,
+     "on the extracted layout of acg, tia_core, bias, cml_buffer and dc_cancel, the schematic of agc"),
+    ("Extracted netlists", SIX,
+     "on the extracted layout of acg, tia_core, bias, cml_buffer, dc_cancel and agc"),
+])
+def test_schematic_or_extracted_all_drawn(words, cells, source):
+    assert plots.netlist_source(words, SIX, cells) == source
+
+
+def test_one_more_of_seven_cells_is_unclear():
+    with pytest.raises(plots.InputError, match="cannot tell whether bias ran extracted"):
+        plots.netlist_source("Schematic of acg, tia_core, cml_buffer, dc_cancel, agc and 1 more",
+                             SIX, SIX + ["spare"])
+
+
+@pytest.mark.parametrize("names, words", [([], ""), (["a"], "a"), (["a", "b"], "a and b"),
+                                          (["a", "b", "c"], "a, b and c")])
+def test_spoken_lists(names, words):
+    assert plots.spoken(names) == words
