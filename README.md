@@ -211,7 +211,7 @@ the south strap. Pins, from lef/daulux.lef:
 | OUTN | Metal3 | 317.11, 189.15 to 336, 189.75 (east edge) |
 | RANGE | Metal4 | 71.85, 0 to 72.15, 8.7 (south edge) |
 | IBIAS | Metal4 | 277.08, 0 to 277.38, 78.875 (south edge) |
-| VDD | Metal5 | 310.26, 169.96 to 336, 186.26 (east edge) |
+| VDD | Metal5 | 335.4, 169.96 to 336, 186.26 (east edge) |
 | VSS | Metal5 | 136, 0 to 144, 8 (south edge) |
 
 signoff/daulux_macro.toml signs off the macro: DRC, LVS against design/daulux_macro.sp (the
