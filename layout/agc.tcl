@@ -109,7 +109,7 @@ mos n1l13 nmos 1 0.13
 mos n2l2 nmos 2 2
 mos n05l13 nmos 0.5 0.13
 mos n28l5 nmos 2.8 0.5
-mos n2l26x2 nmos 2 0.26 2
+mos n4l26x2 nmos 4 0.26 2
 mos n05l4 nmos 0.5 4
 mos n1l2 nmos 1 2
 # pmos
@@ -126,7 +126,7 @@ mos p4l5x4 pmos 4 0.5 4;   dum dp4l5x pmos 4 0.5
 mos p32l1 pmos 3.2 1
 mos p2l26 pmos 2 0.26;     dum dp2l26 pmos 2 0.26
 mos p05l1 pmos 0.5 1
-mos p4l26x2 pmos 4 0.26 2
+mos p4l26x4 pmos 4 0.26 4
 mos p16l1 pmos 1.6 1
 # rppd
 res r125l25 1.25 2.5
@@ -362,20 +362,22 @@ set req {}
 # fast attack: the pair of in and idum as a cross-quad between dummies, the lower row upside
 # down, so that every drain and source faces the channel between the rows (fs, fb a few um
 # long) and the gates face out; the tail (XFT) and the output stage (XFU, XFQ, XFP) west of it.
-# Its nmos (XFK, XFN) east of it, their drains on the same channel
+# Its nmos (XFK, XFN) east of it, their drains on the same channel. The pair stays at 19.2, under
+# the in and idum ports; the group starts as far west of it as the output stage needs
 set yfa 134.6
 set w1 [expr {[lindex $cb(p05l1) 2] - [lindex $cb(p05l1) 0] + [lindex $cb(p32l1) 2] - [lindex $cb(p32l1) 0]}]
-set w2 [expr {[lindex $cb(p4l26x2) 2] - [lindex $cb(p4l26x2) 0] + [lindex $cb(p2l26) 2] - [lindex $cb(p2l26) 0]}]
-set xpair [g [expr {14.0 + max($w1, $w2) + 0.6}]]
-lassign [group fa p 14.0 $yfa [string map [list XPAIR $xpair] {
+set w2 [expr {[lindex $cb(p4l26x4) 2] - [lindex $cb(p4l26x4) 0] + [lindex $cb(p2l26) 2] - [lindex $cb(p2l26) 0]}]
+set xpair 19.2
+set xfa [g [expr {$xpair - 0.6 - max($w1, $w2)}]]
+lassign [group fa p $xfa $yfa [string map [list XPAIR $xpair] {
     2.6
     {flip {XFU p05l1 {fq vbp vdd}} {XFT p32l1 {fs vbp vdd}} {@ XPAIR} {- dp2l26} {XFA1 p2l26 {vss * fs}} {XFB1 p2l26 {fb * fs}} {- dp2l26}}
     7.6
-    {{XFQ p2l26 {fq fq vdd}} {XFP p4l26x2 {vx fq vdd}} {@ XPAIR} {- dp2l26} {XFB2 p2l26 {fb * fs}} {XFA2 p2l26 {vss * fs}} {- dp2l26}}
+    {{XFQ p2l26 {fq fq vdd}} {XFP p4l26x4 {vx fq vdd}} {@ XPAIR} {- dp2l26} {XFB2 p2l26 {fb * fs}} {XFA2 p2l26 {vss * fs}} {- dp2l26}}
     3.2
 }]] x y
 lassign $chan(fa,1) lo hi
-lassign [group fk n [expr {$x + 3.2}] $lo [list [expr {$hi - $lo}] {{XFK n28l5 {fb vbn vss}} {XFN n2l26x2 {fq fb vss}}} 2.0]] x y
+lassign [group fk n [expr {$x + 3.2}] $lo [list [expr {$hi - $lo}] {{XFK n28l5 {fb vbn vss}} {XFN n4l26x2 {fq fb vss}}} 2.0]] x y
 set chan(fk,0) $chan(fa,1)
 # the V-to-I: vagc into a current, mirrored into vx
 lassign [group vp p 36.0 149.0 {
@@ -476,8 +478,9 @@ set trunk {
     sgn 159.4  sgp 160.6  ln 148.4  err 171.6  vref 172.2  ia 188.6  ib 189.2  im 189.8  it 194.6
     ub 238.9  uo 239.5  db 254.0  di 257.0  do 259.3  pl1 317.0  pl2 235.6  pl3 317.6  pu 321.0  pd 321.6
 }
+# fb's trunk beside XFN's gate, fq's inside the ring's west side, clear of vdd's at 12.9
 set fkr [lindex $ring(fk) 3]
-set trunk [string map [list FB [g [expr {[lindex $ring(fk) 1] + 1.2}]] FQ [g [expr {[lindex $ring(fa) 1] + 0.4}]] VBN [g [expr {$fkr + 0.6}]] VSSF [g [expr {$fkr + 1.2}]]] $trunk]
+set trunk [string map [list FB [g [expr {[lindex $ring(fk) 1] + 1.2}]] FQ [g [expr {[lindex $ring(fa) 1] + 0.85}]] VBN [g [expr {$fkr + 0.6}]] VSSF [g [expr {$fkr + 1.2}]]] $trunk]
 set north {vdump vdn vx vbg vda}
 # where a group's track must take another trunk than the nearest
 set pick {vn,vagc 53.3}
