@@ -141,9 +141,9 @@ XPV2 vx iv vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 * extra sink's diode: one 1 um finger against the sink's 40 um
 XND vx vx vss vss sg13_lv_nmos w=1u l=0.13u
 XBX vx vbn vss vss sg13_lv_nmos w=2u l=2u                    $ bleed, about 6 uA: vx held at ground when idle, past the fast attack's leakage
-XCX vx vss cap_cmim w=13u l=13u                              $ 0.25 pF: with none, the rail reached vx through the pmos drains on it, and
-*                                                              the extra sink's overlap put it on IN, 0.05 V/V of supply gain; 1 pF slowed
-*                                                              the fast attack to 0.1 V/ns
+XCX_1 vx vss cap_cmim w=9.2u l=9.2u                          $ 0.25 pF in 2 units of 9.2 um: with none, the rail reached vx through
+XCX_2 vx vss cap_cmim w=9.2u l=9.2u                          $ the pmos drains on it, and the extra sink's overlap put it on IN, 0.05 V/V
+*                                                              of supply gain; 1 pF slowed the fast attack to 0.1 V/ns
 
 * boost's current eased in the mode: half of vx's diode current out of the 25 uA boost bias line.
 * M1 takes Ipp / 2 + 0.1 mA in the mode, and its VGS rose by 0.1 V at 1 mA of average, so that IN

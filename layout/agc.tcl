@@ -138,6 +138,7 @@ cell c29 cap_cmim {w 29 l 29}
 cell c2828 cap_cmim {w 28.28 l 28.28}
 cell c8 cap_cmim {w 8 l 8}
 cell c28 cap_cmim {w 2.8 l 2.8}
+cell c92 cap_cmim {w 9.2 l 9.2}
 
 # a group: rows of cells inside one ring (n: substrate ties; p: nwell and its ties), with
 # channels below, between and above the rows. spec: h0 row0 h1 row1 ... hN, channel heights
@@ -351,7 +352,7 @@ proc tracks {} {
     }
 }
 
-# block: the west strip (the so and vdn capacitors, drops), a 10 x 5 array of 30.8 um pitch,
+# block: the west strip (the so, vdn and vx capacitors, drops), a 10 x 5 array of 30.8 um pitch,
 # the east channel (drops); vss strap south, vdd strap north
 set W 322.5
 set H 161.2
@@ -473,7 +474,7 @@ set trunk {
     vdd {12.9 50.7 81.0 171.0 234.0 3.0}
     fb FB  fq FQ
     vbp {26.4 78.4 168.4 232.8}  hc 6.5  hb {18.4 233.4}  vagc {53.3 100.0 15.8}
-    sv 48.2  vbg 48.8  iv 49.4  vx 51.5  vbn {VBN 52.7 79.0 160.0 206.8 232.2}
+    sv 48.2  vbg 48.8  iv 49.4  vx {51.5 9.5}  vbn {VBN 52.7 79.0 160.0 206.8 232.2}
     vdump 58.0  dr 74.2  dq 74.8  so {75.4 6.5}  sq 76.0  vda {76.6 7.1}  xq 77.2  xr 77.8  vdn {88.0 7.7}
     sgn 159.4  sgp 160.6  ln 148.4  err 171.6  vref 172.2  ia 188.6  ib 189.2  im 189.8  it 194.6
     ub 238.9  uo 239.5  db 254.0  di 257.0  do 259.3  pl1 317.0  pl2 235.6  pl3 317.6  pu 321.0  pd 321.6
@@ -483,7 +484,7 @@ set fkr [lindex $ring(fk) 3]
 set trunk [string map [list FB [g [expr {[lindex $ring(fk) 1] + 1.2}]] FQ [g [expr {[lindex $ring(fa) 1] + 0.85}]] VBN [g [expr {$fkr + 0.6}]] VSSF [g [expr {$fkr + 1.2}]]] $trunk]
 set north {vdump vdn vx vbg vda}
 # where a group's track must take another trunk than the nearest
-set pick {vn,vagc 53.3}
+set pick {vn,vagc 53.3 fa,vx 51.5}
 set east {fp pn,5 fn pn,5}
 # buses (metal3) that join a net's trunks: net y x1 x2
 set bus {
@@ -496,6 +497,7 @@ set bus {
     so 119.5 6.5 75.4
     vdn 117.5 7.7 88.0
     vda 110.0 7.1 76.6
+    vx 125.5 9.5 51.5
 }
 set bus [string map [list VBN [g [expr {$fkr + 0.6}]]] $bus]
 foreach {net y x1 x2} $bus {
@@ -651,6 +653,18 @@ foreach {net x y} {vdd 3.0 130.0 vda 7.1 140.0} {
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     lappend dtap($net,$x) $y
 }
+# XCX (vx over vss) in two units below XSO: their metal5 one plate with the M unit's to the
+# east (vss), their topmetal1 joined and dropped under them onto vx's trunk, which a bus takes
+# east to the port's
+foreach k {1 2} y {106.4 117.4} {
+    box values 6.7 $y 6.7 $y
+    getcell agc_c92 child 0 0
+    identify XCX_$k
+}
+select clear
+rect m5 1.5 101.2 12.2 122.6
+rect m6 2.3 110.8 11.1 113.0
+drop vx 9.5 98.0 9.5 102.5
 
 # trunks: metal4 from their lowest to their highest tap, on to a strap or a north port
 set vias4 {}
