@@ -6,7 +6,9 @@ daulux agc alone: the fast attack's threshold on IN against IDUM, the mode idle
 * copies of the gates they drive. Bias lines through real devices, as design/bias.sp makes them.
 * fa_dc_mv: V(IN) - V(IDUM) where vx crosses 0.2 V in a DC sweep of IN over IDUM.
 * fa_ramp_mv: the same on a ramp of 20 mV/ns from 0, where the pair's and the output stage's node
-* capacitance delays vx; fa_delay_ns: from a step of 0.3 V on IN to vx at 0.2 V.
+* capacitance delays vx; fa_delay_ns: from a step of 0.3 V on IN to vx at 0.2 V. The ramp starts
+* 110 ns after the step, once vx's 0.25 pF has fallen back to rest through its bleed (0.2 V after
+* 22 to 30 ns, 10 mV after 43 to 63).
 .include ../design/agc.sp
 xdut IN IDUM sgp sgn fp fn vx vdump vdn vda vbg vbp vbn VDD 0 agc
 vsupply VDD 0 dc {vdd}
@@ -28,7 +30,7 @@ xcg vbg 0 cap_cmim w=20u l=20u
 vg1 g1 0 dc {vdd-0.3}
 xm1 VDD g1 cm 0 sg13_lv_nmos w=40u l=0.13u ng=8
 icm cm 0 dc 300u
-vstep drive 0 dc 0 pwl(0 0 1n 0 1.1n 0.3 40n 0.3 41n 0 50n 0 65n 0.3)
+vstep drive 0 dc 0 pwl(0 0 1n 0 1.1n 0.3 40n 0.3 41n 0 150n 0 165n 0.3)
 ein inx cm drive 0 1
 rin inx IN 100
 rid cm IDUM 100
@@ -67,11 +69,11 @@ let dv = v(in) - v(idum)
 meas dc fa_dc find dv when v(vx)=0.2 rise=1
 let fa_dc_mv = 1e3*fa_dc
 print fa_dc_mv
-tran 10p 70n
+tran 10p 170n
 let dv = v(in) - v(idum)
 meas tran t_step when v(vx)=0.2 rise=1 from=1n to=40n
 let fa_delay_ns = (t_step - 1.05e-9)*1e9
-meas tran fa_ramp find dv when v(vx)=0.2 rise=1 from=50n
+meas tran fa_ramp find dv when v(vx)=0.2 rise=1 from=150n
 let fa_ramp_mv = 1e3*fa_ramp
 print fa_delay_ns fa_ramp_mv
 .endc
