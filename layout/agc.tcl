@@ -723,7 +723,16 @@ foreach net [array names eastY] {tag $net m3 [expr {$W - 0.1}] $eastY($net)}
 foreach {net y x1 x2} $bus {if {$x2 >= $W} {tag $net m3 [expr {$W - 0.1}] $y}}
 tag vdd m5 [expr {$W / 2}] [expr {$H - 1.5}]
 tag vss m5 [expr {$W / 2}] 1.5
+# nets that the benches probe or start (.nodeset), labelled on their own metal
 tag vagc m4 100.0 [expr {[lindex $span(vagc,100.0) 0] + 1.0}]
+foreach net {fb fq} {
+    set x [g [dict get $trunk $net]]
+    tag $net m4 $x [expr {([lindex $span($net,$x) 0] + [lindex $span($net,$x) 1]) / 2.0}]
+}
+foreach o $occ(m3) {
+    lassign $o n x1 y1 x2 y2
+    if {$n eq "fs"} {tag fs m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]; break}
+}
 
 select top cell
 puts "agc: [select bbox]"
