@@ -676,3 +676,19 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   tracks beside theirs free. fb 8.3 fF, fs 8.0, fq 12.4; delay 3.2 ns at tt, fa_ramp_mv 169 to
   285 over the corners. Without fb's wiring the delay would be 2.4 ns: what is left is the
   stubs across the 7.6 um channel, XFN's gate trunk and the generator's own contact strips.
+
+## Agc drawn: the fast attack's ramp found no crossing
+- Seen: with XCX and the larger XFN and XFP drawn, agc_block's fa_ramp_mv gave no value at any
+  corner (the measure out of interval), on the schematic as on the extraction.
+- Cause: the ramp started 9 ns after the step, when vx, driven to 1.1 V by the step, was still
+  at 0.41 to 0.53 V: its 0.25 pF falls back through the bleed, to 0.2 V in 22 to 30 ns and to
+  10 mV in 43 to 63 ns. vx was over 0.2 V before the ramp began and never crossed it rising.
+- Fix: the ramp starts 110 ns after the step (benches/agc_block.sp). fa_ramp_mv 164 to 264 mV on
+  the schematic, 177 to 286 on the extraction; delay 3.0 and 3.8 ns at tt.
+
+## Agc drawn: a .nodeset on nets that the extraction did not name
+- Seen: idle, ac and noise with agc extracted stopped on ".nodeset syntax error", after
+  "Nodeset on non-existent node - xdut.xagc.fb".
+- Cause: benches/world.inc starts fb, fq and fs of the fast attack, but agc's extraction names
+  only the nets labelled in its layout (its ports and vagc).
+- Fix: layout/agc.tcl labels fb and fq on their trunks and fs on its track.
