@@ -109,7 +109,7 @@ mos n1l13 nmos 1 0.13
 mos n2l2 nmos 2 2
 mos n05l13 nmos 0.5 0.13
 mos n28l5 nmos 2.8 0.5
-mos n2l26x2 nmos 2 0.26 2
+mos n4l26x2 nmos 4 0.26 2
 mos n05l4 nmos 0.5 4
 mos n1l2 nmos 1 2
 # pmos
@@ -126,7 +126,7 @@ mos p4l5x4 pmos 4 0.5 4;   dum dp4l5x pmos 4 0.5
 mos p32l1 pmos 3.2 1
 mos p2l26 pmos 2 0.26;     dum dp2l26 pmos 2 0.26
 mos p05l1 pmos 0.5 1
-mos p4l26x2 pmos 4 0.26 2
+mos p4l26x4 pmos 4 0.26 4
 mos p16l1 pmos 1.6 1
 # rppd
 res r125l25 1.25 2.5
@@ -138,6 +138,7 @@ cell c29 cap_cmim {w 29 l 29}
 cell c2828 cap_cmim {w 28.28 l 28.28}
 cell c8 cap_cmim {w 8 l 8}
 cell c28 cap_cmim {w 2.8 l 2.8}
+cell c92 cap_cmim {w 9.2 l 9.2}
 
 # a group: rows of cells inside one ring (n: substrate ties; p: nwell and its ties), with
 # channels below, between and above the rows. spec: h0 row0 h1 row1 ... hN, channel heights
@@ -351,7 +352,7 @@ proc tracks {} {
     }
 }
 
-# block: the west strip (the so and vdn capacitors, drops), a 10 x 5 array of 30.8 um pitch,
+# block: the west strip (the so, vdn and vx capacitors, drops), a 10 x 5 array of 30.8 um pitch,
 # the east channel (drops); vss strap south, vdd strap north
 set W 322.5
 set H 161.2
@@ -362,20 +363,22 @@ set req {}
 # fast attack: the pair of in and idum as a cross-quad between dummies, the lower row upside
 # down, so that every drain and source faces the channel between the rows (fs, fb a few um
 # long) and the gates face out; the tail (XFT) and the output stage (XFU, XFQ, XFP) west of it.
-# Its nmos (XFK, XFN) east of it, their drains on the same channel
+# Its nmos (XFK, XFN) east of it, their drains on the same channel. The pair stays at 19.2, under
+# the in and idum ports; the group starts as far west of it as the output stage needs
 set yfa 134.6
 set w1 [expr {[lindex $cb(p05l1) 2] - [lindex $cb(p05l1) 0] + [lindex $cb(p32l1) 2] - [lindex $cb(p32l1) 0]}]
-set w2 [expr {[lindex $cb(p4l26x2) 2] - [lindex $cb(p4l26x2) 0] + [lindex $cb(p2l26) 2] - [lindex $cb(p2l26) 0]}]
-set xpair [g [expr {14.0 + max($w1, $w2) + 0.6}]]
-lassign [group fa p 14.0 $yfa [string map [list XPAIR $xpair] {
+set w2 [expr {[lindex $cb(p4l26x4) 2] - [lindex $cb(p4l26x4) 0] + [lindex $cb(p2l26) 2] - [lindex $cb(p2l26) 0]}]
+set xpair 19.2
+set xfa [g [expr {$xpair - 0.6 - max($w1, $w2)}]]
+lassign [group fa p $xfa $yfa [string map [list XPAIR $xpair] {
     2.6
     {flip {XFU p05l1 {fq vbp vdd}} {XFT p32l1 {fs vbp vdd}} {@ XPAIR} {- dp2l26} {XFA1 p2l26 {vss * fs}} {XFB1 p2l26 {fb * fs}} {- dp2l26}}
     7.6
-    {{XFQ p2l26 {fq fq vdd}} {XFP p4l26x2 {vx fq vdd}} {@ XPAIR} {- dp2l26} {XFB2 p2l26 {fb * fs}} {XFA2 p2l26 {vss * fs}} {- dp2l26}}
+    {{XFQ p2l26 {fq fq vdd}} {XFP p4l26x4 {vx fq vdd}} {@ XPAIR} {- dp2l26} {XFB2 p2l26 {fb * fs}} {XFA2 p2l26 {vss * fs}} {- dp2l26}}
     3.2
 }]] x y
 lassign $chan(fa,1) lo hi
-lassign [group fk n [expr {$x + 3.2}] $lo [list [expr {$hi - $lo}] {{XFK n28l5 {fb vbn vss}} {XFN n2l26x2 {fq fb vss}}} 2.0]] x y
+lassign [group fk n [expr {$x + 3.2}] $lo [list [expr {$hi - $lo}] {{XFK n28l5 {fb vbn vss}} {XFN n4l26x2 {fq fb vss}}} 2.0]] x y
 set chan(fk,0) $chan(fa,1)
 # the V-to-I: vagc into a current, mirrored into vx
 lassign [group vp p 36.0 149.0 {
@@ -471,16 +474,17 @@ set trunk {
     vdd {12.9 50.7 81.0 171.0 234.0 3.0}
     fb FB  fq FQ
     vbp {26.4 78.4 168.4 232.8}  hc 6.5  hb {18.4 233.4}  vagc {53.3 100.0 15.8}
-    sv 48.2  vbg 48.8  iv 49.4  vx 51.5  vbn {VBN 52.7 79.0 160.0 206.8 232.2}
+    sv 48.2  vbg 48.8  iv 49.4  vx {51.5 9.5}  vbn {VBN 52.7 79.0 160.0 206.8 232.2}
     vdump 58.0  dr 74.2  dq 74.8  so {75.4 6.5}  sq 76.0  vda {76.6 7.1}  xq 77.2  xr 77.8  vdn {88.0 7.7}
     sgn 159.4  sgp 160.6  ln 148.4  err 171.6  vref 172.2  ia 188.6  ib 189.2  im 189.8  it 194.6
     ub 238.9  uo 239.5  db 254.0  di 257.0  do 259.3  pl1 317.0  pl2 235.6  pl3 317.6  pu 321.0  pd 321.6
 }
+# fb's trunk beside XFN's gate, fq's inside the ring's west side, clear of vdd's at 12.9
 set fkr [lindex $ring(fk) 3]
-set trunk [string map [list FB [g [expr {[lindex $ring(fk) 1] + 1.2}]] FQ [g [expr {[lindex $ring(fa) 1] + 0.4}]] VBN [g [expr {$fkr + 0.6}]] VSSF [g [expr {$fkr + 1.2}]]] $trunk]
+set trunk [string map [list FB [g [expr {[lindex $ring(fk) 1] + 1.2}]] FQ [g [expr {[lindex $ring(fa) 1] + 0.85}]] VBN [g [expr {$fkr + 0.6}]] VSSF [g [expr {$fkr + 1.2}]]] $trunk]
 set north {vdump vdn vx vbg vda}
 # where a group's track must take another trunk than the nearest
-set pick {vn,vagc 53.3}
+set pick {vn,vagc 53.3 fa,vx 51.5}
 set east {fp pn,5 fn pn,5}
 # buses (metal3) that join a net's trunks: net y x1 x2
 set bus {
@@ -493,6 +497,7 @@ set bus {
     so 119.5 6.5 75.4
     vdn 117.5 7.7 88.0
     vda 110.0 7.1 76.6
+    vx 125.5 9.5 51.5
 }
 set bus [string map [list VBN [g [expr {$fkr + 0.6}]]] $bus]
 foreach {net y x1 x2} $bus {
@@ -648,6 +653,18 @@ foreach {net x y} {vdd 3.0 130.0 vda 7.1 140.0} {
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     lappend dtap($net,$x) $y
 }
+# XCX (vx over vss) in two units below XSO: their metal5 one plate with the M unit's to the
+# east (vss), their topmetal1 joined and dropped under them onto vx's trunk, which a bus takes
+# east to the port's
+foreach k {1 2} y {106.4 117.4} {
+    box values 6.7 $y 6.7 $y
+    getcell agc_c92 child 0 0
+    identify XCX_$k
+}
+select clear
+rect m5 1.5 101.2 12.2 122.6
+rect m6 2.3 110.8 11.1 113.0
+drop vx 9.5 98.0 9.5 102.5
 
 # trunks: metal4 from their lowest to their highest tap, on to a strap or a north port
 set vias4 {}
@@ -706,7 +723,16 @@ foreach net [array names eastY] {tag $net m3 [expr {$W - 0.1}] $eastY($net)}
 foreach {net y x1 x2} $bus {if {$x2 >= $W} {tag $net m3 [expr {$W - 0.1}] $y}}
 tag vdd m5 [expr {$W / 2}] [expr {$H - 1.5}]
 tag vss m5 [expr {$W / 2}] 1.5
+# nets that the benches probe or start (.nodeset), labelled on their own metal
 tag vagc m4 100.0 [expr {[lindex $span(vagc,100.0) 0] + 1.0}]
+foreach net {fb fq} {
+    set x [g [dict get $trunk $net]]
+    tag $net m4 $x [expr {([lindex $span($net,$x) 0] + [lindex $span($net,$x) 1]) / 2.0}]
+}
+foreach o $occ(m3) {
+    lassign $o n x1 y1 x2 y2
+    if {$n eq "fs"} {tag fs m3 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]; break}
+}
 
 select top cell
 puts "agc: [select bbox]"
