@@ -772,3 +772,16 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Cause: benches/world.inc starts fb, fq and fs of the fast attack, but agc's extraction names
   only the nets labelled in its layout (its ports and vagc).
 - Fix: layout/agc.tcl labels fb and fq on their trunks and fs on its track.
+
+## Operating points found by source stepping read as failures
+- Seen: signoff/daulux_macro.toml's ac at ss_cold (slow range) and ff_cold (fast range) on the
+  whole extraction: "Dynamic gmin stepping failed", then "Source stepping completed" and the
+  run's figures; daulux/opcheck.py refused the run, as it refused every failed gmin stepping.
+- Cause: the check's pattern took a failed gmin stepping for a fallback, although ngspice then
+  solves the same DC equations by source stepping; only a source stepping that fails too leaves
+  a transient operating point, the case that the check is there to refuse. With the fast attack
+  in agc, gmin stepping fails at a few corners of the macro's flat extraction even with the bench
+  world's .nodeset (the note on gmin stepping above).
+- Fix: opcheck accepts a failed gmin stepping that a completed source stepping follows, and
+  still refuses a failed source stepping, a transient operating point and a log with no solved
+  point (tests/test_opcheck.py, both orders of a good and a failed operating point in one log).
