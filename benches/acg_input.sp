@@ -15,6 +15,7 @@ daulux input of the ACG, fast range: input conductance and pole, boost gain, M1'
 * Prints gin_ms, f1_ghz, gmb_rb_30m (gm_B R_B), rd_ohm (the replica) and ird_ua (RD's current).
 * Run by the stab_acg bench after its loop gain.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .param iac=1
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

@@ -1,5 +1,6 @@
 daulux chain, PRBS7 at 2.5 Gb/s fast then 1.25 Gb/s slow
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 

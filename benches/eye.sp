@@ -1,5 +1,6 @@
 daulux eye, fast range, PRBS7 under supply ripple
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .param ripple=50m ripple_period=4n
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

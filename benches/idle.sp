@@ -7,6 +7,7 @@ daulux overload mode idle at the specified average input, 100 uA DC, one range (
 * One operating point a run, in the range that the rows set (at = {range = [0, 1]}).
 * mode_ua: the two currents' sum.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .param iin=100u
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

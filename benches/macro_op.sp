@@ -4,5 +4,6 @@ daulux macro operating point with wire resistance (the macro's grounds, supply a
 * buffer loads' supply heads; it reads the rail's metal from the same netlist's resistors
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .end

@@ -1,5 +1,6 @@
 daulux dark output offset, both ranges
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 

@@ -1,5 +1,6 @@
 daulux input overload, PRBS7 of amp peak to peak at 2.5 Gb/s fast then 1.25 Gb/s slow
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 

@@ -1,5 +1,6 @@
 daulux supply to differential output, both ranges
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .param supply_ac=1
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

@@ -4,5 +4,6 @@ daulux operating point, dark and with 100 uA on IN (design review R6)
 * VDSAT, in both ranges.
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .end

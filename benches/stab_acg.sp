@@ -10,6 +10,7 @@ daulux ACG boost loop gain, with the 0.5 pF photodiode
 * They replace the device probes' gm1_ms and gmb_rb (gm_B x (V(VDD) - V(G1)) / I_B), which
 * fail on an extracted acg.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 .op

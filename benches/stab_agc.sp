@@ -7,6 +7,7 @@ daulux overload mode's loop gain, both ranges, with the photodiode's DC current 
 * is inside the cut. Sign reference: T is positive at low frequency for negative feedback.
 * The DC loop stays closed: it is part of the path from the extra sink to the level.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 

@@ -6,6 +6,7 @@ daulux shunt-feedback loop gain of the core, both ranges
 * and sees the ACG at its input, as in the chain. Dark input, DC loop closed.
 * Where |T| < 1 at every frequency the tool prints pm = 180 and no_crossing = 1.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 .op

@@ -5,6 +5,7 @@ daulux DC cancellation loop gain, both ranges
 * Sign reference: T is positive at low frequency for negative feedback, so a
 * reversed loop reads a phase margin near -90 deg. Dark input.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux
 .op

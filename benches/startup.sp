@@ -1,5 +1,6 @@
 daulux start-up from a 1 us supply ramp, both ranges
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .param supply_from=0 iin=100u
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

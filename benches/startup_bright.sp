@@ -4,6 +4,7 @@ daulux start-up from a 1 us supply ramp under strong light, both ranges
 * 15 mV of the final value; the runs last 100 us, so that a start-up slower than the row's
 * 50 us still reads its own time. V(IN)'s peak is printed for each range.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .param supply_from=0 iin=500u
 xdut IN IDUM OUTP OUTN RANGE IBIAS VDD 0 daulux

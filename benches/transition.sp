@@ -11,6 +11,7 @@ daulux overload mode's attack and release, PRBS7 after each step, one range (par
 * its source (a device probe fails on the extracted acg); M1 cut off reads below zero, by the
 * charging of its source's capacitance.
 .include world.inc
+.include dut_nodeset.inc
 .include ../design/daulux.sp
 .param ilow=100u ihigh=0.5m
 .param t_step=1u t_settle=20u t_hold=15u t_fall=120u

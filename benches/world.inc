@@ -33,8 +33,3 @@ rrange range_source RANGE 1k
 rload OUTP OUTN 100
 cloadp OUTP 0 150f
 cloadn OUTN 0 150f
-
-* starting guesses for the overload mode's fast attack at rest: its comparator's output at
-* ground, its mirror's gate at the rail, the pair's tail under it. With the high-gain
-* comparator inside the loop through IN, gmin stepping otherwise failed at a few corners
-.nodeset v(xdut.xagc.fb)=0 v(xdut.xagc.fq)={vdd} v(xdut.xagc.fs)={vdd-0.2}
