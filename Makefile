@@ -3,7 +3,8 @@
 # make test     the measurement code's tests (pytest)
 # make build    the venv, the PRBS7 pattern files checked against the committed ones, the
 #               layouts of the drawn blocks and of the macro in build/gds, the macro's two top
-#               netlists' instance lines compared and each leaf's devices counted in the macro
+#               netlists' instance lines compared and each leaf's devices counted in the macro,
+#               four leaves' extractions with their fingers merged for the chain's benches
 # make sim BENCH=ac CORNER=tt     one bench at one corner, while designing
 # make crossings                  the shortest benches at the crossings, into doc/crossings.md
 # make layout-png                 doc/BLOCK_layout.png of each drawn block and the macro from the GDS
@@ -21,6 +22,12 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := acg tia_core bias cml_buffer dc_cancel agc
+# the leaves that the chain's benches simulate with each device's fingers as one instance
+# (signoff/daulux.toml's extracted keys; design review R22): the gates that carry signal keep
+# their fingers, whose outer fringe capacitance one instance of many fingers reads low
+MERGED := bias cml_buffer dc_cancel agc
+KEEP_agc := in idum fb fq vx
+KEEP_cml_buffer := inp inn
 BENCH ?= ac
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -35,7 +42,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: build test
 
-build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds) build/gds/daulux.gds build/lef/daulux.lef
+build: $(VENV)/stamp $(DRAWN:%=build/gds/%.gds) build/gds/daulux.gds build/lef/daulux.lef \
+  $(MERGED:%=build/extracted/%_merged.spice)
 	$(PYTHON) benches/prbs.py build/pwl
 	cmp build/pwl/prbs7_2g5.pwl benches/prbs7_2g5.pwl
 	cmp build/pwl/prbs7_1g25.pwl benches/prbs7_1g25.pwl
@@ -54,6 +62,15 @@ build/gds/%.gds: layout/%.tcl
 	  marker = layout.layer(128, 0); block = layout.layer(111, 0); \
 	  [cell.shapes(block).insert(cell.shapes(marker)) for cell in layout.each_cell()]; layout.write(sys.argv[2])' \
 	  build/layout/$*/$*.gds $@
+
+# a leaf's capacitance-only extraction as signoff makes it for signoff/daulux.toml, its fingers
+# merged (daulux/fingers.py). signoff extract checks a configuration's extracted key against the
+# schematic before it extracts, so it reads a copy of daulux.toml without those keys
+build/extracted/%_merged.spice: build/gds/%.gds daulux/fingers.py signoff/daulux.toml
+	mkdir -p build/extracted
+	sed '/^extracted = /d' signoff/daulux.toml > build/extracted/daulux_layouts.toml
+	signoff extract build/extracted/daulux_layouts.toml $*
+	$(PYTHON) -m daulux.fingers build/extracted/$*.spice $@ $(if $(KEEP_$*),--keep $(KEEP_$*))
 
 # the macro reads the leaves' GDS; its script writes the LEF too, which must equal the
 # committed lef/daulux.lef

@@ -4,7 +4,7 @@ bias alone: the ACG rail's series resistance with its current drawn, and each li
 * vbd the DC loop's tails and the overload mode's 50 uA reference, vbp the pmos copies of both,
 * vbg the boost devices' gates through their 100 kohm feeds, vcas the ACG's cascode gates. The
 * rail vda sinks 3.5 mA: the ACG's 1.1 mA and the overload mode's dump, up to about 2.5 mA more.
-* rail_ohm = (V(vdd) - V(vda)) / 3.5 mA: the rsil's 10 ohm and the metal from the vdd port to
+* rail_ohm = (V(vdd) - V(vda)) / 3.5 mA: the rsil's 13 ohm and the metal from the vdd port to
 * the vda port. A copy of the rsil beside the block carries the same current, and metal_ohm is
 * what the block adds to it: the drawn wires and vias, and any error in the drawn rsil.
 .include ../design/bias.sp
@@ -55,7 +55,6 @@ irail vda 0 dc 3.5m
 xrref1 vdd vref 0 rsil w=10u l=56u
 xrref2 vdd vref 0 rsil w=10u l=56u
 xrref3 vdd vref 0 rsil w=10u l=56u
-xrref4 vdd vref 0 rsil w=10u l=56u
 iref vref 0 dc 3.5m
 
 .control

@@ -165,6 +165,11 @@ XFT fs vbp vdd vdd sg13_lv_pmos w=3.2u l=1u                   $ pmos unit / 5: 2
 XFA vss in fs vdd sg13_lv_pmos w=4u l=0.26u ng=2              $ 5 uA/um at full: fs stays under the rail at ss_cold
 XFB fb idum fs vdd sg13_lv_pmos w=4u l=0.26u ng=2
 XFK fb vbn vss vss sg13_lv_nmos w=2.8u l=0.5u                 $ 17.5 uA: 0.88 of the tail, about 2.2 n UT of IN over IDUM
+XHB fb hb vss vss sg13_lv_nmos w=0.5u l=0.13u                 $ the start-up hold keeps the fast attack off: fb within 25 mV of ground
+*                                                              at the tail's 20 uA. Left on under light, it alone held IN while vagc
+*                                                              was held, cycling at 5 to 9 ns for the whole 10 us; ending the hold
+*                                                              from fq instead let the fast attack's stir during the supply's ramp
+*                                                              engage the mode in the dark, and the dark start-up took 29 us
 XFN fq fb vss vss sg13_lv_nmos w=8u l=0.26u ng=2
 XFQ fq fq vdd vdd sg13_lv_pmos w=2u l=0.26u
 XFU fq vbp vdd vdd sg13_lv_pmos w=0.5u l=1u                   $ 3 uA: fq at the rail and XFP shut while XFN is off

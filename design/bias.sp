@@ -57,15 +57,15 @@ XPG vbg vbp vdd vdd sg13_lv_pmos w=4u l=1u                   $ pmos unit / 4: 25
 XDG vbg vbg vss vss sg13_lv_nmos w=6.94u l=0.26u ng=2        $ MB / 11.5
 XCG vbg vss cap_cmim w=20u l=20u
 
-* the ACG's rail: RB and RD reach VDD through 10 ohm with 40 pF of gate capacitance below it,
-* a 400 MHz low-pass. The boost turns supply ripple at G1 into input current through the
+* the ACG's rail: RB and RD reach VDD through 13 ohm with 40 pF of gate capacitance below it,
+* a 300 MHz low-pass. The boost turns supply ripple at G1 into input current through the
 * photodiode and dummy capacitances, which rises with frequency; a mismatch of the halves makes
-* it differential (design review C5). 1.1 mA through 10 ohm costs X and G1 11 mV; in the
-* overload mode the dump's current flows here too.
-XRA1 vdd vda vss rsil w=10u l=56u                            $ 10 ohm in four strips of 5.6 squares, 40 um wide in all for the dump's 2 mA (0.1 mA/um)
+* it differential (design review C5). 1.1 mA through 13 ohm costs X and G1 15 mV; in the
+* overload mode the dump's current flows here too. At 10 ohm (four strips) the worst sample's
+* supply gain read 0.054 V/V at ff_cold with every leaf drawn, over the margin's 0.05
+XRA1 vdd vda vss rsil w=10u l=56u                            $ 13 ohm in three strips of 5.6 squares, 30 um wide in all: 3.5 mA at most, 0.12 mA/um
 XRA2 vdd vda vss rsil w=10u l=56u
 XRA3 vdd vda vss rsil w=10u l=56u
-XRA4 vdd vda vss rsil w=10u l=56u
 XCA vss vda vss vss sg13_lv_nmos w=800u l=4u ng=80           $ 40 pF at 12.6 fF/um2 in inversion; 4 um fingers keep the channel's RC near 60 ps
 
 * the ACG cascodes' gates: the rail again, filtered at 320 kHz. On the rail itself, d1 followed

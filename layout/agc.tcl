@@ -363,7 +363,9 @@ set req {}
 # fast attack: the pair of in and idum as a cross-quad between dummies, the lower row upside
 # down, so that every drain and source faces the channel between the rows (fs, fb a few um
 # long) and the gates face out; the tail (XFT) and the output stage (XFU, XFQ, XFP) west of it.
-# Its nmos (XFK, XFN) east of it, their drains on the same channel. The pair stays at 19.2, under
+# Its nmos (XHB, the start-up hold's clamp on fb, then XFK, XFN) east of it, 2.6 um clear of its
+# ring so that the east edge keeps the nwell space to the vp group; their drains on the same
+# channel, hb's track west to its own trunk at 27.3 beside the ring. The pair stays at 19.2, under
 # the in and idum ports; the group starts as far west of it as the output stage needs
 set yfa 134.6
 set w1 [expr {[lindex $cb(p05l1) 2] - [lindex $cb(p05l1) 0] + [lindex $cb(p32l1) 2] - [lindex $cb(p32l1) 0]}]
@@ -378,7 +380,7 @@ lassign [group fa p $xfa $yfa [string map [list XPAIR $xpair] {
     3.2
 }]] x y
 lassign $chan(fa,1) lo hi
-lassign [group fk n [expr {$x + 3.2}] $lo [list [expr {$hi - $lo}] {{XFK n28l5 {fb vbn vss}} {XFN n4l26x2 {fq fb vss}}} 2.0]] x y
+lassign [group fk n [expr {$x + 2.6}] $lo [list [expr {$hi - $lo}] {{XHB n05l13 {fb hb vss}} {XFK n28l5 {fb vbn vss}} {XFN n4l26x2 {fq fb vss}}} 2.0]] x y
 set chan(fk,0) $chan(fa,1)
 # the V-to-I: vagc into a current, mirrored into vx
 lassign [group vp p 36.0 149.0 {
@@ -473,13 +475,13 @@ set trunk {
     vss {12.3 VSSF 50.1 58.6 147.8 194.0 234.6}
     vdd {12.9 50.7 81.0 171.0 234.0 3.0}
     fb FB  fq FQ
-    vbp {26.4 78.4 168.4 232.8}  hc 6.5  hb {18.4 233.4}  vagc {53.3 100.0 15.8}
+    vbp {26.4 78.4 168.4 232.8}  hc 6.5  hb {18.4 27.3 233.4}  vagc {53.3 100.0 15.8}
     sv 48.2  vbg 48.8  iv 49.4  vx {51.5 9.5}  vbn {VBN 52.7 79.0 160.0 206.8 232.2}
     vdump 58.0  dr 74.2  dq 74.8  so {75.4 6.5}  sq 76.0  vda {76.6 7.1}  xq 77.2  xr 77.8  vdn {88.0 7.7}
     sgn 159.4  sgp 160.6  ln 148.4  err 171.6  vref 172.2  ia 188.6  ib 189.2  im 189.8  it 194.6
     ub 238.9  uo 239.5  db 254.0  di 257.0  do 259.3  pl1 317.0  pl2 235.6  pl3 317.6  pu 321.0  pd 321.6
 }
-# fb's trunk beside XFN's gate, fq's inside the ring's west side, clear of vdd's at 12.9
+# fb's trunk beside XHB's gate, fq's inside the ring's west side, clear of vdd's at 12.9
 set fkr [lindex $ring(fk) 3]
 set trunk [string map [list FB [g [expr {[lindex $ring(fk) 1] + 1.2}]] FQ [g [expr {[lindex $ring(fa) 1] + 0.85}]] VBN [g [expr {$fkr + 0.6}]] VSSF [g [expr {$fkr + 1.2}]]] $trunk]
 set north {vdump vdn vx vbg vda}

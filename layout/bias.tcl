@@ -1,11 +1,11 @@
 # bias (design/bias.sp), drawn from the kit's device generators. Two bands:
-# - north, where the ACG's rail leaves: the rail's rsil (four 10 um strips turned on their side,
+# - north, where the ACG's rail leaves: the rail's rsil (three 10 um strips turned on their side,
 #   vdd head west, vda head east) and the 40 pF gate cap (four rows of 20 fingers, gates on the
 #   vda head's plate). Each head lies under a plate of metal2 to metal4 that reaches 16 to 20 um
 #   over the body with vias all over, so that the rail's metal adds under 1 ohm. The rail
 #   carries up to 3.5 mA (the ACG's 1.1 mA and the dump's 2.5 mA); at the kit's densities for 11
 #   years at 105 C (2 mA/um of metal2 to metal5, 0.4 mA a via, 0.3 mA a contact) it needs 1.75
-#   um of metal, 9 vias and 12 contacts: the plates are 16 and 20 um wide, the heads have 116
+#   um of metal, 9 vias and 12 contacts: the plates are 16 and 20 um wide, the heads have 87
 #   contacts each.
 # - south: pmos row 1 (the core line's 28 copies split about the reference's mirror and the
 #   start-up's copy), pmos row 2 (the pmos master between its copies), each line's nmos diode
@@ -83,7 +83,7 @@ proc dummy {name kind w l} {cell $name $kind [list w $w l $l nf 1 guard 0 topc 1
 set mos1 {guard 1 topc 1 botc 1 conn_gates 1 full_metal 0}
 
 # cells: w is one finger, nf the fingers of one group
-cell ra rsil {w 10 l 56 nx 4 guard 0 bar 0}
+cell ra rsil {w 10 l 56 nx 3 guard 0 bar 0}
 cell ca sg13_lv_nmos [dict merge $mosg {w 10 l 4 nf 20 botc 1} [list viasrc [cov 10] viadrn [cov 10]]]
 mos qmb sg13_lv_nmos 5 1 10
 mos qma sg13_lv_nmos 5 1 5

@@ -785,3 +785,52 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Fix: opcheck accepts a failed gmin stepping that a completed source stepping follows, and
   still refuses a failed source stepping, a transient operating point and a log with no solved
   point (tests/test_opcheck.py, both orders of a good and a failed operating point in one log).
+
+## The model's block benches stopped at the chain's starting guesses
+- Seen: CI's run of signoff/daulux.toml gave model_bw no value at any corner: ngspice stopped on
+  ".nodeset syntax error" in the model's first block deck, after "Nodeset on non-existent node -
+  xdut.xagc.fb".
+- Cause: the .nodeset for the fast attack's nets sat in benches/world.inc, which the model's
+  block benches (benches/model_acg.sp, benches/model_core.sp) include too; they hold no agc.
+- Fix: the .nodeset moved to benches/dut_nodeset.inc, which only the benches that hold the whole
+  daulux cell include. model at tt: bw_error_pct 0.73 (model_bw met).
+
+## Start-up under light: the fast attack alone through the hold
+- Seen: CI's startup_bright at tt had not finished after 30 minutes (its patience), nor at a
+  second corner. A run of 1.5 us took 45 s and 3,187 points, 3 us took 160 s and 11,386 points.
+- Cause: from the supply's ramp on, the start-up hold keeps vagc, pu and pd at their rests for
+  about 10 us, and the fast attack alone held IN under the 0.5 mA of light: with M1 starved, IN
+  is a capacitor and the fast attack a comparator, a loop of high gain that cycles, here at 5 to
+  9 ns with IN swinging 0.34 to 0.79 V and vx 0.47 to 0.78 V, for the whole hold, at steps of a
+  few ps. In a step of light the same cycling lasts only until the pump and the integrator take
+  over (0.2 to 0.3 us).
+- Attempt (1): the fast attack ends the hold, a pmos from the rail into hc gated by fq (2 um by
+  1 um, hc past the inverter's threshold in about 0.2 us). Under light the hold then ended at 1.3
+  us and start-up settled in 17 us at tt in 58 s of CPU, but in the dark the fast attack's stir
+  during the supply's ramp ended the hold too, the pump engaged and the dark start-up (the
+  specification's row, at most 20 us) read 28.9 us at tt, ss_cold and ff_cold in the slow range.
+- Fix (2): the hold keeps the fast attack off, an nmos on fb gated by hb (design/agc.sp, XHB;
+  layout/agc.tcl, fk group, hb on a trunk of its own at 27.3 um). Start-up in the dark 6.7 to
+  13.5 us, under light 10.7 to 14.6 us at the four corners (agc_startup, at most 50), the eight
+  runs in 3 min 13 s on 8 cores (`signoff sim signoff/daulux.toml startup startup_bright`, drawn
+  leaves extracted). V(IN)'s peak under light is printed as before, 5.7 to 6.4 V on the bench's
+  ideal photodiode: it comes during the supply's ramp, before any attack can act, and IN then
+  stays high until the hold ends.
+
+## Supply gain margin with every leaf drawn
+- Seen: CI's psrr with all six leaves extracted read 0.0559 V/V at ff_cold, sample 6, slow
+  range (supply_gain_margin at most 0.05; 0.0537 with the leaves' fingers merged), against
+  0.0442 with four leaves on their schematics.
+- Cause: the peak sits at 560 to 630 MHz, where VDD rises to 1.17 of the source over the bond
+  wire's 1 nH and the ACG's rail vda still passes 0.71 of the source through its 10 ohm and
+  40 pF: its ripple reaches RB and RD, and the halves' mismatch makes it differential.
+- Attempts on sample 6's deck (the merged extraction, the bias block's instances changed, slow
+  range): the rail at 15 ohm, 0.0363 V/V; 60 pF of gate cap, 0.0369; both, 0.0244; three
+  strips of the four (13.3 ohm), 0.0406. Each larger one redraws bias's north band and moves
+  the macro's bias ports.
+- Fix: three rsil strips (design/bias.sp, layout/bias.tcl): 13.3 ohm, a 300 MHz low-pass. psrr
+  at ff_cold (`signoff sim signoff/daulux.toml psrr --corner ff_cold`, merged extraction): worst
+  0.0493 V/V of the 12 samples, now sample 4 (sample 6 no longer the worst; the fixed seeds'
+  draws need not fall on the same devices once a device is gone, which was not checked),
+  supply_gain_margin met with 0.7 mV/V to spare.
+  Cost: 3.7 mV more drop at the ACG's 1.1 mA, 12 mV more with the mode's 2.5 mA on top.
