@@ -3,11 +3,7 @@ daulux overload mode's attack and release, PRBS7 after each step, one range (par
 * photocurrent steps to ihigh (80 ps edge) with no data, and t_settle later PRBS7 swings from
 * 0 to 2 ihigh. release: from the settled point at ihigh, the step back to ilow, and t_hold
 * later, while the gain is still reduced, the specified PRBS7 of 200 uA pp (average ilow).
-* fall: the same step down with no data, 30 us long (100 ns steps at most), for the release; the
-* level integrator's slew of about 5 mV/us takes longer than that to release from 0.5 or 1 mA
-* wherever the down pump does not act; those read 'over 30 us' (at 120 us, tt's run after the
-* step to 0.5 mA, fast range, still read over). The release is no row; the shorter run saves
-* about a third of the bench's steps
+* fall: the same step down with no data, 120 us long (100 ns steps at most), for the release.
 * python3 -m daulux.transition counts the errors and reads the attack and the release from vagc
 * against its operating points at ilow and ihigh.
 * M1's current comes from a replica: an sg13_lv_nmos of M1's size whose gate, drain and source
@@ -18,7 +14,7 @@ daulux overload mode's attack and release, PRBS7 after each step, one range (par
 .include dut_nodeset.inc
 .include ../design/daulux.sp
 .param ilow=100u ihigh=0.5m
-.param t_step=1u t_settle=20u t_hold=15u t_fall=30u
+.param t_step=1u t_settle=20u t_hold=15u t_fall=120u
 * the pattern files last 62.4 ns (fast) and 122.8 ns (slow)
 .param t_file={62.4n + range*60.4n}
 * down: 0 for the step up, 1 for the step down; data: 1 with the run's pattern
