@@ -12,8 +12,10 @@ layouts (capacitance only) and the DC loop, the buffer and the bias on the schem
 estimated wire loads; R11 to R13 give the model bench's figures of that run and the long
 records of ``make records`` (estimates from the model, doc/records.md). The margin step and
 the overload mode changed the ACG, the core's feedback and tails and the bias since; the
-second table gives the figures of this commit's ``make signoff``, and where an earlier row's
-figure moved, R18 says so.
+second table gives the figures of ``make signoff`` on the revision 4 chain, and where an earlier
+row's figure moved, R18 says so. The review of revision 5 (every block drawn, one macro) found
+R19 to R23 and the landed overload mode's runs R24, in the third table, with the figures of CI's
+run on the whole drawn design.
 
 .. list-table::
    :header-rows: 1
@@ -403,11 +405,250 @@ names another run. The mode's rows are the project's own, in signoff/daulux.toml
        power 11.64 mW at tt with the mode idle (margin rows met; the stretch goals 15 and 0.03
        missed, their attempts in doc/failures.md). ``make review-op`` (schematic) at ss_cold:
        M1 279 uA dark, V(IN) 0.218 V (0.256 before: M1's VDS is now 0.198 V behind the mode's
-       cascode, and MB runs 5% over its 0.375 mA ratio; the drop was not split between the
-       two), the input sinks 20 to 23 mV above VDSAT, the core's stage-1 tail 35 to 43 mV, the
+       cascode, and MB runs 5% over its 0.375 mA ratio; the drop is split in Revision 5
+       below), the input sinks 20 to 23 mV above VDSAT, the core's stage-1 tail 35 to 43 mV, the
        buffer tail 17 to 24 mV, the DC loop's tail 21 mV; no device of the signal path below
        VDSAT at ss_cold or ff_cold. Below it are only agc devices idle at a rail by design (the
        integrator's output with vagc at ground, the comparators' outputs, the servo's tail and
        load driven hard, vx's bleed with vx at ground, the start-up hold's source once hc has
        reached the rail, and the integrator's tail at 100 uA at ss_cold, 22 to 24 mV under,
        its pair driven to one side) and the bias reference's start-up copy.
+
+Revision 5: the whole macro drawn
+---------------------------------
+
+The review of revision 5 (the overload mode's aim at the slow corners, the sinks' headroom,
+dc_cancel, cml_buffer, bias and agc drawn, one assembled macro) found R19 to R23, and the
+landed overload mode's own runs R24. The rows give the fix as built and the run that gave each
+result: unless a row names another, CI's clean-clone run of commit 70104f1 (CI wall time 1,741 s, every configuration SIGNOFF PASS) (``.ci/run``, which runs
+``signoff run`` on every configuration in signoff/), with all six leaves on their extracted
+layouts (capacitance only; bias, cml_buffer, dc_cancel and agc with the fingers of the devices
+whose gates carry no signal merged, R22) and the wires between the blocks at design/daulux.sp's
+estimates, raised to the macro's extraction where it read more; the macro's row on the whole
+macro's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 18 28
+
+   * - #
+     - failing case (revision 5)
+     - severity
+     - fix
+     - test or run
+     - result
+   * - R19
+     - The two circuit faults patched the schematics alone; with dc_cancel and cml_buffer drawn
+       the benches simulate their extractions, built from the layout scripts, so neither slip
+       would reach a run.
+     - major
+     - tests/faults/dc_loop_polarity.patch swaps the sense pair's gates in layout/dc_cancel.tcl
+       and design/dc_cancel.sp; tests/faults/buffer_tail_digit.patch drops the tail's digit in
+       layout/cml_buffer.tcl and design/cml_buffer.sp. Each fault's build line rebuilds the
+       leaf's merged extraction from the patched script (``make
+       build/extracted/LEAF_merged.spice``), and LVS matches on the patched copy.
+     - signoff's faults check of signoff/daulux.toml (fails = spec:pm_dc, spec:zt_fast, at every
+       corner).
+     - Both caught at every corner, each build rebuilding the merged extraction from the patched
+       script: pm_dc -97.4 to -109.6 deg (ff_cold worst; limit at least 45), zt_fast 46.29 to
+       47.65 dBohm (ss_cold worst; at least 60). faults 2 of 2 passed, 26 s.
+   * - R20
+     - Widening the dump alone moves the share k from 0.55 to about 0.83; the extra sink then
+       needs 2.1 mA at 0.5 mA of average.
+     - major
+     - The dump was widened 1.5 times with its replica and the dummy half's dump (attempt 4 of
+       the failure note "Overload mode's aim at the slow corners") and not kept: bw_fast 1.868
+       GHz at ss_hot and noise 17.59 pA/rtHz, over both margins, and vagc still at its rail at 1
+       mA, ss_cold, with IN at 0.12 V and the sinks in triode. Built instead: XGV in agc eases
+       MB's bias in the mode (half of its 25 uA line at 0.5 mA of average), so that G1 and IN
+       rise with M1's VGS; the dump stays 120 um, its replica a sixth of it.
+     - stab_agc at 0.25 and 0.5 mA, stab_agc_aim at 1 mA, both ranges, with k (the dump's
+       current over the extra sink's, from the replicas) printed; the mode's rows.
+     - stab_agc_aim at 1 mA: loop gain at 0.1 Hz 20.4 to 70.9 (ss_hot slow worst;
+       agc_aim_loop_fast, _slow at least 5), phase margin 70.7 to 100.7 deg, vagc 0.57 to 0.85 V,
+       under its rail at every corner; no bit error 15 us after the step back from 1 mA at any
+       corner (agc_aim_release_errors). k: 0.51 to 0.55 (fast) and 0.52 to 0.55 (slow) at 0.5
+       mA, 0.55 to 0.58 at 1 mA; at 0.25 mA 0 (ff_cold) to 0.27 (ss_hot, slow), where the dump
+       barely starts (its replica's 10 uA offset). agc_pm 64.1 deg worst (ff_cold). bw_fast
+       1.8805 GHz at ss_hot (margin 1.84 met; the aim 1.93 missed), noise 17.36 pA/rtHz
+       (margin 17.5 met).
+   * - R21
+     - design/daulux.sp's cparasitic wire loads fail the macro's LVS; deleting them makes every
+       row optimistic.
+     - major
+     - Two top netlists: design/daulux.sp with the loads for the benches, design/daulux_macro.sp
+       without them for the macro's LVS; make build checks their instance lines equal
+       (daulux/toplines.py, tests/test_toplines.py with swapped, bare and garbled cases).
+     - signoff/daulux_macro.toml's lvs and its fault (the DC loop's sense pair crossed in
+       layout/daulux.tcl); make build.
+     - make build: the instance lines equal; the macro's lvs matches design/daulux_macro.sp
+       and its fault (the sense pair crossed) fails lvs; daulux_macro SIGNOFF PASS with its
+       DRC, LEF (lef/daulux.lef, equal to the one built) and bw_fast on the whole extraction:
+       1.931 GHz at ss_hot, 2.024 ss_cold, 2.268 tt, 2.576 ff_cold (at least 1.84).
+   * - R22
+     - Finger by finger, bias, cml_buffer, dc_cancel and agc put 647 MOS fingers into every
+       chain run, about twice the CPU; CI ran 5,772 s with the spec check alone 5,373 s.
+     - major
+     - daulux/fingers.py merges each device's fingers into one ng instance with Magic's
+       capacitances kept, for the four leaves, except the devices on signal gates (the buffer's
+       inp and inn, agc's in, idum, fb, fq and vx; the note "Fingers merged into one instance
+       read a third less gate capacitance"): bias 209 fingers as 25 instances, dc_cancel 108 as
+       17, agc 183 as 86, cml_buffer 148 as 50; acg (158) and tia_core (112) stay finger by
+       finger. make build writes the merged netlists; signoff/daulux.toml reads them through
+       its extracted keys. Start-up under light no longer runs the fast attack's cycling for
+       the whole hold (R24). No row is dropped and no data window shortened: the transition
+       bench's fall run was cut to 30 us and put back at 120 us, since its 100 ns steps are
+       under 2% of a run's points.
+     - One run of each bench at one corner, merged, timed (table below); CI's wall time.
+     - CI 1,741 s on 8 cores (5,772 s before), the spec check of signoff/daulux.toml 1,513 s
+       (5,373 s); each bench's time in the table below.
+   * - R23
+     - The area budgets sat under the blocks' own devices.
+     - major (bias), minor (agc)
+     - Budgets as revised; no capacitor shrinks.
+     - each leaf's area figure from its configuration's lvs; the macro's.
+     - bias 12,444 um2 (at most 15,000), agc 51,987 (55,000), dc_cancel 16,680 (20,000),
+       cml_buffer 1,673 (3,000), acg 10,533, tia_core 3,712; the macro 336 by 410 um, 137,760
+       um2 (0.15 mm2), every leaf SIGNOFF PASS in its own configuration.
+   * - R24
+     - A step of light drove IN to 2.3 to 2.4 V at the slow corners after the step to 0.5 mA
+       and 3.7 to 4.5 V after the step to 1 mA before the attack acted, M1 in reverse.
+     - major
+     - A fast attack on IN itself in agc: a pmos pair of IN against IDUM (the IDUM side against
+       0.88 of its 20 uA tail, about 0.1 V of IN over IDUM), into a x 8 pmos mirror on vx
+       within a few ns, vx at 0.25 pF; the DC loop's path and the pump keep the fine trim. The
+       start-up hold keeps it off (XHB): under light it alone held IN for the hold's 10 us,
+       cycling at 5 to 9 ns (the failure note "Start-up under light: the fast attack alone
+       through the hold"). Rows of the project's own: agc_vin_peak at most 1.08 V after the step
+       to 0.5 mA, agc_aim_vin_peak (stretch) after the step to 1 mA; startup_bright prints the
+       same peak.
+     - transition at every corner, each range; startup_bright; idle (agc_idle, agc_idle_cap);
+       ac and noise (bw_fast_margin, noise_margin).
+     - V(IN)'s peak after the step to 0.5 mA 780 to 999 mV (ss_hot fast worst; agc_vin_peak at
+       most 1,080 met at every corner and range); after the step to 1 mA 1,922 to 2,798 mV (the
+       aim missed at every corner, 2.2 V at tt). Attack 0.12 to 0.49 us at 0.5 mA and 0.26 to
+       0.52 us at 1 mA (at most 1). No bit error after any step. Start-up under light 10.3 to
+       15.7 us (agc_startup, at most 50), V(IN) peaking at 5.71 to 6.41 V during the supply's
+       ramp, before any attack can act; the dark start-up 6.7 to 13.5 us (at most 20). Idle at
+       100 uA: the mode's current 0.0011 uA at most over 128 runs, the extra sink's drain 23.1 to
+       24.9 fF; supply gain 0.0493 V/V worst (ff_cold sample 4, margin 0.05 met, once the rail
+       was 13 ohm: the failure note "Supply gain margin with every leaf drawn").
+
+The sinks' headroom at ss_cold (``make review-op``: 20 to 23 mV above VDSAT against the review's
+40 mV) was split by runs, not restored: MB running 5% over its ratio costs 10 mV of IN, M1's VDS
+behind the mode's cascode 20 mV. Hand analysis of what the remaining headroom costs, with the
+sink's figures from the same .op: at 21 mV over VDSAT a sink has gm 3.12 mS and gds 0.245 mS,
+against 3.17 and 0.203 mS at 50 mV more. The DC loop's gain scales with the sinks' gm (-1.6%)
+and with the share of the sinks' current that reaches IN, gin / (gin + gds) with gin at least
+12 mS, which falls by 0.35%: L0 about 1.2% lower. The sinks' noise current is 4 k T gamma gm,
+1.6% lower with gm; their output conductance adds no noise of its own. Neither cost is read by a
+row; pm_dc and noise are met at ss_cold on the extraction (above).
+
+CPU time of each bench (R22), from CI's run above: each run's wall time, start to last file, one
+ngspice thread a run with eight runs side by side on this machine's 8 cores; the spec check's
+runs took 10,815 s together and the check 1,513 s (5,373 s in the CI run before the merge, with
+the start-up under light timing out). CI ran 1,741 s in all. Merging cost little in the figures:
+bw_fast at ss_hot 1.8805 GHz merged against 1.8849 finger by finger in that earlier run; a
+transition run at tt (fast range, 0.5 mA) took 234 s merged against 440 s finger by finger,
+started together, with the attack 0.237 against 0.256 us, V(IN)'s peak 833.6 against 833.6 mV
+and the eyes within 0.5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 10 52
+
+   * - bench
+     - runs
+     - s a run, mean (max)
+     - s in all
+     - what sets its time
+   * - ac
+     - 4
+     - 16 (21)
+     - 64
+     - 
+   * - noise
+     - 4
+     - 21 (24)
+     - 86
+     - 
+   * - psrr
+     - 48
+     - 13 (19)
+     - 635
+     - 12 samples a corner, the locked row's
+   * - offset
+     - 64
+     - 6 (11)
+     - 409
+     - 16 samples a corner, the locked row's
+   * - power
+     - 1
+     - 15 (15)
+     - 15
+     - tt only
+   * - startup
+     - 4
+     - 50 (51)
+     - 201
+     - 30 us in each range
+   * - eye
+     - 4
+     - 103 (105)
+     - 412
+     - PRBS7, 5 ps steps at most
+   * - chain
+     - 4
+     - 266 (270)
+     - 1067
+     - PRBS7 in both ranges, 5 ps steps at most
+   * - stab_dc
+     - 4
+     - 13 (16)
+     - 55
+     - 
+   * - stab_core
+     - 4
+     - 27 (37)
+     - 108
+     - 
+   * - stab_acg
+     - 4
+     - 12 (17)
+     - 50
+     - 
+   * - stab_agc
+     - 4
+     - 27 (28)
+     - 110
+     - four operating points a run
+   * - stab_agc_aim
+     - 4
+     - 14 (15)
+     - 59
+     - 
+   * - model
+     - 4
+     - 92 (103)
+     - 369
+     - its block runs one after another, and the fit
+   * - overload
+     - 8
+     - 185 (204)
+     - 1485
+     - PRBS7 in both ranges at 1 and 2 mA pp, 5 ps (fast) and 10 ps (slow) steps at most
+   * - idle
+     - 128
+     - 5 (9)
+     - 674
+     - 16 samples a corner, each range
+   * - startup_bright
+     - 4
+     - 153 (174)
+     - 612
+     - 100 us in each range; over 30 minutes at tt (not finished) while the fast attack cycled through the hold
+   * - transition
+     - 16
+     - 275 (345)
+     - 4404
+     - one range and level a run; in a step-up run (ss_hot, slow, 1 mA) the step's attack takes 9,200 of 19,100 points and the pattern 8,900

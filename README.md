@@ -16,7 +16,10 @@ capacitors.
   0.5 pF      sink ^                                             the fast Rf in             |
               +--- sink gates <--[dc_cancel: RC pre-filter, pair, masters, RC at the gates]--+
   IBIAS 100 uA --> [bias: nMOS and pMOS mirror lines, decoupled] --> tails, MB bias, DC loop;
-                   the ACG's rail: 10 ohm, 40 pF of gate capacitance --> RB, RD
+                   the ACG's rail vda: 13 ohm, 40 pF of gate capacitance --> RB, RD
+  overload mode: [agc: level from the DC loop's sinks, integrator, attack and down pumps,
+                  fast attack of IN against IDUM] --> vx: extra sink on IN (idle twin on IDUM);
+                  vdump: dump from M1's drain to vda; MB's bias eased (vbg)
 ```
 
 The ACG's boost (MB and RB per half, MB's gate AC-coupled to the input) multiplies the input
@@ -28,71 +31,78 @@ with no new pin: an extra sink on IN and a dump behind M1, idle at the specified
 
 ## Results
 
-All figures below come from `make signoff` on this commit (the run that CI makes), at the
-corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20
-C), ff_cold (1.32 V, -20 C). The ACG (with the overload mode's devices) and the TIA core run on
-their **extracted layouts** (capacitance only, every finger its own instance and mismatch
-draw); the DC loop, the buffer, the bias and the overload mode's control (agc) run on the
-**schematic** with estimated wire loads, and so do the wires between the blocks (signoff
-labels such a mixed run "schematic"). Worst is the worst over the corners and over the
-fixed-seed samples where the row has them. The one model figure, model_bw, compares the
-model's fast-range bandwidth (fitted from block runs of the same cells) with the chain's. The
-datasheet (doc/datasheet.md) gives these figures with min, typ and max, and its curves.
+All figures below come from CI's clean-clone run of commit 70104f1 (`.ci/run`, the run that
+`make signoff` makes: `signoff run` on each configuration in signoff/, 1,741 s on 8 cores), at
+the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20
+C), ff_cold (1.32 V, -20 C). Every one of the six leaves is drawn, and the chain's benches
+(signoff/daulux.toml) run each on its **extracted leaf** (capacitance only): acg and tia_core
+finger by finger, bias, cml_buffer, dc_cancel and agc with the fingers of the devices whose gates
+carry no signal merged into one instance (design review R22); the wires between the leaves are
+design/daulux.sp's estimates, raised to the macro's extraction where it read more. The macro's
+row (signoff/daulux_macro.toml) runs on the **whole macro**'s extraction, leaves and wires, finger
+by finger. Worst is the worst over the corners and over the fixed-seed samples where the row has
+them. The one model figure, model_bw, compares the model's fast-range bandwidth (fitted from
+block runs of the same cells) with the chain's. The datasheet (doc/datasheet.md) gives these
+figures with min, typ and max, and its curves.
 
-| row | limit | worst | where | source |
+| row | limit | worst | where | view |
 |---|---|---|---|---|
-| zt_fast, dBohm | >= 60 | 63.22 | ff_cold | extracted acg and tia_core |
-| bw_fast, GHz | >= 1.75 | 1.942 | ss_hot | extracted acg and tia_core |
-| zt_slow, dBohm | >= 66 | 71.90 | ss_hot | extracted acg and tia_core |
-| bw_slow, GHz | >= 0.9 | 1.001 | ss_hot | extracted acg and tia_core |
-| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.15 | ss_hot | extracted acg and tia_core |
-| noise_stretch (goal, gates nothing) | <= 15 | 17.15, missed | ss_hot | extracted acg and tia_core |
-| supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.0442 | ff_cold sample 6 | extracted acg and tia_core |
-| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.0442, missed | ff_cold sample 6 | extracted acg and tia_core |
-| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 220.6 | ss_hot | extracted acg and tia_core |
-| offset, mV (16 samples a corner) | <= 15 | 3.80 | ff_cold sample 3 | extracted acg and tia_core |
-| power, mW | <= 24 | 11.64 | tt | extracted acg and tia_core |
-| function_tt, bit errors | 0 | 0 | tt | extracted acg and tia_core |
-| function, bit errors | 0 | 0 | every corner | extracted acg and tia_core |
-| pm_fast, deg | >= 45 | 61.09 | ff_cold | extracted acg and tia_core |
-| pm_slow, deg | >= 45 | 129.19 | ss_cold | extracted acg and tia_core |
-| pm_dc, deg | >= 45 | 77.46 | ff_cold | extracted acg and tia_core |
-| pm_acg, deg | >= 45 | 89.35 | ss_cold | extracted acg and tia_core |
-| startup, us | <= 20 | 12.65 | ss_cold | extracted acg and tia_core |
-| model_bw, % | <= 10 | 1.58 | ss_cold | model bench: the model against the chain, both on extracted acg and tia_core |
+| zt_fast, dBohm | >= 60 | 63.19 | ff_cold | extracted leaves |
+| bw_fast, GHz | >= 1.75 | 1.881 | ss_hot | extracted leaves |
+| zt_slow, dBohm | >= 66 | 71.87 | ss_hot | extracted leaves |
+| bw_slow, GHz | >= 0.9 | 0.974 | ss_hot | extracted leaves |
+| noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.36 | ss_hot | extracted leaves |
+| noise_stretch (goal, gates nothing) | <= 15 | 17.36, missed | ss_hot | extracted leaves |
+| supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.0493 | ff_cold sample 4 | extracted leaves |
+| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.0493, missed | ff_cold sample 4 | extracted leaves |
+| eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 220.2 | ss_hot | extracted leaves |
+| offset, mV (16 samples a corner) | <= 15 | 2.41 | ss_hot sample 4 | extracted leaves |
+| power, mW | <= 24 | 11.65 | tt | extracted leaves |
+| function_tt, bit errors | 0 | 0 | tt | extracted leaves |
+| function, bit errors | 0 | 0 | every corner | extracted leaves |
+| pm_fast, deg | >= 45 | 60.78 | ff_cold | extracted leaves |
+| pm_slow, deg | >= 45 | 115.74 | ff_cold | extracted leaves |
+| pm_dc, deg | >= 45 | 70.63 | ff_cold | extracted leaves |
+| pm_acg, deg | >= 45 | 89.55 | ss_cold | extracted leaves |
+| startup, us | <= 20 | 13.49 | ss_cold | extracted leaves |
+| model_bw, % | <= 10 | 1.35 | ss_cold | model bench: the model against the chain, both on the extracted leaves |
+| bw_fast of signoff/daulux_macro.toml, GHz | >= 1.84 | 1.931 | ss_hot | whole macro |
 
 Margin, rows of the project's own in signoff/daulux.toml (the musts gate, the aims are stretch
-rows and gate nothing; design review R18):
+rows and gate nothing; design review R18), extracted leaves:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| bw_fast_margin, GHz | >= 1.84 (5% over 1.75) | 1.942 | ss_hot |
-| bw_fast_aim, GHz (aim) | >= 1.93 | 1.942, met | ss_hot |
-| peaking_fast_aim, dB (aim) | <= 3 | 1.85, met | ff_cold |
-| zt_fast_aim, zt_slow_aim, dBohm (aims) | >= 61, >= 67 | 63.22, 71.90, met | ff_cold, ss_hot |
-| noise_margin, pA/rtHz | <= 17.5 | 17.15 | ss_hot |
-| supply_gain_margin, V/V | <= 0.05 | 0.0442 | ff_cold sample 6 |
-| power_margin, mW (the overload mode idle) | <= 16 | 11.64 | tt |
+| bw_fast_margin, GHz | >= 1.84 (5% over 1.75) | 1.881 | ss_hot |
+| bw_fast_aim, GHz (aim) | >= 1.93 | 1.881, missed | ss_hot |
+| peaking_fast_aim, dB (aim) | <= 3 | 1.91, met | ff_cold |
+| zt_fast_aim, zt_slow_aim, dBohm (aims) | >= 61, >= 67 | 63.19, 71.87, met | ff_cold, ss_hot |
+| noise_margin, pA/rtHz | <= 17.5 | 17.36 | ss_hot |
+| supply_gain_margin, V/V | <= 0.05 | 0.0493 | ff_cold sample 4 |
+| power_margin, mW (the overload mode idle) | <= 16 | 11.65 | tt |
 
-The verdict of that run for signoff/daulux.toml is SIGNOFF OPEN, not signed off: every locked
-row and every row of the mode's range is met, and what fails, three rows of the overload mode's
-aim, stands in signoff/pending (see "Overload mode"). Both planted circuit faults are caught
-(the DC loop's polarity fails pm_dc; a dropped digit in the buffer tail's width fails zt_fast).
-The two stretch goals, noise 15 pA/rtHz and supply gain 0.03 V/V, are missed and gate nothing;
-their attempts are in doc/failures.md. signoff/acg.toml and signoff/tia_core.toml give SIGNOFF
-PASS: zero DRC errors in the kit's deck, an LVS match, and their own rows (the ACG's input pole,
-3.65 GHz worst against 3.5; the core's forward gain at 10 MHz, 9.33 worst against 6), with a
-planted crossed gate in the core that LVS catches.
+Every configuration of that run gives SIGNOFF PASS: signoff/daulux.toml (every locked row, every
+margin must and every row of the overload mode, its aim's too, met; both planted circuit
+faults caught), signoff/daulux_macro.toml (DRC, LVS, the LEF and its row; the DC loop's sense pair
+crossed in the macro's wiring fails its LVS), and each leaf's own configuration (acg, tia_core,
+bias, cml_buffer, dc_cancel, agc: zero DRC errors in the kit's deck, an LVS match and one row on
+the block alone that its drawing can spoil). The faults: the DC loop's polarity, planted in
+layout/dc_cancel.tcl and design/dc_cancel.sp, fails pm_dc at every corner (-97.4 to -109.6 deg);
+a dropped digit in the buffer tail's width, in layout/cml_buffer.tcl and design/cml_buffer.sp,
+fails zt_fast at every corner (46.3 to 47.7 dBohm); a crossed gate in the core fails
+tia_core's LVS. What the run leaves unmet: the stretch goals (noise 15 pA/rtHz, supply gain
+0.03 V/V, bw_fast's 10% aim of 1.93 GHz, V(IN)'s peak under 1.08 V after the step to 1 mA),
+which gate nothing, and the three budgets of the macro's review in signoff/pending (the grounds
+of the DC loop's masters and the input sinks, VDD's drop to the buffer, the ACG rail's metal;
+`make review-macro`, not run by CI). The design failures met so far, with cause and fix, are in
+doc/failures.md.
 
-At the crossings of the specification's ranges (doc/crossings.md, from `make crossings`) every
-row is met, and so is every aim of the margin step: bw_fast 2.06 to 2.33 GHz, zt_fast 61.18
-dBohm and zt_slow 69.66 dBohm at worst (ss, 85 C, bcs passives), fast-range peaking at most 2.31
-dB (ff, -20 C, 1.32 V, wcs passives); the corners' peaking is at most 1.85 dB. The
-operating-point review (`make review-op`, schematic) finds every device of the signal path in
-saturation at ss_cold and ff_cold; the input sinks keep 20 to 23 mV above VDSAT at ss_cold, and
-the agc devices below it are the idle ones held at a rail by design (design review R18). The
-design failures met so far are in doc/failures.md. The input overload, 0.40 to 0.50 mA pp
-before the overload mode (design review C5), is now past 2.5 mA pp: see "Overload mode" below.
+At the crossings of the specification's ranges (doc/crossings.md, from `make crossings`, run on
+the revision 4 chain with the ACG and the core extracted and the other leaves on their
+schematics; not rerun on the drawn design) every row was met: bw_fast 2.06 to 2.33 GHz,
+zt_fast 61.18 dBohm and zt_slow 69.66 dBohm at worst. The operating-point review (`make
+review-op`, schematic, revision 4) found the input sinks 20 to 23 mV above VDSAT at ss_cold; the
+two causes are split, and what the headroom costs is analysed, in design review "Revision 5".
 
 ## Overload mode
 
@@ -102,46 +112,50 @@ into an extra sink on IN, which takes the average single-sided, and a dump behin
 raises M1's standing current and sends the part above its dark 0.3 mA to the ACG's rail, so
 that RD's current and X's level stay near their dark values (design review R14 to R17). A level
 integrator sets both; an attack pump acts within a quarter of a microsecond where the DC loop
-runs out, a weaker down pump where it runs out the other way. 1.0 mA pp (0.5 mA of average) is
-the mode's range and 2.0 mA pp its aim. Its rows are the project's own, in
-signoff/daulux.toml, each at every corner; the figures below come from the same `make signoff`
-run as the table above (ACG and core extracted, agc schematic with estimated wire loads).
+runs out, a weaker down pump where it runs out the other way, and a fast attack of IN against
+IDUM drives the extra sink's gate within a few ns of a step of light (design review R24); the
+start-up hold keeps vagc and the pumps at rest for about 10 us after power-up, and the fast
+attack off. In the mode, MB's bias is eased (XGV) so that G1 and IN rise with M1's VGS (R20).
+1.0 mA pp (0.5 mA of average) is the mode's range and 2.0 mA pp its aim. Its rows are the
+project's own, in signoff/daulux.toml, each at every corner; the figures below come from the
+same CI run as the table above (every leaf extracted).
 
 | row | figure | limit | worst | where |
 |---|---|---|---|---|
 | agc_errors | overload.errors, PRBS7 at 1.0 mA pp from the settled point | 0 | 0 | every corner, both ranges |
-| agc_eye | overload.eye_mv at 1.0 mA pp | >= 100 mV | 258.9 | ss_hot |
-| agc_in_shift | overload.vin_shift_mv at 1.0 mA pp | <= 150 mV | 100.5 | ss_hot |
-| agc_pm | stab_agc.pm_deg, 0.25 and 0.5 mA DC | >= 45 deg | 69.5 | ff_cold |
+| agc_eye | overload.eye_mv at 1.0 mA pp | >= 100 mV | 267.1 | ss_hot |
+| agc_in_shift | overload.vin_shift_mv at 1.0 mA pp | <= 150 mV | 51.8 | ss_hot |
+| agc_pm | stab_agc.pm_deg, 0.25 and 0.5 mA DC | >= 45 deg | 64.1 | ff_cold |
 | agc_step_errors | transition.errors_up, step 0.1 to 0.5 mA, PRBS7 20 us later | 0 | 0 | every corner, each range |
 | agc_release_errors | transition.errors_release, 200 uA pp 15 us after the step back | 0 | 0 | every corner, each range |
-| agc_attack | transition.attack_us, 0.1 to 0.5 mA | <= 1 us | 0.226 | ss_hot |
-| agc_startup | startup_bright.settle_us, 0.5 mA DC | <= 50 us | 13.7 | ss_cold |
-| agc_idle | idle.mode_ua, 100 uA DC, 16 samples | <= 1 uA | 0.0011 | ss_hot sample 13 |
+| agc_attack | transition.attack_us, 0.1 to 0.5 mA | <= 1 us | 0.492 | ss_cold, fast |
+| agc_vin_peak | transition.vin_peak_mv, 0.1 to 0.5 mA | <= 1080 mV | 999 | ss_hot, fast |
+| agc_startup | startup_bright.settle_us, 0.5 mA DC | <= 50 us | 15.7 | tt |
+| agc_idle | idle.mode_ua, 100 uA DC, 16 samples | <= 1 uA | 0.0011 | ss_hot, slow, sample 14 |
 | agc_idle_cap | idle.c_extra_ff, the extra sink's drain on IN | <= 80 fF | 24.9 | ss_cold |
 | agc_aim_errors | overload.errors at 2.0 mA pp | 0 | 0 | every corner, both ranges |
-| agc_aim_eye | overload.eye_mv at 2.0 mA pp | >= 100 mV | 252.1 | ss_hot |
-| agc_aim_pm | stab_agc_aim.pm_deg, 1 mA DC | >= 45 deg | 73.3 (180, no crossing, at ss_hot and ss_cold) | ff_cold |
+| agc_aim_eye | overload.eye_mv at 2.0 mA pp | >= 100 mV | 281.7 | ss_hot |
+| agc_aim_pm | stab_agc_aim.pm_deg, 1 mA DC | >= 45 deg | 70.7 | ff_cold |
 | agc_aim_step_errors | transition.errors_up, step 0.1 to 1 mA | 0 | 0 | every corner, each range |
-| agc_aim_attack | transition.attack_us, 0.1 to 1 mA | <= 1 us | 0.744 | ss_cold |
-| agc_aim_release_errors | transition.errors_release after 1 mA | 0 | 64, missed | ss_hot, ss_cold |
-| agc_aim_loop_fast, _slow | stab_agc_aim.l0, 1 mA DC | >= 5 | 0.014, missed | ss_cold |
+| agc_aim_attack | transition.attack_us, 0.1 to 1 mA | <= 1 us | 0.521 | ss_hot, fast |
+| agc_aim_release_errors | transition.errors_release after 1 mA | 0 | 0 | every corner, each range |
+| agc_aim_loop_fast, _slow | stab_agc_aim.l0, 1 mA DC | >= 5 | 22.3, 20.4 | ss_hot |
+| agc_aim_vin_peak (stretch) | transition.vin_peak_mv, 0.1 to 1 mA | <= 1080 mV | 2798, missed | ss_hot, slow |
 
-Every row of the mode's range (1.0 mA pp) is met. The aim's release and loop rows stand in
-signoff/pending, with three recorded attempts each in doc/failures.md: at ss_hot and ss_cold
-the dump's gate reaches the rail at 1 mA of average, vagc follows it and the mode stops
-regulating, and after the step back the extra sink outlasts the light. The 2 mA pp pattern
-itself is error-free at every corner, from a settled point and 20 us after the step.
-`make overload` (doc/overload.md, same extraction) finds no bit error from 0.2 to 2.5 mA pp at
-any corner in either range, the least eye 207.4 mV (ss_cold, fast, 1.25 mA pp); IN's shift
-from dark passes 150 mV from 1.25 mA pp at ss_hot and at 2.0 mA pp at tt, outside the mode's
-range and its row.
+Every row of the mode is met, its aim's too, but for V(IN)'s peak after the step to 1 mA, a
+stretch row: 1.92 to 2.80 V on the bench's ideal photodiode (2.22 V at tt), where a real one
+forward-biases; after the step to 0.5 mA it peaks at 0.78 to 1.00 V. Under light at start-up,
+V(IN) peaks at 5.71 to 6.41 V during the supply's ramp, before any attack can act (printed by
+startup_bright; no row). The share k of the dump against the extra sink (stab_agc's replicas)
+is 0.51 to 0.55 at 0.5 mA and 0.55 to 0.58 at 1 mA. `make overload` (doc/overload.md) was not
+rerun on the drawn design: its table is from the revision 4 chain (ACG and core extracted), no
+bit error from 0.2 to 2.5 mA pp at any corner in either range.
 
-Supply current (overload bench, VDD's average over the counted bits, fast range): 8.2 to 11.5
-mA at 1.0 mA pp and 8.9 to 12.5 mA at 2.0 mA pp over the corners; at tt 10.20 and 11.22 mA
-against 9.70 mA dark (the power row's 11.64 mW), so the mode adds 0.5 and 1.5 mA there. M1's
-least current is 121 to 238 uA at 1.0 mA pp and 272 to 421 uA at 2.0 mA pp; X's common mode
-rises 62 to 113 mV, the DC loop's 75 uA of share through RD (design review R17).
+Supply current (overload bench, VDD's average over the counted bits, fast range): 8.0 to 11.3
+mA at 1.0 mA pp and 8.6 to 11.9 mA at 2.0 mA pp over the corners; at tt 10.05 and 10.65 mA
+against 9.71 mA dark (the power row's 11.65 mW). M1's least current is 100 to 120 uA at 1.0 mA
+pp and 266 to 339 uA at 2.0 mA pp; X's common mode rises 58 to 84 mV, the DC loop's 75 uA of
+share through RD (design review R17).
 
 Bench notes:
 
@@ -157,8 +171,8 @@ Bench notes:
   side, and the pumps return to vagc inside the cut.
 - idle: the extra sink's and the dump's currents from replicas driven by the chain's node
   voltages, and the extra sink's drain capacitance from a third replica at 1 GHz.
-- Time: `make signoff`'s spec check took 948 s on this machine's 8 threads (doc/failures.md,
-  "A sign-off over its 30 minutes").
+- Time: the spec check of signoff/daulux.toml took 1,513 s of CI's 1,741 s on this machine's 8
+  cores; each bench's time is in design review R22.
 
 ## Model and long records
 
@@ -169,12 +183,13 @@ noise spectrum, and offset and supply gain as sigmas from each matched pair's se
 the kit's mismatch coefficients. The model bench (daulux/modelbench.py, bench "model") fits
 it at each corner from four block runs on the same cells as the chain (benches/model_*.sp: the
 ACG with the photodiode into the core, the core in each range, the buffer into its load, the DC
-loop's path) and compares its fast-range bandwidth with the chain's ac deck: within 1.58% at
-every corner in the run above (model_bw), with Zt within 0.08 dB; its averaged input noise
-reads 13.9 to 16.8 pA/rtHz against the noise bench's 14.1 to 17.1. Its 2 sigma offset is 3.0 to
-3.2 mV against a worst sample of 3.8 mV, 15 to 20% low since the overload mode's devices went
-in (design review R13); its supply gain (2 sigma) 0.026 to 0.043 V/V against 0.027 to 0.044
-V/V. `make records` writes the model's PRBS 2^15-1 eyes,
+loop's path) and compares its fast-range bandwidth with the chain's ac deck: within 1.35% at
+every corner in the CI run above (model_bw), with Zt within 0.07 dB; its averaged input noise
+reads 13.9 to 16.9 pA/rtHz against the noise bench's 14.2 to 17.4. Its 2 sigma offset is 3.0 to
+3.2 mV against a worst sample of 2.2 to 2.4 mV a corner (design review R13: before the leaves
+were drawn it read 15 to 20% low, 3.0 to 3.2 against 3.8; no run has split what moved the
+samples); its supply gain (2 sigma) 0.022 to 0.035 V/V against a worst sample of 0.033 to 0.049
+V/V. `make records` (not rerun on the drawn design; its figures are from the revision 4 chain) writes the model's PRBS 2^15-1 eyes,
 the droop, the PRBS7 eye against the chain's and the sensitivity at a BER of 1e-12 into
 doc/records.md, all estimates: 19.5 uA pp (-18.6 dBm at 0.7 A/W) in the fast range and 8.6 uA
 pp (-22.1 dBm) in the slow range, worst corner.
@@ -183,12 +198,20 @@ pp (-22.1 dBm) in the slow range, worst corner.
 
 | block | drawn by | area, um2 | layout |
 |---|---|---|---|
-| acg | layout/acg.tcl | 10533 | doc/acg_layout.png |
-| tia_core | layout/tia_core.tcl | 3712 | doc/tia_core_layout.png |
+| acg | layout/acg.tcl | 10,533 | doc/acg_layout.png |
+| tia_core | layout/tia_core.tcl | 3,712 | doc/tia_core_layout.png |
+| bias | layout/bias.tcl | 12,444 (budget 15,000) | doc/bias_layout.png |
+| cml_buffer | layout/cml_buffer.tcl | 1,673 (3,000) | doc/cml_buffer_layout.png |
+| dc_cancel | layout/dc_cancel.tcl | 16,680 (20,000) | doc/dc_cancel_layout.png |
+| agc | layout/agc.tcl | 51,987 (55,000) | doc/agc_layout.png |
+| daulux, the macro | layout/daulux.tcl | 137,760 (150,000) | doc/daulux_layout.png |
 
-Both are drawn from the kit's device generators: the matched pairs as cross-quads (p n over n p)
-with dummy fingers at the row ends, the two halves' wiring mirrored so that each net and its
-twin carry the same capacitance.
+Every leaf is drawn from the kit's device generators with the matching its block needs: the
+matched pairs as cross-quads (p n over n p) with dummy fingers at the row ends, the two halves'
+wiring mirrored so that each net and its twin carry the same capacitance; common-centroid
+masters and replicas, the DC loop's 1.25 Mohm bars interleaved, its 10 pF floating cap in two
+anti-parallel halves, metal for the buffer's 5.5 mA at ff_cold. Areas from each configuration's
+LVS in CI's run; each leaf SIGNOFF PASS in its own configuration.
 
 ### The macro
 
@@ -233,9 +256,11 @@ that fails is on the pending list.
     make test        # the measurement code's tests (pytest)
 
 Both build the venv build/venv from requirements.txt (numpy, matplotlib and pytest, with
-`python3 -m venv`, Debian's python3-venv) when it is missing. `make signoff` also draws the layouts into build/gds
-and runs `signoff run` on signoff/daulux.toml, acg.toml and tia_core.toml with the venv first
-on PATH, since the benches' scripts import numpy.
+`python3 -m venv`, Debian's python3-venv) when it is missing. `make signoff` also draws the
+layouts into build/gds (the six leaves and the macro, whose LEF must equal lef/daulux.lef),
+writes four leaves' extractions with their fingers merged into build/extracted (design review
+R22), and runs `signoff run` on every configuration in signoff/ (daulux, daulux_macro and the
+six leaves' own) with the venv first on PATH, since the benches' scripts import numpy.
 
 `.ci/run` installs what the project uses (make, patch, python3-venv), runs `make test` and
 `make build`, then `signoff run` on each configuration in signoff/, prints signoff/pending and
@@ -258,23 +283,30 @@ build/signoff/overload/sim.log).
   daulux.tcl, the macro, which also writes lef/daulux.lef.
 - benches/: one ngspice deck per bench (ac, noise, psrr, eye, offset, power, chain, startup,
   stab_core, stab_dc, stab_acg with acg_input, review_op, overload; for the overload mode
-  transition, stab_agc, startup_bright and idle), the block benches
-  acg_block and tia_core_block, the model's four block runs (model_acg, model_core,
-  model_buffer, model_dc), world.inc (photodiode, supply, load), and the PRBS7 pattern files with their
-  generator benches/prbs.py.
+  transition, stab_agc, startup_bright and idle), the leaves' block benches (acg_block,
+  tia_core_block, bias_block, cml_buffer_block, dc_cancel_block, agc_block), the macro's
+  macro_op, the model's four block runs (model_acg, model_core, model_buffer, model_dc),
+  world.inc (photodiode, supply, load), dut_nodeset.inc (the chain's starting guesses), and the
+  PRBS7 pattern files with their generator benches/prbs.py.
 - daulux/: measurement code the benches call: eye opening and bit errors (eye.py), the input-
   referred noise integral (noise.py), settling (settle.py), operating-point checks (opcheck.py,
   opreview.py), loop gain by double injection (loopgain.py), the crossings table
   (crossings.py), the model bench (modelbench.py) and its long records (records.py), the input
-  overload sweep (overload.py), the overload mode's steps (transition.py), and the ngspice
-  runner, parsing and report they share (deck.py).
+  overload sweep (overload.py), the overload mode's steps (transition.py), the ngspice
+  runner, parsing and report they share (deck.py), and the build's and the macro review's
+  tools: a leaf's fingers merged (fingers.py), the two top netlists compared (toplines.py),
+  each leaf's devices counted in the macro (leafcheck.py), the inter-block wires against their
+  estimates (wirecap.py) and the macro's grounds, supply and rail (macroreview.py).
 - model/: the Python model of errors and noise: the two-pole transimpedance and the DC loop's
   high-pass (response.py), the buffer's tanh limiting (limiter.py), noise densities
   (noise.py), mismatch sigmas (mismatch.py), and the PRBS records and sensitivity (records.py).
 - tests/: pytest cases with known answers; tests/cases/ holds the inputs the project writes,
   tests/faults/ the planted faults.
-- signoff/: daulux.toml, acg.toml, tia_core.toml, the locked limits' copy daulux.limits.toml,
-  pending, and crossings/daulux.toml (the crossings, run by make crossings, not by CI).
+- signoff/: daulux.toml (the chain), daulux_macro.toml (the macro), acg.toml, tia_core.toml,
+  bias.toml, cml_buffer.toml, dc_cancel.toml, agc.toml (each leaf), the locked limits' copy
+  daulux.limits.toml, pending, crossings/daulux.toml (the crossings, run by make crossings,
+  not by CI) and review/daulux_macro_rc.toml (make review-macro, not by CI).
+- lef/: daulux.lef, the macro's abstract, written by layout/daulux.tcl and committed with it.
 - doc/: datasheet.md with its curves (datasheet_*.png, drawn by datasheet_plots.py),
   design_review.rst, failures.md, the generated records.md, overload.md and crossings.md, the
   layout pictures and their generator.

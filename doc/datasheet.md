@@ -8,15 +8,15 @@ to the input, which multiplies its transconductance by 1 + gm_B R_B (gm_B R_B 2.
 photodiode's input pole far above the band. A shunt-feedback core with two feedback resistors,
 switched by RANGE, a CML buffer into the 100 ohm load, and a DC loop that cancels the
 photodiode's average current through the two input sinks complete the chain. Every device is
-from the kit (sg13_lv MOS, rppd and rsil resistors, cap_cmim); the ACG and the TIA core are
-drawn and their extracted layouts are in every figure below. Beyond the specification, an
-overload mode receives PRBS7 up to 2 mA pp with no new pin ("Input overload and the overload
-mode").
+from the kit (sg13_lv MOS, rppd and rsil resistors, cap_cmim); all six blocks are drawn, and
+their extracted layouts are in every figure below. Beyond the specification, an overload mode
+receives PRBS7 up to 2 mA pp with no new pin ("Input overload and the overload mode"). One
+macro, 336 by 410 um, holds the six blocks ("The macro").
 
 ## Block diagram
 
 ```
-             VDD ---[10 ohm, 40 pF]--- vda (the ACG's rail)
+             VDD ---[13 ohm, 40 pF]--- vda (the ACG's rail)
   PD 0.5 pF   |        RB   RD                                               100 ohm diff
   IN ---+--[acg: M1 common gate, MB boost AC-coupled to IN]--X--[tia_core]--Y--[cml_buffer]--+-- OUTP
         |     sink ^                                          |  two nMOS pairs, Rf         +-- OUTN
@@ -24,7 +24,8 @@ mode").
   0.5 pF      sink ^                                             the fast Rf in             |
               +--- sink gates <--[dc_cancel: RC pre-filter, pair, masters, RC at the gates]--+
   IBIAS 100 uA --> [bias: nMOS and pMOS mirror lines, decoupled] --> tails, MB bias, DC loop
-  overload mode: [agc: level from the DC loop's sinks, integrator, attack and down pumps]
+  overload mode: [agc: level from the DC loop's sinks, integrator, attack and down pumps,
+                  fast attack of IN against IDUM]
                    --> extra sink on IN (and its idle twin on IDUM), dump from M1's drain to vda
 ```
 
@@ -57,41 +58,56 @@ mode").
 Over the sign-off corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, slow MOS, high resistance and
 capacitance), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C, fast MOS, low resistance and
 capacitance); min and max over those corners and, where a row has them, over its fixed-seed
-mismatch samples; typ at tt. Sources: **extracted**: `signoff run signoff/daulux.toml` (the
-run of `make signoff` on this commit), with the ACG and the TIA core on their capacitance-only
-extracted layouts and the DC loop, buffer and bias on the schematic with estimated wire loads
-between the blocks; **model**: the model bench of the same run, or `make records` where it says
-so (estimates); **overload**: `make overload`.
+mismatch samples; typ at tt. Sources: **extracted leaves**: `signoff run signoff/daulux.toml` in
+CI's clean-clone run of commit 70104f1, with every block on its capacitance-only extracted layout
+(bias, cml_buffer, dc_cancel and agc with the fingers of the devices on non-signal gates merged,
+design review R22) and the wires between the blocks at their estimates in design/daulux.sp,
+raised to the macro's extraction where it read more; **whole macro**: `signoff run
+signoff/daulux_macro.toml` in the same run, on the macro's own extraction; **model**: the model
+bench of the same run, or `make records` where it says so (estimates, on the revision 4 chain);
+**overload**: `make overload` (on the revision 4 chain: ACG and core extracted, the other blocks
+on their schematics; not rerun on the drawn design).
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| transimpedance, fast | 10 MHz | 63.22 | 63.29 | 64.13 | >= 60 | dBohm | extracted, ac |
-| -3 dB bandwidth, fast | from the 10 MHz value | 1.942 | 2.284 | 2.596 | >= 1.75 (margin row 1.84) | GHz | extracted, ac |
-| peaking, fast | above 10 MHz | 1.08 | 1.49 | 1.85 | (aim 3) | dB | extracted, ac |
-| transimpedance, slow | 10 MHz | 71.90 | 72.78 | 73.20 | >= 66 | dBohm | extracted, ac |
-| -3 dB bandwidth, slow | | 1.001 | 1.123 | 1.240 | >= 0.9 | GHz | extracted, ac |
-| input-referred noise, fast | RMS average over 0 to 1.75 GHz | 14.06 | 15.35 | 17.15 | <= 22 (margin row 17.5, goal 15) | pA/rtHz | extracted, noise |
-| supply to differential output | 1 MHz to 1 GHz, both ranges, 12 samples a corner | 0.0040 | 0.034 (tt, worst sample) | 0.0442 | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted, psrr |
-| eye opening, fast | PRBS7 200 uA pp, 80 ps edges, 50 mV pp 250 MHz ripple on VDD | 220.6 | 239.1 | 249.9 | >= 60 | mV | extracted, eye |
-| eye opening, fast, no ripple | PRBS7 200 uA pp at 2.5 Gb/s | 230.0 | 246.2 | 259.4 | | mV | extracted, chain |
-| eye opening, slow, no ripple | PRBS7 200 uA pp at 1.25 Gb/s | 320.8 | 375.1 | 426.4 | | mV | extracted, chain |
-| bit errors | PRBS7 200 uA pp, both ranges | 0 | 0 | 0 | 0 | bits | extracted, chain |
-| output offset | dark, DC loop settled, no trim, 16 samples a corner | 0.11 | | 3.80 | <= 15 | mV | extracted, offset |
-| supply power | fast range, dark, tt, the overload mode idle | | 11.64 | | <= 24 (margin row 16) | mW | extracted, power |
-| start-up | 1 us supply ramp, 100 uA on IN, to within 15 mV | 6.55 | 7.27 | 12.65 | <= 20 | us | extracted, startup |
-| phase margin, core loop, fast | | 61.09 | 63.88 | 67.80 | >= 45 | deg | extracted, stab_core |
-| phase margin, core loop, slow | | 129.19 | 135.46 | 141.95 | >= 45 | deg | extracted, stab_core |
-| phase margin, DC loop | worst of both ranges | 77.46 | 80.93 | 85.71 | >= 45 | deg | extracted, stab_dc |
-| phase margin, ACG boost loop | | 89.35 | 95.09 | 103.38 | >= 45 | deg | extracted, stab_acg |
-| DC loop low-frequency corner, fast | closed loop | 52 | 87 | 129 | | kHz | extracted, stab_dc |
-| DC loop low-frequency corner, slow | closed loop | 141 | 260 | 404 | | kHz | extracted, stab_dc |
-| output common mode | dark | 0.650 | 0.733 | 0.826 | | V | model bench (buffer block run) |
-| output swing, limited | differential, 2 x the fitted tanh swing | 0.325 | 0.391 | 0.444 | | V pp | model bench (buffer DC sweep) |
-| model bandwidth error, fast | model against the chain's ac | 0.02 | 0.86 | 1.58 | <= 10 | % | model bench |
-| input overload, fast | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload |
-| input overload, slow | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload |
-| sensitivity at BER 1e-12, fast | 0.7 A/W, infinite extinction ratio | 16.2 | 19.2 | 19.5 | | uA pp | model, make records |
-| sensitivity at BER 1e-12, slow | 0.7 A/W, infinite extinction ratio | 7.3 | 8.4 | 8.6 | | uA pp | model, make records |
+| transimpedance, fast | 10 MHz | 63.19 | 63.28 | 64.13 | >= 60 | dBohm | extracted leaves, ac |
+| -3 dB bandwidth, fast | from the 10 MHz value | 1.881 | 2.215 | 2.523 | >= 1.75 (margin row 1.84, aim 1.93) | GHz | extracted leaves, ac |
+| -3 dB bandwidth, fast, whole macro | the same | 1.931 | 2.268 | 2.576 | >= 1.84 (the macro's row) | GHz | whole macro, ac |
+| peaking, fast | above 10 MHz | 1.16 | 1.57 | 1.91 | (aim 3) | dB | extracted leaves, ac |
+| transimpedance, slow | 10 MHz | 71.87 | 72.74 | 73.12 | >= 66 | dBohm | extracted leaves, ac |
+| -3 dB bandwidth, slow | | 0.974 | 1.097 | 1.217 | >= 0.9 | GHz | extracted leaves, ac |
+| input-referred noise, fast | RMS average over 0 to 1.75 GHz | 14.21 | 15.49 | 17.36 | <= 22 (margin row 17.5, goal 15) | pA/rtHz | extracted leaves, noise |
+| supply to differential output | 1 MHz to 1 GHz, both ranges, 12 samples a corner | 0.0079 | 0.0414 (tt, worst sample) | 0.0493 | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted leaves, psrr |
+| eye opening, fast | PRBS7 200 uA pp, 80 ps edges, 50 mV pp 250 MHz ripple on VDD | 220.2 | 237.0 | 250.4 | >= 60 | mV | extracted leaves, eye |
+| eye opening, fast, no ripple | PRBS7 200 uA pp at 2.5 Gb/s | 229.9 | 243.3 | 258.6 | | mV | extracted leaves, chain |
+| eye opening, slow, no ripple | PRBS7 200 uA pp at 1.25 Gb/s | 320.5 | 374.7 | 425.7 | | mV | extracted leaves, chain |
+| bit errors | PRBS7 200 uA pp, both ranges | 0 | 0 | 0 | 0 | bits | extracted leaves, chain |
+| deterministic jitter, fast | PRBS7 200 uA pp, no ripple | 25.5 | 27.1 | 45.1 | | ps pp | extracted leaves, chain |
+| deterministic jitter, slow | the same | 10.4 | 15.2 | 25.3 | | ps pp | extracted leaves, chain |
+| deterministic jitter, fast, with ripple | the eye row's runs | 34.3 | 35.0 | 57.5 | | ps pp | extracted leaves, eye |
+| output offset | dark, DC loop settled, no trim, 16 samples a corner | 0.34 | | 2.41 | <= 15 | mV | extracted leaves, offset |
+| supply power | fast range, dark, tt, the overload mode idle | | 11.65 | | <= 24 (margin row 16) | mW | extracted leaves, power |
+| start-up | 1 us supply ramp, 100 uA on IN, to within 15 mV | 6.72 | 7.70 | 13.49 | <= 20 | us | extracted leaves, startup |
+| phase margin, core loop, fast | | 60.78 | 63.44 | 67.43 | >= 45 | deg | extracted leaves, stab_core |
+| phase margin, core loop, slow | | 115.74 | 122.88 | 133.35 | >= 45 | deg | extracted leaves, stab_core |
+| phase margin, DC loop | worst of both ranges | 70.63 | 75.86 | 82.65 | >= 45 | deg | extracted leaves, stab_dc |
+| phase margin, ACG boost loop | | 89.55 | 95.28 | 103.74 | >= 45 | deg | extracted leaves, stab_acg |
+| DC loop low-frequency corner, fast | closed loop | 51 | 86 | 126 | | kHz | extracted leaves, stab_dc |
+| DC loop low-frequency corner, slow | closed loop | 138 | 255 | 396 | | kHz | extracted leaves, stab_dc |
+| output common mode | dark | 0.676 | 0.746 | 0.835 | | V | model bench (buffer block run) |
+| output swing, limited | differential, 2 x the fitted tanh swing | 0.325 | 0.383 | 0.439 | | V pp | model bench (buffer DC sweep) |
+| model bandwidth error, fast | model against the chain's ac | 0.15 | 0.72 | 1.35 | <= 10 | % | model bench |
+| input overload, fast | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload (revision 4 chain) |
+| input overload, slow | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload (revision 4 chain) |
+| sensitivity at BER 1e-12, fast | 0.7 A/W, infinite extinction ratio | 16.2 | 19.2 | 19.5 | | uA pp | model, make records (revision 4 chain) |
+| sensitivity at BER 1e-12, slow | 0.7 A/W, infinite extinction ratio | 7.3 | 8.4 | 8.6 | | uA pp | model, make records (revision 4 chain) |
+
+Deterministic jitter is the peak-to-peak spread of the differential output's zero crossings
+against the bit grid (daulux/eye.py), over the counted bits of one PRBS7 period; the chain and
+eye benches are nominal at each corner (no mismatch samples). At the largest amplitude that the
+sign-off runs, 2.0 mA pp, error-free at every corner in both ranges (overload bench, the mode
+engaged): 20.4 to 35.4 ps pp fast and 18.7 to 30.4 ps pp slow; at 1.0 mA pp 34.7 to 46.7 and
+31.2 to 37.6 ps pp. `make overload`'s list to 2.5 mA pp was not rerun on the drawn design.
 
 The output common mode and swing are the buffer's, from the model bench's block run of the
 buffer at the core's output level (the DC loop acts differentially and leaves them). The DC
@@ -103,52 +119,55 @@ fitted high-pass corners agree within 5% (model bench, f_hp: fast 0.6 to 3.9%, s
 
 Beyond the specification, the overload mode (the agc block) receives strong light with no new
 pin: above about 150 uA of average photocurrent it turns on an extra sink on IN and a dump
-behind M1, set by a level integrator, with an attack pump where the DC loop runs out. Idle at
+behind M1, set by a level integrator, with an attack pump where the DC loop runs out and a fast
+attack of IN against IDUM that drives the extra sink within a few ns of a step of light. Idle at
 the specified input, it carries at most 0.0011 uA at 100 uA DC over 16 mismatch samples a
-corner and puts 23.1 to 24.9 fF of drain on IN (and its twin on IDUM; idle bench).
+corner in each range and puts 23.1 to 24.9 fF of drain on IN (and its twin on IDUM; idle bench,
+extracted leaves).
 
 Largest PRBS7 amplitude, peak to peak, that the chain receives with no bit error in one pattern
-period, from `make overload` (doc/overload.md; amplitudes 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0
-and 2.5 mA, the current swinging from 0 to the amplitude and starting settled at its average;
-extracted ACG and core):
+period, from `make overload` on the revision 4 chain (doc/overload.md; amplitudes 0.2, 0.4, 0.6,
+0.8, 1.0, 1.25, 1.5, 2.0 and 2.5 mA, the current swinging from 0 to the amplitude and starting
+settled at its average; ACG and core extracted, the other blocks on their schematics; not rerun
+on the drawn design, whose sign-off runs 1.0 and 2.0 mA pp, both error-free, below):
 
 | range | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|
 | fast, 2.5 Gb/s | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 mA pp or more, no error in the list |
 | slow, 1.25 Gb/s | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 mA pp or more, no error in the list |
 
-The eye's least value over the list is 207.4 mV (ss_cold, fast, 1.25 mA pp), where the mode's
-range ends at the slow corners; V(IN)'s shift from dark passes 150 mV from 1.25 mA pp at
-ss_hot and at 2.0 mA pp at tt and ff_cold (a row holds it at 1.0 mA pp only), and M1's least
-current falls to 6 to 12 uA at 0.4 to 0.6 mA pp at ss_hot and ss_cold, where the mode is just
-engaging, and to 35 to 82 uA at 2.5 mA pp there.
-
 Before the mode the chain lost bits above 0.40 to 0.50 mA pp (design review C5): M1 turns off at
 the '1' bits once the amplitude passes 4 I0 / 3 = 0.4 mA.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| eye opening at 1.0 mA pp | PRBS7 from the settled point, lesser range | 258.9 | 316.9 | 363.7 | mV | extracted, overload |
-| eye opening at 2.0 mA pp | the same | 252.1 | 324.4 | 375.9 | mV | extracted, overload |
-| V(IN) from its dark value at 1.0 mA pp | over the counted bits, worse range | 67.6 | 80.4 | 100.5 | mV | extracted, overload |
-| V(IN) from its dark value at 2.0 mA pp | the same | 138.4 | 170.8 | 170.8 | mV | extracted, overload |
-| supply current at 1.0 mA pp | fast range (slow: 0.3 to 0.4 mA more) | 8.23 | 10.20 | 11.48 | mA | extracted, overload |
-| supply current at 2.0 mA pp | fast range | 8.93 | 11.22 | 12.46 | mA | extracted, overload |
-| supply current, dark | fast range, tt | | 9.70 | | mA | extracted, power (11.64 mW) |
-| attack, 0.1 to 0.5 mA DC step | until V(IN) stays within 0.15 V of its value before the step, each range | 0.098 | 0.150 | 0.226 | us | extracted, transition |
-| attack, 0.1 to 1 mA DC step | the same | 0.105 | 0.157 | 0.744 | us | extracted, transition |
-| release, 0.5 or 1 mA back to 0.1 mA | vagc 90% of the way down | 0.30 | | over 120 | us | extracted, transition |
-| bit errors 20 us after a step to 0.5 or 1 mA | PRBS7 at 2 x the new average, each range | 0 | 0 | 0 | bits | extracted, transition |
-| bit errors 15 us after the step back from 0.5 mA | the specified 200 uA pp, gain still reduced | 0 | 0 | 0 | bits | extracted, transition |
-| bit errors 15 us after the step back from 1 mA | the same | 0 | 0 | 64 | bits | extracted, transition (ss_hot, ss_cold) |
-| start-up under 0.5 mA DC | 1 us supply ramp, to within 15 mV | 10.7 | 10.7 | 13.7 | us | extracted, startup_bright |
-| phase margin of the mode's loop | 0.25 and 0.5 mA DC, both ranges | 69.5 | 81.5 | 104.3 | deg | extracted, stab_agc |
+| eye opening at 1.0 mA pp | PRBS7 from the settled point, lesser range | 267.1 | 317.1 | 364.5 | mV | extracted leaves, overload |
+| eye opening at 2.0 mA pp | the same | 281.7 | 333.3 | 378.8 | mV | extracted leaves, overload |
+| V(IN) from its dark value at 1.0 mA pp | over the counted bits, worse range | 35.2 | 43.2 | 51.8 | mV | extracted leaves, overload |
+| V(IN) from its dark value at 2.0 mA pp | the same | 57.4 | 66.3 | 71.1 | mV | extracted leaves, overload |
+| M1's least current at 1.0 / 2.0 mA pp | worse range | 99.6 / 265.9 | 120.3 / 335.3 | 120.3 / 338.9 | uA | extracted leaves, overload |
+| supply current at 1.0 mA pp | fast range | 8.03 | 10.05 | 11.34 | mA | extracted leaves, overload |
+| supply current at 2.0 mA pp | fast range | 8.56 | 10.65 | 11.95 | mA | extracted leaves, overload |
+| supply current, dark | fast range, tt | | 9.71 | | mA | extracted leaves, power (11.65 mW) |
+| attack, 0.1 to 0.5 mA DC step | until V(IN) stays within 0.15 V of its value before the step, each range | 0.123 | 0.211 to 0.255 | 0.492 | us | extracted leaves, transition |
+| attack, 0.1 to 1 mA DC step | the same | 0.261 | 0.364 to 0.369 | 0.521 | us | extracted leaves, transition |
+| V(IN)'s peak, 0.1 to 0.5 mA DC step | from the step to the pattern, ideal photodiode | 780 | 828 to 832 | 999 | mV | extracted leaves, transition (row at most 1,080) |
+| V(IN)'s peak, 0.1 to 1 mA DC step | the same | 1,922 | 2,225 | 2,798 | mV | extracted leaves, transition (aim 1,080, missed) |
+| release, 0.5 or 1 mA back to 0.1 mA | vagc 90% of the way down | 0.43 | | over 120 | us | extracted leaves, transition |
+| bit errors 20 us after a step to 0.5 or 1 mA | PRBS7 at 2 x the new average, each range | 0 | 0 | 0 | bits | extracted leaves, transition |
+| bit errors 15 us after the step back from 0.5 or 1 mA | the specified 200 uA pp, gain still reduced | 0 | 0 | 0 | bits | extracted leaves, transition |
+| start-up under 0.5 mA DC | 1 us supply ramp, to within 15 mV | 10.3 | 15.7 | 15.7 | us | extracted leaves, startup_bright |
+| V(IN)'s peak at start-up under 0.5 mA DC | during the supply's ramp, ideal photodiode | 5.71 | 5.96 | 6.41 | V | extracted leaves, startup_bright |
+| phase margin of the mode's loop | 0.25 and 0.5 mA DC, both ranges | 64.1 | 80.5 | 90.8 | deg | extracted leaves, stab_agc |
+| phase margin of the mode's loop at 1 mA | both ranges | 70.7 | 79.1 | 100.7 | deg | extracted leaves, stab_agc_aim |
+| the dump's share k at 0.5 / 1 mA | dump over extra sink, both ranges | 0.51 / 0.55 | 0.52 / 0.57 | 0.55 / 0.58 | | extracted leaves, stab_agc, stab_agc_aim |
 
 The release is the level integrator's slew, about 5 mV/us of vagc; the 120 us runs read it only
-where a fast path acts (0.30 to 0.60 us at tt and ff_cold in one range each), and elsewhere as
-longer than the run. At 1 mA of average the mode runs out of range at ss_hot and ss_cold (the
-dump's gate at the rail): the 2 mA pp pattern is still received, but the release after 1 mA
-errs there (signoff/pending; doc/failures.md, "Overload mode's aim at the slow corners").
+where the down pump acts (0.43 to 0.70 us in the slow range at tt and ff_cold), and elsewhere as
+longer than the run. V(IN)'s peaks are on the bench's ideal photodiode; a real one
+forward-biases near VDD + 0.6 V. At start-up under light the peak comes during the supply's
+ramp, before any attack can act, and IN stays high while the start-up hold keeps the mode and
+the fast attack at rest (about 10 us).
 
 ### Sensitivity (estimate)
 
@@ -171,13 +190,13 @@ the pattern's 15-bit runs.
 The model bench has no mismatch samples; it takes each matched pair's sensitivity from its
 block runs (1 mV in series with one half's gates, one half's resistor 1% longer) and the kit's
 mismatch coefficients (3.9 mV um nMOS, 2.2 mV um pMOS, 1.5 % um rppd, per device). Its 2 sigma
-output offset is 3.04 to 3.21 mV over the corners and ranges, against a worst of 3.63 to 3.80
-mV in the offset bench's 16 samples a corner: the model reads 15 to 20% low since the overload
-mode's devices went in (before them, 3.03 to 3.18 mV against 2.54 to 2.72); its pairs do not
-include the mode's cascode and dump behind M1, and no run has split the difference between
-them. Its supply gain, the mismatch-free response plus 2 sigma, worst over 1 MHz to 1 GHz, is
-0.032 (tt), 0.026 (ss_hot), 0.036 (ss_cold) and 0.043 V/V (ff_cold), against the psrr bench's
-worst sample of 0.034, 0.027, 0.031 and 0.044.
+output offset is 3.04 to 3.21 mV over the corners and ranges, against a worst of 2.24 to 2.41 mV
+in the offset bench's 16 samples a corner with every leaf extracted (before the leaves were
+drawn, 3.63 to 3.80 mV, when the model read 15 to 20% low); its pairs do not include the mode's
+cascode and dump behind M1, and no run has split what moved the samples. Its supply gain, the
+mismatch-free response plus 2 sigma, worst over 1 MHz to 1 GHz and both ranges, is 0.027 (tt),
+0.022 (ss_hot), 0.031 (ss_cold) and 0.035 V/V (ff_cold), against the psrr bench's worst sample
+of 0.041, 0.033, 0.038 and 0.049: the model reads 20 to 30% low there.
 
 ## Curves
 
@@ -208,24 +227,65 @@ Eye against the photocurrent's amplitude, 0.2 to 2.5 mA pp, at the worst corner 
 The curves are drawn by doc/datasheet_plots.py (`make datasheet-plots`) from the data of the
 `make signoff` and `make overload` runs.
 
-## Layout
+## The macro
+
+![the macro](daulux_layout.png)
+
+layout/daulux.tcl assembles the six drawn blocks into one cell, daulux, 336 by 410 um: 137,760
+um2 (the plan's budget 0.15 mm2). IN and IDUM on the west edge, OUTP and OUTN on the east,
+RANGE and IBIAS on the south; VDD and VSS straps; the ACG rail vda from bias to the acg and to
+agc's replica cascodes alone; one ground for the DC loop's masters and the input sinks. Its
+abstract is lef/daulux.lef. Pins, from the LEF (rectangles in um from the cell's lower left):
+
+| pin | layer | x1, y1 | x2, y2 | edge |
+|---|---|---|---|---|
+| IN | Metal5 | 0, 186.6 | 21.47, 187.0 | west |
+| IDUM | Metal5 | 0, 193.0 | 23.87, 193.4 | west |
+| OUTP | Metal3 | 311.11, 190.25 | 336, 190.85 | east |
+| OUTN | Metal3 | 317.11, 189.15 | 336, 189.75 | east |
+| RANGE | Metal4 | 71.85, 0 | 72.15, 8.7 | south |
+| IBIAS | Metal4 | 277.08, 0 | 277.38, 78.875 | south |
+| VDD | Metal5 | 335.4, 169.96 | 336, 186.26 | east |
+| VSS | Metal5 | 136, 0 | 144, 8 | south |
+
+On the whole macro's extraction (leaves and wires, finger by finger; signoff/daulux_macro.toml in
+CI's run of commit 70104f1, SIGNOFF PASS with DRC, LVS and the LEF check):
+
+| corner | bw_fast, GHz (at least 1.84) | zt_fast, dBohm | peaking, fast, dB | bw_slow, GHz | zt_slow, dBohm |
+|---|---|---|---|---|---|
+| tt | 2.268 | 63.28 | 1.45 | 1.128 | 72.74 |
+| ss_hot | 1.931 | 63.24 | 1.04 | 1.005 | 71.87 |
+| ss_cold | 2.024 | 64.13 | 1.60 | 1.013 | 72.81 |
+| ff_cold | 2.576 | 63.19 | 1.80 | 1.247 | 73.12 |
+
+The macro reads 2.1 to 3.2% more fast bandwidth than the chain's benches, whose wires between the
+blocks are design/daulux.sp's estimates, raised where the macro's extraction read more and kept
+where it read less (IN and IDUM 8.2 fF extracted against 20 fF estimated).
+
+## Layout of the blocks
 
 | block | drawn by | area | picture |
 |---|---|---|---|
-| acg | layout/acg.tcl | 10533 um2 | ![acg](acg_layout.png) |
-| tia_core | layout/tia_core.tcl | 3712 um2 | ![tia_core](tia_core_layout.png) |
+| acg | layout/acg.tcl | 10,533 um2 | ![acg](acg_layout.png) |
+| tia_core | layout/tia_core.tcl | 3,712 um2 | ![tia_core](tia_core_layout.png) |
+| bias | layout/bias.tcl | 12,444 um2 | ![bias](bias_layout.png) |
+| cml_buffer | layout/cml_buffer.tcl | 1,673 um2 | ![cml_buffer](cml_buffer_layout.png) |
+| dc_cancel | layout/dc_cancel.tcl | 16,680 um2 | ![dc_cancel](dc_cancel_layout.png) |
+| agc | layout/agc.tcl | 51,987 um2 | ![agc](agc_layout.png) |
 
-Both from the kit's device generators, each matched pair a cross-quad with dummy fingers, the
-two halves' wiring mirrored so that each net and its twin carry the same capacitance; zero DRC
-errors in the kit's deck and an LVS match (signoff/acg.toml, signoff/tia_core.toml). The ACG
-holds the overload mode's devices (the cascode and the dump behind M1, the extra sink on IN and
-their twins on the dummy half). The DC loop, the buffer, the bias and the agc block are not
-drawn yet: their figures are the schematic's with estimated wire loads.
+All from the kit's device generators, each matched pair a cross-quad with dummy fingers, the two
+halves' wiring mirrored so that each net and its twin carry the same capacitance; zero DRC errors
+in the kit's deck and an LVS match for each (its signoff/BLOCK.toml, SIGNOFF PASS in CI's run).
+The ACG holds the overload mode's devices (the cascode and the dump behind M1, the extra sink on
+IN and their twins on the dummy half).
 
 ## What is not covered
 
-Not run: the overload mode's benches with mismatch samples (its idle rows have them) and its
-release past 120 us; the chain on PRBS 2^15-1 on transistors (the model's estimate is in
-doc/records.md); mismatch samples in the eye, chain, startup and stability benches (nominal
-at each corner); the crossings of the specification's ranges beyond doc/crossings.md; and any
-extraction of the DC loop, buffer, bias and agc.
+Not run on the drawn design: `make overload` beyond the sign-off's 1.0 and 2.0 mA pp, `make
+records`, `make crossings` and `make review-op` (their figures above are the revision 4 chain's,
+with four blocks on their schematics); the overload mode's benches with mismatch samples (its
+idle rows have them) and its release past 120 us; the chain on PRBS 2^15-1 on transistors (the
+model's estimate is in doc/records.md); mismatch samples in the eye, chain, startup and stability
+benches (nominal at each corner); the crossings of the specification's ranges beyond
+doc/crossings.md; wire resistance in the chain's benches (the macro's review, `make
+review-macro`, reads it at the operating point; three of its budgets are over, signoff/pending).

@@ -436,10 +436,18 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   (3) 6 kohm with twice the V-to-I's widths and the share near 0.55 (`signoff sim
   signoff/daulux.toml stab_agc_aim`, four corners): vagc 1.01 to 1.04 V, loop gain 0.014 to
   0.019. The dump, not vagc's range, is the limit.
-- Fix: none yet: the dump needs about 1.5 times its width (the ACG's layout) or a gate above the
-  rail. agc_aim_loop_fast and agc_aim_loop_slow stand in signoff/pending; the 2 mA pp pattern is
-  error-free at every corner, from a settled point and 20 us after the step to 1 mA (once the
-  attack was fixed).
+- Attempts (4): the dump 1.5 times wider, 180 um, with its replica and the dummy half's dump
+  widened with it (design review R20): bw_fast fell from 1.942 to 1.868 GHz at ss_hot and noise
+  rose from 17.15 to 17.59 pA/rtHz (over the margin's 1.84 and 17.5), and at 1 mA ss_cold vagc
+  still reached the rail: IN had fallen to 0.12 V, where the extra sink and the DC loop's sinks
+  went into triode and the replicas that read their gates overstated them; (5) the extra sink
+  at 60 um as well: IN lower still, worse.
+- Fix (6): M1's VGS rises by 0.1 V at 1 mA of average, so MB's bias is eased in the mode: XGV
+  (design/agc.sp), 1/80 of the extra sink from vx, takes up to half of MB's 25 uA bias line,
+  and G1 and IN rise together. The dump stays at 120 um. With every leaf but agc extracted, at
+  ss_hot and ss_cold: stab_agc_aim's loop gain 23 to 75 at 0.1 Hz and its phase margin 68 to
+  102 deg at every corner, no bit error after the step back from 1 mA; the share k printed by
+  stab_agc 0.50 to 0.60 at 0.5 and 1 mA (0 to 0.27 at 0.25 mA, where the dump barely starts).
 
 ## Overload mode: idle across mismatch
 - Seen: benches/idle.sp at 100 uA DC on the offset row's 16 samples, first cut: at sample 15 the
@@ -634,7 +642,12 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
 - Cause: the kit's model divides the outer fringe capacitance (cfrw) by ng and sets the
   overlap by pre_layout, which signoff gives extracted devices as 0: one instance of 24 fingers
   at pre_layout 0 has 52 fF from gate to drain where 24 single fingers have 77 fF.
-- Fix: none; the extractions stay finger by finger, and the run time is held otherwise.
+- Fix, first: none; the extractions stayed finger by finger. Then, for CI's time (design review
+  R22): daulux/fingers.py merges only the devices whose gates carry no signal, and keeps finger
+  by finger those on the signal's nets (the buffer's inputs; agc's in, idum and the fast
+  attack's fb, fq and vx); acg and tia_core, all signal, are not merged. The chain's benches
+  read those netlists (signoff/daulux.toml's extracted keys), the leaves' own sign-off and the
+  macro's the finger-by-finger extraction.
 
 ## Agc drawn: dummies tied across their rows
 - Seen: the first LVS of agc found vdd, vss, vx and vagc one net, and the rppd ends of the level
