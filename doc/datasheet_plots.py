@@ -350,11 +350,16 @@ def spoken(names):
 
 
 def netlist_source(words, drawn, cells=()):
-    """Which netlists a run simulated, from signoff sim's words on them: the blocks it names
+    """Which netlists a run simulated, from signoff sim's words on them ('Extracted netlists',
+    'Configured netlists' where the configuration names a block's extraction itself): the blocks it names
     (the first five, and how many more) ran on their schematics; where it names all of the
     library's cells by count, every block did."""
     if words == "Extracted netlists":
         return f"on the extracted layout of {spoken(drawn)}"
+    # signoff's words where a configuration's extracted keys name some blocks' netlists: every
+    # drawn block then runs on its layout's extraction, as the configuration gives it
+    if words == "Configured netlists":
+        return f"on the extracted layout of {spoken(drawn)}, as signoff/daulux.toml gives them"
     found = NAMED.fullmatch(words)
     if not found:
         raise InputError(f"netlists {words!r}: neither a schematic nor an extracted run")

@@ -263,7 +263,7 @@ def test_schematic_or_extracted(words, source):
 @pytest.mark.parametrize("words, message", [
     ("Schematic of tia_core, cml_buffer, dc_cancel, agc, bias and 1 more",
      "cannot tell whether acg"),
-    ("Configured netlists", "neither a schematic nor an extracted run"),
+    ("Reduced netlists", "neither a schematic nor an extracted run"),
 ])
 def test_unclear_netlists_are_an_error(words, message):
     with pytest.raises(plots.InputError, match=message):
@@ -284,7 +284,7 @@ def test_missing_overload_log_is_an_error(run, tmp_path):
     (overload_text().rsplit("Not a sign-off", 1)[0], "no line on the netlists"),
     # the bench before it printed the supply current
     (overload_text(figures=[f for f in overload.FIGURES if f != "idd"]), "no number idd_fast_ma"),
-    (overload_text(words="Configured netlists"), "neither a schematic nor an extracted run"),
+    (overload_text(words="Reduced netlists"), "neither a schematic nor an extracted run"),
     (overload_text(words="Schematic of cml_buffer, agc, bias, dc_cancel and 1 more"),
      "cannot tell whether acg and tia_core ran extracted"),
     ("", "no result"),
@@ -333,6 +333,9 @@ SIX = ["acg", "tia_core", "bias", "cml_buffer", "dc_cancel", "agc"]
      "on the extracted layout of acg, tia_core, bias, cml_buffer and dc_cancel, the schematic of agc"),
     ("Extracted netlists", SIX,
      "on the extracted layout of acg, tia_core, bias, cml_buffer, dc_cancel and agc"),
+    ("Configured netlists", SIX,
+     "on the extracted layout of acg, tia_core, bias, cml_buffer, dc_cancel and agc, as "
+     "signoff/daulux.toml gives them"),
 ])
 def test_schematic_or_extracted_all_drawn(words, cells, source):
     assert plots.netlist_source(words, SIX, cells) == source

@@ -80,13 +80,16 @@ def test_document():
     assert "| 1 | 898 (+64) | 829 (-13) | 898 (+64) | 829 (-13) |" in text
     assert "Dark V(IN), mV: tt fast 378, tt slow 378" in text
     assert "capacitance-only extraction" in text and "**schematic**" not in text
+    assert ("(acg, tia_core, bias, cml_buffer, dc_cancel and agc) ran as their capacitance-only "
+            "extraction, bias, cml_buffer, dc_cancel and agc with the fingers") in text
     assert "## Not run" in text
 
 
 def test_document_says_schematic():
     runs, netlists = parse(run(COUNTS), CORNERS, AMPS)
     text = document(runs, netlists, "signoff sim ... --schematic", 21.4, True, CORNERS, AMPS)
-    assert "every block's **schematic** (`--schematic`), acg and tia_core included" in text
+    assert ("every block's **schematic** (`--schematic`), acg, tia_core, bias, cml_buffer, "
+            "dc_cancel and agc included") in text
     assert "capacitance-only extraction" not in text
 
 

@@ -147,9 +147,10 @@ stretch row: 1.92 to 2.80 V on the bench's ideal photodiode (2.22 V at tt), wher
 forward-biases; after the step to 0.5 mA it peaks at 0.78 to 1.00 V. Under light at start-up,
 V(IN) peaks at 5.71 to 6.41 V during the supply's ramp, before any attack can act (printed by
 startup_bright; no row). The share k of the dump against the extra sink (stab_agc's replicas)
-is 0.51 to 0.55 at 0.5 mA and 0.55 to 0.58 at 1 mA. `make overload` (doc/overload.md) was not
-rerun on the drawn design: its table is from the revision 4 chain (ACG and core extracted), no
-bit error from 0.2 to 2.5 mA pp at any corner in either range.
+is 0.51 to 0.55 at 0.5 mA and 0.55 to 0.58 at 1 mA. `make overload` (doc/overload.md, on the
+same design, every leaf extracted as in the chain's benches) finds no bit error from 0.2 to 2.5
+mA pp at any corner in either range, the least eye 229.8 mV (ss_hot, fast, at the specified 0.2
+mA pp) and IN's shift from dark within 98.5 mV up to 2.5 mA pp.
 
 Supply current (overload bench, VDD's average over the counted bits, fast range): 8.0 to 11.3
 mA at 1.0 mA pp and 8.6 to 11.9 mA at 2.0 mA pp over the corners; at tt 10.05 and 10.65 mA

@@ -65,8 +65,8 @@ design review R22) and the wires between the blocks at their estimates in design
 raised to the macro's extraction where it read more; **whole macro**: `signoff run
 signoff/daulux_macro.toml` in the same run, on the macro's own extraction; **model**: the model
 bench of the same run, or `make records` where it says so (estimates, on the revision 4 chain);
-**overload**: `make overload` (on the revision 4 chain: ACG and core extracted, the other blocks
-on their schematics; not rerun on the drawn design).
+**overload**: `make overload` on the same design (doc/overload.md; its blocks extracted as the
+chain's benches run them).
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
@@ -97,8 +97,8 @@ on their schematics; not rerun on the drawn design).
 | output common mode | dark | 0.676 | 0.746 | 0.835 | | V | model bench (buffer block run) |
 | output swing, limited | differential, 2 x the fitted tanh swing | 0.325 | 0.383 | 0.439 | | V pp | model bench (buffer DC sweep) |
 | model bandwidth error, fast | model against the chain's ac | 0.15 | 0.72 | 1.35 | <= 10 | % | model bench |
-| input overload, fast | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload (revision 4 chain) |
-| input overload, slow | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload (revision 4 chain) |
+| input overload, fast | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload |
+| input overload, slow | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload |
 | sensitivity at BER 1e-12, fast | 0.7 A/W, infinite extinction ratio | 16.2 | 19.2 | 19.5 | | uA pp | model, make records (revision 4 chain) |
 | sensitivity at BER 1e-12, slow | 0.7 A/W, infinite extinction ratio | 7.3 | 8.4 | 8.6 | | uA pp | model, make records (revision 4 chain) |
 
@@ -107,7 +107,8 @@ against the bit grid (daulux/eye.py), over the counted bits of one PRBS7 period;
 eye benches are nominal at each corner (no mismatch samples). At the largest amplitude that the
 sign-off runs, 2.0 mA pp, error-free at every corner in both ranges (overload bench, the mode
 engaged): 20.4 to 35.4 ps pp fast and 18.7 to 30.4 ps pp slow; at 1.0 mA pp 34.7 to 46.7 and
-31.2 to 37.6 ps pp. `make overload`'s list to 2.5 mA pp was not rerun on the drawn design.
+31.2 to 37.6 ps pp. `make overload` finds no error up to 2.5 mA pp, its list's largest, and does
+not print the jitter.
 
 The output common mode and swing are the buffer's, from the model bench's block run of the
 buffer at the core's output level (the DC loop acts differentially and leaves them). The DC
@@ -126,15 +127,19 @@ corner in each range and puts 23.1 to 24.9 fF of drain on IN (and its twin on ID
 extracted leaves).
 
 Largest PRBS7 amplitude, peak to peak, that the chain receives with no bit error in one pattern
-period, from `make overload` on the revision 4 chain (doc/overload.md; amplitudes 0.2, 0.4, 0.6,
-0.8, 1.0, 1.25, 1.5, 2.0 and 2.5 mA, the current swinging from 0 to the amplitude and starting
-settled at its average; ACG and core extracted, the other blocks on their schematics; not rerun
-on the drawn design, whose sign-off runs 1.0 and 2.0 mA pp, both error-free, below):
+period, from `make overload` (doc/overload.md; amplitudes 0.2, 0.4, 0.6, 0.8, 1.0, 1.25, 1.5,
+2.0 and 2.5 mA, the current swinging from 0 to the amplitude and starting settled at its
+average; every block extracted as in the chain's benches):
 
 | range | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|
 | fast, 2.5 Gb/s | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 mA pp or more, no error in the list |
 | slow, 1.25 Gb/s | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 or more | 2.5 mA pp or more, no error in the list |
+
+The eye's least value over the list is 229.8 mV (ss_hot, fast, 0.2 mA pp, the specified input);
+V(IN)'s shift from dark stays within 98.5 mV up to 2.5 mA pp, and M1's least current falls to 4
+to 13 uA at 0.4 to 0.6 mA pp at ss_hot and ss_cold, where the mode is just engaging, and to 175
+to 277 uA at 2.5 mA pp there.
 
 Before the mode the chain lost bits above 0.40 to 0.50 mA pp (design review C5): M1 turns off at
 the '1' bits once the amplitude passes 4 I0 / 3 = 0.4 mA.
@@ -200,7 +205,7 @@ of 0.041, 0.033, 0.038 and 0.049: the model reads 20 to 30% low there.
 
 ## Curves
 
-Zt against frequency in both ranges at the four corners (ac bench, extracted ACG and core):
+Zt against frequency in both ranges at the four corners (ac bench, extracted leaves):
 
 ![Zt against frequency](datasheet_zt.png)
 
@@ -224,8 +229,9 @@ Eye against the photocurrent's amplitude, 0.2 to 2.5 mA pp, at the worst corner 
 
 ![eye against amplitude](datasheet_overload.png)
 
-The curves are drawn by doc/datasheet_plots.py (`make datasheet-plots`) from the data of the
-`make signoff` and `make overload` runs.
+The curves are drawn by doc/datasheet_plots.py (`make datasheet-plots`) from the data of CI's
+run of commit 70104f1 (signoff/daulux.toml's spec folder) and of `make overload` on the same
+design.
 
 ## The macro
 
@@ -281,8 +287,7 @@ IN and their twins on the dummy half).
 
 ## What is not covered
 
-Not run on the drawn design: `make overload` beyond the sign-off's 1.0 and 2.0 mA pp, `make
-records`, `make crossings` and `make review-op` (their figures above are the revision 4 chain's,
+Not run on the drawn design: `make records`, `make crossings` and `make review-op` (their figures above are the revision 4 chain's,
 with four blocks on their schematics); the overload mode's benches with mismatch samples (its
 idle rows have them) and its release past 120 us; the chain on PRBS 2^15-1 on transistors (the
 model's estimate is in doc/records.md); mismatch samples in the eye, chain, startup and stability
