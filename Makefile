@@ -66,9 +66,11 @@ build/gds/%.gds: layout/%.tcl
 # a leaf's capacitance-only extraction as signoff makes it for signoff/daulux.toml, its fingers
 # merged (daulux/fingers.py). signoff extract checks a configuration's extracted key against the
 # schematic before it extracts, so it reads a copy of daulux.toml without those keys
-build/extracted/%_merged.spice: build/gds/%.gds daulux/fingers.py signoff/daulux.toml
+build/extracted/daulux_layouts.toml: signoff/daulux.toml
 	mkdir -p build/extracted
-	sed '/^extracted = /d' signoff/daulux.toml > build/extracted/daulux_layouts.toml
+	sed '/^extracted = /d' $< > $@
+
+build/extracted/%_merged.spice: build/gds/%.gds daulux/fingers.py build/extracted/daulux_layouts.toml
 	signoff extract build/extracted/daulux_layouts.toml $*
 	$(PYTHON) -m daulux.fingers build/extracted/$*.spice $@ $(if $(KEEP_$*),--keep $(KEEP_$*))
 
@@ -113,7 +115,7 @@ review-op: build
 # against its estimate in design/daulux.sp, then one .op of the macro extracted with wire
 # resistance at each corner (the grounds of the masters and the sinks, VDD at the buffer, the rail)
 review-macro: build
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract build/extracted/daulux_layouts.toml $(DRAWN)
 	signoff extract signoff/daulux_macro.toml daulux
 	python3 -m daulux.wirecap build/extracted/daulux.spice design/daulux_macro.sp design/daulux.sp
 	signoff sim signoff/review/daulux_macro_rc.toml macro_op -j 2

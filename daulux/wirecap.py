@@ -24,6 +24,12 @@ class CapError(Exception):
     pass
 
 
+def float_tie(tokens):
+    """signoff's tie of a floating net (a dummy's) to ground, Rfloat... NET 0 1e15: no wire."""
+    return (len(tokens) >= 4 and tokens[0].lower().startswith("rfloat") and tokens[2] == "0"
+            and tokens[3].lower() in ("1e15", "1e+15"))
+
+
 def subckts(path):
     """{name: (ports, lines)} of a netlist's subcircuits, lines as token lists."""
     out, current = {}, None
@@ -90,7 +96,7 @@ def leaf_share(top, leaves):
         if not path.exists():
             raise CapError(f"no extraction of {cell} in {leaves}")
         leaf_ports, leaf_lines = subckts(path)[cell]
-        if any(t[0][0] in "rR" for t in leaf_lines):
+        if any(t[0][0] in "rR" and not float_tie(t) for t in leaf_lines):
             raise CapError(f"{path} has wire resistors: a leaf's nets in pieces, not its capacitance-only extraction")
         if len(leaf_ports) != len(nets):
             raise CapError(f"{cell}: {len(leaf_ports)} ports against {len(nets)} nets")

@@ -544,6 +544,56 @@ and with the share of the sinks' current that reaches IN, gin / (gin + gds) with
 1.6% lower with gm; their output conductance adds no noise of its own. Neither cost is read by a
 row; pm_dc and noise are met at ss_cold on the extraction (above).
 
+The macro's review (``make review-macro`` on the design of that run: the wires between the
+leaves as the macro's extraction less the leaves' own, daulux/wirecap.py; then one .op of the
+macro extracted with wire resistance at each corner, signoff/review/daulux_macro_rc.toml):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - item
+     - extracted
+     - estimate or budget
+     - status
+   * - IN, IDUM wire
+     - 8.24, 8.23 fF
+     - 20 fF
+     - within; twins 0.01 fF apart
+   * - X (xp, xn) wire
+     - 3.43, 3.40 fF
+     - 15 fF a side
+     - within; 0.02 fF apart
+   * - Y (yp, yn) wire
+     - 1.00, 0.99 fF
+     - 15 fF a side
+     - within; 0.01 fF apart
+   * - OUTP, OUTN wire
+     - 28.75, 28.93 fF
+     - 30 fF
+     - within; 0.18 fF apart
+   * - sgp, sgn; vdump, vdn; fp, fn; vx
+     - 55.05, 55.10; 22.27, 22.01; 43.57, 43.85; 9.14 fF
+     - 56; 23; 44; 15 fF (raised to the extraction where it read more)
+     - within; at most 0.29 fF apart
+   * - VSS between the DC loop's masters and the input sinks
+     - 1.36 (ss_cold) to 1.92 mV (ff_cold)
+     - 0.3 mV
+     - over, signoff/pending (inside acg and dc_cancel)
+   * - VDD's drop to the buffer's loads
+     - 7.29 (ss_cold) to 10.42 mV (ff_cold)
+     - 10 mV
+     - over at ff_cold, signoff/pending (the buffer's own head metal)
+   * - the ACG rail's metal, rsil to the acg's devices joined
+     - 3.22 ohm (22.4 to the farthest device)
+     - 1 ohm
+     - over, signoff/pending (the acg's 1 um rail trunks)
+   * - the buffer's current density
+     - 5.5 mA (ff_cold, one leg) on 4 um of metal, 1.4 mA/um; a load's 17 head contacts for
+       3.3 mA
+     - the kit's 2 mA/um (metal 2 to 5), 0.3 mA a contact (5.1 mA)
+     - within, by the drawing's geometry (layout/cml_buffer.tcl), not by a run
+
 CPU time of each bench (R22), from CI's run above: each run's wall time, start to last file, one
 ngspice thread a run with eight runs side by side on this machine's 8 cores; the spec check's
 runs took 10,815 s together and the check 1,513 s (5,373 s in the CI run before the merge, with

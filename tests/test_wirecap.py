@@ -43,3 +43,13 @@ def test_leaf_with_wire_resistance_refused(tmp_path, capsys):
     assert wirecap.main([str(tmp_path / "macro.spice"), str(tmp_path / "top.sp"),
                          str(tmp_path / "est.sp"), "--leaves", str(tmp_path)]) == 1
     assert "wire resistors" in capsys.readouterr().out
+
+
+def test_floating_net_tie_is_no_wire(tmp_path):
+    for name in ("macro.spice", "top.sp", "est.sp"):
+        (tmp_path / name).write_text((CASES / name).read_text())
+    text = (CASES / "blk.spice").read_text().replace(".ends", "Rfloat0 net_0_1 0 1e15\n.ends")
+    (tmp_path / "blk.spice").write_text(text)
+    rows = wirecap.table(tmp_path / "macro.spice", tmp_path / "top.sp", tmp_path / "est.sp",
+                         tmp_path)
+    assert round(rows["a"][0], 6) == 8.0
