@@ -137,7 +137,7 @@ def drawn_cells(path=CONFIG):
 
 def spoken(names):
     """a; a and b; a, b and c."""
-    return " and ".join(filter(None, [", ".join(names[:-1]), names[-1]])) if names else "none"
+    return " and ".join(filter(None, [", ".join(names[:-1]), names[-1]])) if names else ""
 
 
 def document(runs, netlists, command, minutes, schematic, corners=CORNERS,
@@ -145,12 +145,13 @@ def document(runs, netlists, command, minutes, schematic, corners=CORNERS,
     found = results(runs, corners, amplitudes)
     rank = {None: -1, **{amp: index for index, amp in enumerate(amplitudes)}}
     drawn, merged = drawn_cells()
+    named = spoken(drawn) or "none"
     if schematic:
-        source = (f"This run used every block's **schematic** (`--schematic`), {spoken(drawn)} "
+        source = (f"This run used every block's **schematic** (`--schematic`), {named} "
                   "included, with the estimated wire loads of design/daulux.sp; it is no "
                   "figure of the extracted layouts.")
     else:
-        source = (f"The blocks with a layout in {CONFIG} ({spoken(drawn)}) ran as their "
+        source = (f"The blocks with a layout in {CONFIG} ({named}) ran as their "
                   "capacitance-only extraction"
                   + (f", {spoken(merged)} with the fingers of the devices on non-signal gates "
                      "merged (the configuration's extracted keys)" if merged else "")

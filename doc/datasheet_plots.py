@@ -344,9 +344,8 @@ def read_overload_config(path=CONFIG):
     return rows, drawn, cells
 
 
-def spoken(names):
-    """a; a and b; a, b and c."""
-    return " and ".join(filter(None, [", ".join(names[:-1]), names[-1]])) if names else ""
+# a; a and b; a, b and c (the overload document's words)
+spoken = overload.spoken
 
 
 def netlist_source(words, drawn, cells=()):
