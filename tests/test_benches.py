@@ -9,7 +9,7 @@ BENCHES = ROOT / "benches"
 FIGURES = {
     "ac": {"zt_fast_dbohm", "bw_fast_ghz", "peaking_fast_db", "zt_slow_dbohm", "bw_slow_ghz", "peaking_slow_db"},
     "noise": {"in_avg_pa"},
-    "psrr": {"gain_max", "gain_max_freq_mhz", "gain_fast", "gain_slow"},
+    "psrr": {"gain_max", "gain_max_freq_mhz", "gain_lit", "gain_fast", "gain_slow", "gain_fast_lit", "gain_slow_lit"},
     "offset": {"vos_mv", "vos_fast_mv", "vos_slow_mv"},
     "power": {"power_mw"},
     "startup": set(),
