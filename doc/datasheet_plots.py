@@ -42,6 +42,9 @@ OVERLOAD_RUN = "make overload"
 OVERLOAD_FIGURE = "overload.eye_mv"
 ZT_BAND = (1e6, 20e9)
 SUPPLY_BAND = (1e6, 1e9)
+# the psrr bench's runs: dark, and at 100 uA DC on IN (the specified input's average)
+LIGHTS = {"dark": "", "lit": "_lit"}
+LIGHT_COLOURS = {"dark": "tab:blue", "lit": "tab:red"}
 ZT_AT = 10e6       # the ac bench reads Zt here and the -3 dB point from it
 EYE_POINTS = 101   # per two-bit trace
 COUNTED = prbs.FIRST_COUNTED + np.arange(prbs.PERIOD)
@@ -134,9 +137,10 @@ def load(spec, corners, samples):
             data["ac"][rng, corner] = read_curve(spec / "ac" / corner / f"zt_{rng}.txt",
                                                  "frequency", "zt_db")
             for sample in range(1, samples + 1):
-                data["psrr"][rng, corner, sample] = read_positive(
-                    spec / "psrr" / f"{corner}_sample_{sample}" / f"psrr_{rng}.txt",
-                    "frequency", "gain")
+                for light, suffix in LIGHTS.items():
+                    data["psrr"][rng, light, corner, sample] = read_positive(
+                        spec / "psrr" / f"{corner}_sample_{sample}" / f"psrr_{rng}{suffix}.txt",
+                        "frequency", "gain")
         data["noise"][corner] = read_positive(spec / "noise" / corner / "noise_density.txt",
                                            "frequency", "inoise_spectrum")
         # fast: the eye bench, with supply ripple; slow: the chain bench's slow run
@@ -241,35 +245,43 @@ def draw_noise(data, corners, limits, out):
 
 
 def draw_supply(data, corners, limits, samples, out):
-    worst = {}
-    for rng in RANGES:
-        peaks = {(corner, sample): data["psrr"][rng, corner, sample][1].max()
-                 for corner in corners for sample in range(1, samples + 1)}
-        worst[rng] = max(peaks, key=peaks.get)
-    fig, axes = figure(f"Supply gain, {samples} mismatch samples at the worst of "
-                       f"{', '.join(corners)}", ("psrr", ""), 2)
+    fig, axes = figure(f"Supply gain, dark and at 100 uA DC on IN, {samples} mismatch samples "
+                       f"at each of {', '.join(corners)}", ("psrr", ""), 2)
     for ax, rng in zip(axes, RANGES):
-        corner, bad = worst[rng]
+        worst = {}
+        for light in LIGHTS:
+            peaks = {(corner, sample): data["psrr"][rng, light, corner, sample][1].max()
+                     for corner in corners for sample in range(1, samples + 1)}
+            worst[light] = max(peaks, key=peaks.get)
+        # the lit condition's worst corner: its other samples in grey
+        corner, bad = worst["lit"]
         for sample in range(1, samples + 1):
-            f, gain = data["psrr"][rng, corner, sample]
             if sample != bad:
+                f, gain = data["psrr"][rng, "lit", corner, sample]
                 ax.loglog(f, gain, color="0.65", linewidth=0.7)
-        f, gain = data["psrr"][rng, corner, bad]
-        peak = int(np.argmax(gain))
-        ax.loglog(f, gain, color="tab:red", linewidth=1.3,
-                  label=f"sample {bad}: {gain[peak]:.3g} V/V at {hertz(f[peak])}")
-        ax.plot([], [], color="0.65", linewidth=0.7, label="other samples")
+        ax.plot([], [], color="0.65", linewidth=0.7, label=f"other samples at 100 uA, {corner}")
+        top = limits["supply_gain"]
+        low = np.inf
+        for light in LIGHTS:
+            where, sample = worst[light]
+            f, gain = data["psrr"][rng, light, where, sample]
+            peak = int(np.argmax(gain))
+            name = "dark" if light == "dark" else "100 uA DC"
+            ax.loglog(f, gain, color=LIGHT_COLOURS[light], linewidth=1.3,
+                      label=f"{name}, {where} sample {sample}: {gain[peak]:.3g} V/V at {hertz(f[peak])}")
+            top = max(top, gain[peak])
+            low = min(low, min(data["psrr"][rng, light, c, s][1].min()
+                               for c in corners for s in range(1, samples + 1)))
         ax.axhline(limits["supply_gain"], **LIMIT)
         ax.text(1.1e6, limits["supply_gain"] * 1.08, f"limit {limits['supply_gain']:g} V/V",
                 va="bottom")
-        low = min(data["psrr"][rng, corner, s][1].min() for s in range(1, samples + 1))
         ax.set_xlim(*SUPPLY_BAND)
         # a decade above the limit for the legend
-        ax.set_ylim(low / 2, 10 * max(limits["supply_gain"], gain[peak]))
-        ax.set_title(f"{rng} range, worst corner {corner}")
+        ax.set_ylim(low / 2, 10 * top)
+        ax.set_title(f"{rng} range")
         ax.set_xlabel("frequency (Hz)")
         ax.set_ylabel("supply gain (V/V)")
-        ax.legend(loc="upper right")
+        ax.legend(loc="upper right", fontsize="small")
     return save(fig, out, "datasheet_supply.png")
 
 

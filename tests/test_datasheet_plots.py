@@ -55,8 +55,10 @@ def run(tmp_path_factory):
                 table(spec / "ac" / corner / f"zt_{rng}.txt", ("frequency", "zt_db"), f, db)
             for sample in range(1, SAMPLES + 1):
                 fs = np.logspace(6, 9, 40)
-                table(spec / "psrr" / f"{corner}_sample_{sample}" / f"psrr_{rng}.txt",
-                      ("frequency", "gain"), fs, 1e-3 * (1 + sample / 4 + n) * (1 + fs / 1e8))
+                for suffix, scale in (("", 1), ("_lit", 3)):
+                    table(spec / "psrr" / f"{corner}_sample_{sample}" / f"psrr_{rng}{suffix}.txt",
+                          ("frequency", "gain"), fs,
+                          scale * 1e-3 * (1 + sample / 4 + n) * (1 + fs / 1e8))
         fn = np.logspace(4, np.log10(1.75e9), 50)
         table(spec / "noise" / corner / "noise_density.txt", ("frequency", "inoise_spectrum"),
               fn, 12e-12 * (1 + (1e6 / fn) ** 2 + (fn / 2e9) ** 2) ** 0.5)
@@ -101,6 +103,13 @@ def test_missing_file_is_an_error(run, tmp_path):
         (spec / "psrr" / f"{CORNERS[-1]}_sample_{SAMPLES}" / "psrr_slow.txt").unlink()
     message = broken(run, tmp_path, remove)
     assert message.startswith("Error: ") and "psrr_slow.txt: cannot read" in message
+
+
+def test_missing_lit_run_is_an_error(run, tmp_path):
+    def remove(spec):
+        (spec / "psrr" / f"{CORNERS[0]}_sample_1" / "psrr_fast_lit.txt").unlink()
+    message = broken(run, tmp_path, remove)
+    assert message.startswith("Error: ") and "psrr_fast_lit.txt: cannot read" in message
 
 
 @pytest.mark.parametrize("bench, name, text, reason", [
