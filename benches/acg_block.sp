@@ -18,24 +18,22 @@ ipd pdk IN dc 0 ac {iac}
 cdiode IN pdk 0.5p
 cdummy IDUM pdk 0.5p
 
-* boost device bias: 100 uA into a copy of design/bias.sp's XDG, decoupled as there
-ibg VDD vbg dc 100u
-xdg vbg vbg 0 0 sg13_lv_nmos w=41.6u l=0.26u ng=8
+* boost device bias: 25 uA into a copy of design/bias.sp's XDG, decoupled as there
+ibg VDD vbg dc 25u
+xdg vbg vbg 0 0 sg13_lv_nmos w=10.4u l=0.26u ng=2
 xcg vbg 0 cap_cmim w=20u l=20u
 
 * sink gates as dc_cancel drives them: 20 uA into diode masters, 1/15 of the sinks, then
-* 1.37 Mohm to each gate, 7.5 pF floating between the gates and 1.25 pF from each to ground
+* 1.25 Mohm to each gate and 10 pF floating between the gates
 isp VDD dp dc 20u
 xdp dp dp sdp 0 sg13_lv_nmos w=2u l=0.5u
 xrdp sdp 0 0 rppd w=0.5u l=2.5u
-xrp dp sgp 0 rppd w=0.5u l=2640u
+xrp dp sgp 0 rppd w=0.5u l=2400u
 isn VDD dn dc 20u
 xdn dn dn sdn 0 sg13_lv_nmos w=2u l=0.5u
 xrdn sdn 0 0 rppd w=0.5u l=2.5u
-xrn dn sgn 0 rppd w=0.5u l=2640u
-xcf sgp sgn cap_cmim w=71u l=71u
-xcgp sgp 0 cap_cmim w=29u l=29u
-xcgn sgn 0 cap_cmim w=29u l=29u
+xrn dn sgn 0 rppd w=0.5u l=2400u
+xcf sgp sgn cap_cmim w=82u l=82u
 
 * the core's inputs: about 60 fF a side
 cxp xp 0 60f

@@ -21,9 +21,9 @@ ind VDD vbn dc 100u
 xdd vbn vbn 0 0 sg13_lv_nmos w=16u l=0.5u ng=4
 xcd vbn 0 cap_cmim w=20u l=20u
 
-* boost bias line: 100 uA into a copy of MB / 2.88
-ibg VDD vbg dc 100u
-xdg vbg vbg 0 0 sg13_lv_nmos w=27.76u l=0.26u ng=8
+* boost bias line: 25 uA into a copy of MB / 11.5
+ibg VDD vbg dc 25u
+xdg vbg vbg 0 0 sg13_lv_nmos w=6.94u l=0.26u ng=2
 xcg vbg 0 cap_cmim w=20u l=20u
 
 * the input's level: a replica of M1 at 0.3 mA, its gate at G1's level, 0.3 V under VDD
@@ -42,8 +42,8 @@ xrdp sdp 0 0 rppd w=0.5u l=2.5u
 isn VDD dn dc 16.67u
 xdn dn dn sdn 0 sg13_lv_nmos w=2u l=0.5u
 xrdn sdn 0 0 rppd w=0.5u l=2.5u
-xrp dp sgp 0 rppd w=0.5u l=2640u
-xrn dn sgn 0 rppd w=0.5u l=2640u
+xrp dp sgp 0 rppd w=0.5u l=2400u
+xrn dn sgn 0 rppd w=0.5u l=2400u
 
 * the DC loop's pre-filtered outputs and the ACG rail
 vfp fp 0 dc {0.62*vdd+0.005}

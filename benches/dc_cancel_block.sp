@@ -5,9 +5,8 @@ daulux dc_cancel alone: the pole at the sink gates
 * 0.3 V, V(IN) at ss_cold) with the chain's 10 fF wire estimate on sgp and sgn. senp and senn
 * from a source at the buffer's output common mode, VDD - 0.45 V (0.75 V tt, 0.63 V ss, 0.87 V
 * ff_cold), with 1 V differential AC. H = v(sgp, sgn) / v(senp, senn): a0 its value at 10 Hz,
-* f_sg where it falls 3 dB below it: the pole of 1.37 Mohm a side against the 7.5 pF floating
-* and the 1.25 pF from each gate to ground (16.3 pF differential a side) and the sinks' gates.
-* offset_mv is sgp - sgn with no input.
+* f_sg where it falls 3 dB below it: the pole of 1.25 Mohm a side against the 10 pF floating
+* (20 pF differential a side) and the sinks' gates. offset_mv is sgp - sgn with no input.
 .include ../design/dc_cancel.sp
 
 vsupply VDD 0 dc {vdd}

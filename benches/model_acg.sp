@@ -3,8 +3,7 @@ daulux model block run: the ACG with the 0.5 pF photodiode into the core's input
 * its rail and MB bias (the bias block) run on the rippled supply of world.inc; the core and
 * the buffer, which load X and Y as in the chain, run on a quiet copy of the supply, so that
 * the supply response read here is the ACG's own. The sink gates come from two replica
-* masters as dc_cancel drives them (20 uA, 1/15 of the sinks, 1.37 Mohm, 7.5 pF floating and
-* 1.25 pF from each gate to ground), with a
+* masters as dc_cancel drives them (20 uA, 1/15 of the sinks, 1.25 Mohm and 10 pF), with a
 * source in series with each gate for the DC loop's injection. X reaches the core through
 * 0 V sources: the differential current into the core, (i(vsxp) - i(vsxn)) / 2, is the
 * block's output, and two current-controlled sources make it the voltage v(isense) for .noise.
@@ -29,16 +28,14 @@ xbiasq IBIASQ vbcq vbbq vbdq vbgq vbpq vdaq vcasq VDDQ 0 bias
 ismp VDDQ dp dc 20u
 xdp dp dp sdp 0 sg13_lv_nmos w=2u l=0.5u
 xrdp sdp 0 0 rppd w=0.5u l=2.5u
-xrp dp sgfp 0 rppd w=0.5u l=2640u
+xrp dp sgfp 0 rppd w=0.5u l=2400u
 vsgp sgfp sgp dc 0 ac {-sg_ac/2}
 isn VDDQ dn dc 20u
 xdn dn dn sdn 0 sg13_lv_nmos w=2u l=0.5u
 xrdn sdn 0 0 rppd w=0.5u l=2.5u
-xrn dn sgfn 0 rppd w=0.5u l=2640u
+xrn dn sgfn 0 rppd w=0.5u l=2400u
 vsgn sgfn sgn dc 0 ac {sg_ac/2}
-xcf sgfp sgfn cap_cmim w=71u l=71u
-xcgp sgfp 0 cap_cmim w=29u l=29u
-xcgn sgfn 0 cap_cmim w=29u l=29u
+xcf sgfp sgfn cap_cmim w=82u l=82u
 
 * the sensed differential current as a voltage, 1 V per A
 hsxp isense ism vsxp 0.5

@@ -3,7 +3,7 @@ daulux model block run: the DC cancellation loop's forward path
 * inputs sit at the buffer's output level (vop, von, from the buffer block run at the same
 * corner) and take a differential AC voltage (iac as volts); H = v(sgp, sgn) / v(senp, senn)
 * is the path from the chain's output to the sink gates, pre-filter, pair, masters and the
-* bars and caps at the gates included. The sink gates carry daulux.sp's wire estimate
+* 1.25 Mohm and 10 pF at the gates included. The sink gates carry daulux.sp's wire estimate
 * and the sinks' gate capacitance (two 30 um by 0.5 um gates, about 0.2 pF, an estimate).
 .param iac=0 range=0 vop=0.7 von=0.7
 

@@ -145,12 +145,12 @@ XCX_1 vx vss cap_cmim w=9.2u l=9.2u                          $ 0.25 pF in 2 unit
 XCX_2 vx vss cap_cmim w=9.2u l=9.2u                          $ the pmos drains on it, and the extra sink's overlap put it on IN, 0.05 V/V
 *                                                              of supply gain; 1 pF slowed the fast attack to 0.1 V/ns
 
-* boost's current eased in the mode: vx's diode current, doubled, out of the 100 uA boost bias line.
+* boost's current eased in the mode: half of vx's diode current out of the 25 uA boost bias line.
 * M1 takes Ipp / 2 + 0.1 mA in the mode, and its VGS rose by 0.1 V at 1 mA of average, so that IN
 * fell to 0.12 V at ss_cold, where the extra sink and the DC loop's sinks went into triode and the
 * replicas that read their gates overstated them: the dump's servo and the level loop then ran
 * vdump and vagc to the rail. With MB's current down, G1 and IN rise together
-XGV vbg vx vss vss sg13_lv_nmos w=2u l=0.13u                  $ 1/20 of the extra sink: 36 uA of the line's 100 at 0.5 mA of average
+XGV vbg vx vss vss sg13_lv_nmos w=0.5u l=0.13u                $ 1/80 of the extra sink: 9 uA of 25 at 0.5 mA of average
 
 * fast attack on IN itself. A step of light lifts IN at 0.2 to 0.7 V/ns once M1 is cut off, and
 * the pump below acts only after 0.2 us, by which time IN had reached 2.4 V (0.5 mA) on the

@@ -50,13 +50,11 @@ XPD vbd vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 XDD vbd vbd vss vss sg13_lv_nmos w=16u l=0.5u ng=4          $ 6.25 uA/um
 XCD vbd vss cap_cmim w=20u l=20u
 
-* boost device bias: 100 uA into a copy of MB. MB sits at 0.85 V of VDS and the diode at
+* boost device bias: 25 uA into a copy of MB. MB sits at 0.85 V of VDS and the diode at
 * 0.45 V; the short device's output conductance gives MB 1.3 x the width ratio, so the
-* ratio is 2.88 for 0.375 mA in MB. The diode's mismatch sets MB's current in both halves,
-* and with it G1, IN and the input sinks' headroom at the slow corners: eight fingers hold its
-* sigma VT to 1.4 mV, 2.6% of MB's current
-XPG vbg vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4             $ pmos unit: 100 uA
-XDG vbg vbg vss vss sg13_lv_nmos w=27.76u l=0.26u ng=8       $ MB / 2.88
+* ratio is 11.5 for 0.375 mA in MB
+XPG vbg vbp vdd vdd sg13_lv_pmos w=4u l=1u                   $ pmos unit / 4: 25 uA
+XDG vbg vbg vss vss sg13_lv_nmos w=6.94u l=0.26u ng=2        $ MB / 11.5
 XCG vbg vss cap_cmim w=20u l=20u
 
 * the ACG's rail: RB and RD reach VDD through 13 ohm with 40 pF of gate capacitance below it,

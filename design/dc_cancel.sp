@@ -52,16 +52,14 @@ XCLA ca ca vdd vdd sg13_lv_pmos w=8u l=0.5u                $ mirror load; master
 XCLB vg ca vdd vdd sg13_lv_pmos w=8u l=0.5u
 XCC vg vdd cap_cmim w=26u l=26u                            $ 1 pF: the common-mode loop's dominant pole
 
-* dominant pole at the sink gates: 1.37 Mohm each against 7.5 pF floating between them and 1.25
-* pF from each to ground, 16.3 pF differential a side: 22 us, 7.1 kHz; closed-loop corner L0 x
-* 7.1 kHz. The grounded units hold the gates' common mode to the sinks' ground above the bars'
-* corner, about 80 kHz, where otherwise only the gates' wiring would set it: under light the two
-* sinks carry unequal currents, and their unequal gm would turn that common mode's supply
-* ripple into a differential current. More grounded capacitance slows the common mode's
-* start-up through the bars.
-* each bar in twenty-two 120 um strips, as drawn: the rppd model puts a strip's body
-* capacitance at its ends, so the strips spread the bar's 0.22 pF along it, which delays the
-* loop by a few degrees near its crossing; one long device would put it all at dp and sgp
+* dominant pole at the sink gates: 1.25 Mohm each and 10 pF floating between them (20 pF
+* differential a side): 25 us, 6.4 kHz; closed-loop corner L0 x 6.4 kHz, 400 kHz at the
+* highest L0 (slow range, ff_cold). The common mode sees only the sinks' gates and
+* wiring, so it settles fast at power-up.
+* each 1.25 Mohm bar in twenty 120 um strips, as drawn: the rppd model puts a strip's body
+* capacitance at its ends, so the strips spread the bar's 0.2 pF along it, which delays the
+* loop by about 6 deg near its 0.4 MHz crossing (slow range, ff_cold); one 2400 um device
+* would put it all at dp and sgp
 XRP1 dp rp1 vss rppd w=0.5u l=120u                         $ 62.4 kohm a strip
 XRP2 rp1 rp2 vss rppd w=0.5u l=120u
 XRP3 rp2 rp3 vss rppd w=0.5u l=120u
@@ -81,9 +79,7 @@ XRP16 rp15 rp16 vss rppd w=0.5u l=120u
 XRP17 rp16 rp17 vss rppd w=0.5u l=120u
 XRP18 rp17 rp18 vss rppd w=0.5u l=120u
 XRP19 rp18 rp19 vss rppd w=0.5u l=120u
-XRP20 rp19 rp20 vss rppd w=0.5u l=120u
-XRP21 rp20 rp21 vss rppd w=0.5u l=120u
-XRP22 rp21 sgp vss rppd w=0.5u l=120u
+XRP20 rp19 sgp vss rppd w=0.5u l=120u
 XRN1 dn rn1 vss rppd w=0.5u l=120u
 XRN2 rn1 rn2 vss rppd w=0.5u l=120u
 XRN3 rn2 rn3 vss rppd w=0.5u l=120u
@@ -103,17 +99,15 @@ XRN16 rn15 rn16 vss rppd w=0.5u l=120u
 XRN17 rn16 rn17 vss rppd w=0.5u l=120u
 XRN18 rn17 rn18 vss rppd w=0.5u l=120u
 XRN19 rn18 rn19 vss rppd w=0.5u l=120u
-XRN20 rn19 rn20 vss rppd w=0.5u l=120u
-XRN21 rn20 rn21 vss rppd w=0.5u l=120u
-XRN22 rn21 sgn vss rppd w=0.5u l=120u
-* 7.5 pF floating in six 29 um units, two anti-parallel halves, so that sgp and sgn each carry
-* three bottom plates; one more unit a side from each gate to vss, its bottom plate on vss
+XRN20 rn19 sgn vss rppd w=0.5u l=120u
+* 10 pF floating in eight 29 um units, two anti-parallel halves: sgp and sgn each carry four
+* bottom plates, so that both see the same plate capacitance to the substrate
 XCFA1 sgp sgn cap_cmim w=29u l=29u
 XCFA2 sgp sgn cap_cmim w=29u l=29u
 XCFA3 sgp sgn cap_cmim w=29u l=29u
+XCFA4 sgp sgn cap_cmim w=29u l=29u
 XCFB1 sgn sgp cap_cmim w=29u l=29u
 XCFB2 sgn sgp cap_cmim w=29u l=29u
 XCFB3 sgn sgp cap_cmim w=29u l=29u
-XCGP sgp vss cap_cmim w=29u l=29u
-XCGN sgn vss cap_cmim w=29u l=29u
+XCFB4 sgn sgp cap_cmim w=29u l=29u
 .ends dc_cancel

@@ -387,7 +387,7 @@ lassign [group vp p 36.0 149.0 {
     2.0 {{- dp4l5x} {XPV1 p4l5x4 {iv iv vdd}} {XPV2 p4l5x4 {vx iv vdd}} {- dp4l5x}} 0.8
 }] x y
 lassign [group vn n 36.0 127.4 {
-    3.2 {{XMV n5l5x4 {iv vagc sv}} {XRV r05l115 {sv vss}} {XND n1l13 {vx vx vss}} {XBX n2l2 {vx vbn vss}} {XGV n2l13 {vbg vx vss}}} 3.2
+    3.2 {{XMV n5l5x4 {iv vagc sv}} {XRV r05l115 {sv vss}} {XND n1l13 {vx vx vss}} {XBX n2l2 {vx vbn vss}} {XGV n05l13 {vbg vx vss}}} 3.2
 }] x y
 # the dump's replicas: sinks XNR, XNR2 under cascodes XMCQ, XMCR (crossed), then the servo's pair
 lassign [group dn n 60.0 106.0 {

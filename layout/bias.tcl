@@ -104,7 +104,7 @@ dummy md sg13_lv_nmos 2 0.5
 cell dc sg13_lv_nmos [dict merge $mos1 {w 10 l 0.5 nf 2 viasrc 80 viadrn 80}]
 cell db sg13_lv_nmos [dict merge $mos1 {w 8 l 0.5 nf 2 viasrc 80 viadrn 80}]
 cell dd sg13_lv_nmos [dict merge $mos1 {w 4 l 0.5 nf 4 viasrc 80 viadrn 80}]
-cell dg sg13_lv_nmos [dict merge $mos1 {w 3.47 l 0.26 nf 8}]
+cell dg sg13_lv_nmos [dict merge $mos1 {w 3.47 l 0.26 nf 2}]
 # full via strips on a 1 um finger come within 0.1 of the gate strips (M2.b)
 cell pk sg13_lv_pmos [dict merge $mos1 {w 1 l 1 nf 1 viasrc 60 viadrn 60}]
 # at w 0.3 full-length gate contacts end 0.16 from the drain's and source's (M1.b, M2.b)
@@ -189,8 +189,8 @@ ring n ca 61.2 149.1 [lindex $yca end] [lindex $yca 0]
 set yp 26.0
 set xe [row $yp 1.3 {pd0 pd pcw pc pxw px pa p1 pb p1 pxe px pce pc pd1 pd}]
 ring p pc 1.3 $xe $yp $yp
-set xe [row $yp 117.24 {ud0 pud pg pu4 pbb pu4 pp pu4 pdd pu4 ud1 pud}]
-ring p pu4 117.24 $xe $yp $yp
+set xe [row $yp 121.38 {ud0 pud pg pu1 pbb pu4 pp pu4 pdd pu4 ud1 pud}]
+ring p pu4 121.38 $xe $yp $yp
 put pk pk 100 $yp
 
 # the PTAT pair, rows a and b, and its cascodes beside row b
@@ -207,7 +207,7 @@ put qr qr 82.5 7.5 90
 put nx nx 98.16 4.6
 put dc dc 95.8 14.0
 # the diodes under their pmos copies
-put dg dg 121.5 17.0
+put dg dg 124.1 17.0
 put db db 128.8 16.0
 set xe [row 17.5 131.6 {md0 md m00 m0 mp mp m01 m0 md1 md}]
 ring n mp 131.6 $xe 17.5 17.5
@@ -304,11 +304,10 @@ track $pd [cols pbb d]
 track $pd [cols pdd d] {} 146.26
 track $pst [cols pp d]
 v 2 4 [col pg 0] $pm
-track $pm [cols pg d]
-track $pg {} 117.36 152.35
+track $pg {} 121.5 152.35
 foreach k {pg pbb pp pdd} {v 2 3 [lindex $at($k) 1] $pg}
 foreach k {ud0 ud1} s {-1 1} {dummy_tie $k $s}
-tie 116.44 $yvdd 3 v
+tie 120.58 $yvdd 3 v
 tie 149.9 $yvdd 3 v
 # vdd down the east edge
 rect m5 150.3 23.9 152.3 $H
@@ -449,22 +448,21 @@ v 3 4 149.4 $C3
 up 149.4 $C3
 
 # the boost line's diode and pmos: vbg along channel C to the north west
-track 17.8 [cols dg d]
-v 2 3 121.5 18.955
+v 2 3 123.46 17.8
+v 2 3 124.74 17.8
+hw m3 17.8 123.46 124.74
+v 2 3 124.1 18.955
+hw m3 18.955 124.1 124.44
 set xg [col pg 0]
-hw m3 18.955 121.5 $xg
 foreach y [list 17.8 18.955 $pm $C1] {v 3 4 $xg $y}
 vw m4 $xg 17.8 $C1
 hw m3 $C1 18.0 $xg
 v 3 4 18.0 $C1
 up 18.0 $yk
-sdrop 122.14 15.6 16.6
-track 16.2 [cols dg s] {} 124.57
-tie 124.57 16.2 3 v
+sdrop 124.1 15.6 16.6
+hw m3 16.2 124.1 125.25
+tie 125.25 16.2 3 v
 v 3 4 124.1 4.6
-# XQNX's end down to the vss strap
-rect m4 123.8 0.5 124.4 4.75
-rect via4 123.8 0.6 124.4 3.4
 
 # the buffer line's diode: vbb up to pmos row 2, along channel C to the north east
 v 2 3 127.92 18.5

@@ -1,7 +1,6 @@
-# dc_cancel (design/dc_cancel.sp) from the kit's device generators. west, the 7.5 pF floating
-# cap in two anti-parallel columns of three 29 um units and under them a row of one unit a column
-# from the gates to vss, over the two 1.37 Mohm bars as interleaved serpentines (p on the even
-# strips, n on the odd); east, the pre-filter caps over
+# dc_cancel (design/dc_cancel.sp) from the kit's device generators. west, the 10 pF floating
+# cap in two anti-parallel columns of four 29 um units, over the two 1.25 Mohm bars as
+# interleaved serpentines (p on the even strips, n on the odd); east, the pre-filter caps over
 # their bars, and under them three bands: pmos loads with the cm mirror and replica source, the
 # pair with its tail between its rows, then the cm pair, the masters and the level shift.
 # matched mos share guard rings along a row; pair and loads are cross-quads with dummies.
@@ -23,8 +22,8 @@ set size {
     ct  {nmos 4   0.5 2}
 }
 # rppd strips: length, count; caps: unit, columns, rows
-set bars {rs {120 44} rf {32 6} rl {20 2} rd {2.5 3}}
-set caps {cf {29 2 3} cg {29 2 1} cfp {25.46 1 2} cc {26 1 1}}
+set bars {rs {120 40} rf {32 6} rl {20 2} rd {2.5 3}}
+set caps {cf {29 2 4} cfp {25.46 1 2} cc {26 1 1}}
 
 proc g {v} { expr {round($v / 0.005) * 0.005} }
 proc rect {layer x1 y1 x2 y2} {
@@ -139,22 +138,16 @@ rect m5 0 0 $W 2.0
 rect m5 0 [expr {$H - 2.0}] $W $H
 set ysouth {vbp 3.0 vbn 4.0 dn 5.0 dp 6.0}
 
-# west: the floating cap over the bars, its three rows where the north three of four would be,
-# and the grounded row 1 um under them, so that its bottom plates (vss) part from the column's
-# (sgn west, sgp east); each column's top plate continues over the gap into the grounded unit's
+# west: the floating cap over the bars
 set xF 31.5
 set yF 70.0
-set yG [expr {$yF - 47.2}]
-put cf $xF [expr {$yF + 15.4}]
-put cg $xF $yG
-foreach x [list [expr {$xF - 15.4}] [expr {$xF + 15.4}]] { rect m6 [expr {$x - 0.82}] [expr {$yF - 33.0}] [expr {$x + 0.82}] [expr {$yF - 30.7}] }
-rect m5 1.0 1.0 62.0 [expr {$yG + 1.0}]
+put cf $xF $yF
 put rs $xF $yF
 set ht [head 120 $yF 1]
 set hb [head 120 $yF -1]
-proc rs {i} { strip 44 $i $::xF }
+proc rs {i} { strip 40 $i $::xF }
 # joins: p at the heads, n one level further out on metal2 risers
-foreach y [list $ht $hb] side {1 -1} p {0 2} n {1 3} count {11 10} {
+foreach y [list $ht $hb] side {1 -1} p {0 2} n {1 3} count {10 9} {
     for {set i 0} {$i < 4 * $count} {incr i 4} {
         bridge $y [rs [expr {$i + $p}]] [rs [expr {$i + $p + 2}]]
         foreach j [list [expr {$i + $n}] [expr {$i + $n + 2}]] { vw m2 [rs $j] $y [expr {$y + $side}] 0.3 }
@@ -165,31 +158,26 @@ foreach y [list $ht $hb] side {1 -1} p {0 2} n {1 3} count {11 10} {
 # and into the bottom plates above them (column 1 is sgp's, column 0 sgn's)
 vw m2 [rs 0] $hb [dict get $ysouth dp] 0.3
 via 2 3 [rs 0] [dict get $ysouth dp]
-vw m2 [rs 43] $hb [dict get $ysouth dn] 0.3
-via 2 3 [rs 43] [dict get $ysouth dn]
+vw m2 [rs 39] $hb [dict get $ysouth dn] 0.3
+via 2 3 [rs 39] [dict get $ysouth dn]
 set ybp [expr {$yF - 15.4}]
-foreach i {42 1} {
+foreach i {38 1} {
     via 2 4 [rs $i] $hb
     vw m4 [rs $i] $hb [expr {$H - 0.2}]
     via 4 5 [rs $i] $ybp
 }
 # top plates: column 0 (sgp) from its north tab down to metal4 and east to sgp's trunk, column 1
-# (sgn) one level higher and west to sgn's; the grounded row's bottom plates down to the vss strap
-foreach x [list [expr {$xF - 15.4}] [expr {$xF + 15.4}]] y [list [expr {$H - 5.9}] [expr {$H - 3.9}]] i {42 1} {
+# (sgn) one level higher and west to sgn's
+foreach x [list [expr {$xF - 15.4}] [expr {$xF + 15.4}]] y [list [expr {$H - 5.9}] [expr {$H - 3.9}]] i {38 1} {
     rect m6 [expr {$x - 0.82}] [expr {$yF + 61.0}] [expr {$x + 0.82}] $y
     tvia $x $y
     via 4 5 $x $y
     hw m4 $y $x [rs $i]
 }
-# ports where the macro meets them: each trunk jogs west at its top
-foreach i {42 1} x {49.63 13.37} {
-    hw m4 [expr {$H - 1.5}] [rs $i] $x
-    vw m4 $x [expr {$H - 1.5}] [expr {$H - 0.2}]
-}
 # the bars' ring to vss
-via 1 4 [expr {$xF - 22.34 + 0.34}] 20.0
-vw m4 [expr {$xF - 22.34 + 0.34}] 20.0 1.0
-via 4 5 [expr {$xF - 22.34 + 0.34}] 1.0
+via 1 4 [expr {$xF - 20.38 + 0.34}] 20.0
+vw m4 [expr {$xF - 20.38 + 0.34}] 20.0 1.0
+via 4 5 [expr {$xF - 20.38 + 0.34}] 1.0
 
 # east: pre-filter caps (bottom plates vss), their bars under them
 set xE 91.0
@@ -465,8 +453,8 @@ foreach v $vias {
 # ports at the edges, probed nets on their wires
 tag vss m5 [expr {$W / 2}] 1.0
 tag vdd m5 [expr {$W / 2}] [expr {$H - 1.0}]
-tag sgp m4 49.63 [expr {$H - 0.3}]
-tag sgn m4 13.37 [expr {$H - 0.3}]
+tag sgp m4 [rs 38] [expr {$H - 0.3}]
+tag sgn m4 [rs 1] [expr {$H - 0.3}]
 tag senp m4 [rf 0] [expr {$H - 0.3}]
 tag senn m4 [rf 5] [expr {$H - 0.3}]
 tag fp m3 [expr {$W - 0.3}] $yfp
