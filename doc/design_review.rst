@@ -533,6 +533,12 @@ macro's extraction.
        100 uA: the mode's current 0.0011 uA at most over 128 runs, the extra sink's drain 23.1 to
        24.9 fF; supply gain 0.0493 V/V worst (ff_cold sample 4, margin 0.05 met, once the rail
        was 13 ohm: the failure note "Supply gain margin with every leaf drawn").
+   * - R25
+     - At 100 uA DC on IN the unequal sinks turn supply ripple differential: 0.136 V/V.
+     - blocker
+     - None kept after four attempts.
+     - psrr's lit runs, 12 samples a corner.
+     - Open in signoff/pending.
 
 The sinks' headroom at ss_cold (``make review-op``: 20 to 23 mV above VDSAT against the review's
 40 mV) was split by runs, not restored: MB running 5% over its ratio costs 10 mV of IN, M1's VDS
@@ -624,9 +630,10 @@ and the eyes within 0.5 mV.
      - 
    * - psrr
      - 48
-     - 13 (19)
-     - 635
-     - 12 samples a corner, the locked row's
+     - 17 (25)
+     - 830
+     - 12 samples a corner, the locked row's; four ac runs a sample, dark and at 100 uA DC on IN
+       (timed in ``signoff sim`` of psrr alone on the same design, eight runs side by side)
    * - offset
      - 64
      - 6 (11)

@@ -53,8 +53,9 @@ figures with min, typ and max, and its curves.
 | bw_slow, GHz | >= 0.9 | 0.974 | ss_hot | extracted leaves |
 | noise, pA/rtHz (averaged to 1.75 GHz) | <= 22 | 17.36 | ss_hot | extracted leaves |
 | noise_stretch (goal, gates nothing) | <= 15 | 17.36, missed | ss_hot | extracted leaves |
-| supply_gain, V/V (12 samples a corner) | <= 0.1 | 0.0493 | ff_cold sample 4 | extracted leaves |
-| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.0493, missed | ff_cold sample 4 | extracted leaves |
+| supply_gain, V/V (12 samples a corner), dark | <= 0.1 | 0.0493 | ff_cold sample 4 | extracted leaves |
+| supply_gain, V/V, at 100 uA DC on IN (supply_gain_lit too) | <= 0.1 | 0.1359, **missed** | ss_cold sample 7, slow | extracted leaves, psrr's lit runs |
+| supply_gain_stretch (goal, gates nothing) | <= 0.03 | 0.1359, missed | ss_cold sample 7, slow | extracted leaves |
 | eye, mV (fast, 50 mV ripple on VDD) | >= 60 | 220.2 | ss_hot | extracted leaves |
 | offset, mV (16 samples a corner) | <= 15 | 2.41 | ss_hot sample 4 | extracted leaves |
 | power, mW | <= 24 | 11.65 | tt | extracted leaves |
@@ -78,7 +79,7 @@ rows and gate nothing; design review R18), extracted leaves:
 | peaking_fast_aim, dB (aim) | <= 3 | 1.91, met | ff_cold |
 | zt_fast_aim, zt_slow_aim, dBohm (aims) | >= 61, >= 67 | 63.19, 71.87, met | ff_cold, ss_hot |
 | noise_margin, pA/rtHz | <= 17.5 | 17.36 | ss_hot |
-| supply_gain_margin, V/V | <= 0.05 | 0.0493 | ff_cold sample 4 |
+| supply_gain_margin, V/V | <= 0.05 | 0.0493 dark; 0.1359 at 100 uA DC on IN, **missed** | ff_cold sample 4; ss_cold sample 7 |
 | power_margin, mW (the overload mode idle) | <= 16 | 11.65 | tt |
 
 Every configuration of that run gives SIGNOFF PASS: signoff/daulux.toml (every locked row, every
@@ -96,6 +97,15 @@ which gate nothing, and the three budgets of the macro's review in signoff/pendi
 of the DC loop's masters and the input sinks, VDD's drop to the buffer, the ACG rail's metal;
 `make review-macro`, not run by CI). The design failures met so far, with cause and fix, are in
 doc/failures.md.
+
+The psrr bench also runs at 100 uA DC on IN, the specified input's average photocurrent, and
+psrr.gain_max, which the supply_gain rows read, is the worse of its dark and lit runs. Under
+light the supply gain reaches 0.0706 to 0.1359 V/V over the four corners and 12 samples a
+corner (`signoff sim signoff/daulux.toml psrr` on the same design), over the specification's
+0.1 at the slow corners: the DC loop's two input sinks then carry unequal currents, and a
+common-mode swing at their gates or at IN becomes a differential current. supply_gain,
+supply_gain_lit and supply_gain_margin stand in signoff/pending, so signoff/daulux.toml gives
+SIGNOFF OPEN; the attempts are in the failure note "Supply gain under the specified light".
 
 At the crossings of the specification's ranges (doc/crossings.md, from `make crossings`, run on
 the revision 4 chain with the ACG and the core extracted and the other leaves on their

@@ -77,7 +77,8 @@ chain's benches run them).
 | transimpedance, slow | 10 MHz | 71.87 | 72.74 | 73.12 | >= 66 | dBohm | extracted leaves, ac |
 | -3 dB bandwidth, slow | | 0.974 | 1.097 | 1.217 | >= 0.9 | GHz | extracted leaves, ac |
 | input-referred noise, fast | RMS average over 0 to 1.75 GHz | 14.21 | 15.49 | 17.36 | <= 22 (margin row 17.5, goal 15) | pA/rtHz | extracted leaves, noise |
-| supply to differential output | 1 MHz to 1 GHz, both ranges, 12 samples a corner | 0.0079 | 0.0414 (tt, worst sample) | 0.0493 | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted leaves, psrr |
+| supply to differential output, dark | 1 MHz to 1 GHz, both ranges, 12 samples a corner | 0.0079 | 0.0414 (tt, worst sample) | 0.0493 | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted leaves, psrr |
+| supply to differential output, 100 uA DC on IN | the same, at the specified input's average photocurrent | 0.0706 | 0.0860 (tt, worst sample) | 0.1359, **missed** | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted leaves, psrr (lit runs) |
 | eye opening, fast | PRBS7 200 uA pp, 80 ps edges, 50 mV pp 250 MHz ripple on VDD | 220.2 | 237.0 | 250.4 | >= 60 | mV | extracted leaves, eye |
 | eye opening, fast, no ripple | PRBS7 200 uA pp at 2.5 Gb/s | 229.9 | 243.3 | 258.6 | | mV | extracted leaves, chain |
 | eye opening, slow, no ripple | PRBS7 200 uA pp at 1.25 Gb/s | 320.5 | 374.7 | 425.7 | | mV | extracted leaves, chain |
@@ -101,6 +102,14 @@ chain's benches run them).
 | input overload, slow | largest PRBS7 amplitude with no bit error, overload mode | 2.5 or more | 2.5 or more | 2.5 or more | | mA pp | overload |
 | sensitivity at BER 1e-12, fast | 0.7 A/W, infinite extinction ratio | 16.2 | 19.2 | 19.5 | | uA pp | model, make records (revision 4 chain) |
 | sensitivity at BER 1e-12, slow | 0.7 A/W, infinite extinction ratio | 7.3 | 8.4 | 8.6 | | uA pp | model, make records (revision 4 chain) |
+
+The supply gain at 100 uA DC on IN, the specified input's average photocurrent, misses the
+specification's 0.1 V/V in the slow range at the slow corners (ss_hot 0.092 to 0.122, ss_cold
+0.100 to 0.136 over the samples; tt 0.071 to 0.086, ff_cold 0.076 to 0.098; the fast range 0.022
+to 0.060). Under light the DC loop carries the average in the two input sinks, whose currents
+then differ, and a common-mode swing at their gates or at IN becomes a differential current.
+Its figures come from the psrr bench's lit runs (`signoff sim signoff/daulux.toml psrr`, 12
+samples a corner, on the same design); the row stands in signoff/pending.
 
 Deterministic jitter is the peak-to-peak spread of the differential output's zero crossings
 against the bit grid (daulux/eye.py), over the counted bits of one PRBS7 period; the chain and
@@ -201,7 +210,8 @@ drawn, 3.63 to 3.80 mV, when the model read 15 to 20% low); its pairs do not inc
 cascode and dump behind M1, and no run has split what moved the samples. Its supply gain, the
 mismatch-free response plus 2 sigma, worst over 1 MHz to 1 GHz and both ranges, is 0.027 (tt),
 0.022 (ss_hot), 0.031 (ss_cold) and 0.035 V/V (ff_cold), against the psrr bench's worst sample
-of 0.041, 0.033, 0.038 and 0.049: the model reads 20 to 30% low there.
+of 0.041, 0.033, 0.038 and 0.049 dark: the model reads 20 to 30% low there. Its block runs are
+dark (no DC on IN), so it has no term for the input sinks' difference under light.
 
 ## Curves
 
@@ -214,8 +224,8 @@ average to 1.75 GHz:
 
 ![input noise density](datasheet_noise.png)
 
-Supply to differential output at the worst corner of each range, every mismatch sample (psrr
-bench):
+Supply to differential output, dark and at 100 uA DC on IN, the worst sample of each at the
+four corners, with the other samples of the lit condition's worst corner (psrr bench):
 
 ![supply gain](datasheet_supply.png)
 

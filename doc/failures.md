@@ -847,3 +847,50 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   draws need not fall on the same devices once a device is gone, which was not checked),
   supply_gain_margin met with 0.7 mV/V to spare.
   Cost: 3.7 mV more drop at the ACG's 1.1 mA, 12 mV more with the mode's 2.5 mA on top.
+
+## Supply gain under the specified light
+- Seen: the psrr bench with 100 uA DC on IN (PRBS7 at 200 uA pp's average) read 0.0706 to
+  0.1359 V/V in the slow range over the four corners and 12 samples a corner (ss_cold sample 7
+  worst) and 0.022 to 0.060 in the fast range, against 0.0079 to 0.0493 dark (`signoff sim
+  signoff/daulux.toml psrr`, every leaf extracted, the design of CI's run of 70104f1). The
+  dark runs alone had hidden it. The row is open in signoff/pending.
+- Cause: under light the DC loop steers the two input sinks apart (0.32 and 0.22 mA at
+  ss_cold), so their gm and output conductance differ, and a common-mode swing at their gates
+  or drains becomes a differential current that meets the slow range's whole transimpedance.
+  Two paths, split on scratch decks of the same netlists (slow range, nominal): the sink gates'
+  common mode follows VDD at 0.046 V/V from 1 MHz up, since the 10 pF between the gates holds
+  only their difference and above the bars' corner only the gates' wiring sets it; an ideal 1 nF
+  from each gate to ground took tt from 0.077 to 0.046 and ss_cold from 0.108 to 0.060. V(IN)
+  follows the ACG rail at about 0.2 V/V (the rail's ripple on G1, over 1 + gm_B R_B), and the
+  sinks' output conductance differs by 60 to 75 uS at the slow corners, where the lit sink sits
+  about 20 mV above saturation: with the gates held ideally the 12 samples still read up to
+  0.081 at ss_cold and ss_hot. Near 1 MHz the DC loop's own peaking (slow range) raises both.
+  The worst samples are those whose sinks run 8 to 11% above their mean current or whose IN
+  sits 15 to 20 mV low, from mismatch in the masters and in MB's bias (not split further).
+- Attempt 1, drawn: one of the eight floating units a side from each gate to vss (7.5 pF
+  floating, 1.25 pF grounded), the bars at 22 strips (1.37 Mohm) to keep f_sg at 5.8 to 8.8 kHz
+  (at 20 strips ff_cold read 9.7 kHz, over its 9.5). DRC and LVS of the leaf and the macro
+  passed. Nominal slow corners 0.069 (ss_cold) and 0.072 V/V (ss_hot), from 0.108 and 0.100,
+  but the worst sample 0.130 (ss_cold sample 2, the fixed seeds' draws fall on other devices in
+  the new extraction), start-up 16.5 us at ss_cold, and agc_vin_peak 1132.5 mV at ss_hot, fast
+  range (limit 1080, 999 before): with the gates' common mode held, the sinks no longer take
+  part of a step of light at once. Not kept.
+- Attempt 2, on the extraction edited by hand: a 16 kohm rppd in series with the floating cap a
+  side, a zero near 1 MHz against the loop's peaking, with two grounded units a side: worst
+  0.098 V/V, but the resistors' noise reaches the gates between the loop's crossing and their
+  corner with the grounded cap: noise 17.50 pA/rtHz at ss_hot (noise_margin 17.5; 17.60 with
+  one grounded unit). Not drawn.
+- Attempt 3, on edited extractions: more grounded capacitance, 2.5 to 5 pF a side over the
+  block's area budget: worst 0.095 to 0.101 on the old draws; the gates' common mode then starts
+  slowly through the bars (1.25 pF more: start-up 17.7 us at ss_cold; 2.5 pF more: 21.1 us,
+  over the 20 us limit). Not drawn.
+- Attempt 4, drawn with attempt 1: MB's bias diode (bias, XDG) at eight fingers and 100 uA, its
+  sigma VT from 2.9 to 1.4 mV, against IN's spread; agc's XGV four times wider for the mode's
+  share. Worst sample 0.145 (ss_cold sample 8, whose sinks run 11% above their mean current), no
+  better than without it. Not kept.
+- Left: every one of these kept the sinks' output conductance at the slow corners, which alone
+  reads up to 0.08 V/V over the samples; a fix needs the input sinks' headroom at ss_cold (20 to
+  23 mV above saturation against the plan's 40 mV, design review "Revision 5") or their
+  output resistance (longer sinks, with their masters and agc's replicas), neither tried. The
+  design is as before; supply_gain, supply_gain_lit and supply_gain_margin stand in
+  signoff/pending with 0.1359 V/V.
