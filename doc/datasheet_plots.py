@@ -35,8 +35,7 @@ RANGES = ("fast", "slow")
 RATES = {"fast": 2.5e9, "slow": 1.25e9}
 SIZE, DPI = (6.4, 3.6), 100
 LIMIT = dict(color="black", linestyle="--", linewidth=1)
-SOURCE = ("signoff run signoff/daulux.toml, {} bench{}, extracted ACG and TIA core, "
-          "schematic DC loop, buffer and bias")
+SOURCE = "signoff run signoff/daulux.toml, {} bench{}, every leaf extracted"
 SIGNED = "make signoff (signoff/daulux.toml)"
 OVERLOAD_RUN = "make overload"
 OVERLOAD_FIGURE = "overload.eye_mv"
@@ -245,8 +244,8 @@ def draw_noise(data, corners, limits, out):
 
 
 def draw_supply(data, corners, limits, samples, out):
-    fig, axes = figure(f"Supply gain, dark and at 100 uA DC on IN, {samples} mismatch samples "
-                       f"at each of {', '.join(corners)}", ("psrr", ""), 2)
+    fig, axes = figure(f"Supply gain, dark and at 100 uA DC on IN, {samples} mismatch samples a corner",
+                       ("psrr", ""), 2)
     for ax, rng in zip(axes, RANGES):
         worst = {}
         for light in LIGHTS:
@@ -276,12 +275,12 @@ def draw_supply(data, corners, limits, samples, out):
         ax.text(1.1e6, limits["supply_gain"] * 1.08, f"limit {limits['supply_gain']:g} V/V",
                 va="bottom")
         ax.set_xlim(*SUPPLY_BAND)
-        # a decade above the limit for the legend
-        ax.set_ylim(low / 2, 10 * top)
+        # two decades above the highest curve for the legend
+        ax.set_ylim(low / 2, 100 * top)
         ax.set_title(f"{rng} range")
         ax.set_xlabel("frequency (Hz)")
         ax.set_ylabel("supply gain (V/V)")
-        ax.legend(loc="upper right", fontsize="small")
+        ax.legend(loc="upper right", fontsize=6)
     return save(fig, out, "datasheet_supply.png")
 
 

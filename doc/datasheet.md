@@ -239,9 +239,11 @@ Eye against the photocurrent's amplitude, 0.2 to 2.5 mA pp, at the worst corner 
 
 ![eye against amplitude](datasheet_overload.png)
 
-The curves are drawn by doc/datasheet_plots.py (`make datasheet-plots`) from the data of CI's
-run of commit 70104f1 (signoff/daulux.toml's spec folder) and of `make overload` on the same
-design.
+The curves are drawn by doc/datasheet_plots.py (`make datasheet-plots`): Zt, noise, supply
+gain and the eyes from the data of CI's run of commit cc7442a (signoff/daulux.toml's spec
+folder; the design of 70104f1, whose run the tables quote, with the psrr bench's lit runs), the
+eye against amplitude from `make overload` on the same design (drawn from 70104f1's data; not
+redrawn).
 
 ## The macro
 
