@@ -15,7 +15,7 @@ set wr_vecnames
 op
 wrdata startup_op_fast.txt v(outp) v(outn)
 tran 10n 100u 0 10n uic
-wrdata startup_fast.txt v(outp) v(outn)
+wrdata startup_fast.txt v(outp) v(outn) v(supply_source)
 meas tran vin_peak max v(in) > /dev/null
 let vin_peak_fast_mv = 1e3*vin_peak
 print vin_peak_fast_mv
@@ -25,7 +25,7 @@ reset
 op
 wrdata startup_op_slow.txt v(outp) v(outn)
 tran 10n 100u 0 10n uic
-wrdata startup_slow.txt v(outp) v(outn)
+wrdata startup_slow.txt v(outp) v(outn) v(supply_source)
 meas tran vin_peak max v(in) > /dev/null
 let vin_peak_slow_mv = 1e3*vin_peak
 print vin_peak_slow_mv
