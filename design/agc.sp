@@ -63,6 +63,16 @@ XHD vdd hb pd vss sg13_lv_nmos w=2u l=0.13u                   $ and pd a thresho
 *                                                              floats up while vagc rises: a pmos to the rail held pd at the
 *                                                              rail and clamped it there, and its 20 pF then loaded vagc
 
+* the hold re-armed by a loss of supply: hc keeps its charge on a dead rail (XHI's drain junction
+* holds it a diode over it), so a store vh, filled from the rail through a diode and cut off from
+* it as the rail falls, drives XRK, which empties hc whenever the rail is under vh by a pmos
+* threshold (about 0.3 V); once the rail is back, XRP lets XRK go and hc ramps from ground
+XRD vdd vdd vh vss sg13_lv_nmos w=1u l=2u                     $ diode: vh near the rail less a threshold; long, so that it leaks little while off
+XRC vss vh vss vss sg13_lv_nmos w=2u l=2u                     $ 4 um2 of gate, about 50 fF: vh holds over 100 us off, and XRK's gate takes a tenth of it
+XRS dg vdd vh vh sg13_lv_pmos w=1u l=0.5u                     $ switch in its own well at vh: a well at the rail would drain vh into the falling rail
+XRP dg vdd vss vss sg13_lv_nmos w=0.5u l=4u                   $ holds dg at ground while the rail is up; weak, so that XRS wins near a threshold
+XRK hc dg vss vss sg13_lv_nmos w=1u l=0.5u                    $ hc to ground within 0.2 us at dg 0.6 V; its leakage off is under 1% of XHI's 0.1 uA
+
 * attack on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the mode it holds the
 * loop's residue, 10 to 25 mV; where the loop runs out, 0.1 to 0.2 V. The comparator is a pair of
 * 1 and 3 units in weak inversion, 31 to 45 mV of built-in offset (n UT ln 3, cold to hot). Its

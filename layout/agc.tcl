@@ -455,6 +455,10 @@ lassign [group mn n 14.0 [expr {$y + 0.8}] [concat $rowsn 0.8]] x y
 # start-up hold
 lassign [group hp p 14.0 80.0 {2.0 {{XHI p03l20 {hc vbp vdd}} {XHP p1l5 {hb hc vdd}}} 1.4}] x y
 lassign [group hn n 14.0 72.0 {2.0 {{XHN n1l5 {hb hc vss}} {XHK n2l13 {vagc hb vss}}} 1.4}] x y
+# its re-arm on a loss of supply east of it, under hp's vdd track: XRK, XRP and vh's diode and
+# gate capacitor in a row, and the switch XRS above them in a well of its own, tied to vh
+lassign [group rn n 38.0 64.6 {3.0 {{XRC n2l2 {vss vh vss}} {XRK n1l5 {hc dg vss}} {XRD n1l2 {vdd vdd vh}} {XRP n05l4 {dg vdd vss}}} 1.4}] x y
+lassign [group rp p 38.0 [expr {$y + 0.8}] {1.4 {{XRS p1l5 {dg vdd vh}}} 1.0}] x y
 # pumps, east: the attack's pump diode chain, the two comparators, the release's inverter
 lassign [group pn n 236.0 40.0 {
     1.4 {{XPLC n015l80 {pl3 pu vss}}} 2.0 {{XPLB n015l80 {pl2 pu pl3}}} 2.0 {{XPLA n015l80 {pl1 pu pl2}}} 2.0 {{XPL n015l80 {pu pu pl1}}}
@@ -476,6 +480,7 @@ set trunk {
     vdd {12.9 50.7 81.0 171.0 234.0 3.0}
     fb FB  fq FQ
     vbp {26.4 78.4 168.4 232.8}  hc 6.5  hb {18.4 27.3 233.4}  vagc {53.3 100.0 15.8}
+    vh 40.0  dg 41.5
     sv 48.2  vbg 48.8  iv 49.4  vx {51.5 9.5}  vbn {VBN 52.7 79.0 160.0 206.8 232.2}
     vdump 58.0  dr 74.2  dq 74.8  so {75.4 6.5}  sq 76.0  vda {76.6 7.1}  xq 77.2  xr 77.8  vdn {88.0 7.7}
     sgn 159.4  sgp 160.6  ln 148.4  err 171.6  vref 172.2  ia 188.6  ib 189.2  im 189.8  it 194.6
@@ -507,10 +512,10 @@ foreach {net y x1 x2} $bus {
     foreach t [dict get $trunk $net] {if {$t >= $x1 - 0.01 && $t <= $x2 + 0.01} {lappend tap($net,$t) $y}}
 }
 
-# ring ties: each ring's side nearer a trunk of its supply, at the first row's middle
+# ring ties: each ring's side nearer a trunk of its supply (rp's well: vh), at the first row's middle
 foreach grp [array names ring] {
     lassign $ring($grp) kind x1 y1 x2 y2
-    set net [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set net [expr {$grp eq "rp" ? "vh" : ($kind eq "n" ? "vss" : "vdd")}]
     set y [expr {([lindex $rows($grp) 0 0] + [lindex $rows($grp) 0 1]) / 2.0}]
     set best ""
     foreach t [dict get $trunk $net] {

@@ -894,3 +894,30 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   output resistance (longer sinks, with their masters and agc's replicas), neither tried. The
   design is as before; supply_gain, supply_gain_lit and supply_gain_margin stand in
   signoff/pending with 0.1359 V/V.
+
+## Start-up after a short loss of supply
+- Seen: the start-up bench's restarts (VDD from its operating point to 0 over 1 us, off 5 us or
+  100 us, back over 1 us, 100 uA DC on IN throughout, the photodiode's junction to its cathode in
+  the bench) read 22.88 us at ss_hot in the fast range after 5 us off and 21.91 us after 100 us
+  (at most 20), against 7.16 us from a fresh start (`signoff sim signoff/daulux.toml startup
+  --corner ss_hot` on the design before the fix below, extracted leaves; the other corners were
+  not run on it).
+- Cause: the start-up hold's capacitor hc (2.4 pF, filled by XHI at 0.1 uA) had no path to
+  ground on a dead rail: XHI's drain junction to its n-well held it about a diode over the rail,
+  and it kept that charge far longer than a short loss. On the return the inverter XHN, XHP read
+  hc near its threshold, hb stayed low and the hold never acted on vagc, pu, pd or the fast
+  attack, so the DC loop's slewing fired the attack as at an unheld power-up, and at ss_hot the
+  mode let go slowly. The fresh-start runs had not shown it: they start with every node at zero.
+- Fix: a re-arm in agc (design/agc.sp, XRD, XRC, XRS, XRP, XRK; layout/agc.tcl, groups rn and
+  rp, XRS in a well of its own at vh). A store vh, filled from the rail through an nmos diode and
+  cut off from it as the rail falls, drives XRK's gate through XRS once the rail is a pmos
+  threshold under vh, and XRK empties hc; on the return XRP takes dg back to ground and hc ramps
+  from zero as at a fresh start. Diagnostic runs of the 5 us loss (the bench's deck with agc's
+  nodes written, drawn agc extracted): at ss_hot, fast range, hc reached ground within 2 us of
+  the rail's fall, dg sat at 0.35 to 0.42 V while off, hb held from the return for 10.9 us and
+  the mode stayed idle (vx's peak after the return 1.7 mV, vagc's 18 mV); at ss_cold, slow range,
+  hc reached ground within 0.2 us, dg sat at 0.57 V, the hold lasted 10.8 us and vx peaked at
+  0.3 mV. vh falls from 0.97 to 0.42 V at ss_hot while the rail passes between XRP's threshold
+  and XRS's, where both conduct; what is left still drives XRK. DRC and LVS of agc and of the
+  macro pass. The start-up bench at the four corners: fresh starts 6.71 to 13.43 us, restarts
+  0.32 to 10.11 us (`signoff sim signoff/daulux.toml startup -j 4`, drawn agc extracted).
