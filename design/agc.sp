@@ -50,8 +50,9 @@ XCI_6 vagc vss cap_cmim w=29u l=29u
 XCI_7 vagc vss cap_cmim w=29u l=29u
 XCI_8 vagc vss cap_cmim w=29u l=29u
 
-* start-up hold: vagc held at ground for about 10 us after power-up, while the DC loop settles;
-* its masters slew to their limit then, as in an overload, and would fire the attack
+* start-up hold: vagc held at ground for about 10 us after power-up, and after a loss of supply
+* (the re-arm below), while the DC loop settles; its masters slew to their limit then, as in an
+* overload, and would fire the attack
 XHI hc vbp vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ about 0.1 uA
 XHC_1 hc vss cap_cmim w=28.28u l=28.28u                      $ 2.4 pF in 2 units: 0.04 V/us
 XHC_2 hc vss cap_cmim w=28.28u l=28.28u

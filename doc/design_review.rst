@@ -539,6 +539,12 @@ macro's extraction.
      - None kept after four attempts.
      - psrr's lit runs, 12 samples a corner.
      - Open in signoff/pending.
+   * - R26
+     - A short supply loss left hc charged: restart 22.9 us.
+     - major
+     - Store vh empties hc through XRK while the rail is down.
+     - startup's restarts, four corners.
+     - Restarts 0.32 to 10.11 us, fresh 6.71 to 13.43 (signoff sim, 1ef619a).
 
 The sinks' headroom at ss_cold (``make review-op``: 20 to 23 mV above VDSAT against the review's
 40 mV) was split by runs, not restored: MB running 5% over its ratio costs 10 mV of IN, M1's VDS
@@ -646,9 +652,10 @@ and the eyes within 0.5 mV.
      - tt only
    * - startup
      - 4
-     - 50 (51)
-     - 201
-     - 30 us in each range
+     - 333 (349)
+     - 1331
+     - 30 us fresh, then restarts of 39 and 134 us, in each range; from signoff sim on 1ef619a,
+       four runs side by side, not from CI's run
    * - eye
      - 4
      - 103 (105)

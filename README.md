@@ -65,7 +65,7 @@ figures with min, typ and max, and its curves.
 | pm_slow, deg | >= 45 | 115.74 | ff_cold | extracted leaves |
 | pm_dc, deg | >= 45 | 70.63 | ff_cold | extracted leaves |
 | pm_acg, deg | >= 45 | 89.55 | ss_cold | extracted leaves |
-| startup, us | <= 20 | 13.49 | ss_cold | extracted leaves |
+| startup, us (fresh starts and restarts after a loss of supply) | <= 20 | 13.43 | ss_cold, fresh start, slow | extracted leaves, the start-up run below |
 | model_bw, % | <= 10 | 1.35 | ss_cold | model bench: the model against the chain, both on the extracted leaves |
 | bw_fast of signoff/daulux_macro.toml, GHz | >= 1.84 | 1.931 | ss_hot | whole macro |
 
@@ -107,6 +107,17 @@ common-mode swing at their gates or at IN becomes a differential current. supply
 supply_gain_lit and supply_gain_margin stand in signoff/pending, so signoff/daulux.toml gives
 SIGNOFF OPEN; the attempts are in the failure note "Supply gain under the specified light".
 
+The start-up bench starts each range fresh, every node at zero, and then restarts it after a
+short loss of supply: from the operating point VDD falls to 0 over 1 us, stays off 5 us or
+100 us and returns over 1 us, with 100 uA DC on IN throughout. startup.settle_us, which the
+locked startup row reads, is the worst of the fresh starts and the restarts, and the row
+startup_restart (signoff/daulux.toml, at most 20 us) keeps the restarts' own figure. Fresh
+starts take 6.71 to 13.43 us over the four corners (ss_cold, slow range, the worst) and restarts
+0.32 to 10.11 us (ss_cold, slow, after 100 us off); under 0.5 mA DC, agc_startup reads 9.50 to
+15.68 us. These three start-up figures come from `signoff sim` of startup and of
+startup_bright at the four corners on the design of 1ef619a, the view of the table above, whose
+agc re-arms the start-up hold on a loss of supply; CI's run of 70104f1 predates that re-arm.
+
 At the crossings of the specification's ranges (doc/crossings.md, from `make crossings`, run on
 the revision 4 chain with the ACG and the core extracted and the other leaves on their
 schematics; not rerun on the drawn design) every row was met: bw_fast 2.06 to 2.33 GHz,
@@ -125,7 +136,8 @@ integrator sets both; an attack pump acts within a quarter of a microsecond wher
 runs out, a weaker down pump where it runs out the other way, and a fast attack of IN against
 IDUM drives the extra sink's gate within a few ns of a step of light (design review R24); the
 start-up hold keeps vagc and the pumps at rest for about 10 us after power-up, and the fast
-attack off. In the mode, MB's bias is eased (XGV) so that G1 and IN rise with M1's VGS (R20).
+attack off, and a loss of supply re-arms it, so that it does the same after the supply returns
+(R26). In the mode, MB's bias is eased (XGV) so that G1 and IN rise with M1's VGS (R20).
 1.0 mA pp (0.5 mA of average) is the mode's range and 2.0 mA pp its aim. Its rows are the
 project's own, in signoff/daulux.toml, each at every corner; the figures below come from the
 same CI run as the table above (every leaf extracted).

@@ -66,7 +66,9 @@ raised to the macro's extraction where it read more; **whole macro**: `signoff r
 signoff/daulux_macro.toml` in the same run, on the macro's own extraction; **model**: the model
 bench of the same run, or `make records` where it says so (estimates, on the revision 4 chain);
 **overload**: `make overload` on the same design (doc/overload.md; its blocks extracted as the
-chain's benches run them).
+chain's benches run them); **start-up run**: `signoff sim signoff/daulux.toml startup` and the
+same of startup_bright, at those corners on the design of 1ef619a, its leaves extracted as
+above, whose agc re-arms the start-up hold on a loss of supply (70104f1's did not).
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +90,8 @@ chain's benches run them).
 | deterministic jitter, fast, with ripple | the eye row's runs | 34.3 | 35.0 | 57.5 | | ps pp | extracted leaves, eye |
 | output offset | dark, DC loop settled, no trim, 16 samples a corner | 0.34 | | 2.41 | <= 15 | mV | extracted leaves, offset |
 | supply power | fast range, dark, tt, the overload mode idle | | 11.65 | | <= 24 (margin row 16) | mW | extracted leaves, power |
-| start-up | 1 us supply ramp, 100 uA on IN, to within 15 mV | 6.72 | 7.70 | 13.49 | <= 20 | us | extracted leaves, startup |
+| start-up | 1 us supply ramp, 100 uA on IN, to within 15 mV; the worst of the fresh start and the restarts below | 6.71 | 7.68 | 13.43 | <= 20 | us | extracted leaves, startup (start-up run) |
+| start-up after a loss of supply | VDD from its operating point to 0 over 1 us, off 5 or 100 us, back over 1 us, 100 uA on IN, to within 15 mV | 0.32 | 6.25 | 10.11 | <= 20 (row startup_restart) | us | extracted leaves, startup (start-up run) |
 | phase margin, core loop, fast | | 60.78 | 63.44 | 67.43 | >= 45 | deg | extracted leaves, stab_core |
 | phase margin, core loop, slow | | 115.74 | 122.88 | 133.35 | >= 45 | deg | extracted leaves, stab_core |
 | phase margin, DC loop | worst of both ranges | 70.63 | 75.86 | 82.65 | >= 45 | deg | extracted leaves, stab_dc |
@@ -170,8 +173,8 @@ the '1' bits once the amplitude passes 4 I0 / 3 = 0.4 mA.
 | release, 0.5 or 1 mA back to 0.1 mA | vagc 90% of the way down | 0.43 | | over 120 | us | extracted leaves, transition |
 | bit errors 20 us after a step to 0.5 or 1 mA | PRBS7 at 2 x the new average, each range | 0 | 0 | 0 | bits | extracted leaves, transition |
 | bit errors 15 us after the step back from 0.5 or 1 mA | the specified 200 uA pp, gain still reduced | 0 | 0 | 0 | bits | extracted leaves, transition |
-| start-up under 0.5 mA DC | 1 us supply ramp, to within 15 mV | 10.3 | 15.7 | 15.7 | us | extracted leaves, startup_bright |
-| V(IN)'s peak at start-up under 0.5 mA DC | during the supply's ramp, ideal photodiode | 5.71 | 5.96 | 6.41 | V | extracted leaves, startup_bright |
+| start-up under 0.5 mA DC | 1 us supply ramp, to within 15 mV | 9.5 | 15.7 | 15.7 | us | extracted leaves, startup_bright (start-up run) |
+| V(IN)'s peak at start-up under 0.5 mA DC | during the supply's ramp, ideal photodiode | 5.71 | 5.96 | 6.41 | V | extracted leaves, startup_bright (start-up run) |
 | phase margin of the mode's loop | 0.25 and 0.5 mA DC, both ranges | 64.1 | 80.5 | 90.8 | deg | extracted leaves, stab_agc |
 | phase margin of the mode's loop at 1 mA | both ranges | 70.7 | 79.1 | 100.7 | deg | extracted leaves, stab_agc_aim |
 | the dump's share k at 0.5 / 1 mA | dump over extra sink, both ranges | 0.51 / 0.55 | 0.52 / 0.57 | 0.55 / 0.58 | | extracted leaves, stab_agc, stab_agc_aim |
@@ -181,7 +184,8 @@ where the down pump acts (0.43 to 0.70 us in the slow range at tt and ff_cold), 
 longer than the run. V(IN)'s peaks are on the bench's ideal photodiode; a real one
 forward-biases near VDD + 0.6 V. At start-up under light the peak comes during the supply's
 ramp, before any attack can act, and IN stays high while the start-up hold keeps the mode and
-the fast attack at rest (about 10 us).
+the fast attack at rest (about 10 us). A loss of supply re-arms the hold, which acts the same
+once the supply returns.
 
 ### Sensitivity (estimate)
 
