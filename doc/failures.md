@@ -1,7 +1,8 @@
 # Design failures met
 
-Each failure met while building the first transistor circuit, with its cause and its fix. All
-runs named here are schematic runs (`signoff sim` of one bench at one corner, or `signoff run`).
+Each failure met while building the first transistor circuit, with its cause and its fix. The
+runs named here are `signoff sim` of one bench at one corner, or `signoff run`, on the schematic
+unless the note names an extracted layout.
 
 ## Transimpedance short of its limits at tt
 - Seen: the first netlist gave zt_fast 57.9 dBohm and zt_slow 64.4 dBohm at tt (limits 60 and
@@ -913,11 +914,12 @@ runs named here are schematic runs (`signoff sim` of one bench at one corner, or
   cut off from it as the rail falls, drives XRK's gate through XRS once the rail is a pmos
   threshold under vh, and XRK empties hc; on the return XRP takes dg back to ground and hc ramps
   from zero as at a fresh start. Diagnostic runs of the 5 us loss (the bench's deck with agc's
-  nodes written, drawn agc extracted): at ss_hot, fast range, hc reached ground within 2 us of
-  the rail's fall, dg sat at 0.35 to 0.42 V while off, hb held from the return for 10.9 us and
-  the mode stayed idle (vx's peak after the return 1.7 mV, vagc's 18 mV); at ss_cold, slow range,
-  hc reached ground within 0.2 us, dg sat at 0.57 V, the hold lasted 10.8 us and vx peaked at
-  0.3 mV. vh falls from 0.97 to 0.42 V at ss_hot while the rail passes between XRP's threshold
-  and XRS's, where both conduct; what is left still drives XRK. DRC and LVS of agc and of the
+  nodes written, drawn agc extracted): at ss_hot, fast range, hc was under 10 mV 0.5 us after
+  the rail reached zero, dg sat at 0.35 to 0.42 V while off, hb held from the return for 10.9 us
+  and the mode stayed idle (vx's peak after the return 1.7 mV, vagc's 18 mV); at ss_cold, slow
+  range, hc was under 10 mV as the rail reached zero, dg sat at 0.57 V, the hold lasted 10.8 us
+  and vx peaked at 0.3 mV after the return. At ss_hot vh fell from 0.97 to 0.42 V while the rail
+  passed between XRP's threshold and XRS's, where both conduct, and to 0.34 V by the end of the
+  5 us off; what was left still drove XRK. DRC and LVS of agc and of the
   macro pass. The start-up bench at the four corners: fresh starts 6.71 to 13.43 us, restarts
   0.32 to 10.11 us (`signoff sim signoff/daulux.toml startup -j 4`, drawn agc extracted).
