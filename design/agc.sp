@@ -67,9 +67,10 @@ XHD vdd hb pd vss sg13_lv_nmos w=2u l=0.13u                   $ and pd a thresho
 * the hold re-armed by a loss of supply: hc keeps its charge on a dead rail (XHI's drain junction
 * holds it a diode over it), so a store vh, filled from the rail through a diode and cut off from
 * it as the rail falls, drives XRK, which empties hc whenever the rail is under vh by a pmos
-* threshold (about 0.3 V); once the rail is back, XRP lets XRK go and hc ramps from ground
-XRD vdd vdd vh vss sg13_lv_nmos w=1u l=2u                     $ diode: vh near the rail less a threshold; long, so that it leaks little while off
-XRC vss vh vss vss sg13_lv_nmos w=2u l=2u                     $ 4 um2 of gate, about 50 fF: vh holds over 100 us off, and XRK's gate takes a tenth of it
+* threshold (the rail under 0.2 to 0.3 V); once the rail is back, XRP lets XRK go and hc ramps
+* from ground
+XRD vdd vdd vh vss sg13_lv_nmos w=1u l=2u                     $ diode: vh a threshold under the rail or nearer; long, so that it leaks little back
+XRC vss vh vss vss sg13_lv_nmos w=2u l=2u                     $ 4 um2 of gate, about 60 fF by its oxide, some five times dg's: vh drives XRK until hc is empty; on a dead rail hc then stays at ground
 XRS dg vdd vh vh sg13_lv_pmos w=1u l=0.5u                     $ switch in its own well at vh: a well at the rail would drain vh into the falling rail
 XRP dg vdd vss vss sg13_lv_nmos w=0.5u l=4u                   $ holds dg at ground while the rail is up; weak, so that XRS wins near a threshold
 XRK hc dg vss vss sg13_lv_nmos w=1u l=0.5u                    $ hc to ground within 0.2 us at dg 0.6 V; its leakage off is under 1% of XHI's 0.1 uA

@@ -920,6 +920,9 @@ unless the note names an extracted layout.
   range, hc was under 10 mV as the rail reached zero, dg sat at 0.57 V, the hold lasted 10.8 us
   and vx peaked at 0.3 mV after the return. At ss_hot vh fell from 0.97 to 0.42 V while the rail
   passed between XRP's threshold and XRS's, where both conduct, and to 0.34 V by the end of the
-  5 us off; what was left still drove XRK. DRC and LVS of agc and of the
-  macro pass. The start-up bench at the four corners: fresh starts 6.71 to 13.43 us, restarts
-  0.32 to 10.11 us (`signoff sim signoff/daulux.toml startup -j 4`, drawn agc extracted).
+  5 us off; what was left still drove XRK. After 100 us off at ss_hot (slow range) vh had leaked
+  under 0.1 V 19 us after the rail reached zero, with hc long empty: hc stayed at ground on the
+  dead rail, and the hold lasted 10.9 us from the return with the mode idle (vx 1.8 mV, vagc
+  19 mV). DRC and LVS of agc and of the macro pass. The start-up bench at the four corners: fresh
+  starts 6.71 to 13.43 us, restarts 0.32 to 10.11 us (`signoff sim signoff/daulux.toml startup
+  -j 4`, drawn agc extracted).
