@@ -144,17 +144,11 @@ def test_end_away_from_operating_point_reads_whole_run(tmp_path):
     assert found["restart_us"] == pytest.approx(30, abs=0.01)
 
 
-def test_missing_file_fails(tmp_path):
+# a fresh start's table, or a restart's
+@pytest.mark.parametrize("missing", ["startup_slow.txt", "startup_slow_off100.txt"])
+def test_missing_file_fails(tmp_path, missing):
     write_run(tmp_path, exponential())
-    (tmp_path / "startup_slow.txt").unlink()
-    done = post(tmp_path)
-    assert done.returncode == 1
-    assert done.stdout.startswith("Error: cannot read")
-
-
-def test_missing_restart_fails(tmp_path):
-    write_run(tmp_path, exponential())
-    (tmp_path / "startup_slow_off100.txt").unlink()
+    (tmp_path / missing).unlink()
     done = post(tmp_path)
     assert done.returncode == 1
     assert done.stdout.startswith("Error: cannot read")
