@@ -41,6 +41,10 @@ macro, 336 by 410 um, holds the six blocks ("The macro").
 | VDD | supply | 1.08 to 1.32 V, shared with logic |
 | VSS | supply | ground and substrate |
 
+Set RANGE before data arrive. A change from fast to slow under light briefly engages the overload
+mode at the slow corners, and the output then settles over several microseconds, a time that this
+datasheet does not give.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
