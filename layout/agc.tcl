@@ -143,8 +143,10 @@ cell c92 cap_cmim {w 9.2 l 9.2}
 # a group: rows of cells inside one ring (n: substrate ties; p: nwell and its ties), with
 # channels below, between and above the rows. spec: h0 row0 h1 row1 ... hN, channel heights
 # in um; a row is a list of items {key cell nets} (nets D G S, or a resistor's top and bottom),
-# a dummy {- cell}, or a gap {+ um}; a row that starts with "flip" is upside down
-proc group {name kind x0 y0 spec} {
+# a dummy {- cell}, or a gap {+ um}; a row that starts with "flip" is upside down. body: the
+# net that the ring ties to, the kind's supply (vss, vdd) unless given
+proc group {name kind x0 y0 spec {body ""}} {
+    if {$body eq ""} {set body [expr {$kind eq "n" ? "vss" : "vdd"}]}
     set n [expr {([llength $spec] - 1) / 2}]
     set y [expr {$y0 + [lindex $spec 0] + 1.15}]
     set x2 $x0
@@ -199,7 +201,7 @@ proc group {name kind x0 y0 spec} {
         set ::chan($name,$k) [list [expr {[lindex $rows [expr {$k - 1}] 1] + 0.1}] [expr {[lindex $rows $k 0] - 0.1}]]
     }
     set ::chan($name,$n) [list [expr {$rt + 0.35}] $top]
-    set ::ring($name) [list $kind [expr {$x0 - $r}] $rb [expr {$x2 + $r}] $rt]
+    set ::ring($name) [list $kind [expr {$x0 - $r}] $rb [expr {$x2 + $r}] $rt $body]
     box values [g [expr {$x0 - $r}]] [g $rb] [g [expr {$x2 + $r}]] [g $rt]
     if {$kind eq "n"} {sg13g2::subconn_guard_draw} else {sg13g2::nwell_draw}
     set ::rows($name) $rows
@@ -227,12 +229,12 @@ proc terminals {} {
             set xa [expr {$ox + $b0 + 0.02}]; set xb [expr {$ox + $b2 - 0.02}]
             set ya [expr {$oy + $s * $b1}]; set yb [expr {$oy + $s * $b3}]
             rect m1 $xa [expr {min($ya, $yb) + 0.05}] $xb [expr {max($ya, $yb) - 0.05}]
-            lassign $::ring($grp) kind rx1 - rx2
+            lassign $::ring($grp) - rx1 - rx2 - body
             if {$nets eq "i"} {
                 # inside a row: a via down to its supply's track
                 set xm [expr {($xa + $xb) / 2}]
                 rect via1 [expr {$xm - 0.1}] [expr {$ymid - 0.1}] [expr {$xm + 0.1}] [expr {$ymid + 0.1}]
-                lappend ::req [list [expr {$kind eq "n" ? "vss" : "vdd"}] $grp $down $dside $xm $ymid 1]
+                lappend ::req [list $body $grp $down $dside $xm $ymid 1]
                 continue
             }
             set xr [expr {$nets eq "w" ? $rx1 : $rx2}]
@@ -458,7 +460,7 @@ lassign [group hn n 14.0 72.0 {2.0 {{XHN n1l5 {hb hc vss}} {XHK n2l13 {vagc hb v
 # its re-arm on a loss of supply east of it, under hp's vdd track: XRK, XRP and vh's diode and
 # gate capacitor in a row, and the switch XRS above them in a well of its own, tied to vh
 lassign [group rn n 38.0 64.6 {3.0 {{XRC n2l2 {vss vh vss}} {XRK n1l5 {hc dg vss}} {XRD n1l2 {vdd vdd vh}} {XRP n05l4 {dg vdd vss}}} 1.4}] x y
-lassign [group rp p 38.0 [expr {$y + 0.8}] {1.4 {{XRS p1l5 {dg vdd vh}}} 1.0}] x y
+lassign [group rp p 38.0 [expr {$y + 0.8}] {1.4 {{XRS p1l5 {dg vdd vh}}} 1.0} vh] x y
 # pumps, east: the attack's pump diode chain, the two comparators, the release's inverter
 lassign [group pn n 236.0 40.0 {
     1.4 {{XPLC n015l80 {pl3 pu vss}}} 2.0 {{XPLB n015l80 {pl2 pu pl3}}} 2.0 {{XPLA n015l80 {pl1 pu pl2}}} 2.0 {{XPL n015l80 {pu pu pl1}}}
@@ -512,10 +514,9 @@ foreach {net y x1 x2} $bus {
     foreach t [dict get $trunk $net] {if {$t >= $x1 - 0.01 && $t <= $x2 + 0.01} {lappend tap($net,$t) $y}}
 }
 
-# ring ties: each ring's side nearer a trunk of its supply (rp's well: vh), at the first row's middle
+# ring ties: each ring's side nearer a trunk of its body net, at the first row's middle
 foreach grp [array names ring] {
-    lassign $ring($grp) kind x1 y1 x2 y2
-    set net [expr {$grp eq "rp" ? "vh" : ($kind eq "n" ? "vss" : "vdd")}]
+    lassign $ring($grp) - x1 y1 x2 y2 net
     set y [expr {([lindex $rows($grp) 0 0] + [lindex $rows($grp) 0 1]) / 2.0}]
     set best ""
     foreach t [dict get $trunk $net] {
