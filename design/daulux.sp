@@ -9,6 +9,8 @@ xbias IBIAS vbc vbb vbd vbg vbp vda vcas VDD VSS bias
 
 * wire loads; the sink gates', vdump's, vdn's, fp's and fn's raised to the drawn macro's wires
 * (make review-macro), which the floorplan makes longer
+* (each load is to VSS alone: the drawn wires' coupling of sgp and sgn to VDD is left out, so
+* this view reads the supply gain under light low)
 xwin IN VSS cparasitic c=20f
 xwid IDUM VSS cparasitic c=20f
 xwxp xp VSS cparasitic c=15f

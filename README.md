@@ -100,12 +100,15 @@ doc/failures.md.
 
 The psrr bench also runs at 100 uA DC on IN, the specified input's average photocurrent, and
 psrr.gain_max, which the supply_gain rows read, is the worse of its dark and lit runs. Under
-light the supply gain reaches 0.0706 to 0.1359 V/V over the four corners and 12 samples a
-corner (`signoff sim signoff/daulux.toml psrr` on the same design), over the specification's
-0.1 at the slow corners: the DC loop's two input sinks then carry unequal currents, and a
-common-mode swing at their gates or at IN becomes a differential current. supply_gain,
-supply_gain_lit and supply_gain_margin stand in signoff/pending, so signoff/daulux.toml gives
-SIGNOFF OPEN; the attempts are in the failure note "Supply gain under the specified light".
+light the supply gain reaches 0.0706 to 0.1359 V/V over the four corners and 12 samples a corner
+(`signoff sim signoff/daulux.toml psrr` on the same design), over the specification's 0.1: the
+DC loop's two input sinks then carry unequal currents, and a common-mode swing at their gates or
+at IN becomes a differential current. These figures are from the extracted leaves joined by
+design/daulux.sp's estimated wire loads, which leave out the macro wiring's coupling of the sink
+gates to VDD. On the whole macro's extraction the slow range misses 0.1 V/V under light at every
+corner, tt and ff_cold included. supply_gain, supply_gain_lit and supply_gain_margin stand in
+signoff/pending, so signoff/daulux.toml gives SIGNOFF OPEN; the attempts are in the failure note
+"Supply gain under the specified light".
 
 The start-up bench starts each range fresh, every node at zero, and then restarts it after a
 short loss of supply: from the operating point VDD falls to 0 over 1 us, stays off 5 us or

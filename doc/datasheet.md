@@ -84,7 +84,7 @@ above, whose agc re-arms the start-up hold on a loss of supply (70104f1's did no
 | -3 dB bandwidth, slow | | 0.974 | 1.097 | 1.217 | >= 0.9 | GHz | extracted leaves, ac |
 | input-referred noise, fast | RMS average over 0 to 1.75 GHz | 14.21 | 15.49 | 17.36 | <= 22 (margin row 17.5, goal 15) | pA/rtHz | extracted leaves, noise |
 | supply to differential output, dark | 1 MHz to 1 GHz, both ranges, 12 samples a corner | 0.0079 | 0.0414 (tt, worst sample) | 0.0493 | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted leaves, psrr |
-| supply to differential output, 100 uA DC on IN | the same, at the specified input's average photocurrent | 0.0706 | 0.0860 (tt, worst sample) | 0.1359, **missed** | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted leaves, psrr (lit runs) |
+| supply to differential output, 100 uA DC on IN | the same, at the specified input's average photocurrent | 0.0706 | 0.0860 (tt, worst sample) | 0.1359, **missed** | <= 0.1 (margin row 0.05, goal 0.03) | V/V | extracted leaves with estimated wires, psrr (lit runs); the whole macro misses at every corner (below the table) |
 | eye opening, fast | PRBS7 200 uA pp, 80 ps edges, 50 mV pp 250 MHz ripple on VDD | 220.2 | 237.0 | 250.4 | >= 60 | mV | extracted leaves, eye |
 | eye opening, fast, no ripple | PRBS7 200 uA pp at 2.5 Gb/s | 229.9 | 243.3 | 258.6 | | mV | extracted leaves, chain |
 | eye opening, slow, no ripple | PRBS7 200 uA pp at 1.25 Gb/s | 320.5 | 374.7 | 425.7 | | mV | extracted leaves, chain |
@@ -111,12 +111,15 @@ above, whose agc re-arms the start-up hold on a loss of supply (70104f1's did no
 | sensitivity at BER 1e-12, slow | 0.7 A/W, infinite extinction ratio | 7.3 | 8.4 | 8.6 | | uA pp | model, make records (revision 4 chain) |
 
 The supply gain at 100 uA DC on IN, the specified input's average photocurrent, misses the
-specification's 0.1 V/V in the slow range at the slow corners (ss_hot 0.092 to 0.122, ss_cold
-0.100 to 0.136 over the samples; tt 0.071 to 0.086, ff_cold 0.076 to 0.098; the fast range 0.022
-to 0.060). Under light the DC loop carries the average in the two input sinks, whose currents
-then differ, and a common-mode swing at their gates or at IN becomes a differential current.
-Its figures come from the psrr bench's lit runs (`signoff sim signoff/daulux.toml psrr`, 12
-samples a corner, on the same design); the row stands in signoff/pending.
+specification's 0.1 V/V in the slow range. On the extracted leaves joined by the estimated wire
+loads of design/daulux.sp the samples read ss_hot 0.092 to 0.122, ss_cold 0.100 to 0.136, tt
+0.071 to 0.086 and ff_cold 0.076 to 0.098 (the fast range 0.022 to 0.060). Those wire loads
+leave out the macro wiring's coupling of the sink gates to VDD: on the whole macro's extraction
+the slow range misses 0.1 V/V under light at every corner, tt and ff_cold included. Under light
+the DC loop carries the average in the two input sinks, whose currents then differ, and a
+common-mode swing at their gates or at IN becomes a differential current. The figures come from
+the psrr bench's lit runs (`signoff sim signoff/daulux.toml psrr`, 12 samples a corner, on the
+same design); the row stands in signoff/pending.
 
 Deterministic jitter is the peak-to-peak spread of the differential output's zero crossings
 against the bit grid (daulux/eye.py), over the counted bits of one PRBS7 period; the chain and
