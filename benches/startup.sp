@@ -1,8 +1,10 @@
-daulux start-up from a 1 us supply ramp, and after a short loss of supply, both ranges
-* In each range: a fresh start (every node at zero, every source ramped over 1 us), then two
-* restarts from the settled operating point, where VDD alone falls to 0 over 1 us from 2 us,
-* stays off for 5 us or 100 us, and returns over 1 us, with the light, the cathode's bias, IBIAS
-* and RANGE on throughout. Each run lasts 30 us past the end of its last ramp.
+daulux start-up from a 1 us supply ramp, and after a loss of supply, both ranges
+* In each range: a fresh start (every node at zero, every source ramped over 1 us), then four
+* restarts from the settled operating point, where VDD alone falls to 0 from 2 us, stays off and
+* returns over 1 us, with the light, the cathode's bias, IBIAS and RANGE on throughout: a fall
+* over 1 us with 5 us or 100 us off, and falls over 20 us and 50 us with 5 us off (a rail shared
+* with logic falls as its load drains the decoupling: 20 mA from 1 uF takes 54 us from 1.08 V).
+* Each run lasts 30 us past the end of its last ramp.
 * python3 -m daulux.settle reads each run's time from that end, and v(supply_source) tells it
 * where that is.
 .include world.inc
@@ -36,9 +38,21 @@ reset
 tran 10n 134u 0 10n
 wrdata startup_fast_off100.txt v(outp) v(outn) v(supply_source)
 
+alterparam loss_off=5u
+alterparam loss_fall=20u
+reset
+tran 10n 58u 0 10n
+wrdata startup_fast_fall20.txt v(outp) v(outn) v(supply_source)
+
+alterparam loss_fall=50u
+reset
+tran 10n 88u 0 10n
+wrdata startup_fast_fall50.txt v(outp) v(outn) v(supply_source)
+
 alterparam range=1
 alterparam supply_from=0
 alterparam loss_at=1
+alterparam loss_fall=1u
 reset
 op
 wrdata startup_op_slow.txt v(outp) v(outn)
@@ -56,5 +70,16 @@ alterparam loss_off=100u
 reset
 tran 10n 134u 0 10n
 wrdata startup_slow_off100.txt v(outp) v(outn) v(supply_source)
+
+alterparam loss_off=5u
+alterparam loss_fall=20u
+reset
+tran 10n 58u 0 10n
+wrdata startup_slow_fall20.txt v(outp) v(outn) v(supply_source)
+
+alterparam loss_fall=50u
+reset
+tran 10n 88u 0 10n
+wrdata startup_slow_fall50.txt v(outp) v(outn) v(supply_source)
 .endc
 .end

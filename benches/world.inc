@@ -1,9 +1,9 @@
 .param range=0 iin=0 iac=0 supply_ac=0
 * supply_from=0: every source ramps up over ramp
 .param supply_from=1 ramp=1u
-* a loss of supply: from loss_at VDD falls to 0 over ramp, stays off for loss_off and returns
-* over ramp; the other sources stay on. loss_at of 1 s keeps it out of a run
-.param loss_at=1 loss_off=1u
+* a loss of supply: from loss_at VDD falls to 0 over loss_fall, stays off for loss_off and
+* returns over ramp; the other sources stay on. loss_at of 1 s keeps it out of a run
+.param loss_at=1 loss_fall=1u loss_off=1u
 * ripple peak to peak; a 1 s period keeps its edges out of a run
 .param ripple=0 ripple_period=1
 * range flips at range_time
@@ -11,7 +11,7 @@
 
 * supply: 0.5 ohm and 1 nH of bond wire
 vsupply supply_source 0 dc {vdd} ac {supply_ac} pwl(0 {supply_from*vdd} {ramp} {vdd} {loss_at} {vdd}
-+ {loss_at+ramp} 0 {loss_at+ramp+loss_off} 0 {loss_at+2*ramp+loss_off} {vdd})
++ {loss_at+loss_fall} 0 {loss_at+loss_fall+loss_off} 0 {loss_at+loss_fall+loss_off+ramp} {vdd})
 vripple supply_rippled supply_source pulse({-ripple/2} {ripple/2} 0 100p 100p {ripple_period/2-100p} {ripple_period})
 rsupply supply_rippled supply_wire 0.5
 lsupply supply_wire VDD 1n

@@ -9,8 +9,9 @@ from daulux.opcheck import OperatingPointError, check_log
 
 BAND = 15e-3
 RANGES = ("fast", "slow")
-# the start-up bench's restarts after 5 us and 100 us off, each range's startup_RANGE_RUN.txt
-RESTARTS = ("off5", "off100")
+# the start-up bench's restarts, each range's startup_RANGE_RUN.txt: falls over 1 us with 5 us and
+# 100 us off, and falls over 20 us and 50 us with 5 us off
+RESTARTS = ("off5", "off100", "fall20", "fall50")
 SUPPLY = "v(supply_source)"
 
 
