@@ -112,6 +112,8 @@ mos n28l5 nmos 2.8 0.5
 mos n4l26x2 nmos 4 0.26 2
 mos n05l4 nmos 0.5 4
 mos n1l2 nmos 1 2
+mos n015l20 nmos 0.15 20
+mos n05l1 nmos 0.5 1
 # pmos
 mos p4l5 pmos 4 0.5;       dum dp4l5 pmos 4 0.5
 mos p4l1 pmos 4 1
@@ -128,6 +130,7 @@ mos p2l26 pmos 2 0.26;     dum dp2l26 pmos 2 0.26
 mos p05l1 pmos 0.5 1
 mos p4l26x4 pmos 4 0.26 4
 mos p16l1 pmos 1.6 1
+mos p05l5 pmos 0.5 0.5
 # rppd
 res r125l25 1.25 2.5
 res r05l52 0.5 5.2
@@ -458,9 +461,13 @@ lassign [group mn n 14.0 [expr {$y + 0.8}] [concat $rowsn 0.8]] x y
 lassign [group hp p 14.0 80.0 {2.0 {{XHI p03l20 {hc vbp vdd}} {XHP p1l5 {hb hc vdd}}} 1.4}] x y
 lassign [group hn n 14.0 72.0 {2.0 {{XHN n1l5 {hb hc vss}} {XHK n2l13 {vagc hb vss}}} 1.4}] x y
 # its re-arm on a loss of supply east of it, under hp's vdd track: XRK, XRP and vh's diode and
-# gate capacitor in a row, and the switch XRS above them in a well of its own, tied to vh
-lassign [group rn n 38.0 64.6 {3.0 {{XRC n2l2 {vss vh vss}} {XRK n1l5 {hc dg vss}} {XRD n1l2 {vdd vdd vh}} {XRP n05l4 {dg vdd vss}}} 1.4}] x y
-lassign [group rp p 38.0 [expr {$y + 0.8}] {1.4 {{XRS p1l5 {dg vdd vh}}} 1.0} vh] x y
+# gate capacitor in a row, and the switch XRS above them in a well of its own, tied to vh; the
+# supply's level (tg, tx, ok) east of them, its nmos in a row level with theirs, its pmos above
+lassign [group rn n 38.0 64.6 {3.0 {{XRC n2l2 {vss vh vss}} {XRK n1l5 {hc dg vss}} {XRD n1l2 {vdd vdd vh}} {XRP n05l4 {dg ok vss}}} 1.4}] x y
+set yr [expr {$y + 0.8}]
+lassign [group rp p 38.0 $yr {1.4 {{XRS p1l5 {dg ok vh}}} 1.0} vh] x y
+lassign [group tn n 53.0 64.6 {3.0 {{XTL n015l20 {tg vdd vss}} {XTN n05l1 {tx tg vss}} {XTI n05l5 {ok tx vss}}} 2.0}] x y
+lassign [group tp p 53.0 $yr {2.6 {{XTD p05l5 {tg tg vdd}} {XTU p03l20 {tx vss vdd}} {XTJ p05l5 {ok tx vdd}}} 2.0}] x y
 # pumps, east: the attack's pump diode chain, the two comparators, the release's inverter
 lassign [group pn n 236.0 40.0 {
     1.4 {{XPLC n015l80 {pl3 pu vss}}} 2.0 {{XPLB n015l80 {pl2 pu pl3}}} 2.0 {{XPLA n015l80 {pl1 pu pl2}}} 2.0 {{XPL n015l80 {pu pu pl1}}}
@@ -482,7 +489,7 @@ set trunk {
     vdd {12.9 50.7 81.0 171.0 234.0 3.0}
     fb FB  fq FQ
     vbp {26.4 78.4 168.4 232.8}  hc 6.5  hb {18.4 27.3 233.4}  vagc {53.3 100.0 15.8}
-    vh 40.0  dg 41.5
+    vh 40.0  dg 41.5  ok 51.9  tx 56.2  tg 57.0
     sv 48.2  vbg 48.8  iv 49.4  vx {51.5 9.5}  vbn {VBN 52.7 79.0 160.0 206.8 232.2}
     vdump 58.0  dr 74.2  dq 74.8  so {75.4 6.5}  sq 76.0  vda {76.6 7.1}  xq 77.2  xr 77.8  vdn {88.0 7.7}
     sgn 159.4  sgp 160.6  ln 148.4  err 171.6  vref 172.2  ia 188.6  ib 189.2  im 189.8  it 194.6
