@@ -65,24 +65,29 @@ XHD vdd hb pd vss sg13_lv_nmos w=2u l=0.13u                   $ and pd a thresho
 *                                                              rail and clamped it there, and its 20 pF then loaded vagc
 
 * the hold re-armed by a loss of supply: hc keeps its charge on a dead rail (XHI's drain junction
-* holds it a diode over it), so XRK empties it once the rail has fallen under a level, and keeps
-* it empty while the rail is off, however slowly the rail falls; on the return XRP lets XRK go
-* and hc ramps from ground. The level: ok is the rail while the rail is over about Vtn + |Vtp|
-* (0.53 to 0.86 V over the corners, against the least supply of 1.08 V), and ground under it.
-* tg is the rail less a pmos diode's drop; XTN holds tx at ground against XTU while tg is over
-* its threshold, and the inverter XTI, XTJ gives ok. XRS, its gate on ok, opens fully at the
-* level whatever the speed of the fall and passes a store vh, filled from the rail through a
-* diode, to XRK's gate, so that XRK still has a drive as the rail goes on down to zero
+* holds it a diode over it), so a store vh, filled from the rail through a diode, drives XRK's
+* gate through a switch as the rail goes, and XRK empties hc and keeps it empty while the rail is
+* off; on the return the pull-down XRP, XRQ takes dg back to ground and hc ramps from ground.
+* Two switches, for the two ways a rail falls. A fast fall outruns the level below: XRS opens
+* once the rail is a pmos threshold under vh, and XRP lets go as the rail passes its own
+* threshold. A slow fall would drain vh through XRS, still below its threshold, into dg while XRP
+* held it; so ok, the rail while the rail is over about Vtn + |Vtp| (0.55 V at ss_hot to 0.86 V
+* at ss_cold, against the least supply of 1.08 V) and ground under it, opens XRO fully and lets
+* XRQ go, and what vh holds at that level reaches XRK however slowly the rail has fallen.
+* The level: tg is the rail less a pmos diode's drop; XTN holds tx at ground against XTU while tg
+* is over its threshold, and the inverter XTI, XTJ gives ok
 XTD tg tg vdd vdd sg13_lv_pmos w=0.5u l=0.5u                  $ diode; small, so that tg follows a fall over 1 us
 XTL tg vdd vss vss sg13_lv_nmos w=0.15u l=20u                 $ 0.6 to 1.8 uA through the diode: tg 0.53 to 0.81 V
 XTN tx tg vss vss sg13_lv_nmos w=0.5u l=1u                    $ tx at ground while tg is over its threshold
-XTU tx vss vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ weak pull-up, 0.3 to 0.9 uA: tx rises with the rail under the level; 0.15 um wide, the narrow channel lags a fast fall
+XTU tx vss vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ weak pull-up, 0.3 to 0.9 uA: tx rises with the rail under the level; 0.15 um wide, the narrow channel lags a fall
 XTI ok tx vss vss sg13_lv_nmos w=0.5u l=0.5u
 XTJ ok tx vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XRD vdd vdd vh vss sg13_lv_nmos w=1u l=2u                     $ diode: vh a threshold under the rail or nearer; long, so that it leaks little back
 XRC vss vh vss vss sg13_lv_nmos w=2u l=2u                     $ 4 um2 of gate, about 60 fF by its oxide, some five times dg's: vh drives XRK until hc is empty; on a dead rail hc then stays at ground
-XRS dg ok vh vh sg13_lv_pmos w=1u l=0.5u                      $ switch in its own well at vh: a well at the rail would drain vh into the falling rail
-XRP dg ok vss vss sg13_lv_nmos w=0.5u l=4u                    $ holds dg at ground while ok is high
+XRS dg vdd vh vh sg13_lv_pmos w=1u l=0.5u                     $ switch in its own well at vh: a well at the rail would drain vh into the falling rail
+XRO dg ok vh vh sg13_lv_pmos w=1u l=0.5u                      $ the level's switch, in vh's well beside XRS
+XRP dg vdd dp vss sg13_lv_nmos w=0.5u l=4u                    $ pull-down, while the rail and ok are both high; weak, so that XRS wins near a threshold
+XRQ dp ok vss vss sg13_lv_nmos w=0.5u l=4u
 XRK hc dg vss vss sg13_lv_nmos w=1u l=0.5u                    $ hc to ground within 0.2 us at dg 0.6 V; its leakage off is under 1% of XHI's 0.1 uA
 
 * attack on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the mode it holds the

@@ -460,13 +460,14 @@ lassign [group mn n 14.0 [expr {$y + 0.8}] [concat $rowsn 0.8]] x y
 # start-up hold
 lassign [group hp p 14.0 80.0 {2.0 {{XHI p03l20 {hc vbp vdd}} {XHP p1l5 {hb hc vdd}}} 1.4}] x y
 lassign [group hn n 14.0 72.0 {2.0 {{XHN n1l5 {hb hc vss}} {XHK n2l13 {vagc hb vss}}} 1.4}] x y
-# its re-arm on a loss of supply east of it, under hp's vdd track: XRK, XRP and vh's diode and
-# gate capacitor in a row, and the switch XRS above them in a well of its own, tied to vh; the
-# supply's level (tg, tx, ok) east of them, its nmos in a row level with theirs, its pmos above
-lassign [group rn n 38.0 64.6 {3.0 {{XRC n2l2 {vss vh vss}} {XRK n1l5 {hc dg vss}} {XRD n1l2 {vdd vdd vh}} {XRP n05l4 {dg ok vss}}} 1.4}] x y
+# its re-arm on a loss of supply east of it, under hp's vdd track: XRK, the pull-down XRP, XRQ and
+# vh's diode and gate capacitor in a row, and the switches XRS, XRO above them in a well of their
+# own, tied to vh; the supply's level (tg, tx, ok) east of them, its nmos in a row level with
+# theirs, its pmos above
+lassign [group rn n 38.0 64.6 {3.0 {{XRC n2l2 {vss vh vss}} {XRK n1l5 {hc dg vss}} {XRD n1l2 {vdd vdd vh}} {XRP n05l4 {dg vdd dp}} {XRQ n05l4 {dp ok vss}}} 1.4}] x y
 set yr [expr {$y + 0.8}]
-lassign [group rp p 38.0 $yr {1.4 {{XRS p1l5 {dg ok vh}}} 1.0} vh] x y
-lassign [group tn n 53.0 64.6 {3.0 {{XTL n015l20 {tg vdd vss}} {XTN n05l1 {tx tg vss}} {XTI n05l5 {ok tx vss}}} 2.0}] x y
+lassign [group rp p 38.0 $yr {1.4 {{XRS p1l5 {dg vdd vh}} {XRO p1l5 {dg ok vh}}} 1.6} vh] x y
+lassign [group tn n 58.0 64.6 {3.0 {{XTL n015l20 {tg vdd vss}} {XTN n05l1 {tx tg vss}} {XTI n05l5 {ok tx vss}}} 2.0}] x y
 lassign [group tp p 53.0 $yr {2.6 {{XTD p05l5 {tg tg vdd}} {XTU p03l20 {tx vss vdd}} {XTJ p05l5 {ok tx vdd}}} 2.0}] x y
 # pumps, east: the attack's pump diode chain, the two comparators, the release's inverter
 lassign [group pn n 236.0 40.0 {
