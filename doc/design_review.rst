@@ -545,6 +545,12 @@ macro's extraction.
      - Store vh empties hc through XRK while the rail is down.
      - startup's restarts, four corners.
      - Restarts 0.32 to 10.11 us, fresh 6.71 to 13.43 (signoff sim, 1ef619a).
+   * - R27
+     - Slow supply falls drained the re-arm's store: restart 30 us (ss_hot).
+     - major
+     - A supply level opens a second switch, XRO.
+     - startup's 20 and 50 us falls, four corners.
+     - Restarts 0.32 to 10.39 us (signoff sim, a949de2).
 
 The sinks' headroom at ss_cold (``make review-op``: 20 to 23 mV above VDSAT against the review's
 40 mV) was split by runs, not restored: MB running 5% over its ratio costs 10 mV of IN, M1's VDS
@@ -652,10 +658,10 @@ and the eyes within 0.5 mV.
      - tt only
    * - startup
      - 4
-     - 333 (349)
-     - 1331
-     - 30 us fresh, then restarts of 39 and 134 us, in each range; from signoff sim on 1ef619a,
-       four runs side by side, not from CI's run
+     - 761 (778)
+     - 3045
+     - 30 us fresh, then restarts of 39, 134, 58 and 88 us, in each range; from signoff sim on
+       a949de2, eight runs side by side (startup_bright's four beside), not from CI's run
    * - eye
      - 4
      - 103 (105)

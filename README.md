@@ -111,15 +111,18 @@ signoff/pending, so signoff/daulux.toml gives SIGNOFF OPEN; the attempts are in 
 "Supply gain under the specified light".
 
 The start-up bench starts each range fresh, every node at zero, and then restarts it after a
-short loss of supply: from the operating point VDD falls to 0 over 1 us, stays off 5 us or
-100 us and returns over 1 us, with 100 uA DC on IN throughout. startup.settle_us, which the
+loss of supply: from the operating point VDD falls to 0 over 1 us (off 5 us or 100 us) or over
+20 us or 50 us (off 5 us, as a rail shared with logic falls while its load drains the
+decoupling) and returns over 1 us, with 100 uA DC on IN throughout. startup.settle_us, which the
 locked startup row reads, is the worst of the fresh starts and the restarts, and the row
 startup_restart (signoff/daulux.toml, at most 20 us) keeps the restarts' own figure. Fresh
-starts take 6.71 to 13.43 us over the four corners (ss_cold, slow range, the worst) and restarts
-0.32 to 10.11 us (ss_cold, slow, after 100 us off); under 0.5 mA DC, agc_startup reads 9.50 to
-15.68 us. These three start-up figures come from `signoff sim` of startup and of
-startup_bright at the four corners on the design of 1ef619a, the view of the table above, whose
-agc re-arms the start-up hold on a loss of supply; CI's run of 70104f1 predates that re-arm.
+starts take 6.72 to 13.43 us over the four corners (ss_cold, slow range, the worst), restarts
+after a 1 us fall 0.32 to 10.11 us (ss_cold, slow, after 100 us off) and after a 20 or 50 us
+fall 0.39 to 10.39 us (ss_cold, slow, 50 us); under 0.5 mA DC, agc_startup reads 10.31 to
+15.68 us. These start-up figures come from `signoff sim` of startup and of startup_bright at the
+four corners on the design of a949de2, the view of the table above, whose agc re-arms the
+start-up hold on a loss of supply, after each of the bench's falls; CI's run of 70104f1 predates
+the re-arm.
 
 At the crossings of the specification's ranges (doc/crossings.md, from `make crossings`, run on
 the revision 4 chain with the ACG and the core extracted and the other leaves on their
@@ -139,8 +142,9 @@ integrator sets both; an attack pump acts within a quarter of a microsecond wher
 runs out, a weaker down pump where it runs out the other way, and a fast attack of IN against
 IDUM drives the extra sink's gate within a few ns of a step of light (design review R24); the
 start-up hold keeps vagc and the pumps at rest for about 10 us after power-up, and the fast
-attack off, and a loss of supply re-arms it, so that it does the same after the supply returns
-(R26). In the mode, MB's bias is eased (XGV) so that G1 and IN rise with M1's VGS (R20).
+attack off, and a loss of supply re-arms it, so that it does the same after the supply returns,
+whether the supply fell over 1 us or over 50 us (R26, R27). In the mode, MB's bias is eased
+(XGV) so that G1 and IN rise with M1's VGS (R20).
 1.0 mA pp (0.5 mA of average) is the mode's range and 2.0 mA pp its aim. Its rows are the
 project's own, in signoff/daulux.toml, each at every corner; the figures below come from the
 same CI run as the table above (every leaf extracted).

@@ -71,7 +71,7 @@ signoff/daulux_macro.toml` in the same run, on the macro's own extraction; **mod
 bench of the same run, or `make records` where it says so (estimates, on the revision 4 chain);
 **overload**: `make overload` on the same design (doc/overload.md; its blocks extracted as the
 chain's benches run them); **start-up run**: `signoff sim signoff/daulux.toml startup` and the
-same of startup_bright, at those corners on the design of 1ef619a, its leaves extracted as
+same of startup_bright, at those corners on the design of a949de2, its leaves extracted as
 above, whose agc re-arms the start-up hold on a loss of supply (70104f1's did not).
 
 | parameter | conditions | min | typ | max | limit | unit | source |
@@ -94,8 +94,8 @@ above, whose agc re-arms the start-up hold on a loss of supply (70104f1's did no
 | deterministic jitter, fast, with ripple | the eye row's runs | 34.3 | 35.0 | 57.5 | | ps pp | extracted leaves, eye |
 | output offset | dark, DC loop settled, no trim, 16 samples a corner | 0.34 | | 2.41 | <= 15 | mV | extracted leaves, offset |
 | supply power | fast range, dark, tt, the overload mode idle | | 11.65 | | <= 24 (margin row 16) | mW | extracted leaves, power |
-| start-up | 1 us supply ramp, 100 uA on IN, to within 15 mV; the worst of the fresh start and the restarts below | 6.71 | 7.68 | 13.43 | <= 20 | us | extracted leaves, startup (start-up run) |
-| start-up after a loss of supply | VDD from its operating point to 0 over 1 us, off 5 or 100 us, back over 1 us, 100 uA on IN, to within 15 mV | 0.32 | 6.25 | 10.11 | <= 20 (row startup_restart) | us | extracted leaves, startup (start-up run) |
+| start-up | 1 us supply ramp, 100 uA on IN, to within 15 mV; the worst of the fresh start and the restarts below | 6.72 | 7.68 | 13.43 | <= 20 | us | extracted leaves, startup (start-up run) |
+| start-up after a loss of supply | VDD from its operating point to 0 over 1 us (off 5 or 100 us) or over 20 or 50 us (off 5 us), back over 1 us, 100 uA on IN, to within 15 mV | 0.32 | 6.25 | 10.39 | <= 20 (row startup_restart) | us | extracted leaves, startup (start-up run) |
 | phase margin, core loop, fast | | 60.78 | 63.44 | 67.43 | >= 45 | deg | extracted leaves, stab_core |
 | phase margin, core loop, slow | | 115.74 | 122.88 | 133.35 | >= 45 | deg | extracted leaves, stab_core |
 | phase margin, DC loop | worst of both ranges | 70.63 | 75.86 | 82.65 | >= 45 | deg | extracted leaves, stab_dc |
@@ -180,7 +180,7 @@ the '1' bits once the amplitude passes 4 I0 / 3 = 0.4 mA.
 | release, 0.5 or 1 mA back to 0.1 mA | vagc 90% of the way down | 0.43 | | over 120 | us | extracted leaves, transition |
 | bit errors 20 us after a step to 0.5 or 1 mA | PRBS7 at 2 x the new average, each range | 0 | 0 | 0 | bits | extracted leaves, transition |
 | bit errors 15 us after the step back from 0.5 or 1 mA | the specified 200 uA pp, gain still reduced | 0 | 0 | 0 | bits | extracted leaves, transition |
-| start-up under 0.5 mA DC | 1 us supply ramp, to within 15 mV | 9.5 | 15.7 | 15.7 | us | extracted leaves, startup_bright (start-up run) |
+| start-up under 0.5 mA DC | 1 us supply ramp, to within 15 mV | 10.3 | 15.7 | 15.7 | us | extracted leaves, startup_bright (start-up run) |
 | V(IN)'s peak at start-up under 0.5 mA DC | during the supply's ramp, ideal photodiode | 5.71 | 5.96 | 6.41 | V | extracted leaves, startup_bright (start-up run) |
 | phase margin of the mode's loop | 0.25 and 0.5 mA DC, both ranges | 64.1 | 80.5 | 90.8 | deg | extracted leaves, stab_agc |
 | phase margin of the mode's loop at 1 mA | both ranges | 70.7 | 79.1 | 100.7 | deg | extracted leaves, stab_agc_aim |
@@ -192,7 +192,7 @@ longer than the run. V(IN)'s peaks are on the bench's ideal photodiode; a real o
 forward-biases near VDD + 0.6 V. At start-up under light the peak comes during the supply's
 ramp, before any attack can act, and IN stays high while the start-up hold keeps the mode and
 the fast attack at rest (about 10 us). A loss of supply re-arms the hold, which acts the same
-once the supply returns.
+once the supply returns, after a fall over 1 us or over 20 or 50 us (the restart row's falls).
 
 ### Sensitivity (estimate)
 

@@ -926,3 +926,45 @@ unless the note names an extracted layout.
   19 mV). DRC and LVS of agc and of the macro pass. The start-up bench at the four corners: fresh
   starts 6.71 to 13.43 us, restarts 0.32 to 10.11 us (`signoff sim signoff/daulux.toml startup
   -j 4`, drawn agc extracted).
+
+## Start-up after a slow fall of the supply
+- Seen: the start-up bench's restarts after a slow fall (VDD from its operating point to 0 over
+  20 us or 50 us, off 5 us, back over 1 us, 100 uA DC on IN throughout) read at ss_hot 30.0 us
+  in the fast range after the 20 us fall (the whole run: the overload mode fired and the outputs
+  ended 0.4 V from the operating point) and 13.03 us after the 50 us fall, 9.69 and 17.78 us in
+  the slow range (at most 20; `signoff sim signoff/daulux.toml startup --corner ss_hot` on
+  f55a7d1, extracted leaves; the other corners were not run on that design). The restarts after
+  a 1 us fall met the limit, which is why the bench had not shown it.
+- Cause: the re-arm (note above) lost its store on a slow fall. XRS, its gate on the rail and its
+  source and well on vh, conducted below its threshold from the start of the fall into dg, which
+  XRP held at ground until the rail was under XRP's own threshold; vh followed the rail down a
+  few hundred mV over it and no longer turned XRK on once XRP let go. hc, held a diode over the
+  rail by XHI's drain junction, came back at about 0.4 V, and the hold acted weakly or not at
+  all. On a scratch deck of the hold, the re-arm and design/bias.sp alone (schematic, not kept
+  in the project), hc at the return was 0.36, 0.43 and 0.39 V after falls of 10, 20 and 50 us
+  at ss_hot.
+- Fix, first cut (613600c): a level of the supply, ok, the rail while the rail is over about
+  Vtn + |Vtp| and ground under it (tg the rail less a pmos diode's drop, XTN against a weak
+  pull-up XTU, the inverter XTI, XTJ; 0.55 V at ss_hot to 0.86 V at ss_cold in a DC sweep of the
+  supply), in place of the rail on the gates of XRS and XRP. On the scratch deck hc came back
+  under 3 mV after falls of 0.5 us to 1 ms at the four corners. Sizes tried there: XTD at 1u by
+  1u lagged a 1 us fall (hc 0.32 V at ss_hot), XTU 0.15 um wide lagged one too (0.49 V at 12 um
+  long) and its gate contact met its drain's metal1 (DRC M1.b), and an nmos gate capacitor from
+  the rail onto tg did not help (0.49 V). On the whole bench at the four corners (`signoff sim
+  signoff/daulux.toml startup -j 4`, extracted leaves) the slow falls met the limit, but the
+  restarts after a 1 us fall missed at ss_hot: 22.88 us after 5 us off and 21.32 us after
+  100 us (fast range). With agc's nodes written, on the extraction tx and ok carried some 20 fF
+  of wiring each: tx rose only to 0.12 V before the rail was gone, ok was still 0.25 V at the
+  end of the fall, so XRS stayed shut and XRP stayed on, and hc kept 0.55 to 0.77 V. The scratch
+  deck had no wiring on those nodes; with 30 fF on tx and 40 fF on ok it showed the same (hc
+  0.40 V).
+- Fix (a949de2): two switches, one for each way a rail falls. XRS is gated by the rail again, as
+  in the re-arm before, for fast falls; XRO beside it in vh's well is gated by ok, for slow ones;
+  the pull-down is XRP (the rail) in series with XRQ (ok), so that it lets go as either falls
+  and never holds dg against a switch that has opened. On the scratch deck with the netlist as
+  drawn: hc at the return at most 2 mV after falls of 0.5 us to 1 ms at the four corners, and
+  empty with 30 fF on tx and 40 fF on ok as well. DRC and LVS of agc and of the macro pass. The
+  start-up bench at the four corners (`signoff sim signoff/daulux.toml startup -j 4`, drawn agc
+  extracted): fresh starts 6.72 to 13.43 us, restarts after a 1 us fall 0.32 to 10.11 us, after
+  a 20 or 50 us fall 0.39 to 10.39 us (ss_cold, slow, 50 us); startup_bright 10.31 to 15.68 us.
+  The level draws 0.9 to 2.7 uA.
