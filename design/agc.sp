@@ -79,7 +79,7 @@ XHD vdd hb pd vss sg13_lv_nmos w=2u l=0.13u                   $ and pd a thresho
 XTD tg tg vdd vdd sg13_lv_pmos w=0.5u l=0.5u                  $ diode; small, so that tg follows a fall over 1 us
 XTL tg vdd vss vss sg13_lv_nmos w=0.15u l=20u                 $ 0.6 to 1.8 uA through the diode: tg 0.53 to 0.81 V
 XTN tx tg vss vss sg13_lv_nmos w=0.5u l=1u                    $ tx at ground while tg is over its threshold
-XTU tx vss vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ weak pull-up, 0.3 to 0.9 uA: tx rises with the rail under the level; 0.15 um wide, the narrow channel lags a fall
+XTU tx vss vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ weak pull-up, 0.3 to 0.9 uA: tx rises with the rail under the level; at 0.15 um wide the narrow channel lagged a fast fall
 XTI ok tx vss vss sg13_lv_nmos w=0.5u l=0.5u
 XTJ ok tx vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XRD vdd vdd vh vss sg13_lv_nmos w=1u l=2u                     $ diode: vh a threshold under the rail or nearer; long, so that it leaks little back
