@@ -80,14 +80,14 @@ XTD tg tg vdd vdd sg13_lv_pmos w=0.5u l=0.5u                  $ diode; small, so
 XTL tg vdd vss vss sg13_lv_nmos w=0.15u l=20u                 $ 0.6 to 1.8 uA through the diode: tg 0.53 to 0.81 V
 XTN tx tg vss vss sg13_lv_nmos w=0.5u l=1u                    $ tx at ground while tg is over its threshold
 XTU tx vss vdd vdd sg13_lv_pmos w=0.3u l=20u                  $ weak pull-up, 0.3 to 0.9 uA: tx rises with the rail under the level; at 0.15 um wide the narrow channel lagged a fast fall
-XTI ok tx vss vss sg13_lv_nmos w=0.5u l=0.5u
-XTJ ok tx vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XTI ok tx vss vss sg13_lv_nmos w=0.5u l=0.5u                   $ inverter, small: ok drives only XRO's and XRQ's gates
+XTJ ok tx vdd vdd sg13_lv_pmos w=0.5u l=0.5u                   $ ok at the rail while tx is low
 XRD vdd vdd vh vss sg13_lv_nmos w=1u l=2u                     $ diode: vh a threshold under the rail or nearer; long, so that it leaks little back
 XRC vss vh vss vss sg13_lv_nmos w=2u l=2u                     $ 4 um2 of gate, about 60 fF by its oxide, some five times dg's: vh drives XRK until hc is empty; on a dead rail hc then stays at ground
 XRS dg vdd vh vh sg13_lv_pmos w=1u l=0.5u                     $ switch in its own well at vh: a well at the rail would drain vh into the falling rail
 XRO dg ok vh vh sg13_lv_pmos w=1u l=0.5u                      $ the level's switch, in vh's well beside XRS
 XRP dg vdd dp vss sg13_lv_nmos w=0.5u l=4u                    $ pull-down, while the rail and ok are both high; weak, so that XRS wins near a threshold
-XRQ dp ok vss vss sg13_lv_nmos w=0.5u l=4u
+XRQ dp ok vss vss sg13_lv_nmos w=0.5u l=4u                    $ XRP's twin in series: the pull-down lets go as either the rail or ok falls
 XRK hc dg vss vss sg13_lv_nmos w=1u l=0.5u                    $ hc to ground within 0.2 us at dg 0.6 V; its leakage off is under 1% of XHI's 0.1 uA
 
 * attack on the DC loop's own pre-filtered output (fp, fn; 1.6 MHz). In the mode it holds the
