@@ -1,12 +1,12 @@
 # bias (design/bias.sp), drawn from the kit's device generators. Two bands:
 # - north, where the ACG's rail leaves: the rail's rsil (three 10 um strips turned on their side,
 #   vdd head west, vda head east) and the 40 pF gate cap (four rows of 20 fingers, gates on the
-#   vda head's plate). Each head lies under a plate of metal2 to metal4 that reaches 16 to 20 um
-#   over the body with vias all over, so that the rail's metal adds under 1 ohm. The rail
-#   carries up to 3.5 mA (the ACG's 1.1 mA and the dump's 2.5 mA); at the kit's densities for 11
-#   years at 105 C (2 mA/um of metal2 to metal5, 0.4 mA a via, 0.3 mA a contact) it needs 1.75
-#   um of metal, 9 vias and 12 contacts: the plates are 16 and 20 um wide, the heads have 87
-#   contacts each.
+#   vda head's plate, a substrate tie between the middle rows). Each head lies under a plate of
+#   metal2 to metal4 that reaches 16 to 20 um over the body with vias all over, so that the
+#   rail's metal adds under 1 ohm. The rail carries up to 3.5 mA (the ACG's 1.1 mA and the
+#   dump's 2.5 mA); at the kit's densities for 11 years at 105 C (2 mA/um of metal2 to metal5,
+#   0.4 mA a via, 0.3 mA a contact) it needs 1.75 um of metal, 9 vias and 12 contacts: the
+#   plates are 16 and 20 um wide, the heads have 87 contacts each.
 # - south: pmos row 1 (the core line's 28 copies split about the reference's mirror and the
 #   start-up's copy), pmos row 2 (the pmos master between its copies), each line's nmos diode
 #   under its pmos; the PTAT pair 1 : 4 as two rows of B A B between dummies, so that both
@@ -85,6 +85,11 @@ set mos1 {guard 1 topc 1 botc 1 conn_gates 1 full_metal 0}
 # cells: w is one finger, nf the fingers of one group
 cell ra rsil {w 10 l 56 nx 3 guard 0 bar 0}
 cell ca sg13_lv_nmos [dict merge $mosg {w 10 l 4 nf 20 botc 1} [list viasrc [cov 10] viadrn [cov 10]]]
+# the middle rows leave their gates uncontacted on the side of the tie strip between them: one
+# end's contact puts about 6 ohm of poly on a finger (7 ohm/sq, 2.5 squares, a third of it),
+# 3 ps with its 0.5 pF against the channel's 60
+cell cat sg13_lv_nmos [dict merge $par(ca) {topc 0}]
+cell cab sg13_lv_nmos [dict merge $par(ca) {botc 0}]
 mos qmb sg13_lv_nmos 5 1 10
 mos qma sg13_lv_nmos 5 1 5
 dummy qd sg13_lv_nmos 5 1
@@ -182,8 +187,18 @@ put ra ra 29.87 55.58 90
 box values 0.8 34.59 58.94 76.57
 sg13g2::subconn_guard_draw
 set yca {70.63 59.59 48.55 37.51}
-foreach y $yca i {3 2 1 0} {put ca$i ca 105.15 $y}
+# the generator centres a cell on its box: cat keeps ca's bottom edge, cab its top, so that every
+# row's fingers sit on yca
+foreach y $yca i {3 2 1 0} name {ca cab cat ca} e {1 3 1 1} {
+    put ca$i $name 105.15 [expr {$y + [lindex $box(ca) $e] - [lindex $box($name) $e]}]
+}
 ring n ca 61.2 149.1 [lindex $yca end] [lindex $yca 0]
+# a substrate tie across the ring between the middle rows: the ring alone would leave their
+# facing edges 22.1 um from a tie, over LU.b's 20 um; with it no N+Activ in the block lies over
+# 11.0 um from one
+set ytie [expr {([lindex $yca 1] + [lindex $yca 2]) / 2.0}]
+box values 60.4 [g [expr {$ytie - 0.08}]] 149.9 [g [expr {$ytie + 0.08}]]
+sg13g2::subconn_draw
 
 # pmos rows
 set yp 26.0
@@ -232,21 +247,21 @@ rect m3 39.5 32.0 59.6 $H
 rect m4 39.5 32.0 59.6 $H
 va 2 4 39.7 32.2 59.4 75.6
 
-# gate cap: gate strips (metal2) into the vda plate, neighbouring rows' strips joined; every
-# column on a vss track, four vss spines (metal4) over the rows
+# gate cap: gate strips (metal2) into the vda plate, the outer rows' strips joined to their
+# neighbours'; every column on a vss track, four vss spines (metal4) over the rows, tied to the
+# ring and to the tie strip
 set spines {70 90 110 130}
-foreach y $yca {
-    foreach s {-1 1} {rect m2 59.4 [expr {$y + $s * 5.075}] 62.0 [expr {$y + $s * 5.365}]}
+foreach y $yca sides {{-1 1} 1 -1 {-1 1}} {
+    foreach s $sides {rect m2 59.4 [expr {$y + $s * 5.075}] 62.0 [expr {$y + $s * 5.365}]}
     set xs {}
     for {set j 0} {$j <= 20} {incr j} {lappend xs [expr {61.35 + 4.38 * $j}]}
     track $y $xs {} {} 0.4
     foreach x $spines {v 3 4 $x $y}
 }
-foreach y1 [lrange $yca 1 end] y2 [lrange $yca 0 end-1] {rect m2 61.2 [expr {$y1 + 5.075}] 149.1 [expr {$y2 - 5.075}]}
+foreach {lo hi} {1 0 3 2} {rect m2 61.2 [expr {[lindex $yca $lo] + 5.075}] 149.1 [expr {[lindex $yca $hi] - 5.075}]}
 foreach x $spines {
     vw m4 $x 31.34 76.8
-    tie $x 31.34 4
-    tie $x 76.8 4
+    foreach y [list 31.34 $ytie 76.8] {tie $x $y 4}
 }
 tovss 70 31.34
 tovss 110 31.34
