@@ -243,6 +243,13 @@ masters and replicas, the DC loop's 1.25 Mohm bars interleaved, its 10 pF floati
 anti-parallel halves, metal for the buffer's 5.5 mA at ff_cold. Areas from each configuration's
 LVS in CI's run; each leaf SIGNOFF PASS in its own configuration.
 
+The kit's deck, as signoff's DRC runs it, reads LU.b (no N+Activ outside NWell over 20 um from a
+substrate tie) per whole shape of N+Activ, so a shape that reaches a tie anywhere passes. Part by
+part, on the GDS that make build writes from aeb45da (a KLayout script, not kept in the project),
+the farthest N+Activ from a tie lies 6.02 um away in acg, 5.45 in tia_core, 11.02 in bias (where
+a tie strip crosses the 40 pF gate cap between its middle rows), 14.68 in cml_buffer, 2.44 in
+dc_cancel, 9.11 in agc, and 14.68 in the macro. No check of the project's repeats that reading.
+
 ### The macro
 
 layout/daulux.tcl assembles the leaves' GDS into one cell, daulux, 336 by 410 um (137,760 um2

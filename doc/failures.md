@@ -515,6 +515,20 @@ unless the note names an extracted layout.
   track 0.8 um wide, a 2 um metal5 riser at the east edge, 4 um straps: 4.62 mA (3.5% high),
   the core and DC loop lines within 1.1%. What is left is the straps' own drop to the ports.
 
+## Bias drawn: the gate cap's middle rows over 20 um from a substrate tie
+- Seen: read part by part, LU.b (no N+Activ outside NWell over 20 um from a substrate tie) failed
+  in bias and in the macro on two strips 49 by 2.06 um: the facing edges of the gate cap's two
+  middle rows, 22.06 um from the nearest tie. signoff's DRC, which runs the kit's deck, passed:
+  the deck reads the rule per whole shape of N+Activ, and each row's shape reaches the ring.
+- Cause: the four rows of 10 um fingers had one ptap ring around them all and 1.04 um between
+  rows, taken by the gate contacts of both facing rows.
+- Fix: a substrate tie strip across the ring between the middle rows (the kit's subconn
+  generator), tied to the four vss spines; those two rows keep their gate contacts on the outer
+  side only (aeb45da). Measured part by part on the GDS that make build writes, with a KLayout
+  script not kept in the project, the farthest N+Activ in bias is now 11.02 um from a tie.
+  `signoff run signoff/bias.toml` on aeb45da: SIGNOFF PASS (rail_metal 0.831 ohm, extracted with
+  wire resistance); `signoff run signoff/daulux_macro.toml --only drc,lvs`: both pass.
+
 ## Buffer loads' heads at their contacts' current
 - Seen: drawing the buffer for a long run of equal bits at ff_cold, where one load carries
   3.3 mA with the specified 100 ohm across the outputs (5.4 mA with none): the kit's generator
