@@ -187,9 +187,13 @@ put ra ra 29.87 55.58 90
 box values 0.8 34.59 58.94 76.57
 sg13g2::subconn_guard_draw
 set yca {70.63 59.59 48.55 37.51}
-# the generator centres a cell on its box: cat keeps ca's bottom edge, cab its top, so that every
-# row's fingers sit on yca
-foreach y $yca i {3 2 1 0} name {ca cab cat ca} e {1 3 1 1} {
+# each row's cell along yca, and the sides (-1 south, 1 north) where a cell's gates are contacted
+set rowcell {ca cab cat ca}
+set gates {ca {-1 1} cab 1 cat -1}
+# the generator centres a cell on its box: each row keeps ca's edge on a contacted side, so that
+# every row's fingers sit on yca
+foreach y $yca i {3 2 1 0} name $rowcell {
+    set e [expr {-1 in [dict get $gates $name] ? 1 : 3}]
     put ca$i $name 105.15 [expr {$y + [lindex $box(ca) $e] - [lindex $box($name) $e]}]
 }
 ring n ca 61.2 149.1 [lindex $yca end] [lindex $yca 0]
@@ -251,8 +255,8 @@ va 2 4 39.7 32.2 59.4 75.6
 # neighbours'; every column on a vss track, four vss spines (metal4) over the rows, tied to the
 # ring and to the tie strip
 set spines {70 90 110 130}
-foreach y $yca sides {{-1 1} 1 -1 {-1 1}} {
-    foreach s $sides {rect m2 59.4 [expr {$y + $s * 5.075}] 62.0 [expr {$y + $s * 5.365}]}
+foreach y $yca name $rowcell {
+    foreach s [dict get $gates $name] {rect m2 59.4 [expr {$y + $s * 5.075}] 62.0 [expr {$y + $s * 5.365}]}
     set xs {}
     for {set j 0} {$j <= 20} {incr j} {lappend xs [expr {61.35 + 4.38 * $j}]}
     track $y $xs {} {} 0.4
